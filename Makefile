@@ -1,0 +1,70 @@
+# huvox: `make` builds the library and signs it off; `make test` runs the tests and signoff run.
+# Every step writes its time to build/budget/STEP.s; `make budget` prints them.
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON ?= python3.11
+PY := .venv/bin/python
+HDL21 := .venv-hdl21/bin/python
+CONFIG := signoff/huvox.toml
+# The cells built so far (architecture, section 2, in build order).
+CELLS := hu_tap
+
+GDS := $(CELLS:%=build/gds/%.gds)
+BUILT_NETLISTS := $(CELLS:%=build/views/netlist/%.spice)
+BUILT_LEFS := $(CELLS:%=build/views/lef/%.lef) build/views/lef/huvox_site.lef
+GENERATOR := tech/rules.py tech/template.py huvox/stick.py huvox/draw.py
+TIMED = mkdir -p build/budget && /usr/bin/time -f %e -o build/budget/$(1).s
+
+.PHONY: all venv gds views-built views test pytest signoff budget clean
+.DELETE_ON_ERROR:
+
+all: views-built signoff
+
+venv: .venv/stamp .venv-hdl21/stamp
+
+.venv/stamp: requirements.txt
+	$(call TIMED,venv) bash -c '$(PYTHON) -m venv .venv && .venv/bin/pip install --no-cache-dir -q -r requirements.txt'
+	touch $@
+
+.venv-hdl21/stamp: requirements-hdl21.txt
+	$(call TIMED,venv-hdl21) bash -c '$(PYTHON) -m venv .venv-hdl21 && .venv-hdl21/bin/pip install --no-cache-dir -q -r requirements-hdl21.txt'
+	touch $@
+
+# Layout: stick diagram + sizes + the kit's rules -> GDS (klayout.db).
+gds: $(GDS)
+build/gds/%.gds: cells/%/layout.stick cells/%/sizes.toml $(GENERATOR) .venv/stamp
+	$(call TIMED,gds-$*) $(PY) -m huvox.draw $* --out $@
+
+# Generated views go to build/views/ and never over the committed files (review R6);
+# signoff's rebuilt check compares the two. `make views` copies them over when a change is meant.
+views-built: $(BUILT_NETLISTS) $(BUILT_LEFS)
+
+build/views/netlist/%.spice: cells/%/schematic.py huvox/netlist.py .venv-hdl21/stamp
+	$(call TIMED,netlist-$*) $(HDL21) -m huvox.netlist $* --out $@
+
+build/views/lef/huvox_site.lef: tech/template.py tech/rules.py huvox/lef.py .venv/stamp
+	$(call TIMED,lef-site) $(PY) -m huvox.lef --site --out $@
+
+build/views/lef/%.lef: build/gds/%.gds build/views/netlist/%.spice huvox/lef.py
+	$(call TIMED,lef-$*) $(PY) -m huvox.lef $* --gds $< --netlist-dir build/views/netlist --out $@
+
+views: views-built
+	mkdir -p netlist lef
+	cp $(BUILT_NETLISTS) netlist/
+	cp $(BUILT_LEFS) lef/
+
+test: views-built pytest signoff
+
+pytest: .venv/stamp .venv-hdl21/stamp
+	$(call TIMED,pytest) $(PY) -m pytest -q tests
+
+# The project's sign-off: only a last line of SIGNOFF PASS is signed off. signoff exits 1 on
+# SIGNOFF FAIL and 2 on SIGNOFF ERROR, which fails this target.
+signoff: $(GDS) views-built
+	$(call TIMED,signoff) signoff run $(CONFIG)
+
+budget:
+	@for f in build/budget/*.s; do printf '%-16s %8s s\n' "$$(basename $$f .s)" "$$(tail -n 1 $$f)"; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+MP1 = {w = 1.0, l = 

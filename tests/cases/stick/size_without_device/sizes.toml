@@ -1,0 +1,3 @@
+MP1 = {w = 1.0, l = 0.13}
+MN1 = {w = 0.8, l = 0.13}
+MN2 = {w = 0.8, l = 0.13}

@@ -1,0 +1,62 @@
+"""The stick parser: each malformed input stops with its file, its line and the reason."""
+from pathlib import Path
+
+import pytest
+
+from huvox.stick import StickError, parse
+
+CASES = Path(__file__).parent / "cases" / "stick"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def stick(name):
+    return CASES / name / "layout.stick"
+
+
+def test_a_good_stick_parses():
+    found = parse(stick("t_ok"))
+    assert found.name == "t_ok"
+    assert [column.kind for column in found.columns] == ["diff", "gate", "diff"]
+    assert found.devices["MP1"].kind == "sg13_lv_pmos" and found.devices["MN1"].kind == "sg13_lv_nmos"
+    assert found.devices["MN1"].nf == 1 and found.devices["MP1"].w == 1.0
+    assert [pin.net for pin in found.pins] == ["A", "Y"]
+    assert found.jumpers == [(0, 6, 8)]
+
+
+def test_hu_tap_parses():
+    found = parse(ROOT / "cells" / "hu_tap" / "layout.stick")
+    assert found.width == 4 and not found.devices and found.jumpers
+
+
+@pytest.mark.parametrize("case, line, reason", [
+    ("unknown_keyword", 3, "unknown keyword 'via'"),
+    ("no_size", 3, "MN1 has no size"),
+    ("thin_in_hv_band", 3, "lv device, which may not sit in the hv band"),
+    ("off_grid", 3, "off the track grid"),
+    ("off_grid_fraction", 3, "off the track grid"),
+    ("two_pins", 6, "two pins claim the net A"),
+])
+def test_stops_with_file_line_and_reason(case, line, reason):
+    with pytest.raises(StickError) as caught:
+        parse(stick(case))
+    assert f"{stick(case)}:{line}: " in str(caught.value)
+    assert reason in str(caught.value)
+
+
+def test_size_with_no_device_names_the_sizes_file():
+    with pytest.raises(StickError) as caught:
+        parse(stick("size_without_device"))
+    assert f"{CASES / 'size_without_device' / 'sizes.toml'}:3: " in str(caught.value)
+    assert "MN2 names no device" in str(caught.value)
+
+
+def test_fingers_must_match_the_gate_columns():
+    with pytest.raises(StickError, match="nf = 2 but stands in 1 gate columns"):
+        parse(stick("fingers"))
+
+
+def test_garbled_sizes_and_missing_files_stop():
+    with pytest.raises(StickError, match="sizes.toml"):
+        parse(stick("garbled_sizes"))
+    with pytest.raises(StickError, match="cannot read"):
+        parse(CASES / "nothing_here" / "layout.stick")

@@ -1,0 +1,106 @@
+"""The row template: each edge at one point by hand, and bands just too small."""
+import pytest
+
+from tech.rules import Rules, load_rules
+from tech.template import PLAN, TemplateError, template
+
+
+def shifted(**deltas_nm):
+    """The kit's rule table with some rules moved by whole nm."""
+    kit = load_rules()
+    values = {name: kit._values[name] for name in kit._values}
+    for name, delta in deltas_nm.items():
+        values[name] = (round(kit[name] * 1000) + delta) / 1000
+    return Rules(values, "a shifted copy of the kit's table")
+
+
+def test_edges_by_hand():
+    r, t = load_rules().nm, template()
+    # VDDH track on Metal1 track 1, its ntap1 one contact high (Cnt_a + 2 Cnt_c) around it.
+    assert t.vddh_track.lo == 210 + 420 - 150
+    assert t.hv_ntap.hi == 630 + (r("Cnt_a") + 2 * r("Cnt_c")) // 2
+    # hv band: ntap top + pSD.d1 + pSD.i1 + the plan's 0.69 um finger + NW.c1 is the NWell's top edge.
+    assert t.nwell_hv.hi == t.hv_ntap.hi + r("pSD_d1") + r("pSD_i1") + 690 + r("NW_c1")
+    assert t.nwell_hv.hi == 2520          # the plan's first cut
+    assert t.p_band.hi - t.p_band.lo == r("NW_b1")
+    assert t.nwell_lv.lo == 4320          # the plan's first cut
+    assert t.lv_nmos_p_band.size == r("NW_b1") - 2 * r("NW_d")
+    assert t.hv_nmos_p_band.size == r("NW_b1") - 2 * r("NW_d1")
+    assert t.lv_pmos_lv_band.hi == 6300 - (r("Cnt_a") + 2 * r("Cnt_c")) // 2 - r("pSD_d1") - r("pSD_i")
+    # ThickGateOx over the hv band stops TGO.d below the thinnest thin gate in the p band.
+    assert t.tgo_hv.hi == t.p_band.lo + r("NW_d") - r("TGO_d")
+    # Both NWells and the hv band's ThickGateOx run at least 0.31 um past their edges (R11).
+    assert t.nwell_hv.lo == -310 and t.tgo_hv.lo == -310
+    assert t.nwell_lv.hi - 6300 >= 310
+    assert t.nwell_lv.hi == 6300 + (r("Cnt_a") + 2 * r("Cnt_c")) // 2 + r("NW_e")
+
+
+def test_the_plans_capacities_hold():
+    t = template()
+    assert t.hv_pmos_hv_band.size == PLAN["hv_pmos_in_hv_band"]
+    assert t.lv_nmos_p_band.size >= PLAN["lv_nmos_in_p_band"]
+    assert t.hv_nmos_p_band.size >= PLAN["hv_nmos_in_p_band"]
+    assert t.lv_pmos_lv_band.size >= PLAN["lv_pmos_in_lv_band"]
+
+
+def test_lv_band_just_too_small():
+    # 5 nm more NW.c1 pushes the p band up; the plan's hv PMOS still fits, but the lv band gets
+    # 5 nm less. A finger 5 nm wider than the band can hold fails, naming the rules.
+    with pytest.raises(TemplateError, match="NW_c"):
+        template(plan={"lv_pmos_in_lv_band": template().lv_pmos_lv_band.size + 5})
+    template(plan={"lv_pmos_in_lv_band": template().lv_pmos_lv_band.size})
+
+
+def test_p_band_just_too_small_for_hv_nmos():
+    with pytest.raises(TemplateError, match="NW_d1"):
+        template(shifted(NW_d1=5))
+    template(shifted(NW_d1=0))
+
+
+def test_p_band_just_too_small_for_lv_nmos():
+    with pytest.raises(TemplateError, match="NW_b1"):
+        template(plan={"lv_nmos_in_p_band": 1185})
+    template(plan={"lv_nmos_in_p_band": 1180})
+
+
+def test_lone_cell_well_past_the_bottom_edge():
+    # NW.e1 around the VDDH tie: an overhang 5 nm short of it fails.
+    t, r = template(), load_rules().nm
+    short = r("NW_e1") - t.hv_ntap.lo - 5
+    with pytest.raises(TemplateError, match="NW_e1"):
+        template(plan={"edge_overhang": short})
+    template(plan={"edge_overhang": short + 5})
+
+
+def test_thick_gate_oxide_edge_without_room():
+    # TGO.c from the hv PMOS gates and TGO.d from the thin NMOS gates leave an edge of 0.25 um room.
+    t, r = template(), load_rules().nm
+    room = t.tgo_hv.hi - (t.hv_pmos_hv_band.hi + r("TGO_c"))
+    with pytest.raises(TemplateError, match="TGO_c"):
+        template(shifted(TGO_c=room + 5))
+    template(shifted(TGO_c=room))
+
+
+def test_readme_table_is_the_template():
+    """tech/README.md documents every template value; its table must be what template() gives."""
+    import dataclasses
+    import re
+    from pathlib import Path
+
+    from tech.template import Span
+
+    text = (Path(__file__).resolve().parent.parent / "tech" / "README.md").read_text()
+    rows = dict(re.findall(r"^\| (\w+) \| ([-\d. ]+?) \|", text, re.M))
+    t = template()
+    documented = {field.name for field in dataclasses.fields(t)} - {"m1_pitch", "m1_offset", "m1_tracks", "m2_pitch",
+                                                                    "m2_offset", "pin_tracks", "hv_ntap_cont", "lv_ntap_cont"}
+    assert documented <= set(rows), f"not in tech/README.md: {sorted(documented - set(rows))}"
+    for name in documented:
+        value = getattr(t, name)
+        if isinstance(value, Span):
+            want = f"{value.lo / 1000:.3f} .. {value.hi / 1000:.3f}"
+        elif isinstance(value, tuple):
+            want = " ".join(f"{one / 1000:.3f}" for one in value)
+        else:
+            want = f"{value / 1000:.3f}"
+        assert rows[name] == want, name

@@ -1,0 +1,45 @@
+# huvox
+
+huvox is a cell library for IHP SG13G2 (the kit under `$PDK_ROOT/ihp-sg13g2`) built around a
+universal level converter (ULC): one cell that converts a signal up from the 1.2 V domain
+(VDDL), down from the 3.3 V domain (VDDH), or blocks it, chosen by two select inputs S1 and
+S0. It is a port of a published dual-oxide ULC to SG13G2's thin (`sg13_lv_*`) and thick
+(`sg13_hv_*`) devices, for a space electronics group's shuttle. Every cell is drawn by the
+project from a text stick diagram (`cells/CELL/layout.stick`) with KLayout's Python API, on
+a row template of its own, `huvox_site` (0.48 x 6.30 um, three supplies: VSS and VDDL rails,
+a VDDH track); see `tech/README.md`.
+
+## Two commands
+
+On a fresh machine of this project's kind (KLayout, Magic, Netgen, ngspice, OpenROAD and the
+kit installed, Python 3.11 as `python3.11`):
+
+    make          # builds the library (venvs, GDS, netlists, LEF) and signs it off
+    make test     # runs the tests (pytest) and signoff run
+
+`make views` copies freshly built views from `build/views/` over the committed `netlist/` and
+`lef/` when a change is meant; `make budget` prints each step's time from the last run.
+`.ci/run` is what CI runs: it installs the apt packages it needs, builds both venvs, runs
+`make test` and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command: it is the project's sign-off, configured
+in `signoff/huvox.toml`, which includes the locked specification `signoff/huvox.limits.toml`.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the one list of what is not met or not built, `signoff/pending`; `make test`
+fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
+
+## Layout of the repository
+
+    tech/          rules.py (the kit's rules by name), template.py (huvox_site), README.md
+    huvox/         stick.py, draw.py, lef.py, netlist.py
+    cells/CELL/    schematic.py (Hdl21), layout.stick, sizes.toml
+    netlist/ lef/  generated views, each with its generator named in its first line
+    signoff/       huvox.toml, huvox.limits.toml (locked copy), pending
+    reports/       review.md (design-review findings), ci-budget.md (measured step times)
+    doc/           design_review.rst (cases of the second review)
+    tests/         test_*.py; cases/ (the project's own inputs), fixtures/, faults/
+
+Schematics are written in Hdl21 with ihp-hdl21, in a venv of their own (`.venv-hdl21`);
+everything else runs in `.venv`. Built files go to `build/`, which is never committed.

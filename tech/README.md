@@ -1,0 +1,76 @@
+# tech: the kit's rules and the row template huvox_site
+
+`rules.py` reads the kit's rule values at run time from
+`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`, by the
+kit's names (`NW_b1` for NW.b1), and layer numbers from the kit's `sg13g2.lyp`, by the kit's
+layer names. No rule value is typed into the project. `template.py` computes every edge of
+the row template from those rules and from the plan's few choices (`PLAN` in template.py:
+site 0.48 x 6.30 um, Metal1 tracks at 0.21 + 0.42 k, Metal2 tracks at 0.24 + 0.48 n, rails
+0.44 um wide, the VDDH track 0.30 um wide on track 1, pins on tracks 6 to 9, an overhang of
+0.31 um past the top and bottom edges, and what each band must hold). Where a band cannot
+hold what the plan asks, it stops with the names of the rules. `python -m tech.template`
+prints every value; `tests/test_template.py` checks the table below against it, and the
+arithmetic of each edge at one point.
+
+All values are in um, y from the cell's bottom edge. The bands, bottom to top: the hv band
+(NWell at VDDH, under ThickGateOx), the p band (between the NWells, NW.b1 wide), the lv band
+(NWell at VDDL).
+
+| value | um | how it is set |
+|-------|----|---------------|
+| site_width | 0.480 | one Metal2 pitch (plan) |
+| height | 6.300 | 15 Metal1 pitches (plan) |
+| vss_rail | -0.220 .. 0.220 | Metal1, centred on the bottom edge, shared with the mirrored row |
+| vddl_rail | 6.080 .. 6.520 | Metal1, centred on the top edge |
+| vddh_track | 0.480 .. 0.780 | Metal1 track 1, 0.30 wide; 0.26 from the VSS rail (M1.b 0.18) |
+| hv_ntap | 0.480 .. 0.780 | ntap1 under the VDDH track: Cnt.a + 2 Cnt.c high, the whole width |
+| lv_ntap | 6.150 .. 6.450 | ntap1 under the VDDL rail, likewise |
+| hv_pmos_hv_band | 1.210 .. 1.900 | hv PMOS Activ: pSD.d1 + pSD.i1 above the VDDH tie; 0.69 um (R10) |
+| nwell_hv | -0.310 .. 2.520 | hv PMOS top + NW.c1; 0.31 past the bottom edge (R11; NW.e1 needs 0.14) |
+| nwell_hv_side | 0.620 | past each side edge: NW.e1 around the full-width VDDH tie |
+| p_band | 2.520 .. 4.320 | NW.b1 between NWells of different nets |
+| lv_nmos_p_band | 2.830 .. 4.010 | NW.d from both NWells: 1.18 um |
+| hv_nmos_p_band | 3.140 .. 3.700 | NW.d1 from both NWells: 0.56 um, under a ThickGateOx column |
+| nwell_lv | 4.320 .. 6.690 | from the p band to NW.e past the VDDL tie (0.39 past the top edge) |
+| nwell_lv_side | 0.240 | past each side edge: NW.e around the full-width VDDL tie |
+| lv_pmos_lv_band | 4.630 .. 5.820 | NW.c above the p band to pSD.i + pSD.d1 below the VDDL tie: 1.19 um |
+| hv_pmos_lv_band | 4.940 .. 5.540 | NW.c1 above the p band to TGO.c below the column's top: 0.60 um |
+| tgo_column_top_lv | 5.880 | a ThickGateOx column in the lv band stops TGO.b below the VDDL tie |
+| tgo_hv | -0.310 .. 2.490 | TGO.d below the thin NMOS gates (2.83) and TGO.b below the ptap1 columns (2.76); at least TGO.c above the hv PMOS gates |
+| tgo_hv_side | 0.270 | past each side edge: TGO.a around the VDDH tie |
+| psd_hv | 0.810 .. 2.300 | pSD.d1 above the VDDH tie to pSD.i1 above the hv PMOS gates |
+| psd_lv | 4.330 .. 6.120 | pSD.i below the lv PMOS gates to pSD.d1 below the VDDL tie |
+| ptap_half_width | 0.150 | half a ptap1 column: (Cnt.a + 2 Cnt.c) / 2, each side of the edge |
+| ptap_psd_half_width | 0.180 | half the column's pSD: column half + pSD.c1 |
+| ptap | 2.760 .. 3.990 | ptap1 columns centred on both side edges, 0.30 wide: NW.f above the hv NWell, pSD.b + pSD.c1 below the lv pSD band |
+| ptap_psd | 2.730 .. 4.020 | pSD.c1 around the column |
+| ptap_cont | 2.955 3.295 3.635 | the contacts' lower edges, Cnt.b apart |
+| ptap_m1 | 2.905 .. 3.845 | Metal1 over the column's contacts, M1.c1 past the end ones |
+| ptap_to_nmos_activ | 0.360 | an NMOS Activ keeps this from a side edge: column half + pSD.c1 + pSD.d |
+| ptap_to_lv_ngate | 0.480 | a thin NMOS gate: column half + pSD.c1 + pSD.j |
+| ptap_to_hv_ngate | 0.580 | a thick NMOS gate: column half + pSD.c1 + pSD.j1 |
+
+## The band split
+
+The p band is at its least, NW.b1, and the cell's height is fixed, so moving the p band moves
+width from one NWell band to the other: each 5 nm up widens the hv band's PMOS by 5 nm and
+narrows the lv band's by 5 nm. No split widens both. The plan's split is kept: it gives the hv
+band exactly the 0.69 um that review R10 found, and the lv band 1.19 um, which holds a thin
+PMOS as wide as the p band's widest thin NMOS (1.18 um). A future cell that needs a wider hv
+PMOS finger uses two fingers, or the band split moves for the whole library and this table
+with it.
+
+## What runs through and what stays inside
+
+The rails, the VDDH track, the ntap1 strips, both NWells, the hv band's ThickGateOx and both
+pSD bands run the whole width, so abutted cells merge them in any flip. The ptap1 columns are
+centred on the side edges: a cell draws the whole column, and two abutted cells draw it in
+the same place. Everything else a cell draws keeps inside its outline. The VSS rail sits over
+the hv band's NWell (VDDH); VSS reaches the p band on a Metal2 jumper that crosses the VDDH
+track (architecture, section 3). DigiBnd is not drawn (R10).
+
+## What was run
+
+hu_tap, drawn on this template, is clean in signoff's `drc` (the kit's KLayout deck with its
+extra rules, laid between two hu_tap cells) and `abutment` (every pair and flip): see
+`reports/review.md` for the runs.
