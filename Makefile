@@ -15,7 +15,7 @@ BUILT_LEFS := $(CELLS:%=build/views/lef/%.lef) build/views/lef/huvox_site.lef
 GENERATOR := tech/rules.py tech/template.py huvox/stick.py huvox/draw.py
 TIMED = mkdir -p build/budget && /usr/bin/time -f %e -o build/budget/$(1).s
 
-.PHONY: all venv gds views-built views test pytest signoff budget clean
+.PHONY: all venv gds views-built views test pytest probe signoff budget clean
 .DELETE_ON_ERROR:
 
 all: views-built signoff
@@ -53,7 +53,12 @@ views: views-built
 	cp $(BUILT_NETLISTS) netlist/
 	cp $(BUILT_LEFS) lef/
 
-test: views-built pytest signoff
+test: views-built pytest probe signoff
+
+# The row template's edges on the kit's deck: probe cells with devices at each band's full
+# width, laid alone and abutted in every flip with hu_tap (tech/README.md, "What was run").
+probe: .venv/stamp .venv-hdl21/stamp
+	$(call TIMED,probe) bash tests/cases/template/run_probe.sh
 
 pytest: .venv/stamp .venv-hdl21/stamp
 	$(call TIMED,pytest) $(PY) -m pytest -q tests

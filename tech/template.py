@@ -81,8 +81,9 @@ class Template:
     hv_pmos_lv_band: Span
     lv_nmos_p_band: Span
     hv_nmos_p_band: Span
-    # ThickGateOx columns: the highest top in the lv band
+    # ThickGateOx columns: the highest top in the lv band, and the least distance to a side edge
     tgo_column_top_lv: int
+    tgo_column_side: int
     # ptap1 columns, centred on both side edges of the p band
     ptap_half_width: int
     ptap: Span
@@ -178,8 +179,13 @@ def template(rules=None, plan=None):
     _at_least("the lv pSD band to the p band's lv NMOS gates", psd_lv.lo - lv_nmos.hi, r("pSD_j"), ["pSD_j", "pSD_i"])
     _at_least("the lv pSD band to the p band's hv NMOS gates", psd_lv.lo - hv_nmos.hi, r("pSD_j1"), ["pSD_j1", "pSD_i"])
 
-    # hv PMOS in the lv band sit under a ThickGateOx column, which stops TGO.b below the VDDL tie.
-    tgo_column_top_lv = lv_ntap.lo - r("TGO_b")
+    # hv PMOS in the lv band sit under a ThickGateOx column, which stops TGO.b below the VDDL tie and
+    # half of TGO.e below the top edge, so that the mirrored row's column keeps TGO.e from it.
+    half_tgo_e = -(-r("TGO_e") // 10) * 5        # half of TGO.e, rounded up to the 5 nm grid
+    tgo_column_top_lv = min(lv_ntap.lo - r("TGO_b"), height - half_tgo_e)
+    # A ThickGateOx column keeps half of TGO.e from each side edge (an abutted cell's column may
+    # stand as near on the other side), and TGO.b from the ptap1 column's Activ on the edge.
+    tgo_column_side = max(half_tgo_e, tap // 2 + r("TGO_b"))
     hv_pmos_lv = Span(p_band.hi + r("NW_c1"), min(tgo_column_top_lv - r("TGO_c"), psd_lv.hi - r("pSD_i1")))
 
     # ptap1 columns: pSD.c1 around them, pSD.b from the lv pSD band, and contacts Cnt.c inside.
@@ -205,6 +211,7 @@ def template(rules=None, plan=None):
         tgo_hv=tgo_hv, tgo_hv_side=tgo_hv_side, psd_hv=psd_hv, psd_lv=psd_lv,
         hv_pmos_hv_band=hv_pmos_hv_band, lv_pmos_lv_band=lv_pmos, hv_pmos_lv_band=hv_pmos_lv,
         lv_nmos_p_band=lv_nmos, hv_nmos_p_band=hv_nmos, tgo_column_top_lv=tgo_column_top_lv,
+        tgo_column_side=tgo_column_side,
         ptap_half_width=half, ptap=ptap, ptap_psd_half_width=half + r("pSD_c1"), ptap_psd=Span(ptap_psd_lo, ptap_psd_hi),
         ptap_cont=ptap_cont, ptap_m1=ptap_m1,
         ptap_to_nmos_activ=half + r("pSD_c1") + r("pSD_d"),

@@ -1,0 +1,423 @@
+"""Draw a huvox cell from its stick diagram with klayout.db, on the row template.
+
+    python -m huvox.draw CELL [--cells DIR] [--out build/gds/CELL.gds]
+
+The drawer places the template's shapes (rails, the VDDH track, the ntap1 strips under the
+VDDL rail and the VDDH track, both NWells, the hv band's ThickGateOx and pSD, the lv band's
+pSD, the ptap1 columns at both side edges of the p band, the boundary), then the stick's
+devices (Activ, gates, contacts, a ThickGateOx column over every thick device outside the hv
+band), poly contacts, Metal1 wires and pins, and the Metal2 VSS jumpers. It labels every
+port on Metal1 in the top cell. Layer numbers come from the kit's layer names; lengths from
+the kit's rules through tech/template.py. The same inputs give the same bytes.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from huvox.stick import BANDS, SUPPLIES, StickError, parse
+from tech.rules import RuleError, derived, load_layers, load_rules
+from tech.template import TemplateError, template
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class DrawError(Exception):
+    pass
+
+
+def nm(um):
+    return round(um * 1000)
+
+
+class Cell:
+    """Shapes by kit layer name, in nm."""
+
+    def __init__(self, name):
+        self.name, self.shapes, self.labels = name, {}, []
+
+    def add(self, layer, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise DrawError(f"{self.name}: an empty {layer} box ({x0}, {y0}, {x1}, {y1})")
+        self.shapes.setdefault(layer, []).append(db.Box(x0, y0, x1, y1))
+
+    def label(self, text, x, y, layer="Metal1"):
+        self.labels.append((layer, text, x, y))
+
+
+class Drawer:
+    def __init__(self, stick, rules=None, layers=None, tmpl=None):
+        self.stick = stick
+        self.rules = rules or load_rules()
+        self.layers = layers or load_layers()
+        self.t = tmpl or template(self.rules)
+        self.r = self.rules.nm
+        self.d = derived(self.rules)
+        self.cell = Cell(stick.name)
+
+    # --- placement -------------------------------------------------------------------------
+
+    def _fail(self, line, reason):
+        raise DrawError(f"{self.stick.path}:{line}: {reason}")
+
+    def place_columns(self):
+        """x spans of the columns, and the cell's width in nm.
+
+        Also sets self.contact_x: the x of the contacts' centre line in each contacted diff
+        column, which lies `lead` (Cnt.f beside a gate, Cnt.c at an Activ end) from the
+        column's left side and so is the span's middle only when both sides are alike.
+        A ThickGateOx column keeps `_tgo_side_clearance()` from both side edges: the columns
+        are moved right, and the cell widened, until every thick run's column does."""
+        r, t, columns = self.r, self.t, self.stick.columns
+        spans, x = [], 0
+        self.contact_x = {}
+        for n, column in enumerate(columns):
+            before = columns[n - 1] if n else None
+            after = columns[n + 1] if n + 1 < len(columns) else None
+            if column.kind == "diff":
+                uncontacted = all(net in (None, "~") for net in column.nets)
+                if uncontacted:
+                    thick = any(self._oxide(c) == "hv" for c in (before, after) if c)
+                    width = r("Gat_b1") if thick else r("Gat_b")
+                    if not before:
+                        x = t.ptap_to_nmos_activ
+                else:
+                    lead = r("Cnt_f") if before and before.kind == "gate" else r("Cnt_c")
+                    tail = r("Cnt_f") if after and after.kind == "gate" else r("Cnt_c")
+                    if not before:
+                        x = t.ptap_to_nmos_activ
+                    width = lead + r("Cnt_a") + tail
+                    self.contact_x[n] = x + lead + r("Cnt_a") // 2
+                spans.append((x, x + width))
+            else:
+                lengths = {nm(self.stick.devices[name].l) for name in column.devices if name}
+                if len(lengths) > 1:
+                    self._fail(column.line, "the devices of one gate column have different gate lengths")
+                if not before or before.kind != "diff" or not after or after.kind != "diff":
+                    self._fail(column.line, "a gate column needs a diff column on each side")
+                width = lengths.pop()
+                spans.append((x, x + width))
+            x = spans[-1][1]
+        need = x + (self.t.ptap_to_nmos_activ if columns else 0)
+        # Thick runs outside the hv band carry a ThickGateOx column (_tgo_column), which keeps its
+        # clearance from both side edges.
+        margin, clear = self._tgo_margin(), self._tgo_side_clearance()
+        thick = [(spans[run[0]][0] - margin, spans[run[-1]][1] + margin) for _, run in self._thick_runs()]
+        shift = max([0] + [clear - lo for lo, _ in thick])
+        if shift:
+            spans = [(lo + shift, hi + shift) for lo, hi in spans]
+            self.contact_x = {n: x + shift for n, x in self.contact_x.items()}
+            need += shift
+        need = max([need] + [hi + shift + clear for _, hi in thick])
+        site = self.t.site_width
+        width = -(-max(need, site) // site) * site
+        if self.stick.width:
+            if self.stick.width * site < need:
+                raise DrawError(f"{self.stick.path}: width {self.stick.width} sites is less than the columns need "
+                                f"({need / 1000:.3f} um)")
+            width = self.stick.width * site
+        return spans, width
+
+    def _runs(self, b):
+        """The Activ runs of band b, each a list of column indices: a diff column, then (gate, diff) pairs."""
+        columns, n = self.stick.columns, 0
+        while n < len(columns):
+            if columns[n].kind != "diff" or columns[n].nets[b] is None:
+                n += 1
+                continue
+            run = [n]
+            while run[-1] + 2 < len(columns) and columns[run[-1] + 1].kind == "gate" and columns[run[-1] + 1].devices[b] \
+                    and columns[run[-1] + 2].nets[b] is not None:
+                run += [run[-1] + 1, run[-1] + 2]
+            n = run[-1] + 1
+            yield run
+
+    def _thick_runs(self):
+        """(band, run) of every run of thick devices outside the hv band: each gets a ThickGateOx column."""
+        columns = self.stick.columns
+        for b, band in enumerate(BANDS):
+            if band == "hv":
+                continue
+            for run in self._runs(b):
+                names = [columns[i].devices[b] for i in run if columns[i].kind == "gate"]
+                if names and self.stick.devices[names[0]].oxide == "hv":
+                    yield band, run
+
+    def _tgo_margin(self):
+        """How far a ThickGateOx column runs past its devices' Activ: TGO.a (over Activ), TGO.c (over a gate)."""
+        return max(self.r("TGO_a"), self.r("TGO_c"))
+
+    def _tgo_side_clearance(self):
+        """The least distance from a ThickGateOx column to a side edge (the template's, from TGO.e and TGO.b)."""
+        return self.t.tgo_column_side
+
+    def _oxide(self, column):
+        if column.kind != "gate":
+            return None
+        return next(self.stick.devices[name].oxide for name in column.devices if name)
+
+    # --- drawing ---------------------------------------------------------------------------
+
+    def draw(self):
+        self.spans, self.width = self.place_columns()
+        if self.width > 15000:
+            raise DrawError(f"{self.stick.path}: cells wider than 15 um need inner ptap1 columns, which the drawer does not draw yet")
+        self.template_shapes()
+        self.devices()
+        self.poly_contacts()
+        self.jumpers()
+        self.wires()
+        self.labels()
+        return self.cell
+
+    def template_shapes(self):
+        c, t, r, w = self.cell, self.t, self.r, self.width
+        c.add("Metal1", 0, t.vss_rail.lo, w, t.vss_rail.hi)
+        c.add("Metal1", 0, t.vddl_rail.lo, w, t.vddl_rail.hi)
+        c.add("Metal1", 0, t.vddh_track.lo, w, t.vddh_track.hi)
+        for tap, cont in ((t.hv_ntap, t.hv_ntap_cont), (t.lv_ntap, t.lv_ntap_cont)):
+            c.add("Activ", 0, tap.lo, w, tap.hi)
+            for n in range(w // t.site_width):
+                x = t.m2_x(n)
+                c.add("Cont", x - r("Cnt_a") // 2, cont.lo, x + r("Cnt_a") // 2, cont.hi)
+        c.add("NWell", -t.nwell_hv_side, t.nwell_hv.lo, w + t.nwell_hv_side, t.nwell_hv.hi)
+        c.add("NWell", -t.nwell_lv_side, t.nwell_lv.lo, w + t.nwell_lv_side, t.nwell_lv.hi)
+        c.add("ThickGateOx", -t.tgo_hv_side, t.tgo_hv.lo, w + t.tgo_hv_side, t.tgo_hv.hi)
+        c.add("pSD", 0, t.psd_hv.lo, w, t.psd_hv.hi)
+        c.add("pSD", 0, t.psd_lv.lo, w, t.psd_lv.hi)
+        half, ph, cont = t.ptap_half_width, t.ptap_psd_half_width, r("Cnt_a")
+        for x in (0, w):
+            c.add("Activ", x - half, t.ptap.lo, x + half, t.ptap.hi)
+            c.add("pSD", x - ph, t.ptap_psd.lo, x + ph, t.ptap_psd.hi)
+            for y in t.ptap_cont:
+                c.add("Cont", x - cont // 2, y, x + cont // 2, y + cont)
+            c.add("Metal1", x - cont // 2, t.ptap_m1.lo, x + cont // 2, t.ptap_m1.hi)
+        c.shapes.setdefault("prBoundary.boundary", []).append(db.Box(0, 0, w, t.height))
+
+    def _activ_y(self, band, oxide, width):
+        t = self.t
+        if band == "lv":
+            span = t.lv_pmos_lv_band if oxide == "lv" else t.hv_pmos_lv_band
+            return span.lo, span.lo + width, span
+        if band == "p":
+            if oxide == "lv":
+                return t.lv_nmos_p_band.hi - width, t.lv_nmos_p_band.hi, t.lv_nmos_p_band
+            return t.hv_nmos_p_band.lo, t.hv_nmos_p_band.lo + width, t.hv_nmos_p_band
+        return t.hv_pmos_hv_band.hi - width, t.hv_pmos_hv_band.hi, t.hv_pmos_hv_band
+
+    def devices(self):
+        c, r, columns = self.cell, self.r, self.stick.columns
+        self.gate_y = {}
+        for b, band in enumerate(BANDS):
+            for run in self._runs(b):
+                gates = [columns[i].devices[b] for i in run if columns[i].kind == "gate"]
+                if not gates:
+                    if columns[run[0]].nets[b] != "~":
+                        self._fail(columns[run[0]].line, f"a diff column in the {band} band with no gate beside it")
+                    continue
+                devices = [self.stick.devices[name] for name in gates]
+                widths = {nm(one.w) for one in devices}
+                if len(widths) > 1:
+                    self._fail(columns[run[0]].line, f"the devices {', '.join(sorted(set(gates)))} share one Activ in the {band} band "
+                               "but have different widths")
+                oxide = devices[0].oxide
+                lo, hi, room = self._activ_y(band, oxide, widths.pop())
+                if lo < room.lo or hi > room.hi:
+                    self._fail(columns[run[1]].line, f"{gates[0]} is {(hi - lo) / 1000:.3f} um wide; the {band} band holds "
+                               f"{oxide} devices up to {room.size / 1000:.3f} um")
+                x0, x1 = self.spans[run[0]][0], self.spans[run[-1]][1]
+                if columns[run[0]].nets[b] == "~" or columns[run[-1]].nets[b] == "~":
+                    self._fail(columns[run[0]].line, f"an Activ in the {band} band ends on an uncontacted column")
+                c.add("Activ", x0, lo, x1, hi)
+                for i in run:
+                    if columns[i].kind == "gate":
+                        self.gate_y.setdefault(i, []).append((lo, hi))
+                    elif columns[i].nets[b] not in (None, "~"):
+                        self._contacts(i, band, columns[i].nets[b], lo, hi)
+                if oxide == "hv" and band != "hv":
+                    self._tgo_column(band, x0, x1, hi)
+        for i, column in enumerate(columns):
+            if column.kind == "gate":
+                ys = self.gate_y.get(i)
+                if not ys:
+                    self._fail(column.line, "a gate column whose devices lie on no Activ")
+                lo = min(y for y, _ in ys) - r("Gat_c")
+                hi = max(y for _, y in ys) + r("Gat_c")
+                self.poly_span = getattr(self, "poly_span", {})
+                self.poly_span[i] = [lo, hi]
+
+    def _contacts(self, i, band, net, lo, hi):
+        c, r, t = self.cell, self.r, self.t
+        x = self.contact_x[i]
+        cont, space = r("Cnt_a"), r("Cnt_b")
+        room = hi - lo - 2 * r("Cnt_c")
+        count = (room + space) // (cont + space)
+        if count < 1:
+            self._fail(self.stick.columns[i].line, f"the Activ in the {band} band is too narrow for a contact")
+        used = count * cont + (count - 1) * space
+        first = lo + r("Cnt_c") + (room - used) // 2 // 5 * 5
+        for n in range(count):
+            y = first + n * (cont + space)
+            c.add("Cont", x - cont // 2, y, x + cont // 2, y + cont)
+        m1_lo, m1_hi = first - r("M1_c1"), first + used + r("M1_c1")
+        if band == "lv" and net == "VDDL":
+            m1_hi = t.vddl_rail.lo + r("M1_a")
+        if band == "hv" and net == "VDDH":
+            m1_lo = t.vddh_track.hi - r("M1_a")
+        c.add("Metal1", x - cont // 2, m1_lo, x + cont // 2, m1_hi)
+
+    def _tgo_column(self, band, x0, x1, top):
+        t, r = self.t, self.r
+        margin = self._tgo_margin()
+        high = top + margin
+        if band == "lv" and high > t.tgo_column_top_lv:
+            high = t.tgo_column_top_lv
+        self.cell.add("ThickGateOx", x0 - margin, t.tgo_hv.hi - r("TGO_f"), x1 + margin, high)
+
+    def poly_contacts(self):
+        c, r = self.cell, self.r
+        pad = r("Cnt_a") + 2 * r("Cnt_d")
+        for column, track, line in self.stick.poly_contacts:
+            i = column - 1
+            y = self.t.track_y(track)
+            x = (self.spans[i][0] + self.spans[i][1]) // 2
+            c.add("GatPoly", x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
+            c.add("Cont", x - r("Cnt_a") // 2, y - r("Cnt_a") // 2, x + r("Cnt_a") // 2, y + r("Cnt_a") // 2)
+            c.add("Metal1", x - r("Cnt_a") // 2 - r("M1_c1"), y - r("Cnt_a") // 2, x + r("Cnt_a") // 2 + r("M1_c1"), y + r("Cnt_a") // 2)
+            span = self.poly_span[i]
+            span[0], span[1] = min(span[0], y - pad // 2), max(span[1], y + pad // 2)
+        for i, (lo, hi) in sorted(getattr(self, "poly_span", {}).items()):
+            c.add("GatPoly", self.spans[i][0], lo, self.spans[i][1], hi)
+
+    def jumpers(self):
+        c, r, d, t = self.cell, self.r, self.d, self.t
+        via = r("V1_a")
+        for track, k, line in self.stick.jumpers:
+            x = t.m2_x(track)
+            if not 0 < x < self.width:
+                self._fail(line, f"Metal2 track {track} is outside the cell")
+            y = t.track_y(k)
+            if not t.p_band.lo <= y <= t.p_band.hi:
+                self._fail(line, f"the VSS jumper must land in the p band; track {k} is outside it")
+            half = d["m2_on_via1"] // 2
+            c.add("Metal2", x - half, -via // 2 - d["m2_endcap_via1"], x + half, y + via // 2 + d["m2_endcap_via1"])
+            for yy in (0, y):
+                c.add("Via1", x - via // 2, yy - via // 2, x + via // 2, yy + via // 2)
+            c.add("Metal1", x - via // 2 - r("V1_c1"), y - d["m1_on_via1"] // 2, x + via // 2 + r("V1_c1"), y + d["m1_on_via1"] // 2)
+            self.vss_jumper = True
+
+    def _x(self, word):
+        if word == "L":
+            return 0
+        if word == "R":
+            return self.width
+        if word[0] == "t":
+            return self.t.m2_x(int(word[1:]))
+        i = int(word[1:]) - 1
+        if i in self.contact_x:  # a contacted diff column: its contacts' centre line
+            return self.contact_x[i]
+        lo, hi = self.spans[i]
+        return (lo + hi) // 2 - ((lo + hi) // 2 % 5)
+
+    def wires(self):
+        half = self.d["m1_on_via1"] // 2
+        self.pin_boxes = {}
+        for wire in self.stick.wires:
+            x0, x1 = sorted(self._x(word) for word in wire.x)
+            y0, y1 = self.t.track_y(wire.k[0]), self.t.track_y(wire.k[1])
+            # A pin's ends reach a Via1 with its Metal1 end-cap on the Metal2 track they name.
+            end = self.r("V1_a") // 2 + self.r("V1_c1") if wire.pin else half
+            left = x0 if wire.x[0] in ("L", "R") and x0 == 0 else x0 - end
+            right = x1 if x1 == self.width and "R" in wire.x else x1 + end
+            box = (left, y0 - half, right, y1 + half)
+            if left < 0 or right > self.width:
+                self._fail(wire.line, f"the {wire.net} wire runs past the cell's side")
+            self.cell.add("Metal1", *box)
+            if wire.pin:
+                if not all(self.t.pin_tracks[0] <= k <= self.t.pin_tracks[1] for k in wire.k):
+                    self._fail(wire.line, f"the pin {wire.net} is off the pin tracks {self.t.pin_tracks[0]} to {self.t.pin_tracks[1]}")
+                self.cell.shapes.setdefault("Metal1.pin", []).append(db.Box(*box))
+                self.pin_boxes[wire.net] = box
+                reach = self.reachable(box)
+                if reach < 2:
+                    self._fail(wire.line, f"the pin {wire.net} is reachable from {reach} Metal2 track(s); it needs two")
+
+    def reachable(self, box):
+        """Metal2 tracks on which a Via1 fits inside the pin with its Metal1 end-cap."""
+        r, t = self.r, self.t
+        via, cap = r("V1_a") // 2, r("V1_c1")
+        if box[3] - box[1] < r("V1_a") + 2 * r("V1_c"):
+            return 0
+        return sum(1 for n in range(self.width // t.site_width)
+                   if box[0] <= t.m2_x(n) - via - cap and t.m2_x(n) + via + cap <= box[2])
+
+    def labels(self):
+        t, w = self.t, self.width
+        self.cell.label("VSS", w // 2, 0)
+        self.cell.label("VDDL", w // 2, t.height)
+        self.cell.label("VDDH", w // 2, (t.vddh_track.lo + t.vddh_track.hi) // 2)
+        for net, box in sorted(self.pin_boxes.items()):
+            self.cell.label(net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+        if any(word == "VSS" for column in self.stick.columns for word in column.nets[1:2]) and not getattr(self, "vss_jumper", False):
+            raise DrawError(f"{self.stick.path}: VSS is used in the p band but no jumper brings it there")
+
+
+def to_layout(cell, layers):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell.name)
+    for name in sorted(cell.shapes):
+        layer, _, purpose = name.partition(".")
+        index = layout.layer(*layers.get(layer, purpose or "drawing"))
+        region = db.Region(cell.shapes[name])
+        region.merge()
+        for polygon in sorted(region.each(), key=lambda one: (one.bbox().left, one.bbox().bottom, str(one))):
+            top.shapes(index).insert(polygon)
+    for layer, text, x, y in sorted(cell.labels):
+        top.shapes(layout.layer(*layers.get(layer, "text"))).insert(db.Text(text, x, y))
+    return layout
+
+
+def write_gds(layout, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+    return path
+
+
+def build(name, cells_dir=None, out=None):
+    cells_dir = Path(cells_dir) if cells_dir else ROOT / "cells"
+    folder = cells_dir / name
+    if not folder.is_dir():
+        raise DrawError(f"no cell folder {folder}")
+    stick = parse(folder / "layout.stick")
+    if stick.name != name:
+        raise DrawError(f"{folder / 'layout.stick'} draws {stick.name}, not {name}")
+    layers = load_layers()
+    drawer = Drawer(stick, layers=layers)
+    layout = to_layout(drawer.draw(), layers)
+    return write_gds(layout, out or ROOT / "build" / "gds" / f"{name}.gds"), drawer
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m huvox.draw")
+    parser.add_argument("cell")
+    parser.add_argument("--cells", help="folder of cell folders (default: cells/)")
+    parser.add_argument("--out", help="GDS path (default: build/gds/CELL.gds)")
+    args = parser.parse_args(argv)
+    try:
+        path, drawer = build(args.cell, args.cells, args.out)
+    except (StickError, DrawError, TemplateError, RuleError) as error:
+        print(f"draw: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path} ({drawer.width / 1000:g} x {drawer.t.height / 1000:g} um)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+"""Template probe t_hv: A (VDDH) -> X -> Y (VDDL), two thick inverters.
+
+The first inverter runs from VDDH: its hv PMOS MPH sits in the hv band, its hv NMOS MNH in
+the p band. The second runs from VDDL: its hv PMOS MPL sits in the lv band under a
+ThickGateOx column, its hv NMOS MNL in the p band. Each device is at its band's full width;
+the sizes come from sizes.toml beside this file, which the stick reads too.
+"""
+
+import tomllib
+from pathlib import Path
+
+import hdl21 as h
+from hdl21.prefix import u
+from ihp_hdl21.primitives import HV_NMOS, HV_PMOS, IhpMosHvParams
+
+SIZES = tomllib.loads((Path(__file__).parent / "sizes.toml").read_text())
+
+
+def params(name):
+    size = SIZES[name]
+    return IhpMosHvParams(w=size["w"] * u, l=size["l"] * u, ng=size.get("nf", 1))
+
+
+@h.module
+class t_hv:
+    A = h.Input()
+    Y = h.Output()
+    VDDL, VDDH, VSS = h.Inouts(3)
+    X = h.Signal()
+    MPH = HV_PMOS(params("MPH"))(d=X, g=A, s=VDDH, b=VDDH)
+    MNH = HV_NMOS(params("MNH"))(d=X, g=A, s=VSS, b=VSS)
+    MPL = HV_PMOS(params("MPL"))(d=Y, g=X, s=VDDL, b=VDDL)
+    MNL = HV_NMOS(params("MNL"))(d=Y, g=X, s=VSS, b=VSS)

@@ -34,8 +34,9 @@ All values are in um, y from the cell's bottom edge. The bands, bottom to top: t
 | nwell_lv | 4.320 .. 6.690 | from the p band to NW.e past the VDDL tie (0.39 past the top edge) |
 | nwell_lv_side | 0.240 | past each side edge: NW.e around the full-width VDDL tie |
 | lv_pmos_lv_band | 4.630 .. 5.820 | NW.c above the p band to pSD.i + pSD.d1 below the VDDL tie: 1.19 um |
-| hv_pmos_lv_band | 4.940 .. 5.540 | NW.c1 above the p band to TGO.c below the column's top: 0.60 um |
-| tgo_column_top_lv | 5.880 | a ThickGateOx column in the lv band stops TGO.b below the VDDL tie |
+| hv_pmos_lv_band | 4.940 .. 5.530 | NW.c1 above the p band to TGO.c below the column's top: 0.59 um |
+| tgo_column_top_lv | 5.870 | a ThickGateOx column in the lv band stops TGO.b below the VDDL tie and half of TGO.e below the top edge, so the mirrored row's column keeps TGO.e (the probe cell t_hv failed TGO.e in abutment at 5.88) |
+| tgo_column_side | 0.430 | a ThickGateOx column keeps half of TGO.e from each side edge, and at least TGO.b from the ptap1 column's Activ |
 | tgo_hv | -0.310 .. 2.490 | TGO.d below the thin NMOS gates (2.83) and TGO.b below the ptap1 columns (2.76); at least TGO.c above the hv PMOS gates |
 | tgo_hv_side | 0.270 | past each side edge: TGO.a around the VDDH tie |
 | psd_hv | 0.810 .. 2.300 | pSD.d1 above the VDDH tie to pSD.i1 above the hv PMOS gates |
@@ -69,8 +70,27 @@ the same place. Everything else a cell draws keeps inside its outline. The VSS r
 the hv band's NWell (VDDH); VSS reaches the p band on a Metal2 jumper that crosses the VDDH
 track (architecture, section 3). DigiBnd is not drawn (R10).
 
+## Pin tracks over the p band
+
+Signal pins lie on Metal1 tracks 6 to 9 (2.73 to 3.99), which cross the p band, and a pin
+needs a Metal1 span that two Metal2 tracks reach. The probe cells showed what that costs:
+over a full-width lv NMOS (1.18 um) the diffusion contacts' Metal1 blocks every pin track
+(track 6 comes free at 1.05 um or less; track 9 is never free over an lv NMOS, whose Activ
+top is at 4.01); over a full-width hv NMOS (0.56 um) tracks 6 and 9 are free. Near a side
+edge the ptap1 column's Metal1 (2.905 to 3.845) keeps pins from Metal2 tracks 0 and n-1. A
+cell puts its pins beside its devices, or narrows its NMOS; whether the pin tracks move is
+for the first logic cells to settle.
+
 ## What was run
 
-hu_tap, drawn on this template, is clean in signoff's `drc` (the kit's KLayout deck with its
-extra rules, laid between two hu_tap cells) and `abutment` (every pair and flip): see
-`reports/review.md` for the runs.
+- hu_tap, drawn on this template, is clean in signoff's `drc` (the kit's KLayout deck with its
+  extra rules, laid between two hu_tap cells) and `abutment` (every pair and flip), in
+  `signoff run signoff/huvox.toml`.
+- Two probe cells with devices at each band's full capacity, `tests/cases/template/t_lv`
+  (lv PMOS 1.19 um, lv NMOS 1.18 um) and `t_hv` (hv PMOS 0.69 um in the hv band, two hv NMOS
+  0.56 um under ThickGateOx columns, hv PMOS 0.59 um in the lv band), are clean in `drc` and
+  `abutment` (with hu_tap, every flip) and match in `lvs`, by
+  `bash tests/cases/template/run_probe.sh` (which runs `signoff run
+  tests/cases/template/probe.toml --only drc,abutment,lvs,pex,lef`). That run found the lv
+  band's ThickGateOx column top too near the top edge (TGO.e across the mirrored rows) and
+  the columns too near the side edges; both limits are now template values above.

@@ -1,0 +1,28 @@
+# huvox review table
+
+Each finding of the plan's design review (huvox design review, R1 to R12), the test or run
+that shows it, and its state. "Open" means the part it concerns is not built yet; its rows
+stand in `signoff/pending`. The second review's cases are in the huvox design review's
+second-review page (doc, cases 1 to 3) and at the end of this table.
+
+| id | finding | test or run that shows it | state |
+|----|---------|---------------------------|-------|
+| R1 | down-path PMOS between VOUT and VDDL | `ulc_levels`, `ulc_td45` in both modes at tt and ss (benches come with hu_ulc_1). The second review's case 1 ran the plan's pass-switch path: a thick pull-up in the VDDH NWell never brought VOUT back up, one in an NWell at VDDL did | open: hu_ulc_1 not built; rows pending |
+| R2 | both drivers on during a select change | `ulc_overlap`, `ulc_stress` over the 12 ordered select changes (benches come with hu_ulc_1); case 2 adds a VDDH-first supply ramp | open: rows pending |
+| R3 | planted faults aimed at checks that cannot see them | `faults` check: s0_s1_swap against `spec:ulc_levels`, cut_cross_coupled against `spec:lsup_static`, one entry per target | open: the faults come with hu_lsup_1 (issues 3, 4) and hu_ulc_1; `brief:fault:*` rows pending |
+| R4 | block PDN on Metal2 shorts the cells' VSS jumpers | hu_tap keeps Metal2 tracks 1 to 3 free of metal (its only Metal2 is the VSS jumper on track 0): `tests/test_draw.py::test_hu_tap_carries_the_template` counts one Metal2 shape; `routed` DRC and LVS come with the block | partly shown: hu_tap built; block pending (`huvox:routed`) |
+| R5 | device-power cross-check off by C V^2 f | the ranking's cross-check test (comes with the study) | open: `brief:study:ranking` pending |
+| R6 | `[[rebuilt]]` against views written over the committed ones | `make` writes netlists and LEF to build/views/ and never over netlist/ or lef/; `signoff run signoff/huvox.toml --only rebuilt` passed on lef/hu_tap.lef, lef/huvox_site.lef, netlist/hu_tap.spice (3 of 3). One run with lef/hu_tap.lef edited outside its generator (a sed command moved the VDDH rectangle's top from 0.780 to 0.770) failed: "lef/hu_tap.lef: differs from build/views/lef/hu_tap.lef"; the file was then restored and the check passed again. Verilog's delays from the committed Liberty come with issue 4 | shown for LEF and netlists; Verilog open |
+| R7 | ThickGateOx islands break TGO.e | `tech/template.py` draws the hv band's ThickGateOx as one full-width band and the drawer raises every ThickGateOx column from inside it (TGO.f below the band's top), so no island is drawn; TGO.b/TGO.c/TGO.d set the band's top edge (`tests/test_template.py`) | see the probe-cell run below |
+| R8 | overvoltage limit equal to the ff supply | the overvoltage check's tests (1.33 V fails, 1.31 V passes, settled against spike) | open: comes with issue 4 (`brief:check:overvoltage`) |
+| R9 | ULC characterisation over its CI share | measured characterisation time on a clean clone | open: comes with the characteriser |
+| R10 | hv band and a 0.9 um hv PMOS | the template computes the hv band's PMOS finger from pSD.d1, pSD.i1 and NW.c1: exactly 0.69 um (`tests/test_template.py::test_edges_by_hand`); the band split is kept, since moving the p band only trades width between the two NWell bands (tech/README.md, "The band split") | shown in the template; DRC on a 0.69 um device: see the probe-cell run below |
+| R11 | hv NWell cut at the cell edge fails NW.e1 alone | the template runs both NWells and the hv band's ThickGateOx 0.31 um past the bottom edge (and the lv NWell 0.39 um past the top edge, for NW.e); `signoff run ... --only drc` on hu_tap laid alone between two hu_tap cells: no violation; `tests/test_template.py::test_lone_cell_well_past_the_bottom_edge` fails an overhang 5 nm short of NW.e1 | shown on hu_tap |
+| R12 | does a layout-only hv->lv patch still extract? | the `faults` check with hv_to_lv_lvs and hv_to_lv_stress (come with hu_ulc_1) | open |
+
+## Runs
+
+- `signoff run signoff/huvox.toml` (whole) on the first commit's tree plus the pending list of
+  this issue: hu_tap passed `drc` (no violation), `abutment` (3 side-by-side junctions in 4
+  rows, every flip), `lvs` (0 devices and 3 ports match; port order as the LEF's pins), `pex`,
+  `lef` (size, pins, cover) and `rebuilt`; `original` does not compare cells with no device.
