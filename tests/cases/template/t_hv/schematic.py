@@ -6,19 +6,16 @@ ThickGateOx column, its hv NMOS MNL in the p band. Each device is at its band's 
 the sizes come from sizes.toml beside this file, which the stick reads too.
 """
 
-import tomllib
-from pathlib import Path
-
 import hdl21 as h
-from hdl21.prefix import u
-from ihp_hdl21.primitives import HV_NMOS, HV_PMOS, IhpMosHvParams
+from ihp_hdl21.primitives import HV_NMOS, HV_PMOS
 
-SIZES = tomllib.loads((Path(__file__).parent / "sizes.toml").read_text())
+from huvox import sizes
+
+SIZES = sizes.read(__file__)
 
 
 def params(name):
-    size = SIZES[name]
-    return IhpMosHvParams(w=size["w"] * u, l=size["l"] * u, ng=size.get("nf", 1))
+    return sizes.params(SIZES, name, thick=True)
 
 
 @h.module

@@ -3,19 +3,16 @@
 The sizes come from sizes.toml beside this file, which the stick reads too.
 """
 
-import tomllib
-from pathlib import Path
-
 import hdl21 as h
-from hdl21.prefix import u
-from ihp_hdl21.primitives import LV_NMOS, LV_PMOS, IhpMosParams
+from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 
-SIZES = tomllib.loads((Path(__file__).parent / "sizes.toml").read_text())
+from huvox import sizes
+
+SIZES = sizes.read(__file__)
 
 
 def params(name):
-    size = SIZES[name]
-    return IhpMosParams(w=size["w"] * u, l=size["l"] * u, ng=size.get("nf", 1))
+    return sizes.params(SIZES, name, thick=False)
 
 
 @h.module

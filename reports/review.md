@@ -13,14 +13,25 @@ second-review page (doc, cases 1 to 3) and at the end of this table.
 | R4 | block PDN on Metal2 shorts the cells' VSS jumpers | hu_tap keeps Metal2 tracks 1 to 3 free of metal (its only Metal2 is the VSS jumper on track 0): `tests/test_draw.py::test_hu_tap_carries_the_template` counts one Metal2 shape; `routed` DRC and LVS come with the block | partly shown: hu_tap built; block pending (`huvox:routed`) |
 | R5 | device-power cross-check off by C V^2 f | the ranking's cross-check test (comes with the study) | open: `brief:study:ranking` pending |
 | R6 | `[[rebuilt]]` against views written over the committed ones | `make` writes netlists and LEF to build/views/ and never over netlist/ or lef/; `signoff run signoff/huvox.toml --only rebuilt` passed on lef/hu_tap.lef, lef/huvox_site.lef, netlist/hu_tap.spice (3 of 3). One run with lef/hu_tap.lef edited outside its generator (a sed command moved the VDDH rectangle's top from 0.780 to 0.770) failed: "lef/hu_tap.lef: differs from build/views/lef/hu_tap.lef"; the file was then restored and the check passed again. Verilog's delays from the committed Liberty come with issue 4 | shown for LEF and netlists; Verilog open |
-| R7 | ThickGateOx islands break TGO.e | `tech/template.py` draws the hv band's ThickGateOx as one full-width band and the drawer raises every ThickGateOx column from inside it (TGO.f below the band's top), so no island is drawn; TGO.b/TGO.c/TGO.d set the band's top edge (`tests/test_template.py`) | see the probe-cell run below |
+| R7 | ThickGateOx islands break TGO.e | `tech/template.py` draws the hv band's ThickGateOx as one full-width band and the drawer raises every ThickGateOx column from inside it (TGO.f below the band's top), so no island is drawn; TGO.b/TGO.c/TGO.d set the band's top edge (`tests/test_template.py`) | shown on the probe cells (run below): a 0.56 um hv NMOS under a column in the p band and a 0.59 um hv PMOS under a column in the lv band are clean, alone and abutted in every flip; the run found two limits the plan had not (the lv column's top half of TGO.e below the top edge, and half of TGO.e from the side edges), now template values |
 | R8 | overvoltage limit equal to the ff supply | the overvoltage check's tests (1.33 V fails, 1.31 V passes, settled against spike) | open: comes with issue 4 (`brief:check:overvoltage`) |
 | R9 | ULC characterisation over its CI share | measured characterisation time on a clean clone | open: comes with the characteriser |
-| R10 | hv band and a 0.9 um hv PMOS | the template computes the hv band's PMOS finger from pSD.d1, pSD.i1 and NW.c1: exactly 0.69 um (`tests/test_template.py::test_edges_by_hand`); the band split is kept, since moving the p band only trades width between the two NWell bands (tech/README.md, "The band split") | shown in the template; DRC on a 0.69 um device: see the probe-cell run below |
+| R10 | hv band and a 0.9 um hv PMOS | the template computes the hv band's PMOS finger from pSD.d1, pSD.i1 and NW.c1: exactly 0.69 um (`tests/test_template.py::test_edges_by_hand`); the band split is kept, since moving the p band only trades width between the two NWell bands (tech/README.md, "The band split") | shown: a 0.69 um hv PMOS in the hv band of probe cell t_hv is clean in drc and abutment (run below) |
 | R11 | hv NWell cut at the cell edge fails NW.e1 alone | the template runs both NWells and the hv band's ThickGateOx 0.31 um past the bottom edge (and the lv NWell 0.39 um past the top edge, for NW.e); `signoff run ... --only drc` on hu_tap laid alone between two hu_tap cells: no violation; `tests/test_template.py::test_lone_cell_well_past_the_bottom_edge` fails an overhang 5 nm short of NW.e1 | shown on hu_tap |
 | R12 | does a layout-only hv->lv patch still extract? | the `faults` check with hv_to_lv_lvs and hv_to_lv_stress (come with hu_ulc_1) | open |
 
 ## Runs
+
+- `bash tests/cases/template/run_probe.sh` (part of `make test`), at commit 8eaf3ba on a clean
+  clone: `signoff run tests/cases/template/probe.toml --only drc,abutment,lvs,pex,lef` on the
+  probe cells t_lv (lv PMOS 1.19 um, lv NMOS 1.18 um) and t_hv (hv PMOS 0.69 um in the hv band,
+  hv NMOS 0.56 um twice, hv PMOS 0.59 um in the lv band) with hu_tap: drc 3 of 3, abutment (21
+  side-by-side junctions in 9 rows, every flip), lvs 6 of 6, pex 3 of 3, lef 9 of 9 passed.
+  Earlier runs of the same probes found a drawer fault (contacts on the diffusion column's
+  middle, not on its contact line: Cnt.f), the p band's ThickGateOx columns covering the
+  ptap1 columns at the side edges (TGO.a, NW.f1, TGO.e in abutment) and the lv band's column
+  top 0.42 um under the top edge (TGO.e between mirrored rows); each was fixed in the drawer
+  or the template, not in the deck.
 
 - `signoff run signoff/huvox.toml` (whole) on the first commit's tree plus the pending list of
   this issue: hu_tap passed `drc` (no violation), `abutment` (3 side-by-side junctions in 4
