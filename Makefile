@@ -6,7 +6,7 @@ PYTHON ?= python3.11
 PY := .venv/bin/python
 HDL21 := .venv-hdl21/bin/python
 CONFIG := signoff/huvox.toml
-# The cells built so far (architecture, section 2, in build order).
+# The cells built so far (huvox architecture, section 2, in build order).
 CELLS := hu_tap
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -56,7 +56,7 @@ views: views-built
 test: views-built pytest probe signoff
 
 # The row template's edges on the kit's deck: probe cells with devices at each band's full
-# width, laid alone and abutted in every flip with hu_tap (tech/README.md, "What was run").
+# width, laid alone and abutted in every flip with hu_tap (the tech README, section "What was run").
 probe: .venv/stamp .venv-hdl21/stamp
 	$(call TIMED,probe) bash tests/cases/template/run_probe.sh
 

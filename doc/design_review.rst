@@ -5,9 +5,9 @@ A second review of the plan named three cases (issue 6), found by reading the pl
 specification. Each was shown by the shortest simulation that serves: one small ngspice deck
 at one corner (tt, 25 C, VDDL 1.2 V, VDDH 3.3 V) with stand-in sizes, since neither hu_ulc_1
 nor the block is built yet. The decks are in ``benches/review/``; every figure below was
-printed by ``benches/review/run.sh`` at commit ddf826a, and ``doc/review-cases.txt`` lists
+printed by ``benches/review/run.sh`` at commit ddf826a, and "huvox review cases" lists
 all figures, the stand-in sizes and the set-ups. All three cases held. For each, the rule
-that the design takes is written into the part's description (``doc/cells.md``) and the case
+that the design takes is written into the part's description ("huvox cells: descriptions and the rules each must keep") and the case
 stands in the reason of its row in ``signoff/pending`` until the part is built and a bench
 shows the rule kept.
 

@@ -4,14 +4,15 @@ Every edge is computed here from the kit's rules (tech/rules.py) and the plan's 
 (`PLAN`: the site, the tracks, the rail widths, and what each band must hold). When a band
 cannot hold what the plan asks, `template()` stops with TemplateError naming the rules whose
 sum fell short. All lengths are integers in nm, y from the cell's bottom edge (the VSS rail's
-centre line). tech/README.md documents every value.
+centre line). The tech README ("tech: the kit's rules and the row template huvox_site")
+documents every value.
 """
 
 import dataclasses
 
 from tech.rules import RuleError, derived, load_rules
 
-# The plan's choices (architecture, section 3, and the review's R10 and R11). None is a kit rule.
+# The plan's choices (huvox architecture, section 3, and the review's R10 and R11). None is a kit rule.
 PLAN = {
     "site_width": 480,       # one Metal2 pitch
     "height": 6300,          # 15 Metal1 pitches

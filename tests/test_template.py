@@ -104,3 +104,43 @@ def test_readme_table_is_the_template():
         else:
             want = f"{value / 1000:.3f}"
         assert rows[name] == want, name
+
+
+def test_missing_rule_stops_the_template_with_its_name():
+    from tech.rules import RuleError
+
+    kit = load_rules()
+    values = {name: kit._values[name] for name in kit._values if name != "NW_b1"}
+    with pytest.raises(RuleError, match="NW_b1"):
+        template(Rules(values, "a copy of the kit's table without NW_b1"))
+
+
+def test_thick_gate_oxide_top_takes_the_lower_limit_in_both_orders():
+    # The hv band's ThickGateOx stops TGO.d below the thin NMOS gates and TGO.b below the ptap1
+    # columns; in the kit's table both give 2.49 um. Moving either one up moves the edge down.
+    base = template().tgo_hv.hi
+    assert template(shifted(TGO_d=10)).tgo_hv.hi == base - 10
+    assert template(shifted(TGO_b=10)).tgo_hv.hi == base - 10
+    assert template(shifted(TGO_d=10, TGO_b=20)).tgo_hv.hi == base - 20
+    assert template(shifted(TGO_d=20, TGO_b=10)).tgo_hv.hi == base - 20
+
+
+def test_lv_column_top_takes_the_lower_limit_in_both_orders():
+    r = load_rules().nm
+    t = template()
+    # The kit's table: half of TGO.e below the top edge (5.87) is lower than TGO.b below the VDDL tie (5.88).
+    assert t.tgo_column_top_lv == 6300 - -(-r("TGO_e") // 10) * 5
+    moved = template(shifted(TGO_b=20))
+    assert moved.tgo_column_top_lv == moved.lv_ntap.lo - r("TGO_b") - 20
+
+
+def test_lv_well_top_takes_the_higher_need_in_both_orders():
+    r, t = load_rules().nm, template()
+    assert t.nwell_lv.hi == t.lv_ntap.hi + r("NW_e")          # NW.e needs more than the overhang
+    assert template(plan={"edge_overhang": 400}).nwell_lv.hi == 6300 + 400   # the overhang needs more
+
+
+def test_column_side_takes_the_higher_need_in_both_orders():
+    r, t = load_rules().nm, template()
+    assert t.tgo_column_side == -(-r("TGO_e") // 10) * 5       # half of TGO.e (0.43) over 0.15 + TGO.b (0.42)
+    assert template(shifted(TGO_b=20)).tgo_column_side == t.ptap_half_width + r("TGO_b") + 20

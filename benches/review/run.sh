@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Runs the three review decks (doc/review-cases.txt) at tt, 25 C, one ngspice thread each,
+# Runs the three review decks ("huvox review cases") at tt, 25 C, one ngspice thread each,
 # and prints their `name = value` figures. Exits non-zero if any ngspice run fails.
 # Needs PDK_ROOT (the kit is $PDK_ROOT/ihp-sg13g2) and ngspice on PATH.
 set -u -o pipefail

@@ -1,4 +1,4 @@
-# huvox template probes: t_lv and t_hv confirm the row template's band edges (architecture,
+# huvox template probes: t_lv and t_hv confirm the row template's band edges (huvox architecture,
 # section 3) on the kit's deck, laid alone and abutted in every flip with hu_tap, with real
 # devices at each band's full width. Not part of the library's sign-off; run it with
 # tests/cases/template/run_probe.sh, which builds the views under build/probe/ first.
@@ -26,5 +26,5 @@ layout = "build/probe/gds/{cell}.gds"
 schematic = "build/probe/netlist/{cell}.spice"
 lef = ["build/probe/lef/{cell}.lef", "build/probe/lef/huvox_site.lef"]
 tap = "hu_tap"
-# VDDL is signoff's vdd; VDDH is the corner parameter vddh (architecture, section 1).
+# VDDL is signoff's vdd; VDDH is the corner parameter vddh (huvox architecture, section 1).
 bias = {VDDL = "vdd", VDDH = "vddh"}

@@ -7,7 +7,7 @@ S0. It is a port of a published dual-oxide ULC to SG13G2's thin (`sg13_lv_*`) an
 (`sg13_hv_*`) devices, for a space electronics group's shuttle. Every cell is drawn by the
 project from a text stick diagram (`cells/CELL/layout.stick`) with KLayout's Python API, on
 a row template of its own, `huvox_site` (0.48 x 6.30 um, three supplies: VSS and VDDL rails,
-a VDDH track); see `tech/README.md`.
+a VDDH track); see the tech README in `tech/`.
 
 ## Two commands
 

@@ -1,7 +1,7 @@
 # huvox cells: descriptions and the rules each must keep
 
 What each cell is and the rules that its design must keep, beyond the plan's cell table
-(architecture, section 2). A rule written here for a cell that is not built yet stands in
+(huvox architecture, section 2). A rule written here for a cell that is not built yet stands in
 the reason of the cell's row in `signoff/pending` until a bench shows it kept.
 
 ## hu_tap (built)
@@ -15,7 +15,7 @@ the VSS rail there (review R4). Ports VDDL, VDDH, VSS; no device.
 
 ## hu_ulc_1 and hu_ulcx_1 (not built yet)
 
-The ULC of the plan (section 2.1), with these rules from the second review (doc/design_review.rst):
+The ULC of the plan (huvox architecture, section 2.1), with these rules from the second review ("huvox design review: cases of the second review"):
 - Every device on the node between the down-path driver and the thick NMOS pass switch is
   thick, and the driver's pull-up sits in an NWell tied to VDDL: turning the switch on with
   VOUT at VDDH hands VDDH to that node (case 1).

@@ -16,7 +16,7 @@ second-review page (doc, cases 1 to 3) and at the end of this table.
 | R7 | ThickGateOx islands break TGO.e | `tech/template.py` draws the hv band's ThickGateOx as one full-width band and the drawer raises every ThickGateOx column from inside it (TGO.f below the band's top), so no island is drawn; TGO.b/TGO.c/TGO.d set the band's top edge (`tests/test_template.py`) | shown on the probe cells (run below): a 0.56 um hv NMOS under a column in the p band and a 0.59 um hv PMOS under a column in the lv band are clean, alone and abutted in every flip; the run found two limits the plan had not (the lv column's top half of TGO.e below the top edge, and half of TGO.e from the side edges), now template values |
 | R8 | overvoltage limit equal to the ff supply | the overvoltage check's tests (1.33 V fails, 1.31 V passes, settled against spike) | open: comes with issue 4 (`brief:check:overvoltage`) |
 | R9 | ULC characterisation over its CI share | measured characterisation time on a clean clone | open: comes with the characteriser |
-| R10 | hv band and a 0.9 um hv PMOS | the template computes the hv band's PMOS finger from pSD.d1, pSD.i1 and NW.c1: exactly 0.69 um (`tests/test_template.py::test_edges_by_hand`); the band split is kept, since moving the p band only trades width between the two NWell bands (tech/README.md, "The band split") | shown: a 0.69 um hv PMOS in the hv band of probe cell t_hv is clean in drc and abutment (run below) |
+| R10 | hv band and a 0.9 um hv PMOS | the template computes the hv band's PMOS finger from pSD.d1, pSD.i1 and NW.c1: exactly 0.69 um (`tests/test_template.py::test_edges_by_hand`); the band split is kept, since moving the p band only trades width between the two NWell bands (the tech README, section "The band split") | shown: a 0.69 um hv PMOS in the hv band of probe cell t_hv is clean in drc and abutment (run below) |
 | R11 | hv NWell cut at the cell edge fails NW.e1 alone | the template runs both NWells and the hv band's ThickGateOx 0.31 um past the bottom edge (and the lv NWell 0.39 um past the top edge, for NW.e); `signoff run ... --only drc` on hu_tap laid alone between two hu_tap cells: no violation; `tests/test_template.py::test_lone_cell_well_past_the_bottom_edge` fails an overhang 5 nm short of NW.e1 | shown on hu_tap |
 | R12 | does a layout-only hv->lv patch still extract? | the `faults` check with hv_to_lv_lvs and hv_to_lv_stress (come with hu_ulc_1) | open |
 

@@ -68,7 +68,7 @@ pSD bands run the whole width, so abutted cells merge them in any flip. The ptap
 centred on the side edges: a cell draws the whole column, and two abutted cells draw it in
 the same place. Everything else a cell draws keeps inside its outline. The VSS rail sits over
 the hv band's NWell (VDDH); VSS reaches the p band on a Metal2 jumper that crosses the VDDH
-track (architecture, section 3). DigiBnd is not drawn (R10).
+track (huvox architecture, section 3). DigiBnd is not drawn (R10).
 
 ## Pin tracks over the p band
 
