@@ -6,7 +6,7 @@ commit into a fresh folder beside a copy of the shared folder, then `HOME= CI=tr
 this project's machine kind with 8 cores (a CI machine may have 2). The times are the ones
 `.ci/run` printed from `build/budget/` (`make budget`). Both runs ended with exit 0 and
 `SIGNOFF OPEN`. The table gives the run at commit 79f2cd0; the run at 8eaf3ba (46 tests) took
-67 s too, within a second on every step.
+67 s too; no step differed by more than 1.3 s (pytest, which had 11 tests fewer).
 
 | step | measured | plan's first estimate |
 |------|----------|-----------------------|
@@ -25,4 +25,4 @@ this project's machine kind with 8 cores (a CI machine may have 2). The times ar
 
 Within the whole `signoff run` (from its own lines): drc 5 s, abutment 5 s, every other
 check under 1 s; no fault is listed yet, and only hu_tap is drawn. The apt step found its
-packages installed already; on a machine without them it downloads three small packages.
+packages installed already; a machine without them downloads them, which was not timed.
