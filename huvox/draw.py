@@ -17,7 +17,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from huvox.stick import BANDS, SUPPLIES, StickError, parse
+from huvox.stick import BANDS, StickError, parse
 from tech.rules import RuleError, derived, load_layers, load_rules
 from tech.template import TemplateError, template
 
@@ -68,7 +68,7 @@ class Drawer:
         Also sets self.contact_x: the x of the contacts' centre line in each contacted diff
         column, which lies `lead` (Cnt.f beside a gate, Cnt.c at an Activ end) from the
         column's left side and so is the span's middle only when both sides are alike.
-        A ThickGateOx column keeps `_tgo_side_clearance()` from both side edges: the columns
+        A ThickGateOx column keeps the template's tgo_column_side from both side edges: the columns
         are moved right, and the cell widened, until every thick run's column does."""
         r, t, columns = self.r, self.t, self.stick.columns
         spans, x = [], 0
@@ -77,17 +77,14 @@ class Drawer:
             before = columns[n - 1] if n else None
             after = columns[n + 1] if n + 1 < len(columns) else None
             if column.kind == "diff":
-                uncontacted = all(net in (None, "~") for net in column.nets)
-                if uncontacted:
+                if not before:
+                    x = t.ptap_to_nmos_activ
+                if all(net in (None, "~") for net in column.nets):
                     thick = any(self._oxide(c) == "hv" for c in (before, after) if c)
                     width = r("Gat_b1") if thick else r("Gat_b")
-                    if not before:
-                        x = t.ptap_to_nmos_activ
                 else:
                     lead = r("Cnt_f") if before and before.kind == "gate" else r("Cnt_c")
                     tail = r("Cnt_f") if after and after.kind == "gate" else r("Cnt_c")
-                    if not before:
-                        x = t.ptap_to_nmos_activ
                     width = lead + r("Cnt_a") + tail
                     self.contact_x[n] = x + lead + r("Cnt_a") // 2
                 spans.append((x, x + width))
@@ -103,7 +100,7 @@ class Drawer:
         need = x + (self.t.ptap_to_nmos_activ if columns else 0)
         # Thick runs outside the hv band carry a ThickGateOx column (_tgo_column), which keeps its
         # clearance from both side edges.
-        margin, clear = self._tgo_margin(), self._tgo_side_clearance()
+        margin, clear = self._tgo_margin(), self.t.tgo_column_side
         thick = [(spans[run[0]][0] - margin, spans[run[-1]][1] + margin) for _, run in self._thick_runs()]
         shift = max([0] + [clear - lo for lo, _ in thick])
         if shift:
@@ -149,10 +146,6 @@ class Drawer:
         """How far a ThickGateOx column runs past its devices' Activ: TGO.a (over Activ), TGO.c (over a gate)."""
         return max(self.r("TGO_a"), self.r("TGO_c"))
 
-    def _tgo_side_clearance(self):
-        """The least distance from a ThickGateOx column to a side edge (the template's, from TGO.e and TGO.b)."""
-        return self.t.tgo_column_side
-
     def _oxide(self, column):
         if column.kind != "gate":
             return None
@@ -168,6 +161,8 @@ class Drawer:
         self.devices()
         self.poly_contacts()
         self.jumpers()
+        if any(column.nets[1] == "VSS" for column in self.stick.columns if column.kind == "diff") and not self.stick.jumpers:
+            raise DrawError(f"{self.stick.path}: VSS is used in the p band but no jumper brings it there")
         self.wires()
         self.labels()
         return self.cell
@@ -209,7 +204,7 @@ class Drawer:
 
     def devices(self):
         c, r, columns = self.cell, self.r, self.stick.columns
-        self.gate_y = {}
+        self.gate_y, self.poly_span = {}, {}
         for b, band in enumerate(BANDS):
             for run in self._runs(b):
                 gates = [columns[i].devices[b] for i in run if columns[i].kind == "gate"]
@@ -245,7 +240,6 @@ class Drawer:
                     self._fail(column.line, "a gate column whose devices lie on no Activ")
                 lo = min(y for y, _ in ys) - r("Gat_c")
                 hi = max(y for _, y in ys) + r("Gat_c")
-                self.poly_span = getattr(self, "poly_span", {})
                 self.poly_span[i] = [lo, hi]
 
     def _contacts(self, i, band, net, lo, hi):
@@ -270,11 +264,10 @@ class Drawer:
 
     def _tgo_column(self, band, x0, x1, top):
         t, r = self.t, self.r
+        # The column rises from inside the hv band's ThickGateOx, so the two are one shape (R7). A device
+        # within its band's capacity keeps the column under tgo_column_top_lv (tech/template.py).
         margin = self._tgo_margin()
-        high = top + margin
-        if band == "lv" and high > t.tgo_column_top_lv:
-            high = t.tgo_column_top_lv
-        self.cell.add("ThickGateOx", x0 - margin, t.tgo_hv.hi - r("TGO_f"), x1 + margin, high)
+        self.cell.add("ThickGateOx", x0 - margin, t.tgo_hv.hi - r("TGO_f"), x1 + margin, top + margin)
 
     def poly_contacts(self):
         c, r = self.cell, self.r
@@ -288,7 +281,7 @@ class Drawer:
             c.add("Metal1", x - r("Cnt_a") // 2 - r("M1_c1"), y - r("Cnt_a") // 2, x + r("Cnt_a") // 2 + r("M1_c1"), y + r("Cnt_a") // 2)
             span = self.poly_span[i]
             span[0], span[1] = min(span[0], y - pad // 2), max(span[1], y + pad // 2)
-        for i, (lo, hi) in sorted(getattr(self, "poly_span", {}).items()):
+        for i, (lo, hi) in sorted(self.poly_span.items()):
             c.add("GatPoly", self.spans[i][0], lo, self.spans[i][1], hi)
 
     def jumpers(self):
@@ -306,7 +299,6 @@ class Drawer:
             for yy in (0, y):
                 c.add("Via1", x - via // 2, yy - via // 2, x + via // 2, yy + via // 2)
             c.add("Metal1", x - via // 2 - r("V1_c1"), y - d["m1_on_via1"] // 2, x + via // 2 + r("V1_c1"), y + d["m1_on_via1"] // 2)
-            self.vss_jumper = True
 
     def _x(self, word):
         if word == "L":
@@ -360,8 +352,6 @@ class Drawer:
         self.cell.label("VDDH", w // 2, (t.vddh_track.lo + t.vddh_track.hi) // 2)
         for net, box in sorted(self.pin_boxes.items()):
             self.cell.label(net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
-        if any(word == "VSS" for column in self.stick.columns for word in column.nets[1:2]) and not getattr(self, "vss_jumper", False):
-            raise DrawError(f"{self.stick.path}: VSS is used in the p band but no jumper brings it there")
 
 
 def to_layout(cell, layers):

@@ -59,3 +59,12 @@ def test_device_just_past_its_band_stops(tmp_path):
     with pytest.raises(DrawError, match="MPL is 0.595 um wide; the lv band holds hv devices up to 0.590 um"):
         build("t_hv", cells_dir=tmp_path, out=tmp_path / "x.gds")
     build("t_hv", cells_dir=CASES / "template", out=tmp_path / "ok.gds")
+
+
+def test_vss_in_the_p_band_without_a_jumper_stops(tmp_path):
+    import shutil
+    shutil.copytree(CASES / "stick" / "t_ok", tmp_path / "t_ok")
+    stick = tmp_path / "t_ok" / "layout.stick"
+    stick.write_text("\n".join(line for line in stick.read_text().split("\n") if not line.startswith("jumper")))
+    with pytest.raises(DrawError, match="no jumper brings it there"):
+        build("t_ok", cells_dir=tmp_path, out=tmp_path / "x.gds")

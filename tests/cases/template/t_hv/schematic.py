@@ -14,17 +14,13 @@ from huvox import sizes
 SIZES = sizes.read(__file__)
 
 
-def params(name):
-    return sizes.params(SIZES, name, thick=True)
-
-
 @h.module
 class t_hv:
     A = h.Input()
     Y = h.Output()
     VDDL, VDDH, VSS = h.Inouts(3)
     X = h.Signal()
-    MPH = HV_PMOS(params("MPH"))(d=X, g=A, s=VDDH, b=VDDH)
-    MNH = HV_NMOS(params("MNH"))(d=X, g=A, s=VSS, b=VSS)
-    MPL = HV_PMOS(params("MPL"))(d=Y, g=X, s=VDDL, b=VDDL)
-    MNL = HV_NMOS(params("MNL"))(d=Y, g=X, s=VSS, b=VSS)
+    MPH = HV_PMOS(sizes.params(SIZES, "MPH", thick=True))(d=X, g=A, s=VDDH, b=VDDH)
+    MNH = HV_NMOS(sizes.params(SIZES, "MNH", thick=True))(d=X, g=A, s=VSS, b=VSS)
+    MPL = HV_PMOS(sizes.params(SIZES, "MPL", thick=True))(d=Y, g=X, s=VDDL, b=VDDL)
+    MNL = HV_NMOS(sizes.params(SIZES, "MNL", thick=True))(d=Y, g=X, s=VSS, b=VSS)

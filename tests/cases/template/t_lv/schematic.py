@@ -11,14 +11,10 @@ from huvox import sizes
 SIZES = sizes.read(__file__)
 
 
-def params(name):
-    return sizes.params(SIZES, name, thick=False)
-
-
 @h.module
 class t_lv:
     A = h.Input()
     Y = h.Output()
     VDDL, VDDH, VSS = h.Inouts(3)
-    MP = LV_PMOS(params("MP"))(d=Y, g=A, s=VDDL, b=VDDL)
-    MN = LV_NMOS(params("MN"))(d=Y, g=A, s=VSS, b=VSS)
+    MP = LV_PMOS(sizes.params(SIZES, "MP", thick=False))(d=Y, g=A, s=VDDL, b=VDDL)
+    MN = LV_NMOS(sizes.params(SIZES, "MN", thick=False))(d=Y, g=A, s=VSS, b=VSS)
