@@ -7,7 +7,7 @@ PY := .venv/bin/python
 HDL21 := .venv-hdl21/bin/python
 CONFIG := signoff/huvox.toml
 # The cells built so far (huvox architecture, section 2, in build order).
-CELLS := hu_tap
+CELLS := hu_tap hu_lsup_1
 
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_NETLISTS := $(CELLS:%=build/views/netlist/%.spice)
@@ -15,7 +15,7 @@ BUILT_LEFS := $(CELLS:%=build/views/lef/%.lef) build/views/lef/huvox_site.lef
 GENERATOR := tech/rules.py tech/template.py huvox/stick.py huvox/draw.py
 TIMED = mkdir -p build/budget && /usr/bin/time -f %e -o build/budget/$(1).s
 
-.PHONY: all venv gds views-built views test pytest probe signoff budget clean
+.PHONY: all venv gds views-built views test pytest probe design signoff budget clean
 .DELETE_ON_ERROR:
 
 all: views-built signoff
@@ -53,12 +53,17 @@ views: views-built
 	cp $(BUILT_NETLISTS) netlist/
 	cp $(BUILT_LEFS) lef/
 
-test: views-built pytest probe signoff
+test: views-built pytest probe design signoff
 
 # The row template's edges on the kit's deck: probe cells with devices at each band's full
 # width, laid alone and abutted in every flip with hu_tap (the tech README, section "What was run").
 probe: .venv/stamp .venv-hdl21/stamp
 	$(call TIMED,probe) bash tests/cases/template/run_probe.sh
+
+# The design run of hu_lsup_1 (issue 3): its extracted netlist at tt and ss, 45 fF, input amplitude
+# VDDL and 1.0 V; prints the delays and levels and judges no limit (the lsup benches will).
+design: $(GDS) views-built
+	$(call TIMED,design) bash -c 'signoff extract $(CONFIG) hu_lsup_1 && bash benches/design/run_lsup.sh'
 
 pytest: .venv/stamp .venv-hdl21/stamp
 	$(call TIMED,pytest) $(PY) -m pytest -q tests

@@ -6,8 +6,8 @@ The drawer places the template's shapes (rails, the VDDH track, the ntap1 strips
 VDDL rail and the VDDH track, both NWells, the hv band's ThickGateOx and pSD, the lv band's
 pSD, the ptap1 columns at both side edges of the p band, the boundary), then the stick's
 devices (Activ, gates, contacts, a ThickGateOx column over every thick device outside the hv
-band), poly contacts, Metal1 wires and pins, and the Metal2 VSS jumpers. It labels every
-port on Metal1 in the top cell. Layer numbers come from the kit's layer names; lengths from
+band), poly bars that join gate columns, poly contacts, the Metal2 VSS jumpers and Metal2 links,
+and Metal1 wires and pins. It labels every port on Metal1 in the top cell. Layer numbers come from the kit's layer names; lengths from
 the kit's rules through tech/template.py. The same inputs give the same bytes.
 """
 
@@ -159,8 +159,11 @@ class Drawer:
             raise DrawError(f"{self.stick.path}: cells wider than 15 um need inner ptap1 columns, which the drawer does not draw yet")
         self.template_shapes()
         self.devices()
+        self.poly_bars()
         self.poly_contacts()
+        self.m2_lines = []
         self.jumpers()
+        self.m2_links()
         if any(column.nets[1] == "VSS" for column in self.stick.columns if column.kind == "diff") and not self.stick.jumpers:
             raise DrawError(f"{self.stick.path}: VSS is used in the p band but no jumper brings it there")
         self.wires()
@@ -269,6 +272,21 @@ class Drawer:
         margin = self._tgo_margin()
         self.cell.add("ThickGateOx", x0 - margin, t.tgo_hv.hi - r("TGO_f"), x1 + margin, top + margin)
 
+    def poly_bars(self):
+        """Horizontal GatPoly bars (`wire NET poly cA..cB k K`), Gat_a high on track K; each gate column
+        between cA and cB reaches the bar, so the bar joins their gates."""
+        half = self.r("Gat_a") // 2
+        for wire in self.stick.wires:
+            if wire.layer != "poly":
+                continue
+            lo, hi = sorted(int(word[1:]) - 1 for word in wire.x)
+            y = self.t.track_y(wire.k[0])
+            self.cell.add("GatPoly", self.spans[lo][0], y - half, self.spans[hi][1], y + half)
+            for i in range(lo, hi + 1):
+                if i in self.poly_span:
+                    span = self.poly_span[i]
+                    span[0], span[1] = min(span[0], y - half), max(span[1], y + half)
+
     def poly_contacts(self):
         c, r = self.cell, self.r
         pad = r("Cnt_a") + 2 * r("Cnt_d")
@@ -285,8 +303,7 @@ class Drawer:
             c.add("GatPoly", self.spans[i][0], lo, self.spans[i][1], hi)
 
     def jumpers(self):
-        c, r, d, t = self.cell, self.r, self.d, self.t
-        via = r("V1_a")
+        t = self.t
         for track, k, line in self.stick.jumpers:
             x = t.m2_x(track)
             if not 0 < x < self.width:
@@ -294,11 +311,28 @@ class Drawer:
             y = t.track_y(k)
             if not t.p_band.lo <= y <= t.p_band.hi:
                 self._fail(line, f"the VSS jumper must land in the p band; track {k} is outside it")
-            half = d["m2_on_via1"] // 2
-            c.add("Metal2", x - half, -via // 2 - d["m2_endcap_via1"], x + half, y + via // 2 + d["m2_endcap_via1"])
-            for yy in (0, y):
-                c.add("Via1", x - via // 2, yy - via // 2, x + via // 2, yy + via // 2)
-            c.add("Metal1", x - via // 2 - r("V1_c1"), y - d["m1_on_via1"] // 2, x + via // 2 + r("V1_c1"), y + d["m1_on_via1"] // 2)
+            self._m2_link(x, 0, y)
+
+    def _m2_link(self, x, y0, y1):
+        """Metal2 on the line x from y0 to y1, a Via1 at each end, and Metal1 under each Via1."""
+        c, r, d = self.cell, self.r, self.d
+        via, half = r("V1_a"), d["m2_on_via1"] // 2
+        c.add("Metal2", x - half, y0 - via // 2 - d["m2_endcap_via1"], x + half, y1 + via // 2 + d["m2_endcap_via1"])
+        for yy in (y0, y1):
+            c.add("Via1", x - via // 2, yy - via // 2, x + via // 2, yy + via // 2)
+        c.add("Metal1", x - via // 2 - r("V1_c1"), y1 - d["m1_on_via1"] // 2, x + via // 2 + r("V1_c1"), y1 + d["m1_on_via1"] // 2)
+        if y0:
+            c.add("Metal1", x - via // 2 - r("V1_c1"), y0 - d["m1_on_via1"] // 2, x + via // 2 + r("V1_c1"), y0 + d["m1_on_via1"] // 2)
+        self.m2_lines.append((x, y0 - via // 2 - d["m2_endcap_via1"], y1 + via // 2 + d["m2_endcap_via1"]))
+
+    def m2_links(self):
+        for wire in self.stick.wires:
+            if wire.layer != "m2":
+                continue
+            x = self.t.m2_x(int(wire.x[0][1:]))
+            if not 0 < x < self.width:
+                self._fail(wire.line, f"Metal2 track {wire.x[0][1:]} is outside the cell")
+            self._m2_link(x, self.t.track_y(wire.k[0]), self.t.track_y(wire.k[1]))
 
     def _x(self, word):
         if word == "L":
@@ -317,6 +351,8 @@ class Drawer:
         half = self.d["m1_on_via1"] // 2
         self.pin_boxes = {}
         for wire in self.stick.wires:
+            if wire.layer != "m1":
+                continue
             x0, x1 = sorted(self._x(word) for word in wire.x)
             y0, y1 = self.t.track_y(wire.k[0]), self.t.track_y(wire.k[1])
             # A pin's ends reach a Via1 with its Metal1 end-cap on the Metal2 track they name.
@@ -337,13 +373,16 @@ class Drawer:
                     self._fail(wire.line, f"the pin {wire.net} is reachable from {reach} Metal2 track(s); it needs two")
 
     def reachable(self, box):
-        """Metal2 tracks on which a Via1 fits inside the pin with its Metal1 end-cap."""
+        """Metal2 tracks on which a Via1 fits inside the pin with its Metal1 end-cap, and which the
+        cell's own Metal2 (jumpers, links) leaves free within Metal2 spacing of the pin."""
         r, t = self.r, self.t
         via, cap = r("V1_a") // 2, r("V1_c1")
         if box[3] - box[1] < r("V1_a") + 2 * r("V1_c"):
             return 0
+        space = r("Mn_b")
+        taken = {x for x, lo, hi in self.m2_lines if lo < box[3] + space and hi > box[1] - space}
         return sum(1 for n in range(self.width // t.site_width)
-                   if box[0] <= t.m2_x(n) - via - cap and t.m2_x(n) + via + cap <= box[2])
+                   if box[0] <= t.m2_x(n) - via - cap and t.m2_x(n) + via + cap <= box[2] and t.m2_x(n) not in taken)
 
     def labels(self):
         t, w = self.t, self.width

@@ -15,9 +15,11 @@ netlists ($PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice), one device a line
     Xp Y A VDDL VDDL sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
     .ends
 
-Port order is the schematic's port order exactly as the module declares it.
-The huvox convention is: signal inputs, then signal outputs, then VDDL, VDDH,
-VSS.  Sub-modules, if any, are written as their own .subckt ahead of their
+Port order is the schematic's port order exactly as the module declares it,
+and it must be the plan's (huvox architecture, section 2: every cell has the
+ports VDDL, VDDH and VSS): signal inputs, then signal outputs, then VDDL, VDDH,
+VSS, each supply an Inout.  A schematic whose ports are in another order, or
+that lacks a supply, stops the run with the order it has and the one it needs.  Sub-modules, if any, are written as their own .subckt ahead of their
 parent.
 
 Devices: only the kit's four MOS kinds are allowed, thin (sg13_lv_nmos,
@@ -118,6 +120,32 @@ def walk(mod, path=()):
         yield here, inst
         if isinstance(inst.of, h.Module):
             yield from walk(inst.of, here)
+
+
+SUPPLIES = ("VDDL", "VDDH", "VSS")
+
+
+def check_ports(cell, mod):
+    """The plan's port order: inputs, outputs, then VDDL, VDDH, VSS (each an Inout)."""
+    import hdl21 as h
+
+    ports = list(mod.ports.values())
+    names = [p.name for p in ports]
+    missing = [name for name in SUPPLIES if name not in names]
+    if missing:
+        raise NetlistError(f"{cell}: has no port {', '.join(missing)}; every cell has the ports VDDL VDDH VSS")
+    signals = [p for p in ports if p.name not in SUPPLIES]
+    rank = {h.PortDir.INPUT: 0, h.PortDir.OUTPUT: 1}
+    for p in signals:
+        if p.direction not in rank:
+            raise NetlistError(f"{cell}: the signal port {p.name} is {p.direction.name}; a signal is an Input or an Output")
+    for name in SUPPLIES:
+        if mod.ports[name].direction != h.PortDir.INOUT:
+            raise NetlistError(f"{cell}: the supply port {name} is {mod.ports[name].direction.name}, not an Inout")
+    wanted = [p.name for p in sorted(signals, key=lambda p: rank[p.direction])] + list(SUPPLIES)
+    if names != wanted:
+        raise NetlistError(f"{cell}: ports in the order {' '.join(names)}; the plan's order is {' '.join(wanted)} "
+                           "(inputs, outputs, VDDL, VDDH, VSS)")
 
 
 def check_primitives(cell, mod):
@@ -279,6 +307,7 @@ def netlist(cell, cells_dir):
         h.elaborate(mod)
     except Exception as e:
         raise NetlistError(f"{cell}: fails to elaborate: {type(e).__name__}: {e}") from e
+    check_ports(cell, mod)
     check_primitives(cell, mod)
     try:
         ihp_hdl21.compile(mod)

@@ -15,10 +15,17 @@ def read(schematic_file):
 
 
 def params(sizes, name, thick):
-    """ihp-hdl21 parameters of one device: IhpMosHvParams for thick, IhpMosParams for thin."""
+    """ihp-hdl21 parameters of one device: IhpMosHvParams for thick, IhpMosParams for thin.
+
+    sizes.toml gives w for one finger; the kit's w is the device's whole width over its ng
+    fingers (its models take w/ng a finger), so w is multiplied by the finger count here."""
+    from decimal import Decimal
+
     from hdl21.prefix import u
     from ihp_hdl21.primitives import IhpMosHvParams, IhpMosParams
 
     size = sizes[name]
     kind = IhpMosHvParams if thick else IhpMosParams
-    return kind(w=size["w"] * u, l=size["l"] * u, ng=size.get("nf", 1))
+    fingers = int(size.get("nf", 1))
+    width = Decimal(str(size["w"])) * fingers
+    return kind(w=width * u, l=Decimal(str(size["l"])) * u, ng=fingers)

@@ -13,11 +13,16 @@ and hv (bottom, NWell at VDDH), and every column line gives one word a band in t
     jumper t 0 k 6                         # VSS: Metal2 on Metal2 track 0 up to Metal1 track 6
     wire  VSS m1 L..c1 k 6                 # Metal1: x from..to, track from..to
     wire  Y   m1 c3 k 6..11
+    wire  A   poly c2..c6 k 9              # a poly bar joining the gates of columns 2 to 6
     pin   A   m1 c2..t2 k 9                # a port's Metal1 shape
     pin   Y   m1 c3 k 6..9
 
 x positions: `cN` the centre of column N (from 1), `tN` Metal2 track N (x = 0.24 + 0.48 N),
-`L` and `R` the left and right side edges. A device is NAME:lv (thin) or NAME:hv (thick): the
+`L` and `R` the left and right side edges. A poly bar runs on one track between two gate
+columns (`cN` only) and joins the gates it passes, which must all be its net; metal may cross
+it, and a `pc` on one of its gate columns at its track contacts it. A Metal2 link
+(`wire NET m2 tN k A..B`) runs up Metal2 track N, with a Via1 onto Metal1 at tracks A and B:
+the one way for a net to cross another's Metal1, at the cost of that Metal2 track. A device is NAME:lv (thin) or NAME:hv (thick): the
 letter states its oxide; the band gives its type (lv and hv bands: PMOS; p band: NMOS).
 A thin device may not sit in the hv band. sizes.toml gives each device's w (um, one finger),
 l (um) and nf (fingers): a device with nf fingers is named in nf gate columns.
@@ -187,10 +192,14 @@ def parse(path, sizes_path=None, tracks=15, m2_tracks=None):
         elif key in ("wire", "pin"):
             if len(rest) != 5 or rest[3] != "k" or not NET.match(rest[0]):
                 _fail(path, number, f"'{key} NET m1 X[..X] k K[..K]'")
-            if rest[1] != "m1":
-                _fail(path, number, f"'{rest[1]}' is no wiring layer of a cell (m1)")
+            if rest[1] not in ("m1", "m2", "poly") or (key == "pin" and rest[1] != "m1"):
+                _fail(path, number, f"'{rest[1]}' is no wiring layer of a cell {'pin (m1)' if key == 'pin' else '(m1, m2, poly)'}")
             x = tuple(_position(word, path, number) for word in _span(rest[2], path, number, "x span"))
             k = _tracks(rest[4], path, number, tracks)
+            if rest[1] == "poly" and (not all(word[0] == "c" for word in x) or k[0] != k[1]):
+                _fail(path, number, "a poly bar runs between two columns (cN..cM) on one track")
+            if rest[1] == "m2" and (x[0] != x[1] or x[0][0] != "t" or k[0] == k[1]):
+                _fail(path, number, "a Metal2 link runs on one Metal2 track (tN) between two Metal1 tracks (k A..B)")
             if key == "pin":
                 if rest[0] in SUPPLIES:
                     _fail(path, number, f"{rest[0]} is a supply: the template draws its shapes")
@@ -213,6 +222,14 @@ def _columns_in_range(stick):
         for word in wire.x:
             if word.startswith("c") and not 1 <= int(word[1:]) <= count:
                 _fail(stick.path, wire.line, f"column {word[1:]} does not exist (1 to {count})")
+        if wire.layer == "poly":
+            lo, hi = sorted(int(word[1:]) for word in wire.x)
+            if stick.columns[lo - 1].kind != "gate" or stick.columns[hi - 1].kind != "gate":
+                _fail(stick.path, wire.line, "a poly bar starts and ends on gate columns")
+            for n in range(lo, hi + 1):
+                column = stick.columns[n - 1]
+                if column.kind == "gate" and column.nets[0] != wire.net:
+                    _fail(stick.path, wire.line, f"the poly bar of {wire.net} crosses column {n}, the gate of {column.nets[0]}")
     for column, _, line in stick.poly_contacts:
         if not 1 <= column <= count or stick.columns[column - 1].kind != "gate":
             _fail(stick.path, line, f"column {column} is no gate column")

@@ -68,3 +68,34 @@ def test_vss_in_the_p_band_without_a_jumper_stops(tmp_path):
     stick.write_text("\n".join(line for line in stick.read_text().split("\n") if not line.startswith("jumper")))
     with pytest.raises(DrawError, match="no jumper brings it there"):
         build("t_ok", cells_dir=tmp_path, out=tmp_path / "x.gds")
+
+
+def _polygons(path, name, layer, purpose="drawing"):
+    layout = db.Layout()
+    layout.read(str(path))
+    return db.Region(layout.cell(name).shapes(layout.layer(*load_layers().get(layer, purpose)))).merged()
+
+
+def test_poly_bar_joins_the_gates_and_the_link_lands_on_metal1(tmp_path):
+    """t_bar: two gate columns and their bar are one GatPoly shape; the Metal2 link is one Metal2
+    line with a Via1 at each end (the jumper's line is the other)."""
+    path, _ = build("t_bar", cells_dir=CASES / "stick", out=tmp_path / "t_bar.gds")
+    assert _polygons(path, "t_bar", "GatPoly").count() == 1
+    assert _polygons(path, "t_bar", "Metal2").count() == 2
+    assert _polygons(path, "t_bar", "Via1").count() == 4
+
+
+def test_pin_whose_track_the_cells_own_metal2_takes_stops(tmp_path):
+    """pin_m2_blocked: A's pin spans Metal2 tracks 2 and 3, but the cell's Metal2 link runs on track 3."""
+    with pytest.raises(DrawError, match="the pin A is reachable from 1 Metal2 track"):
+        build("pin_m2_blocked", cells_dir=CASES / "stick", out=tmp_path / "x.gds")
+
+
+def test_hu_lsup_1_same_bytes_and_its_metal2(tmp_path):
+    """hu_lsup_1 draws the same bytes twice; its Metal2 is four VSS jumpers (the inverter's with
+    the left ptap1 column, MN2's, MN1's, the right ptap1 column's) and the one link that takes A
+    over AB: five lines."""
+    one, _ = build("hu_lsup_1", out=tmp_path / "one.gds")
+    two, _ = build("hu_lsup_1", out=tmp_path / "two.gds")
+    assert one.read_bytes() == two.read_bytes()
+    assert _polygons(one, "hu_lsup_1", "Metal2").count() == 5

@@ -54,6 +54,19 @@ def test_inverter(tmp_path):
     ]
 
 
+def test_hu_lsup_1_ports_and_fingers(tmp_path):
+    """The plan's port order, and a device of nf fingers written with the kit's whole width:
+    sizes.toml gives MN1 four fingers of 0.56 um, which the kit's model reads as w=2.24u ng=4."""
+    out = tmp_path / "hu_lsup_1.spice"
+    r = run("hu_lsup_1", out, cells=None)
+    assert r.returncode == 0, r.stderr
+    ports, devices = subckt(out.read_text(), "hu_lsup_1")
+    assert ports == ["A", "Y", "VDDL", "VDDH", "VSS"]
+    assert "XMN1 N1 A VSS VSS sg13_hv_nmos w=2.24u l=0.45u ng=4 m=1" in devices
+    assert "XMP0 AB A VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1" in devices
+    assert len(devices) == 8
+
+
 def test_same_bytes_twice(tmp_path):
     a, b = tmp_path / "a.spice", tmp_path / "b.spice"
     assert run("t_inv", a).returncode == 0
@@ -68,6 +81,9 @@ def test_same_bytes_twice(tmp_path):
         ("t_rsil", ["t_rsil", "r1", "rsil", "neither"]),
         ("t_res", ["t_res", "r1", "neither"]),
         ("t_missing", ["no cell folder", "t_missing"]),
+        ("t_order", ["t_order", "A Y VSS VDDL VDDH", "A Y VDDL VDDH VSS"]),
+        ("t_outfirst", ["t_outfirst", "Y A VDDL", "A Y VDDL VDDH VSS"]),
+        ("t_nosupply", ["t_nosupply", "no port VDDH"]),
     ],
 )
 def test_stops(tmp_path, cell, words):

@@ -60,3 +60,32 @@ def test_garbled_sizes_and_missing_files_stop():
         parse(stick("garbled_sizes"))
     with pytest.raises(StickError, match="cannot read"):
         parse(CASES / "nothing_here" / "layout.stick")
+
+
+def test_poly_bar_and_metal2_link_parse():
+    found = parse(stick("t_bar"))
+    bars = [wire for wire in found.wires if wire.layer == "poly"]
+    links = [wire for wire in found.wires if wire.layer == "m2"]
+    assert [(bar.net, bar.x, bar.k) for bar in bars] == [("A", ("c2", "c4"), (9, 9))]
+    assert [(link.net, link.x, link.k) for link in links] == [("A", ("t3", "t3"), (7, 12))]
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("bar_other_gate", "the poly bar of A crosses column 4, the gate of B"),
+    ("bar_on_diff", "a poly bar starts and ends on gate columns"),
+    ("m2_two_tracks", "a Metal2 link runs on one Metal2 track (tN) between two Metal1 tracks"),
+])
+def test_bad_bars_and_links_stop(case, reason):
+    with pytest.raises(StickError) as caught:
+        parse(stick(case))
+    assert f"{stick(case)}:7: " in str(caught.value)
+    assert reason in str(caught.value)
+
+
+def test_a_pin_on_metal2_stops(tmp_path):
+    import shutil
+    shutil.copytree(CASES / "t_ok", tmp_path / "t_ok")
+    path = tmp_path / "t_ok" / "layout.stick"
+    path.write_text(path.read_text().replace("pin A m1 t0..t1 k 8", "pin A m2 t0..t1 k 8"))
+    with pytest.raises(StickError, match="'m2' is no wiring layer of a cell pin"):
+        parse(path)

@@ -13,6 +13,28 @@ track 7, which joins both ptap1 columns. Metal2 tracks 1 to 3 hold no metal, so 
 power straps (Metal3 and above) can land their via stacks on the VDDL rail, the VDDH track and
 the VSS rail there (review R4). Ports VDDL, VDDH, VSS; no device.
 
+## hu_lsup_1 (drawn)
+
+The cross-coupled level up-converter (CCLC), A (VDDL domain) to Y (VDDH domain), Y = A: a thin
+input inverter MP0/MN0 at VDDL makes AB; thick pull-downs MN1 (gate A) and MN2 (gate AB), four
+fingers of 0.56 um each, pull N1 and N2 against the thick cross-coupled PMOS MP1 and MP2
+(0.3 um, L 0.6 um, sources at VDDH); a thick inverter MP3/MN3 at VDDH turns N1 into Y. The
+schematic's docstring gives the oxide of each device by the oxide rule. 29 sites
+(13.92 um), 87.7 um^2 (signoff's `hu_lsup_1.area_um2`). Ports A, Y, VDDL, VDDH, VSS; pins A
+on Metal1 track 7 (Metal2 tracks 1 and 3) and Y on track 9 (Metal2 tracks 26 and 27).
+
+Rules of its layout, found while drawing it (the tech README, section "What hu_lsup_1 showed"):
+- The cross-coupled pair sits in the hv band under an empty stretch of the p band, so one
+  PMOS gate can rise to a contact on track 7 while the other net runs over it on track 5:
+  the crossing is made in poly.
+- The pull-downs' sources go down to VSS straps on track 6 (fed by Metal2 jumpers from the
+  VSS rail), their drains up to straps on track 10, and a poly bar on track 9 joins each
+  group's gates under the drains.
+- A reaches MN1 past AB on one Metal2 link (Metal2 track 2): a thin gate holds no poly
+  contact beside a contacted diffusion whose metal goes on at that height.
+- The cell's Metal2: the link on track 2 (tracks 7 to 13) and VSS jumpers on tracks 0, 8, 20
+  and 28 (from the VSS rail up to tracks 6 to 8); the LEF lists them as OBS.
+
 ## hu_ulc_1 and hu_ulcx_1 (not built yet)
 
 The ULC of the plan (huvox architecture, section 2.1), with these rules from the second review ("huvox design review: cases of the second review"):

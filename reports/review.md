@@ -9,18 +9,25 @@ second-review page (doc, cases 1 to 3) and at the end of this table.
 |----|---------|---------------------------|-------|
 | R1 | down-path PMOS between VOUT and VDDL | `ulc_levels`, `ulc_td45` in both modes at tt and ss (benches come with hu_ulc_1). The second review's case 1 ran the plan's pass-switch path: a thick pull-up in the VDDH NWell never brought VOUT back up, one in an NWell at VDDL did | open: hu_ulc_1 not built; rows pending |
 | R2 | both drivers on during a select change | `ulc_overlap`, `ulc_stress` over the 12 ordered select changes (benches come with hu_ulc_1); case 2 adds a VDDH-first supply ramp | open: rows pending |
-| R3 | planted faults aimed at checks that cannot see them | `faults` check: s0_s1_swap against `spec:ulc_levels`, cut_cross_coupled against `spec:lsup_static`, one entry per target | open: the faults come with hu_lsup_1 (issues 3, 4) and hu_ulc_1; `brief:fault:*` rows pending |
+| R3 | planted faults aimed at checks that cannot see them | `faults` check: s0_s1_swap against `spec:ulc_levels`, cut_cross_coupled against `spec:lsup_static`, one entry per target; cut_cross_coupled_layout (layout only) against `lvs` | partly shown: cut_cross_coupled_layout caught by `lvs` in the whole `signoff run` (run below: MP2's gate is a net of its own in the layout); cut_cross_coupled (both views, against `lsup_static`) comes with the lsup benches (issue 4), s0_s1_swap with hu_ulc_1 |
 | R4 | block PDN on Metal2 shorts the cells' VSS jumpers | hu_tap keeps Metal2 tracks 1 to 3 free of metal (its only Metal2 is the VSS jumper on track 0): `tests/test_draw.py::test_hu_tap_carries_the_template` counts one Metal2 shape; `routed` DRC and LVS come with the block | partly shown: hu_tap built; block pending (`huvox:routed`) |
 | R5 | device-power cross-check off by C V^2 f | the ranking's cross-check test (comes with the study) | open: `brief:study:ranking` pending |
 | R6 | `[[rebuilt]]` against views written over the committed ones | `make` writes netlists and LEF to build/views/ and never over netlist/ or lef/; `signoff run signoff/huvox.toml --only rebuilt` passed on lef/hu_tap.lef, lef/huvox_site.lef, netlist/hu_tap.spice (3 of 3). One run with lef/hu_tap.lef edited outside its generator (a sed command moved the VDDH rectangle's top from 0.780 to 0.770) failed: "lef/hu_tap.lef: differs from build/views/lef/hu_tap.lef"; the file was then restored and the check passed again. Verilog's delays from the committed Liberty come with issue 4 | shown for LEF and netlists; Verilog open |
-| R7 | ThickGateOx islands break TGO.e | `tech/template.py` draws the hv band's ThickGateOx as one full-width band and the drawer raises every ThickGateOx column from inside it (TGO.f below the band's top), so no island is drawn; TGO.b/TGO.c/TGO.d set the band's top edge (`tests/test_template.py`) | shown on the probe cells (run below): a 0.56 um hv NMOS under a column in the p band and a 0.59 um hv PMOS under a column in the lv band are clean, alone and abutted in every flip; the run found two limits the plan had not (the lv column's top half of TGO.e below the top edge, and half of TGO.e from the side edges), now template values |
+| R7 | ThickGateOx islands break TGO.e | `tech/template.py` draws the hv band's ThickGateOx as one full-width band and the drawer raises every ThickGateOx column from inside it (TGO.f below the band's top), so no island is drawn; TGO.b/TGO.c/TGO.d set the band's top edge (`tests/test_template.py`) | shown on the probe cells and on hu_lsup_1 (runs below): hu_lsup_1's two groups of four 0.56 um hv NMOS each stand under a column that rises from the hv band, 0.9 um of empty columns from its thin inverter, and are clean in `drc` and `abutment`; the probe run found two limits the plan had not (the lv column's top half of TGO.e below the top edge, and half of TGO.e from the side edges), now template values |
 | R8 | overvoltage limit equal to the ff supply | the overvoltage check's tests (1.33 V fails, 1.31 V passes, settled against spike) | open: comes with issue 4 (`brief:check:overvoltage`) |
 | R9 | ULC characterisation over its CI share | measured characterisation time on a clean clone | open: comes with the characteriser |
-| R10 | hv band and a 0.9 um hv PMOS | the template computes the hv band's PMOS finger from pSD.d1, pSD.i1 and NW.c1: exactly 0.69 um (`tests/test_template.py::test_edges_by_hand`); the band split is kept, since moving the p band only trades width between the two NWell bands (the tech README, section "The band split") | shown: a 0.69 um hv PMOS in the hv band of probe cell t_hv is clean in drc and abutment (run below) |
-| R11 | hv NWell cut at the cell edge fails NW.e1 alone | the template runs both NWells and the hv band's ThickGateOx 0.31 um past the bottom edge (and the lv NWell 0.39 um past the top edge, for NW.e); `signoff run ... --only drc` on hu_tap laid alone between two hu_tap cells: no violation; `tests/test_template.py::test_lone_cell_well_past_the_bottom_edge` fails an overhang 5 nm short of NW.e1 | shown on hu_tap |
+| R10 | hv band and a 0.9 um hv PMOS | the template computes the hv band's PMOS finger from pSD.d1, pSD.i1 and NW.c1: exactly 0.69 um (`tests/test_template.py::test_edges_by_hand`); the band split is kept, since moving the p band only trades width between the two NWell bands (the tech README, section "The band split") | shown: a 0.69 um hv PMOS in the hv band is clean in drc and abutment in probe cell t_hv and in hu_lsup_1 (its output PMOS MP3), runs below |
+| R11 | hv NWell cut at the cell edge fails NW.e1 alone | the template runs both NWells and the hv band's ThickGateOx 0.31 um past the bottom edge (and the lv NWell 0.39 um past the top edge, for NW.e); `signoff run ... --only drc` on a cell laid alone between two hu_tap cells: no violation; `tests/test_template.py::test_lone_cell_well_past_the_bottom_edge` fails an overhang 5 nm short of NW.e1 | shown on hu_tap and hu_lsup_1 (`drc`, run below) |
 | R12 | does a layout-only hv->lv patch still extract? | the `faults` check with hv_to_lv_lvs and hv_to_lv_stress (come with hu_ulc_1) | open |
 
 ## Runs
+
+- `signoff run signoff/huvox.toml` (whole, with the fault cut_cross_coupled_layout), on this
+  issue's tree before commit: hu_lsup_1 passed `drc` (no violation), `abutment` (10
+  side-by-side junctions in 5 rows, with hu_tap, every flip), `lvs` (8 devices and 5 ports;
+  port order as the LEF's pins), `pex` (11.8 fF of wiring), `lef` and `original` ("it differs
+  from all 168 kit cells"); `faults`: cut_cross_coupled_layout "caught by lvs:hu_lsup_1: 9
+  nets in the layout, 8 in the schematic". The run on the commit itself is in the CI budget.
 
 - `bash tests/cases/template/run_probe.sh` (part of `make test`), at commit 8eaf3ba on a clean
   clone: `signoff run tests/cases/template/probe.toml --only drc,abutment,lvs,pex,lef` on the

@@ -81,11 +81,34 @@ edge the ptap1 column's Metal1 (2.905 to 3.845) keeps pins from Metal2 tracks 0 
 cell puts its pins beside its devices, or narrows its NMOS; whether the pin tracks move is
 for the first logic cells to settle.
 
+## What hu_lsup_1 showed
+
+hu_lsup_1 is the first cell with more than one net to route inside it; drawing it settled
+these points of the template and the stick grammar (`huvox/stick.py` documents the grammar):
+- Free Metal1 channels: where the hv band is empty, tracks 3 to 6 run below the p band's
+  hv NMOS (track 2 is 0.165 um from the VDDH track, under M1.b); over a PMOS in the hv band
+  only tracks 5 and 6 do. Above the p band's NMOS, tracks 9 to 13 run where the lv band is
+  empty. The p band's own tracks 7 and 8 cross the contacts of any NMOS there.
+- A poly contact on an hv PMOS in the hv band sits on track 5 (2.16 to 2.46 um); track 6 is
+  too near an NMOS gate's poly in the p band above (Gat.b). Where the p band above is empty,
+  the PMOS's gate can rise to a contact on track 7, which lets a net cross it in poly.
+- A poly contact's pad (0.30 um) is wider than a thin gate (0.13 um): beside a contacted
+  diffusion whose Metal1 goes on at that height it breaks M1.b (0.045 um left). A thin gate is
+  contacted only where both neighbours' metal has stopped; hu_lsup_1's inverter has its
+  contact below the NMOS, on track 7.
+- Two additions to the grammar: a poly bar (`wire NET poly cA..cB k K`) joins the gates of a
+  multi-finger device on one track, and drain straps cross it; a Metal2 link
+  (`wire NET m2 tN k A..B`) takes a net over another's Metal1 at the cost of one Metal2 track,
+  which a pin on that track no longer counts among the tracks that reach it.
+
 ## What was run
 
 - hu_tap, drawn on this template, is clean in signoff's `drc` (the kit's KLayout deck with its
   extra rules, laid between two hu_tap cells) and `abutment` (every pair and flip), in
   `signoff run signoff/huvox.toml`.
+- hu_lsup_1 is clean in `drc` and `abutment` (with hu_tap, every flip: 10 side-by-side
+  junctions in 5 rows), matches in `lvs` (8 devices, 5 ports), and passes `pex`, `lef` and
+  `original`, in `signoff run signoff/huvox.toml`.
 - Two probe cells with devices at each band's full capacity, `tests/cases/template/t_lv`
   (lv PMOS 1.19 um, lv NMOS 1.18 um) and `t_hv` (hv PMOS 0.69 um in the hv band, two hv NMOS
   0.56 um under ThickGateOx columns, hv PMOS 0.59 um in the lv band), are clean in `drc` and
