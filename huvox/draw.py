@@ -6,9 +6,10 @@ The drawer places the template's shapes (rails, the VDDH track, the ntap1 strips
 VDDL rail and the VDDH track, both NWells, the hv band's ThickGateOx and pSD, the lv band's
 pSD, the ptap1 columns at both side edges of the p band, the boundary), then the stick's
 devices (Activ, gates, contacts, a ThickGateOx column over every thick device outside the hv
-band), poly bars that join gate columns, poly contacts, the Metal2 VSS jumpers and Metal2 links,
-and Metal1 wires and pins. It labels every port on Metal1 in the top cell. Layer numbers come from the kit's layer names; lengths from
-the kit's rules through tech/template.py. The same inputs give the same bytes.
+band), poly bars that join gate columns, poly contacts, the Metal2 VSS jumpers and Metal2
+links, and Metal1 wires and pins. It labels every port on Metal1 in the top cell. Layer numbers
+come from the kit's layer names; lengths from the kit's rules through tech/template.py. The
+same inputs give the same bytes.
 """
 
 import argparse

@@ -19,8 +19,8 @@ Port order is the schematic's port order exactly as the module declares it,
 and it must be the plan's (huvox architecture, section 2: every cell has the
 ports VDDL, VDDH and VSS): signal inputs, then signal outputs, then VDDL, VDDH,
 VSS, each supply an Inout.  A schematic whose ports are in another order, or
-that lacks a supply, stops the run with the order it has and the one it needs.  Sub-modules, if any, are written as their own .subckt ahead of their
-parent.
+that lacks a supply, stops the run with the order it has and the one it needs.
+Sub-modules, if any, are written as their own .subckt ahead of their parent.
 
 Devices: only the kit's four MOS kinds are allowed, thin (sg13_lv_nmos,
 sg13_lv_pmos) and thick (sg13_hv_nmos, sg13_hv_pmos).  A generic `h.Mos` must
