@@ -24,8 +24,9 @@ it, and a `pc` on one of its gate columns at its track contacts it. A Metal2 lin
 (`wire NET m2 tN k A..B`) runs up Metal2 track N, with a Via1 onto Metal1 at tracks A and B:
 it takes a net over another's Metal1 where no poly can, at the cost of that Metal2 track.
 A device is NAME:lv (thin) or NAME:hv (thick): the letter states its oxide; the band gives its
-type (lv and hv bands: PMOS; p band: NMOS). A thin device may not sit in the hv band. sizes.toml gives each device's w (um, one finger),
-l (um) and nf (fingers): a device with nf fingers is named in nf gate columns.
+type (lv and hv bands: PMOS; p band: NMOS). A thin device may not sit in the hv band.
+sizes.toml gives each device's w (um, one finger), l (um) and nf (fingers): a device with nf
+fingers is named in nf gate columns.
 
 The parser stops with StickError, naming the file, the line and the reason, on an unknown
 keyword, a device with no size or a size with no device, a device in a band its kind may not
