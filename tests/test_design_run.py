@@ -1,18 +1,11 @@
 """The design run of hu_lsup_1 (benches/design/run_lsup.sh): it judges no limit, but a missing or
 garbled netlist must fail it, never pass with no figure."""
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "design" / "run_lsup.sh"
-
-pytestmark = pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
-                                reason="needs ngspice and PDK_ROOT")
-
 
 def run(netlist):
     return subprocess.run(["bash", str(SCRIPT)], cwd=ROOT, capture_output=True, text=True, timeout=300,

@@ -23,25 +23,17 @@ from huvox import sizes
 SIZES = sizes.read(__file__)
 
 
-def thin(kind, name):
-    return kind(sizes.params(SIZES, name, thick=False))
-
-
-def thick(kind, name):
-    return kind(sizes.params(SIZES, name, thick=True))
-
-
 @h.module
 class hu_lsup_1:
     A = h.Input(desc="VDDL-domain input")
     Y = h.Output(desc="VDDH-domain output, Y = A")
     VDDL, VDDH, VSS = h.Inouts(3)
     AB, N1, N2 = h.Signals(3)
-    MP0 = thin(LV_PMOS, "MP0")(d=AB, g=A, s=VDDL, b=VDDL)
-    MN0 = thin(LV_NMOS, "MN0")(d=AB, g=A, s=VSS, b=VSS)
-    MN1 = thick(HV_NMOS, "MN1")(d=N1, g=A, s=VSS, b=VSS)
-    MN2 = thick(HV_NMOS, "MN2")(d=N2, g=AB, s=VSS, b=VSS)
-    MP1 = thick(HV_PMOS, "MP1")(d=N1, g=N2, s=VDDH, b=VDDH)
-    MP2 = thick(HV_PMOS, "MP2")(d=N2, g=N1, s=VDDH, b=VDDH)
-    MP3 = thick(HV_PMOS, "MP3")(d=Y, g=N1, s=VDDH, b=VDDH)
-    MN3 = thick(HV_NMOS, "MN3")(d=Y, g=N1, s=VSS, b=VSS)
+    MP0 = LV_PMOS(sizes.params(SIZES, "MP0", thick=False))(d=AB, g=A, s=VDDL, b=VDDL)
+    MN0 = LV_NMOS(sizes.params(SIZES, "MN0", thick=False))(d=AB, g=A, s=VSS, b=VSS)
+    MN1 = HV_NMOS(sizes.params(SIZES, "MN1", thick=True))(d=N1, g=A, s=VSS, b=VSS)
+    MN2 = HV_NMOS(sizes.params(SIZES, "MN2", thick=True))(d=N2, g=AB, s=VSS, b=VSS)
+    MP1 = HV_PMOS(sizes.params(SIZES, "MP1", thick=True))(d=N1, g=N2, s=VDDH, b=VDDH)
+    MP2 = HV_PMOS(sizes.params(SIZES, "MP2", thick=True))(d=N2, g=N1, s=VDDH, b=VDDH)
+    MP3 = HV_PMOS(sizes.params(SIZES, "MP3", thick=True))(d=Y, g=N1, s=VDDH, b=VDDH)
+    MN3 = HV_NMOS(sizes.params(SIZES, "MN3", thick=True))(d=Y, g=N1, s=VSS, b=VSS)

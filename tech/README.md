@@ -89,8 +89,9 @@ these points of the template and the stick grammar (`huvox/stick.py` documents t
   hv NMOS (track 2 is 0.165 um from the VDDH track, under M1.b); over a PMOS in the hv band
   only tracks 5 and 6 do. Above the p band's NMOS, tracks 9 to 13 run where the lv band is
   empty. The p band's own tracks 7 and 8 cross the contacts of any NMOS there.
-- A poly contact on an hv PMOS in the hv band sits on track 5 (2.16 to 2.46 um); track 6 is
-  too near an NMOS gate's poly in the p band above (Gat.b). Where the p band above is empty,
+- A poly contact on an hv PMOS in the hv band sits on track 5 (2.16 to 2.46 um); by the rule
+  values, a pad on track 6 would leave 0.08 um to an NMOS gate's poly in the p band above,
+  where Gat.b asks 0.18 um (reckoned, not drawn and run). Where the p band above is empty,
   the PMOS's gate can rise to a contact on track 7, which lets a net cross it in poly.
 - A poly contact's pad (0.30 um) is wider than a thin gate (0.13 um): beside a contacted
   diffusion whose Metal1 goes on at that height it breaks M1.b (0.045 um left). A thin gate is
