@@ -12,10 +12,15 @@ CELLS := hu_tap hu_lsup_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_NETLISTS := $(CELLS:%=build/views/netlist/%.spice)
 BUILT_LEFS := $(CELLS:%=build/views/lef/%.lef) build/views/lef/huvox_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CORNERS := tt ss
+BUILT_LIBS := $(CORNERS:%=build/views/lib/huvox_%.lib)
+BUILT_VERILOG := $(CELLS:%=build/views/verilog/%.v)
+CHARACTERISER := huvox/characterise.py huvox/measure.py huvox/liberty.py huvox/spice.py $(CELLS:%=cells/%/pins.toml)
 GENERATOR := tech/rules.py tech/template.py huvox/stick.py huvox/draw.py
 TIMED = mkdir -p build/budget && /usr/bin/time -f %e -o build/budget/$(1).s
 
-.PHONY: all venv gds views-built views test pytest probe design signoff budget clean
+.PHONY: all venv gds extract lib views-built views test pytest probe design kit-comparison signoff budget clean
 .DELETE_ON_ERROR:
 
 all: views-built signoff
@@ -37,7 +42,7 @@ build/gds/%.gds: cells/%/layout.stick cells/%/sizes.toml $(GENERATOR) .venv/stam
 
 # Generated views go to build/views/ and never over the committed files (review R6);
 # signoff's rebuilt check compares the two. `make views` copies them over when a change is meant.
-views-built: $(BUILT_NETLISTS) $(BUILT_LEFS)
+views-built: $(BUILT_NETLISTS) $(BUILT_LEFS) $(BUILT_LIBS) $(BUILT_VERILOG)
 
 build/views/netlist/%.spice: cells/%/schematic.py huvox/netlist.py .venv-hdl21/stamp
 	$(call TIMED,netlist-$*) $(HDL21) -m huvox.netlist $* --out $@
@@ -48,10 +53,26 @@ build/views/lef/huvox_site.lef: tech/template.py tech/rules.py huvox/lef.py .ven
 build/views/lef/%.lef: build/gds/%.gds build/views/netlist/%.spice huvox/lef.py
 	$(call TIMED,lef-$*) $(PY) -m huvox.lef $* --gds $< --netlist-dir build/views/netlist --out $@
 
+# The netlist signoff's models checks simulate: the GDS extracted by signoff itself (its pex step).
+extract: $(EXTRACTED)
+build/extracted/%.spice: build/gds/%.gds netlist/%.spice
+	$(call TIMED,extract-$*) signoff extract $(CONFIG) $*
+
+# Liberty at each locked corner, from the extracted netlists (huvox architecture, section 7).
+lib: $(BUILT_LIBS)
+build/views/lib/huvox_%.lib: $(EXTRACTED) $(BUILT_LEFS) $(CHARACTERISER) .venv/stamp
+	$(call TIMED,char-$*) $(PY) -m huvox.characterise --corner $* --out $@ --cells $(CELLS)
+
+# Verilog takes its specify delays from the committed Liberty, never the fresh one (review R6).
+build/views/verilog/%.v: lib/huvox_tt.lib huvox/verilog.py huvox/liberty.py .venv/stamp
+	$(PY) -m huvox.verilog $* --lib lib/huvox_tt.lib --out $@
+
 views: views-built
-	mkdir -p netlist lef
+	mkdir -p netlist lef lib verilog
 	cp $(BUILT_NETLISTS) netlist/
 	cp $(BUILT_LEFS) lef/
+	cp $(BUILT_LIBS) lib/
+	cp $(BUILT_VERILOG) verilog/
 
 test: views-built pytest probe design signoff
 
@@ -62,10 +83,14 @@ probe: .venv/stamp .venv-hdl21/stamp
 
 # The design run of hu_lsup_1 (issue 3): its extracted netlist at tt and ss, 45 fF, input amplitude
 # VDDL and 1.0 V; prints the delays and levels and judges no limit (the lsup benches will).
-design: $(GDS) views-built
-	$(call TIMED,design) bash -c 'signoff extract $(CONFIG) hu_lsup_1 && bash benches/design/run_lsup.sh'
+design: build/extracted/hu_lsup_1.spice
+	$(call TIMED,design) bash benches/design/run_lsup.sh
 
-pytest: .venv/stamp .venv-hdl21/stamp
+# huvox's converters beside the kit's, by the same benches (reports/kit-comparison.md; not part of test).
+kit-comparison: build/extracted/hu_lsup_1.spice .venv/stamp
+	$(PY) -m huvox.kitcompare --out reports/kit-comparison.md
+
+pytest: .venv/stamp .venv-hdl21/stamp $(EXTRACTED)
 	$(call TIMED,pytest) $(PY) -m pytest -q tests
 
 # The project's sign-off: only a last line of SIGNOFF PASS is signed off. signoff exits 1 on

@@ -13,7 +13,7 @@ REPO = Path(__file__).resolve().parent.parent
 PYTHON = REPO / ".venv-hdl21" / "bin" / "python"
 CASES = "tests/cases/netlist"
 
-pytestmark = pytest.mark.skipif(not PYTHON.exists(), reason="no .venv-hdl21")
+# No skip without .venv-hdl21: the netlister's tests fail then, since make venv builds it.
 
 
 def run(cell, out, cells=CASES):

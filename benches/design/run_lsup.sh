@@ -5,14 +5,14 @@
 # Writes build/design/lsup_*.{cir,log} and prints each run's figures; it judges no limit (the
 # specification's rows come with the lsup benches). Exits non-zero when the netlist is missing,
 # ngspice fails or reports an error, or a run does not print all seven figures.
-# NETLIST names another netlist (the tests use it).
+# NETLIST names another netlist and OUT another run folder (the tests use both).
 set -u -o pipefail
 cd "$(dirname "$0")/../.."
 : "${PDK_ROOT:?PDK_ROOT must point at the folder holding ihp-sg13g2}"
 export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
 netlist=${NETLIST:-build/extracted/hu_lsup_1.spice}
 [ -f "$netlist" ] || { echo "run_lsup.sh: no $netlist (run signoff extract first)" >&2; exit 2; }
-out=build/design
+out=${OUT:-build/design}
 mkdir -p "$out"
 cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$out/.spiceinit"
 echo "set num_threads=1" >> "$out/.spiceinit"

@@ -1,0 +1,120 @@
+"""ngspice for the characteriser and the benches: the locked corners, the kit's model lines,
+and one run in its own folder.
+
+Corners come from the specification (signoff/huvox.limits.toml, [[corner]]): name, process,
+VDDL (vdd), VDDH (params.vddh) and temperature. Every run gets a copy of the kit's
+.spiceinit with `set num_threads=1` in its folder and PDK=ihp-sg13g2 in its environment
+(the machine may name another kit there), so one ngspice process runs one thread.
+"""
+
+import dataclasses
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+LIMITS = REPO / "signoff" / "huvox.limits.toml"
+KIT = "ihp-sg13g2"
+# The log lines that void a run: ngspice goes on after some of them.
+ERRORS = re.compile(r"(?im)^.*(error|singular matrix|timestep too small|could not find|unknown (subckt|model|parameter)|"
+                    r"no such (file|vector)|aborted|cannot|failed|not converge).*$")
+# A hang guard only: a run that takes this long fails (it never decides a figure).
+HANG_S = 900
+
+
+class SpiceError(Exception):
+    """An ngspice run that failed or printed an error."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vddl: float
+    vddh: float
+    temp: float
+
+
+def corners(path=LIMITS):
+    """{name: Corner} of the specification, in its order."""
+    found = {}
+    for entry in tomllib.loads(Path(path).read_text())["corner"]:
+        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                      float(entry["params"]["vddh"]), float(entry["temp"]))
+    return found
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, KIT).is_dir():
+        raise SpiceError(f"PDK_ROOT must name the folder that holds {KIT}")
+    return Path(root)
+
+
+def model_lines(corner):
+    """The kit's MOS model sections at the corner's process, its temperature and a fixed seed."""
+    models = pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
+    return [f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+            f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+            ".option seed=1", f".temp {corner.temp:g}"]
+
+
+def prepare(folder):
+    """A run folder with the kit's .spiceinit, one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copyfile(init, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as stream:
+        stream.write("\nset num_threads=1\n")
+    return folder
+
+
+def environment():
+    return {**os.environ, "PDK": KIT, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+
+
+# ngspice's operating-point homotopy: where gmin and source stepping fail (a node with no DC path,
+# such as a floating gate), it can still start from a transient ramp of the sources.
+FALLBACK = re.compile(r"(?i)singular matrix|gmin stepping failed|source stepping failed")
+FALLBACK_DONE = "Transient op finished successfully"
+
+
+def fell_back(text):
+    """Whether an operating point was found only by ngspice's transient fallback."""
+    return FALLBACK_DONE in text
+
+
+def run(deck_text, folder, stem, fallback=False):
+    """Write folder/stem.cir, run ngspice -b on it there, and return the log's text.
+
+    With fallback, an operating point that ngspice found only by its transient fallback is
+    let through (the caller reports it, see fell_back); otherwise its warnings fail the run."""
+    folder = prepare(folder)
+    deck, log = folder / f"{stem}.cir", folder / f"{stem}.log"
+    deck.write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(), capture_output=True,
+                              text=True, timeout=HANG_S)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran over {HANG_S} s on {deck}") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode:
+        raise SpiceError(f"ngspice exited {done.returncode} on {deck}; see {log}")
+    excused = fallback and fell_back(text)
+    bad = [match.group(0).strip() for match in ERRORS.finditer(text)
+           if not _harmless(match.group(0)) and not (excused and FALLBACK.search(match.group(0)))]
+    if bad:
+        raise SpiceError(f"ngspice on {deck}: {bad[0]}; see {log}")
+    return text
+
+
+def _harmless(line):
+    """Lines that name the words above without reporting a fault of this run."""
+    return bool(re.search(r"(?i)no compatibility mode selected|note: .*errors? |measurement .*error tolerance", line))

@@ -1,0 +1,99 @@
+"""huvox.characterise: the measurement of one grid point on made-up waveforms (delays and
+transitions of each edge, the sense of the arc, energy less the load's C*V^2 on the rising
+edge, input charge), an output that does not settle, leakage from printed currents, and
+inputs that must fail."""
+import numpy as np
+import pytest
+
+from huvox import characterise as ch
+from huvox import measure, spice
+
+CORNER = spice.Corner("tt", "tt", 1.2, 3.3, 25)
+
+
+def cell(function="A"):
+    pins = {"A": ch.Pin("A", "input", "VDDL"), "Y": ch.Pin("Y", "output", "VDDH", function)}
+    return ch.Cell("t", pins, 1.0, ["A", "Y", "VDDL", "VDDH", "VSS"])
+
+
+def waves(step, function="A", out_delay=(0.3, 0.5), settle=True):
+    """A straight-ramp input as the deck drives it, an output that ramps 0.2 ns (0-100 %) after
+    the given delays, and supply currents: a 1 pC pulse from VDDH on each output edge."""
+    t = np.linspace(0, step.stop * 1e-9, 40001)
+    ns = t * 1e9
+    half = step.ramp / 2
+    v_in = 1.2 * (np.clip((ns - (step.rise - half)) / step.ramp, 0, 1) - np.clip((ns - (step.fall - half)) / step.ramp, 0, 1))
+    up, down = step.rise + out_delay[0], step.fall + out_delay[1]
+    level = np.clip((ns - (up - 0.1)) / 0.2, 0, 1) - np.clip((ns - (down - 0.1)) / 0.2, 0, 1)
+    if function == "!A":
+        level = 1 - level
+    if not settle:
+        level = np.minimum(level, 0.9)
+    i_h = -1e-6 - sum(np.where((ns >= at) & (ns < at + 0.1), 1e-12 / 0.1e-9, 0.0) for at in (up, down))
+    return {"time": t, "v(a)": v_in, "v(y)": 3.3 * level, "i(v_a)": np.zeros_like(t), "i(v_vddl)": np.full_like(t, -1e-7),
+            "i(v_vddh)": i_h}
+
+
+def test_grid_point_delays_transitions_and_energy():
+    step = ch.plan(0.1, 0.01)
+    found = ch.measure_point(cell(), CORNER, step, waves(step))
+    assert found["delay_rise"] == pytest.approx(0.3e-9, abs=2e-13)
+    assert found["delay_fall"] == pytest.approx(0.5e-9, abs=2e-13)  # unequal, so a swapped edge shows
+    assert found["transition_rise"] == pytest.approx(0.12e-9, abs=2e-13)  # 20-80 % of a 0.2 ns ramp
+    # 1 pC from VDDH on each edge is 3.3 pJ; the rising output's edge less its 10 fF load's C*V^2
+    assert found["energy_fall_VDDH"] == pytest.approx(3.3e-12, rel=1e-3)
+    assert found["energy_rise_VDDH"] == pytest.approx(3.3e-12 - 10e-15 * 3.3 ** 2, rel=1e-3)
+    assert abs(found["energy_rise_VDDL"]) < 1e-18  # a standing current only, which is taken off
+
+
+def test_negative_unate_output_edges_follow_the_function():
+    step = ch.plan(0.1, 0.01)
+    found = ch.measure_point(cell("!A"), CORNER, step, waves(step, "!A"))
+    # the input's rise makes the output fall, 0.3 ns later
+    assert found["delay_fall"] == pytest.approx(0.3e-9, abs=2e-13)
+    assert found["delay_rise"] == pytest.approx(0.5e-9, abs=2e-13)
+    # now the output rises on the input's fall: the load's C*V^2 comes off that edge
+    assert found["energy_rise_VDDH"] == pytest.approx(3.3e-12 - 10e-15 * 3.3 ** 2, rel=1e-3)
+
+
+def test_output_that_does_not_settle_fails():
+    step = ch.plan(0.1, 0.01)
+    with pytest.raises(measure.MeasureError):
+        ch.measure_point(cell(), CORNER, step, waves(step, settle=False))
+
+
+def test_ramp_and_plan():
+    assert ch.ramp_ns(0.06) == pytest.approx(0.1)
+    step = ch.plan(0.1, 0.2)
+    assert step.fall - step.rise == pytest.approx(4.0 + 16.0 + ch.ramp_ns(0.1))
+    assert 0 < step.rise - step.ramp / 2
+
+
+def test_leakage_from_printed_currents():
+    text = "s0_v_vddl = -1e-11\ns0_v_vddh = -1e-12\ns0_v_vss = 1.1e-11\ns0_v_a = 0\n" \
+           "s1_v_vddl = -2e-11\ns1_v_vddh = -1e-12\ns1_v_vss = 1e-11\ns1_v_a = -1e-11\n"
+    found = ch.read_leakage(cell(), CORNER, text, ["v_vddl", "v_vddh", "v_vss", "v_a"], [{"A": 0.0}, {"A": 1.2}])
+    assert found["!A"] == pytest.approx(1.2e-11 + 3.3e-12)
+    assert found["A"] == pytest.approx(2.4e-11 + 3.3e-12 + 1.2e-11)  # the input's own source counts
+
+
+def test_leakage_with_a_missing_current_fails():
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_leakage(cell(), CORNER, "s0_v_vddl = -1e-11\n", ["v_vddl", "v_vddh"], [{"A": 0.0}])
+
+
+def test_cell_without_pins_file_or_with_a_pin_off_the_netlist_fails(tmp_path):
+    netlist = tmp_path / "x.spice"
+    netlist.write_text(".subckt nokit_cell A Y VDDL VDDH VSS\n.ends\n")
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_cell("nokit_cell", netlist, tmp_path)
+    netlist.write_text(".subckt hu_lsup_1 B Y VDDL VDDH VSS\n.ends\n")
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_cell("hu_lsup_1", netlist, "lef")
+
+
+def test_lef_without_the_macro_fails(tmp_path):
+    (tmp_path / "x.lef").write_text("MACRO other\n  SIZE 1 BY 2 ;\nEND other\n")
+    with pytest.raises(ch.CharacteriseError):
+        ch.lef_area(tmp_path / "x.lef", "hu_lsup_1")
+    assert ch.lef_area(tmp_path / "x.lef", "other") == 2.0

@@ -1,0 +1,385 @@
+"""Tests of huvox/overvoltage.py (huvox architecture, section 8.4; design review R8).
+
+The pure functions run on synthetic waveforms; the ngspice runs use the small netlists in
+tests/cases/overvoltage/ with a tt header written here, and fail (not skip) without ngspice."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from huvox import overvoltage as ov
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "overvoltage"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# ---- read_devices ---------------------------------------------------------------------------
+
+def test_reads_kinds_and_nodes_from_each_line():
+    devices = ov.read_devices(case("tbuf.spice"), "TBUF")
+    assert [d.name for d in devices] == ["X0", "X1", "X2", "X3"]
+    assert all(d.thin for d in devices)
+    assert devices[0] == ov.Device("X0", "sg13_lv_nmos", "mid", "a", "vss", "vss", True)
+    # X1 is continued with '+' after its w
+    assert devices[1] == ov.Device("X1", "sg13_lv_pmos", "mid", "a", "vddl", "vddl", True)
+    assert devices[3].g == "mid"
+
+
+def test_subckt_parameters_are_not_ports():
+    sub = ov.read_subckt(".subckt c A Y VSS params: w = 1u\n.ends\n", "c")
+    assert sub.ports == ("a", "y", "vss") and sub.devices == ()
+
+
+def test_ports_and_passives():
+    sub = ov.read_subckt(case("hv_only.spice"), "hv_only")
+    assert sub.ports == ("a", "y", "vddl", "vddh", "vss")
+    assert [(d.model, d.thin) for d in sub.devices] == [("sg13_hv_nmos", False), ("sg13_hv_pmos", False)]
+
+
+def test_reads_the_right_subckt_of_several():
+    text = case("tbuf.spice") + case("thin_at_vddh.spice")
+    devices = ov.read_devices(text, "thin_at_vddh")
+    assert [(d.name, d.s) for d in devices] == [("X0", "vss"), ("X1", "vddh")]
+
+
+@pytest.mark.parametrize("cell", [
+    "few_nodes", "few_nodes_m", "many_nodes", "unknown_model", "param_then_node",
+    "cap_no_value", "cap_bad_value", "other_element", "dot_inside", "wrong_ends", "absent_cell",
+])
+def test_garbled_subckt_fails(cell):
+    with pytest.raises(ov.NetlistError):
+        ov.read_devices(case("garbled.spice"), cell)
+
+
+def test_no_ends_fails():
+    with pytest.raises(ov.NetlistError, match="no .ends"):
+        ov.read_devices(case("no_ends.spice"), "no_ends")
+
+
+def test_continuation_with_nothing_before_fails():
+    with pytest.raises(ov.NetlistError, match="continuation"):
+        ov.read_devices(case("leading_plus.spice"), "leading_plus")
+
+
+def test_netlist_error_is_a_value_error():
+    assert issubclass(ov.NetlistError, ValueError)
+
+
+# ---- stress ---------------------------------------------------------------------------------
+
+N = ov.Device("XN", "sg13_lv_nmos", "y", "a", "vss", "vss", True)
+P = ov.Device("XP", "sg13_lv_pmos", "y", "a", "vddl", "vddl", True)
+H = ov.Device("XH", "sg13_hv_pmos", "n1", "a", "vddh", "vddh", False)
+
+
+def waves(t, **nodes):
+    return {k: np.broadcast_to(np.asarray(v, float), t.shape).copy() for k, v in nodes.items()}
+
+
+XN = ov.Device("XN", "sg13_lv_nmos", "dn", "gn", "vss", "vss", True)
+XP = ov.Device("XP", "sg13_lv_pmos", "dp", "gp", "vddl", "nw", True)
+
+
+@pytest.mark.parametrize("order", [(XN, XP), (XP, XN)])
+def test_worst_of_two_unequal_devices_in_both_orders(order):
+    t = np.linspace(0, 10e-9, 101)
+    v = waves(t, vss=0.0, vddl=1.2, nw=1.15, dn=0.0, gn=0.0, dp=1.0, gp=0.0)
+    v["dn"][40], v["gn"][40] = 1.27, 0.5   # XN at 4 ns: |Vds| 1.27, |Vgd| 0.77, |Vgs| = |Vgb| 0.5
+    v["gp"][70] = -0.1                     # XP at 7 ns: |Vgs| 1.30, |Vgb| 1.25, |Vgd| 1.10
+    table, worst = ov.stress(t, v, order)
+    assert (worst.device.name, worst.pair) == ("XP", "gs")
+    assert worst.value == pytest.approx(1.30)
+    assert worst.time == pytest.approx(7e-9)
+    assert table["XN"]["ds"] == pytest.approx((1.27, 4e-9))
+    assert table["XP"]["gb"] == pytest.approx((1.25, 7e-9))
+
+
+def test_thick_device_and_ground_node():
+    t = np.linspace(0, 1e-9, 11)
+    g = ov.Device("XG", "sg13_lv_nmos", "y", "a", "0", "0", True)
+    v = waves(t, vddh=3.3, n1=0.0, a=1.1, y=0.0)
+    _, worst = ov.stress(t, v, [H, g])
+    assert worst.device.name == "XG" and worst.value == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("bad", ["missing", "nan", "short"])
+def test_stress_fails_on_bad_waveforms(bad):
+    t = np.linspace(0, 1e-9, 11)
+    v = waves(t, vss=0.0, vddl=1.2, a=0.0, y=1.2)
+    if bad == "missing":
+        del v["y"]
+    elif bad == "nan":
+        v["y"][3] = np.nan
+    else:
+        v["y"] = v["y"][:5]
+    with pytest.raises(ov.RunError):
+        ov.stress(t, v, [N])
+
+
+def test_stress_with_no_thin_device_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ov.RunError):
+        ov.stress(t, waves(t, vddh=3.3, n1=0.0, a=0.0), [H])
+
+
+# ---- settled against transient (review R8) ----------------------------------------------------
+
+HOLD = 20e-9
+
+
+def spike_waves():
+    """Three holds of 20 ns, 1 ps samples: y at 1.20 V, with a 20 ps spike to 1.40 V at 20.01 ns."""
+    t = np.linspace(0, 3 * HOLD, 60001)
+    v = waves(t, vss=0.0, vddl=1.2, a=1.2, y=1.2)
+    v["y"][(t >= 20.01e-9) & (t <= 20.03e-9)] = 1.40
+    return t, v
+
+
+def test_spike_shows_in_max_not_in_settled():
+    t, v = spike_waves()
+    _, worst = ov.stress(t, v, [N, P])
+    calm = ov.settled(t, v, [N, P], HOLD, 3)
+    assert worst.value == pytest.approx(1.40) and worst.device.name == "XN" and worst.pair == "ds"
+    assert 20.01e-9 <= worst.time <= 20.03e-9
+    assert calm.value == pytest.approx(1.20)
+
+
+@pytest.mark.parametrize("at, counted", [(0.899, False), (0.901, True)])
+def test_settled_window_edge(at, counted):
+    t, v = spike_waves()
+    v["y"][np.argmin(abs(t - (1 + at) * HOLD))] = 1.30      # in the second hold
+    calm = ov.settled(t, v, [N], HOLD, 3)
+    assert calm.value == pytest.approx(1.30 if counted else 1.20)
+
+
+@pytest.mark.parametrize("first, second", [(1.25, 1.21), (1.21, 1.25)])
+def test_settled_picks_the_worst_hold_in_both_orders(first, second):
+    t = np.linspace(0, 2 * HOLD, 4001)
+    v = waves(t, vss=0.0, vddl=1.2, a=0.0, y=0.0)
+    v["y"][t < HOLD] = first
+    v["y"][t >= HOLD] = second
+    calm = ov.settled(t, v, [N], HOLD, 2)
+    assert calm.value == pytest.approx(1.25)
+    assert (calm.time < HOLD) == (first > second)
+
+
+def test_settled_with_no_sample_in_a_window_fails():
+    t = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(ov.RunError):
+        ov.settled(t, waves(t, vss=0.0, vddl=1.2, a=0.0, y=1.2), [N], HOLD, 1)
+
+
+# ---- verdict --------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, ok", [(1.33, False), (1.31, True), (1.32, True), (3.3, False)])
+def test_verdict(value, ok):
+    assert ov.verdict(value) is ok
+
+
+def test_verdict_on_nan_fails():
+    with pytest.raises(ValueError):
+        ov.verdict(float("nan"))
+
+
+# ---- stimulus, deck and wrdata ------------------------------------------------------------
+
+def test_pwl_ramps_at_each_hold():
+    assert ov.pwl([0, 1.2, 0], 20e-9, 50e-12) == "0 0 2e-08 0 2.005e-08 1.2 4e-08 1.2 4.005e-08 0"
+
+
+def test_vectors_forms():
+    levels = {"vin": 1.2, "s1": 1.2, "s0": 1.0}
+    inputs = ["vin", "s1", "s0"]
+    got = ov.parse_vectors(["VIN=1,S1=0,S0=1", "vin=3.3v s1=1 s0=0", "101"], inputs, levels)
+    assert got == [{"vin": 1.2, "s1": 0.0, "s0": 1.0}, {"vin": 3.3, "s1": 1.2, "s0": 0.0},
+                   {"vin": 1.2, "s1": 0.0, "s0": 1.0}]
+
+
+@pytest.mark.parametrize("bad", ["VIN=1,S1=0", "VIN=1,S1=0,S0=2", "VIN=1,S1=0,S0=1,S0=0", "10", "VIN=1,S1,S0=1"])
+def test_bad_vectors_fail(bad):
+    with pytest.raises(ValueError):
+        ov.parse_vectors([bad], ["vin", "s1", "s0"], {"vin": 1.2, "s1": 1.2, "s0": 1.2})
+
+
+def test_deck(tmp_path):
+    sub = ov.read_subckt(case("tbuf.spice"), "tbuf")
+    header = tmp_path / "h.spice"
+    header.write_text(".temp 25\n")
+    states = ov.parse_vectors(["A=0", "A=1"], ["a"], {"a": 1.2})
+    text = ov.deck(sub, "n.spice", header, {"vddl": 1.2, "vss": 0.0}, states, 20e-9, 50e-12, 4000, {}, "o.data")
+    assert "xdut a y vddl vss tbuf" in text
+    assert "save v(a) v(mid) v(vddl) v(vss) v(y)" not in text
+    assert "save v(a) v(xdut.mid) v(vddl) v(vss) v(y)" in text
+    assert "tran 1e-11 4e-08 0 1e-11" in text
+    assert ".option seed=1" in text
+    header.write_text(".option seed=1\n")
+    assert ".option seed" not in ov.deck(sub, "n.spice", header, {}, states, 20e-9, 50e-12, 4000, {}, "o")
+
+
+def write_data(path, rows, names=("v(a)", "v(y)")):
+    path.write_text(" ".join(("time",) + names) + "\n" + "\n".join(" ".join(map(str, r)) for r in rows) + "\n")
+
+
+def test_read_wrdata(tmp_path):
+    # 10 steps asked: 10 rows up to the stop time are enough
+    write_data(tmp_path / "d", [(i * 10e-9 / 9, 0.0, 1.2) for i in range(10)])
+    t, v = ov.read_wrdata(tmp_path / "d", ["v(a)", "v(y)"], 10e-9, 10)
+    assert len(t) == 10 and v["v(y)"][5] == 1.2
+
+
+@pytest.mark.parametrize("bad", ["missing", "short", "early", "nan", "header", "text", "columns", "empty"])
+def test_bad_wrdata_fails(tmp_path, bad):
+    rows = [(i * 10e-9 / 9, 0.0, 1.2) for i in range(10)]
+    names = ("v(a)", "v(y)")
+    if bad == "short":
+        rows = [(i * 10e-9 / 8, 0.0, 1.2) for i in range(9)]     # one row fewer than the steps
+    elif bad == "early":
+        rows = [(i * 9.99e-9 / 9, 0.0, 1.2) for i in range(10)]  # stops 10 ps before the end
+    elif bad == "nan":
+        rows[4] = (4e-9, "nan", 1.2)
+    elif bad == "header":
+        names = ("v(a)", "v(z)")
+    elif bad == "text":
+        rows[4] = (4e-9, "oops", 1.2)
+    elif bad == "columns":
+        rows[4] = (4e-9, 0.0)
+    elif bad == "empty":
+        rows = []
+    if bad != "missing":
+        write_data(tmp_path / "d", rows, names)
+    with pytest.raises(ov.RunError):
+        ov.read_wrdata(tmp_path / "d", ["v(a)", "v(y)"], 10e-9, 10)
+
+
+# ---- the command --------------------------------------------------------------------------
+
+@pytest.fixture
+def header(tmp_path):
+    """A tt header such as signoff passes as $SIGNOFF_HEADER."""
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    path = tmp_path / "header.spice"
+    path.write_text(f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerMOShv.lib mos_tt\n"
+                    ".option seed=1\n.temp 25\n.param vdd=1.2\n.param vddh=3.3\n")
+    return path
+
+
+def run(netlist, cell, header, workdir, *extra, supplies=("VDDL=1.2", "VSS=0"), vectors=("A=0", "A=1", "A=0")):
+    args = [sys.executable, "-m", "huvox.overvoltage", "--netlist", str(netlist), "--cell", cell,
+            "--header", str(header), "--inputs", "A", "--vectors", *vectors,
+            "--hold-ns", "5", "--slew-ps", "50", "--points", "2000", "--workdir", str(workdir)]
+    for s in supplies:
+        args += ["--supply", s]
+    return subprocess.run(args + list(extra), cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def figures(stdout):
+    out = dict(line.split(" = ") for line in stdout.splitlines() if " = " in line and not line.startswith("#"))
+    return {k: float(v) for k, v in out.items()}
+
+
+def test_missing_netlist_fails(header, tmp_path):
+    done = run(CASES / "absent.spice", "tbuf", header, tmp_path / "w")
+    assert done.returncode == 2 and done.stdout == "" and "no netlist" in done.stderr
+
+
+def test_missing_header_fails(tmp_path):
+    done = run(CASES / "tbuf.spice", "tbuf", tmp_path / "absent.spice", tmp_path / "w")
+    assert done.returncode == 2 and done.stdout == "" and "no header" in done.stderr
+
+
+def test_garbled_netlist_fails(header, tmp_path):
+    done = run(CASES / "garbled.spice", "few_nodes", header, tmp_path / "w")
+    assert done.returncode != 0 and done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1 and "too few nodes" in done.stderr
+
+
+def test_no_thin_device_stops_with_3(header, tmp_path):
+    done = run(CASES / "hv_only.spice", "hv_only", header, tmp_path / "w",
+               supplies=("VDDL=1.2", "VDDH=3.3", "VSS=0"))
+    assert done.returncode == 3 and done.stdout == ""
+    assert done.stderr.strip() == "no thin device in hv_only: nothing for the stress check to measure"
+
+
+def test_input_that_is_no_port_fails(header, tmp_path):
+    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w", "--supply", "VDDH=3.3")
+    assert done.returncode == 2 and done.stdout == "" and "not a port" in done.stderr
+
+
+@pytest.mark.parametrize("extra", [("--slew-ps", "4501"), ("--hold-ns", "soon"), ("--level", "Y=1.0"), ("--points", "9"),
+                                   ("--supply", "VDDL=high"), ("--load", "Y=lots")])
+def test_bad_arguments_fail(header, tmp_path, extra):
+    # hold 5 ns: a ramp of 4.501 ns ends past 90 % of the hold, where the settled window starts
+    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w", *extra)
+    assert done.returncode == 2 and done.stdout == "" and done.stderr.startswith("overvoltage: ")
+
+
+def need_ngspice():
+    assert shutil.which("ngspice"), "ngspice is not on PATH: this test needs it"
+
+
+def test_thin_buffer_at_tt(header, tmp_path):
+    need_ngspice()
+    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w")
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert set(got) == {"lv_max_v", "lv_settled_v", "lv_thin_devices"}
+    assert got["lv_settled_v"] == pytest.approx(1.2, abs=0.02)
+    assert got["lv_max_v"] >= got["lv_settled_v"]
+    assert got["lv_thin_devices"] == 4
+    assert [line for line in done.stdout.splitlines() if line.startswith("# worst X")]
+    assert "v(xdut.mid)" in (tmp_path / "w" / "overvoltage.cir").read_text()
+
+
+@pytest.mark.xfail(strict=True, reason="the unloaded thin buffer's transient maximum is over the "
+                   "limit: it printed lv_max_v = 1.3416 at tt with 50 ps input ramps")
+def test_thin_buffer_at_tt_transient_within_limit(header, tmp_path):
+    need_ngspice()
+    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w")
+    assert done.returncode == 0, done.stderr
+    assert ov.verdict(figures(done.stdout)["lv_max_v"])
+
+
+def test_thin_device_across_vddh_fails_the_verdict(header, tmp_path):
+    need_ngspice()
+    done = run(CASES / "thin_at_vddh.spice", "thin_at_vddh", header, tmp_path / "w",
+               supplies=("VDDL=1.2", "VDDH=3.3", "VSS=0"))
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["lv_max_v"] == pytest.approx(3.3, abs=0.05)
+    assert got["lv_settled_v"] == pytest.approx(3.3, abs=0.05)
+    assert not ov.verdict(got["lv_max_v"])
+    assert "X1 sg13_lv_pmos" in done.stdout and "1.32 V: over" in done.stdout
+
+
+def test_levels_per_pin_and_bit_vectors(header, tmp_path):
+    need_ngspice()
+    args = [sys.executable, "-m", "huvox.overvoltage", "--netlist", str(CASES / "two_levels.spice"),
+            "--cell", "two_levels", "--header", str(header), "--inputs", "A,B",
+            "--vectors", "00", "A=1,B=0", "00", "--level", "A=0.7", "--supply", "VDDL=1.2",
+            "--supply", "VSS=0", "--hold-ns", "2", "--slew-ps", "50", "--points", "400",
+            "--workdir", str(tmp_path / "w")]
+    done = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["lv_settled_v"] == pytest.approx(0.7, abs=0.005)
+    assert "X0 sg13_lv_nmos" in done.stdout.split("settled worst")[1]
+
+
+def test_ngspice_error_fails(tmp_path):
+    need_ngspice()
+    bad = tmp_path / "bad_header.spice"
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    bad.write_text(f".lib {models}/cornerMOSlv.lib mos_nosuch\n")
+    done = run(CASES / "tbuf.spice", "tbuf", bad, tmp_path / "w")
+    assert done.returncode == 1 and done.stdout == ""
+    assert "ngspice failed" in done.stderr and len(done.stderr.strip().splitlines()) == 1

@@ -17,8 +17,22 @@ kit installed, Python 3.11 as `python3.11`):
     make          # builds the library (venvs, GDS, netlists, LEF) and signs it off
     make test     # runs the tests (pytest, the template probes, hu_lsup_1's design run) and signoff run
 
-`make views` copies freshly built views from `build/views/` over the committed `netlist/` and
-`lef/` when a change is meant; `make budget` prints each step's time from the last run.
+`make views` copies freshly built views from `build/views/` over the committed `netlist/`,
+`lef/`, `lib/` and `verilog/` when a change is meant; `make budget` prints each step's time from
+the last run. `make kit-comparison` writes `reports/kit-comparison.md`.
+
+## Models and benches
+
+`make extract` has `signoff extract` write each cell's netlist with parasitics
+(`build/extracted/CELL.spice`); `huvox.characterise` simulates those at the locked corners tt
+and ss into multi-supply NLDM Liberty (`build/views/lib/huvox_tt.lib`, `huvox_ss.lib`: 5 input
+slews x 5 loads, delays at 50 % and slews at 20-80 % of each pin's related supply, pin
+capacitance, leakage per state, internal energy per edge and supply; `voltage_map` for VDDL,
+VDDH and VSS, `pg_pin` on every cell, `related_power_pin` on every signal pin, and the
+level-shifter attributes on hu_lsup_1). `huvox.verilog` writes `verilog/CELL.v` with `specify`
+delays read from the committed `lib/huvox_tt.lib`. The lsup benches (`huvox.benches`: loads,
+vin, static, stress) are `[[bench]]` entries that signoff runs on the extracted netlist at
+every corner; `huvox.overvoltage` is the thin-oxide stress check that the stress bench runs.
 `.ci/run` is what CI runs: it installs the apt packages it needs, builds both venvs, runs
 `make test` and prints `signoff/pending`.
 
@@ -33,11 +47,15 @@ fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
 ## Layout of the repository
 
     tech/          rules.py (the kit's rules by name), template.py (huvox_site), README.md
-    huvox/         stick.py, draw.py, lef.py, netlist.py
-    cells/CELL/    schematic.py (Hdl21), layout.stick, sizes.toml
+    huvox/         stick.py, draw.py, lef.py, netlist.py (the drawn views);
+                   characterise.py, measure.py, liberty.py, spice.py, verilog.py (the models);
+                   benches.py, overvoltage.py (the benches signoff runs); kitcompare.py
+    cells/CELL/    schematic.py (Hdl21), layout.stick, sizes.toml, pins.toml (pins for Liberty)
     netlist/ lef/  generated views, each with its generator named in its first line
+    lib/ verilog/  huvox_tt.lib, huvox_ss.lib (generated) and CELL.v (generated from lib/huvox_tt.lib)
     signoff/       huvox.toml, huvox.limits.toml (locked copy), pending
-    reports/       review.md (design-review findings), ci-budget.md (measured step times)
+    reports/       review.md (design-review findings), ci-budget.md (measured step times),
+                   kit-comparison.md (generated: huvox's converters beside the kit's)
     doc/           design_review.rst (cases of the second review)
     benches/       review/ (the design review's decks), design/ (hu_lsup_1's design run)
     tests/         test_*.py; cases/ (the project's own inputs), fixtures/, faults/

@@ -13,7 +13,7 @@ track 7, which joins both ptap1 columns. Metal2 tracks 1 to 3 hold no metal, so 
 power straps (Metal3 and above) can land their via stacks on the VDDL rail, the VDDH track and
 the VSS rail there (review R4). Ports VDDL, VDDH, VSS; no device.
 
-## hu_lsup_1 (drawn)
+## hu_lsup_1 (drawn and characterised)
 
 The cross-coupled level up-converter (CCLC), A (VDDL domain) to Y (VDDH domain), Y = A: a thin
 input inverter MP0/MN0 at VDDL makes AB; thick pull-downs MN1 (gate A) and MN2 (gate AB), four
@@ -34,6 +34,17 @@ Rules of its layout, found while drawing it (the tech README, section "What hu_l
   contact beside a contacted diffusion whose metal goes on at that height.
 - The cell's Metal2: the link on track 2 (tracks 7 to 13) and VSS jumpers on tracks 0, 8, 20
   and 28 (from the VSS rail up to tracks 6 to 8); the LEF lists them as OBS.
+
+Its models (issue 4): Liberty `is_level_shifter : true`, `level_shifter_type : LH`; A's
+`related_power_pin` is VDDL, Y's is VDDH; `input_voltage_range` and `output_voltage_range`
+are the locked corners' VDDL and VDDH spans (1.08 to 1.2 V, 3.0 to 3.3 V), since no other
+supply is characterised; VDDL is the `std_cell_main_rail`. Internal energy is given per supply
+(`related_pg_pin` VDDL and VDDH); VDDL's share of the rising edge is negative (about -2.5 fJ at
+tt): A's rise pushes charge into VDDL through A's wiring capacitance to it (1.8 fF in the
+extraction). Its benches and what they measured are in the closing note of issue 4 and in
+`reports/review.md`; its kit comparison in `reports/kit-comparison.md`. What the lsup rows
+hold, measured at the commit of issue 4: `lsup_td45` 1.50 ns at ss (the stretch row's 0.5 ns
+is missed), `lsup_vin_convert` 0.9 V at tt and ss (the stretch row's 0.6 V is missed).
 
 ## hu_ulc_1 and hu_ulcx_1 (not built yet)
 

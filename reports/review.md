@@ -9,18 +9,30 @@ second-review page (doc, cases 1 to 3) and at the end of this table.
 |----|---------|---------------------------|-------|
 | R1 | down-path PMOS between VOUT and VDDL | `ulc_levels`, `ulc_td45` in both modes at tt and ss (benches come with hu_ulc_1). The second review's case 1 ran the plan's pass-switch path: a thick pull-up in the VDDH NWell never brought VOUT back up, one in an NWell at VDDL did | open: hu_ulc_1 not built; rows pending |
 | R2 | both drivers on during a select change | `ulc_overlap`, `ulc_stress` over the 12 ordered select changes (benches come with hu_ulc_1); case 2 adds a VDDH-first supply ramp | open: rows pending |
-| R3 | planted faults aimed at checks that cannot see them | `faults` check: s0_s1_swap against `spec:ulc_levels`, cut_cross_coupled against `spec:lsup_static`, one entry per target; cut_cross_coupled_layout (layout only) against `lvs` | partly shown: cut_cross_coupled_layout caught by `lvs` in the whole `signoff run` (run below: MP2's gate is a net of its own in the layout); cut_cross_coupled (both views, against `lsup_static`) comes with the lsup benches (issue 4), s0_s1_swap with hu_ulc_1 |
+| R3 | planted faults aimed at checks that cannot see them | `faults` check: s0_s1_swap against `spec:ulc_levels`, cut_cross_coupled against `spec:lsup_static`, one entry per target; cut_cross_coupled_layout (layout only) against `lvs` | partly shown: cut_cross_coupled_layout caught by `lvs`; cut_cross_coupled (both views: MP2's gate on a net of its own, NG, in the schematic and a floating contact in the layout; `lvs` still matches, 8 devices and 5 ports) caught by `spec:lsup_static`: 4.03 uA at tt, 2.20 uA at ss against 1 uA, while the output still swings (issue 4 run below). The static bench runs a transient through A low, high, low, so a floating gate keeps what the edges left on it; ngspice finds the operating point only by its transient fallback there, and the bench prints `op_fallback = 1`. s0_s1_swap comes with hu_ulc_1 |
 | R4 | block PDN on Metal2 shorts the cells' VSS jumpers | hu_tap keeps Metal2 tracks 1 to 3 free of metal (its only Metal2 is the VSS jumper on track 0): `tests/test_draw.py::test_hu_tap_carries_the_template` counts one Metal2 shape; `routed` DRC and LVS come with the block | partly shown: hu_tap built; block pending (`huvox:routed`) |
 | R5 | device-power cross-check off by C V^2 f | the ranking's cross-check test (comes with the study) | open: `brief:study:ranking` pending |
-| R6 | `[[rebuilt]]` against views written over the committed ones | `make` writes netlists and LEF to build/views/ and never over netlist/ or lef/; `signoff run signoff/huvox.toml --only rebuilt` passed on lef/hu_tap.lef, lef/huvox_site.lef, netlist/hu_tap.spice (3 of 3). One run with lef/hu_tap.lef edited outside its generator (a sed command moved the VDDH rectangle's top from 0.780 to 0.770) failed: "lef/hu_tap.lef: differs from build/views/lef/hu_tap.lef"; the file was then restored and the check passed again. Verilog's delays from the committed Liberty come with issue 4 | shown for LEF and netlists; Verilog open |
+| R6 | `[[rebuilt]]` against views written over the committed ones | `make` writes netlists and LEF to build/views/ and never over netlist/ or lef/; `signoff run signoff/huvox.toml --only rebuilt` passed on lef/hu_tap.lef, lef/huvox_site.lef, netlist/hu_tap.spice (3 of 3). One run with lef/hu_tap.lef edited outside its generator (a sed command moved the VDDH rectangle's top from 0.780 to 0.770) failed: "lef/hu_tap.lef: differs from build/views/lef/hu_tap.lef"; the file was then restored and the check passed again. Verilog's delays from the committed Liberty come with issue 4 | shown for LEF, netlists, Liberty and Verilog: issue 4 adds `[[rebuilt]]` for lib/*.lib (built by huvox.characterise into build/views/lib/) and verilog/*.v (huvox.verilog reads its specify delays from the committed lib/huvox_tt.lib, never the fresh one). One run with lib/huvox_tt.lib's !A leakage edited from 20.0399 to 21.0399 failed `rebuilt` ("1 entries differ ... hu_lsup_1/leakage_power/value (21.0399 against 20.0399)"), one with verilog/hu_lsup_1.v's rise delay edited from 0.7924 to 0.7925 failed ("differs from build/views/verilog/hu_lsup_1.v"); both files were restored and `rebuilt` passed |
 | R7 | ThickGateOx islands break TGO.e | `tech/template.py` draws the hv band's ThickGateOx as one full-width band and the drawer raises every ThickGateOx column from inside it (TGO.f below the band's top), so no island is drawn; TGO.b/TGO.c/TGO.d set the band's top edge (`tests/test_template.py`) | shown on the probe cells and on hu_lsup_1 (runs below): hu_lsup_1's two groups of four 0.56 um hv NMOS each stand under a column that rises from the hv band, 0.9 um of empty columns from its thin inverter, and are clean in `drc` and `abutment`; the probe run found two limits the plan had not (the lv column's top half of TGO.e below the top edge, and half of TGO.e from the side edges), now template values |
-| R8 | overvoltage limit equal to the ff supply | the overvoltage check's tests (1.33 V fails, 1.31 V passes, settled against spike) | open: comes with issue 4 (`brief:check:overvoltage`) |
-| R9 | ULC characterisation over its CI share | measured characterisation time on a clean clone | open: comes with the characteriser |
+| R8 | overvoltage limit equal to the ff supply | the overvoltage check's tests (`tests/test_overvoltage.py`: 1.33 V fails, 1.31 V passes; a 20 ps spike at 1.40 V over a settled 1.20 V shows in `lv_max_v` and not in `lv_settled_v`; two devices of unequal stress in both orders; a garbled netlist fails; a netlist with no thin device stops with exit 3 and says so) | shown at tt and ss: `lsup_stress` prints both figures; hu_lsup_1's `lv_max_v` is 1.243 V at tt (X1, the thin PMOS, Vds on A's falling edge, AB dipping about 40 mV below VSS) and `lv_settled_v` 1.200 V; the row holds the transient maximum. The ff corner's split waits for that corner |
+| R9 | ULC characterisation over its CI share | measured characterisation time on a clean clone (`reports/ci-budget.md`) | partly shown: the characteriser exists (25 grid points a corner for single-input cells, one ngspice process each, plus one leakage run); its measured time for hu_tap and hu_lsup_1 is in the CI budget. The ULC's 3 x 4 grid with enable, disable and both VIN levels in one transient comes with hu_ulc_1 |
 | R10 | hv band and a 0.9 um hv PMOS | the template computes the hv band's PMOS finger from pSD.d1, pSD.i1 and NW.c1: exactly 0.69 um (`tests/test_template.py::test_edges_by_hand`); the band split is kept, since moving the p band only trades width between the two NWell bands (the tech README, section "The band split") | shown: a 0.69 um hv PMOS in the hv band is clean in drc and abutment in probe cell t_hv and in hu_lsup_1 (its output PMOS MP3), runs below |
 | R11 | hv NWell cut at the cell edge fails NW.e1 alone | the template runs both NWells and the hv band's ThickGateOx 0.31 um past the bottom edge (and the lv NWell 0.39 um past the top edge, for NW.e); `signoff run ... --only drc` on a cell laid alone between two hu_tap cells: no violation; `tests/test_template.py::test_lone_cell_well_past_the_bottom_edge` fails an overhang 5 nm short of NW.e1 | shown on hu_tap and hu_lsup_1 (`drc`, run below) |
 | R12 | does a layout-only hv->lv patch still extract? | the `faults` check with hv_to_lv_lvs and hv_to_lv_stress (come with hu_ulc_1) | open |
 
 ## Runs
+
+- Issue 4, on its tree before commit: `signoff run signoff/huvox.toml` (whole, 16 s): hu_lsup_1
+  passed `liberty` (OpenSTA and Yosys read both libs with no complaint; pins, area 87.696 um2
+  against the LEF, tables, senses, arcs complete, specify delays from Liberty), `logic` (3
+  steps agree with Liberty and Verilog at tt and ss) and `arcs` at tt and ss (delays and slews
+  within 1 % of signoff's ngspice at the grid points it drew, capacitance 10.4 fF against
+  10.39 to 10.4 fF, both leakage states and their mean, energy 280.2 fJ against 280.1 fJ at
+  tt); hu_tap passed `liberty` (pins, area 12.096 um2) and has no output for `logic` or
+  `arcs`; `rebuilt` 9 of 9; `spec`: lsup_levels 0.108 % (ss, 200 fF), lsup_td45 1.502 ns (ss),
+  lsup_vin_levels 0.006 %, lsup_vin_convert 0.9 V (tt and ss), lsup_static 1.9e-4 uA (ss),
+  lsup_stress 1.243 V (tt); stretch rows missed: td45 1.50 ns against 0.5, min_convert_v 0.9 V
+  against 0.6; `faults` 2 of 2 caught. The run on the commit itself is in the CI budget.
 
 - `signoff run signoff/huvox.toml` (whole, with the fault cut_cross_coupled_layout), on this
   issue's tree before commit: hu_lsup_1 passed `drc` (no violation), `abutment` (10
