@@ -207,14 +207,19 @@ def loads(s):
     tdr = measure.crossing(t, v_out, high_out / 2, "rise", 0, split) - t_rise
     tdf = measure.crossing(t, v_out, high_out / 2, "fall", split, stop * ns) - t_fall
     y_high, y_low = settled(waves, probes[1], split / ns), settled(waves, probes[1], stop - 0.01)
-    err = max(high_out - y_high, y_low - 0.0) / high_out * 100
+    err = level_error(y_high, y_low, high_out)
     energy = 0.0
     for supply, probe in (("VDDL", "i(v_vddl)"), ("VDDH", "i(v_vddh)")):
         # each half less its own standing current: the leakage of the state it ends in
         energy -= s.volts[supply] * (measure.charge(t, waves[probe], (rise - ramp_ns()) * ns, split)
                                      + measure.charge(t, waves[probe], split, (stop - 0.01) * ns))
-    return {"td_ns": max(tdr, tdf) / ns, "tdr_ns": tdr / ns, "tdf_ns": tdf / ns, "level_err_pct": err,
+    return {"td_ns": measure.worst({"rise": tdr, "fall": tdf})[1] / ns, "tdr_ns": tdr / ns, "tdf_ns": tdf / ns, "level_err_pct": err,
             "y_high_v": y_high, "y_low_v": y_low, "e_toggle_fj": energy / 1e-15}
+
+
+def level_error(y_high, y_low, high):
+    """The worse of a settled high's distance below the supply and a settled low's above VSS, in % of it."""
+    return measure.worst({"high": high - y_high, "low": y_low})[1] / high * 100
 
 
 def amplitudes(top):
@@ -254,7 +259,7 @@ def vin(s):
         y_high, y_low = settled(waves, probes[1], high_at), settled(waves, probes[1], low_at)
         errors += [min(level, high_out - level) / high_out * 100 for level in (y_high, y_low)]
         converts.append(y_high >= (1 - LEVEL_PCT / 100) * high_out and y_low <= LEVEL_PCT / 100 * high_out)
-    figures = {"level_err_pct": max(errors), "min_convert_v": convert_from(steps, converts), "vin_steps": len(steps)}
+    figures = {"level_err_pct": measure.worst(dict(enumerate(errors)))[1], "min_convert_v": convert_from(steps, converts), "vin_steps": len(steps)}
     return figures
 
 
@@ -267,7 +272,7 @@ def static(s):
     for state, at in (("lo0", rise - ramp_ns()), ("hi", fall - ramp_ns()), ("lo", stop - 0.01)):
         for supply, probe in (("vddl", "i(v_vddl)"), ("vddh", "i(v_vddh)")):
             figures[f"iddq_{supply}_{state}_ua"] = -settled(waves, probe, at) / 1e-6
-    figures["iddq_ua"] = max(abs(value) for value in figures.values())
+    figures["iddq_ua"] = measure.worst({name: abs(value) for name, value in figures.items()})[1]
     # The input source's own current, for comparing with Liberty's leakage, which counts all sources.
     for state, at in (("lo", stop - 0.01), ("hi", fall - ramp_ns())):
         figures[f"iin_{state}_ua"] = -settled(waves, f"i(v_{s.inp.lower()})", at) / 1e-6

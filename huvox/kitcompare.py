@@ -12,7 +12,8 @@ no parasitics, so the schematic row is the like-for-like one. Area twice: the bo
 all of each cell's shapes in its GDS, and its placement box (hu_lsup_1's LEF SIZE; the kit
 gives no LEF macro or prBoundary for sg13g2_LevelUp, so its Metal1 extent). Figures per corner: Td rise and
 fall at 45 fF (input 50 % to output 50 %, the benches' input slew), the supplies' energy per
-toggle at 45 fF, and the settled power of all sources with the input low and high. The report
+toggle at 45 fF, the settled power of all sources with the input low and high, the least
+input amplitude that converts, and the largest voltage across a thin device. The report
 names the command and the commit it ran at; a run on a tree with changes says so.
 """
 
@@ -36,7 +37,7 @@ ROWS = [  # (label, cell whose pins the bench takes, netlist, subckt, port map, 
     ("sg13g2_LevelUp (kit)", "hu_lsup_1", "$PDK_ROOT" + f"/{KIT_IO}/spice/sg13g2_io.spi", "sg13g2_LevelUp",
      "A=i,Y=o,VDDL=vdd,VDDH=iovdd,VSS=vss", "$PDK_ROOT" + f"/{KIT_IO}/gds/sg13g2_io.gds", "the kit's sg13g2_io.spi"),
 ]
-BENCHES = [("loads", ["--cload", "45f"]), ("static", [])]
+BENCHES = [("loads", ["--cload", "45f"]), ("static", []), ("vin", []), ("stress", [])]
 
 
 def expand(path):
@@ -105,22 +106,27 @@ def main(argv=None):
              "sg13g2_LevelUp is simulated from the kit's own netlist, which has no parasitics: compare it with "
              "hu_lsup_1's schematic row; the extracted row is what signoff signs off. Energy per toggle is what the supplies deliver over one rise and one fall of the "
              "input, leakage excluded, with the load's C*VDDH^2 (490 fJ at tt, 405 fJ at ss) included. Leakage is "
-             "the settled power of all sources (both supplies and the input's driver), input low / high. The 'all "
+             "the settled power of all sources (both supplies and the input's driver), input low / high. "
+             "min_convert_v is the lsup_vin bench's least input amplitude from which every higher 0.1 V step "
+             "converts (45 fF); lv_max_v the lsup_stress bench's largest voltage across a thin device, transients "
+             "included (huvox.overvoltage, the Liberty tables' fastest input edge). The 'all "
              "shapes' area is the bounding box of every layer (the NWells reach past the placement box in both "
              "cells); the placement area is hu_lsup_1's LEF SIZE, and, since the kit gives neither a LEF macro nor "
              "a prBoundary for sg13g2_LevelUp, its Metal1 extent.", "",
-             "| cell | corner | area, all shapes (um2) | area, placement (um2) | Td rise (ns) | Td fall (ns) | energy per toggle (fJ) | leakage, A low / high (pW) |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| cell | corner | area, all shapes (um2) | area, placement (um2) | Td rise (ns) | Td fall (ns) | energy per toggle (fJ) | leakage, A low / high (pW) | min_convert_v (V) | lv_max_v (V) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for label, cell, netlist, subckt, ports, gds, _ in ROWS:
         size, metal1 = area(gds, subckt)
         box, how = placement(subckt, metal1)
         for corner in corners:
             loads, static = results[(label, corner, "loads")], results[(label, corner, "static")]
+            vin, stress = results[(label, corner, "vin")], results[(label, corner, "stress")]
             c = volts[corner]
             leak = [(static[f"iddq_vddl_{s}_ua"] * c.vddl + static[f"iddq_vddh_{s}_ua"] * c.vddh
                      + static[f"iin_{s}_ua"] * (c.vddl if s == "hi" else 0.0)) * 1e6 for s in ("lo", "hi")]
             lines.append(f"| {label} | {corner} | {size:.2f} | {box:.2f} ({how}) | {loads['tdr_ns']:.3f} | {loads['tdf_ns']:.3f} | "
-                         f"{loads['e_toggle_fj']:.0f} | {leak[0]:.1f} / {leak[1]:.1f} |")
+                         f"{loads['e_toggle_fj']:.0f} | {leak[0]:.1f} / {leak[1]:.1f} | {vin['min_convert_v']:.2f} | "
+                         f"{stress['lv_max_v']:.3f} |")
     lines += ["", "Netlists: " + "; ".join(f"{label}: {source}" for label, *_, source in ROWS) + "."]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"kitcompare: wrote {args.out}")

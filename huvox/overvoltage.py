@@ -34,16 +34,15 @@ Every failure prints one line on stderr and no figure.
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from huvox import spice
 
 LIMIT_V = 1.32
 SETTLED_SHARE = 0.1
@@ -53,9 +52,6 @@ THICK = ("sg13_hv_nmos", "sg13_hv_pmos")
 KIT_PASSIVES = ("rsil", "rppd", "rhigh", "cap_cmim", "cap_rfcmim", "ptap1", "ntap1")
 PAIRS = (("gs", "g", "s"), ("gd", "g", "d"), ("ds", "d", "s"), ("gb", "g", "b"))
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?[a-z]*$|^\{.+\}$", re.IGNORECASE)
-NGSPICE_ERROR = re.compile(
-    r"error|could not find|no such|unknown (subckt|model|device)|singular matrix|"
-    r"timestep too small|aborted", re.IGNORECASE)
 
 
 class NetlistError(ValueError):
@@ -322,30 +318,13 @@ def read_wrdata(path, vectors, stop, points):
     return data[:, 0], {v: data[:, i + 1] for i, v in enumerate(vectors)}
 
 
-def run_ngspice(workdir, deck_text, timeout):
-    """Run one deck in `workdir` with the kit's .spiceinit and one thread; returns the log."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RunError("PDK_ROOT is not set")
-    if shutil.which("ngspice") is None:
-        raise RunError("ngspice is not on PATH")
-    workdir.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
-    (workdir / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    (workdir / "overvoltage.cir").write_text(deck_text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+def run_ngspice(workdir, deck_text):
+    """Run one deck in `workdir` by huvox.spice.run (the kit's .spiceinit, one thread,
+    PDK=ihp-sg13g2); returns the log, or raises RunError with ngspice's complaint."""
     try:
-        done = subprocess.run(["ngspice", "-b", "overvoltage.cir"], cwd=workdir, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"ngspice timed out after {timeout:g} s (deck {workdir}/overvoltage.cir)") from None
-    log = done.stdout + done.stderr
-    (workdir / "overvoltage.log").write_text(log)
-    error = next((line for line in log.splitlines() if NGSPICE_ERROR.search(line)), None)
-    if done.returncode != 0 or error:
-        raise RunError(f"ngspice failed (exit {done.returncode}): {error or 'no message'} "
-                       f"(log {workdir}/overvoltage.log)")
-    return log
+        return spice.run(deck_text, workdir, "overvoltage")
+    except spice.SpiceError as error:
+        raise RunError(f"ngspice failed: {error}") from None
 
 
 def _assignments(items, what):
@@ -379,7 +358,6 @@ def main(argv=None):
     p.add_argument("--slew-ps", type=float, required=True)
     p.add_argument("--points", type=int, default=4000, help="transient steps over the whole run")
     p.add_argument("--limit", type=float, default=LIMIT_V)
-    p.add_argument("--timeout-s", type=float, default=1200)
     p.add_argument("--workdir", required=True, type=Path)
     p.error = lambda message: (print(f"overvoltage: {message}", file=sys.stderr), sys.exit(2))
     a = p.parse_args(argv)
@@ -421,7 +399,7 @@ def main(argv=None):
         text = deck(subckt, a.netlist.resolve(), a.header.resolve(), supplies, states, hold, slew,
                     a.points, loads, out)
         started = time.monotonic()
-        run_ngspice(a.workdir, text, a.timeout_s)
+        run_ngspice(a.workdir, text)
         t, data = read_wrdata(a.workdir / out, [v.lower() for v in nodes.values()],
                               len(states) * hold, a.points)
         volts = {n: data[v.lower()] for n, v in nodes.items()}

@@ -30,6 +30,12 @@ def test_convert_from_is_the_lowest_step_of_an_unbroken_top_run():
     assert benches.convert_from(steps[::-1], [True, True, False, False]) == 0.9  # the order given does not matter
 
 
+def test_level_error_is_the_worse_side_in_both_orders():
+    assert benches.level_error(3.0, 0.1, 3.3) == pytest.approx(0.3 / 3.3 * 100)  # the high side is worse
+    assert benches.level_error(3.2, 0.3, 3.3) == pytest.approx(0.3 / 3.3 * 100)  # the low side is worse
+    assert benches.level_error(3.3, 0.0, 3.3) == 0
+
+
 def test_loads_are_read_with_their_prefix():
     assert benches.farads("45f") == pytest.approx(45e-15)
     assert benches.farads("0.2p") == pytest.approx(0.2e-12)

@@ -4,27 +4,38 @@ Each step of `.ci/run`, measured on a clean clone with an empty HOME: `git clone
 commit into a fresh folder beside a copy of the shared folder, then
 `HOME=$(mktemp -d) CI=true bash .ci/run`, on this project's machine kind with 8 cores (a CI
 machine may have 2). The times are the ones `.ci/run` printed from `build/budget/`
-(`make budget`). The table gives the run at commit 8c404f9 (issue 3: hu_lsup_1 drawn), which
-ended with exit 0 and `SIGNOFF OPEN`; the column before it is the run at 79f2cd0 (issue 2),
-for comparison.
+(`make budget`). The table gives the run at commit 140ac84 (issue 4: the models of hu_lsup_1
+and hu_tap), which ended with exit 0 and `SIGNOFF OPEN` (184 tests passed, 1 listed as an
+expected failure); the columns after it are the runs at 8c404f9 (issue 3) and 79f2cd0 (issue
+2), for comparison.
 
-| step | measured at 8c404f9 | at 79f2cd0 | plan's first estimate |
-|------|---------------------|------------|-----------------------|
-| apt (make, python3-venv, time; already installed) | 4 s | 1 s | 5 min with the venvs |
-| .venv (numpy, scipy, klayout, pytest, matplotlib) | 20.5 s | 16.4 s | (with apt) |
-| .venv-hdl21 (hdl21, ihp-hdl21, vlsir, vlsirtools) | 21.7 s | 19.8 s | (with apt) |
-| netlists (hu_tap, hu_lsup_1) | 0.9 + 0.8 s | 0.8 s | 3 min with GDS, LEF, extraction |
-| GDS (hu_tap, hu_lsup_1) | 0.2 + 0.3 s | 0.2 s | (with netlists) |
-| LEF (hu_tap, hu_lsup_1, huvox_site) | 0.2 + 0.2 + 0.2 s | 0.3 s | (with netlists) |
-| pytest (73 tests) | 14.1 s | 8.0 s (57 tests) | 3 min |
-| template probes (`tests/cases/template/run_probe.sh`) | 15.4 s | 13.8 s | not in the plan |
-| design run of hu_lsup_1 (`make design`: `signoff extract`, then `benches/design/run_lsup.sh`, 4 ngspice transients) | 8.4 s | not built | not in the plan |
-| `signoff run signoff/huvox.toml`, whole, with 1 fault | 10.6 s | 6.3 s | 30 min with faults |
-| characterisation | not built yet | not built yet | 12 min |
-| block | not built yet | not built yet | 5 min |
-| **whole `.ci/run`** | **97 s** (`time`: 1 min 37.0 s) | 67 s | 60 min |
+| step | measured at 140ac84 | at 8c404f9 | at 79f2cd0 | plan's first estimate |
+|------|---------------------|------------|------------|-----------------------|
+| apt (make, python3-venv, time; already installed) | 2 s | 4 s | 1 s | 5 min with the venvs |
+| .venv (numpy, scipy, klayout, pytest, matplotlib) | 18.6 s | 20.5 s | 16.4 s | (with apt) |
+| .venv-hdl21 (hdl21, ihp-hdl21, vlsir, vlsirtools) | 21.2 s | 21.7 s | 19.8 s | (with apt) |
+| netlists (hu_tap, hu_lsup_1) | 1.0 + 1.1 s | 0.9 + 0.8 s | 0.8 s | 3 min with GDS, LEF, extraction |
+| GDS (hu_tap, hu_lsup_1) | 0.2 + 0.2 s | 0.2 + 0.3 s | 0.2 s | (with netlists) |
+| LEF (hu_tap, hu_lsup_1, huvox_site) | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.3 s | (with netlists) |
+| extraction (`signoff extract`, hu_tap, hu_lsup_1) | 0.8 + 0.8 s | (inside the design run) | not built | (with netlists) |
+| characterisation (`huvox.characterise`, hu_tap and hu_lsup_1: 25 grid points and a leakage run each corner, 8 workers) | tt 3.5 s, ss 3.6 s | not built | not built | 12 min (13 cells x 2 corners) |
+| pytest | 23.4 s (185 tests) | 14.1 s (73 tests) | 8.0 s (57 tests) | 3 min |
+| template probes (`tests/cases/template/run_probe.sh`) | 14.5 s | 15.4 s | 13.8 s | not in the plan |
+| design run of hu_lsup_1 (`benches/design/run_lsup.sh`, 4 ngspice transients) | 10.3 s | 8.4 s (with its extraction) | not built | not in the plan |
+| `signoff run signoff/huvox.toml`, whole, with 2 faults | 18.1 s | 10.6 s (1 fault) | 6.3 s | 30 min with faults |
+| block | not built yet | not built yet | not built yet | 5 min |
+| **whole `.ci/run`** | **121 s** (`time`: 2 min 1 s) | 97 s | 67 s | 60 min |
 
-Within the whole `signoff run` at 8c404f9 (from its own lines): drc 7 s, abutment 6 s,
-faults 3 s (cut_cross_coupled_layout: the patched copy rebuilt with `make gds` and its lvs
-run), every other check 1 s or less. The apt step found its packages installed already; a
-machine without them downloads them, which was not timed. No run was made on 2 cores.
+Within the whole `signoff run` at 140ac84 (from its own lines): spec 11 s (the four lsup
+benches at both corners, lsup_loads at four loads), drc 6 s, abutment 6 s, logic 6 s, arcs 6 s,
+faults 6 s (cut_cross_coupled_layout: `make gds` and lvs on the patched copy;
+cut_cross_coupled: `make gds` and the lsup_static row), every other check 1 s or less; the
+checks run side by side, so these do not add up to the whole. The apt step found its packages
+installed already; a machine without them downloads them, which was not timed.
+
+On 2 cores of this machine (`taskset -c 0,1`, on the tree of 140ac84 with its build in place):
+`huvox.characterise --jobs 2` took 13.9 s at tt and 12.6 s at ss, and wrote a Liberty file equal
+to the 8-worker one past its first lines (compared with `diff`); a whole `signoff run
+signoff/huvox.toml` took 40.5 s (its own lines: spec 30 s, abutment 19 s, logic 19 s, drc 18 s,
+arcs 18 s, faults 10 s). signoff sized its own parallel work from the 8 cores it counts, so the
+2-core run oversubscribed them. The whole `.ci/run` was not run on 2 cores.

@@ -32,7 +32,8 @@ second-review page (doc, cases 1 to 3) and at the end of this table.
   `arcs`; `rebuilt` 9 of 9; `spec`: lsup_levels 0.108 % (ss, 200 fF), lsup_td45 1.502 ns (ss),
   lsup_vin_levels 0.006 %, lsup_vin_convert 0.9 V (tt and ss), lsup_static 1.9e-4 uA (ss),
   lsup_stress 1.243 V (tt); stretch rows missed: td45 1.50 ns against 0.5, min_convert_v 0.9 V
-  against 0.6; `faults` 2 of 2 caught. The run on the commit itself is in the CI budget.
+  against 0.6; `faults` 2 of 2 caught. The same figures came from `.ci/run` on a clean clone
+  of commit 140ac84 (exit 0, `SIGNOFF OPEN`; its step times are in the CI budget).
 
 - `signoff run signoff/huvox.toml` (whole, with the fault cut_cross_coupled_layout), on this
   issue's tree before commit: hu_lsup_1 passed `drc` (no violation), `abutment` (10
