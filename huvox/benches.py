@@ -1,5 +1,5 @@
 """The converter benches (huvox architecture, section 9), run by signoff as `command` benches
-on the extracted netlist at every corner, or by hand.
+on the extracted netlist at every corner, or on their own, outside signoff.
 
 Under signoff, each [[bench]] calls
 
@@ -7,7 +7,7 @@ Under signoff, each [[bench]] calls
 
 and signoff's environment gives the rest: SIGNOFF_NETLIST (the cell's extracted netlist),
 SIGNOFF_HEADER (the kit's models, temperature, seed and parameters), SIGNOFF_DIR (the run
-folder), SIGNOFF_VDD (VDDL), SIGNOFF_VDDH and, for `loads`, SIGNOFF_CLOAD. By hand, give
+folder), SIGNOFF_VDD (VDDL), SIGNOFF_VDDH and, for `loads`, SIGNOFF_CLOAD. Outside signoff, give
 --corner, --netlist, --dir and --cload instead; --subckt and --ports run the same bench on
 another cell with other port names (the kit comparison), whose pins are those of --cell.
 

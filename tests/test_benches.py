@@ -79,3 +79,39 @@ def test_floating_gate_raises_the_static_current_and_says_so(tmp_path):
     assert found.returncode == 0, found.stderr
     values = figures(found.stdout)
     assert values["iddq_ua"] > 1.0 and values["op_fallback"] == 1
+
+
+MODELS = CASES / "model_cells.spice"
+
+
+def test_loads_on_a_model_with_hand_figures(tmp_path):
+    found = run("loads", "--cell", "hu_lsup_1", "--corner", "tt", "--netlist", str(MODELS), "--subckt", "model_rc",
+                "--cload", "45f", "--dir", str(tmp_path))
+    assert found.returncode == 0, found.stderr
+    values = figures(found.stdout)
+    tau = 10e3 * 45e-15 / 1e-9  # ns
+    assert values["tdr_ns"] == pytest.approx(tau * math.log(2.64 / (2.64 - 1.65)), abs=0.005)
+    assert values["tdf_ns"] == pytest.approx(tau * math.log(2.64 / 1.65), abs=0.005)
+    assert values["td_ns"] == values["tdr_ns"]
+    assert values["level_err_pct"] == pytest.approx(20.0, abs=0.05)
+    assert abs(values["e_toggle_fj"]) < 1  # the switch draws nothing from the supplies
+
+
+def test_static_on_a_model_with_hand_figures(tmp_path):
+    found = run("static", "--cell", "hu_lsup_1", "--corner", "tt", "--netlist", str(MODELS), "--subckt", "model_rc",
+                "--dir", str(tmp_path))
+    assert found.returncode == 0, found.stderr
+    values = figures(found.stdout)
+    assert values["iddq_vddh_hi_ua"] == pytest.approx(3.3, rel=1e-3)
+    assert values["iddq_vddl_lo_ua"] == pytest.approx(1.0, rel=1e-3)
+    assert values["iddq_ua"] == pytest.approx(3.3, rel=1e-3)
+
+
+def test_vin_on_a_model_with_hand_figures(tmp_path):
+    found = run("vin", "--cell", "hu_lsup_1", "--corner", "tt", "--netlist", str(MODELS), "--subckt", "model_vin",
+                "--dir", str(tmp_path))
+    assert found.returncode == 0, found.stderr
+    values = figures(found.stdout)
+    assert values["min_convert_v"] == pytest.approx(0.9)
+    assert values["level_err_pct"] == pytest.approx(50.0, abs=0.5)
+    assert values["vin_steps"] == 12
