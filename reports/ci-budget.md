@@ -26,6 +26,11 @@ expected failure); the columns after it are the runs at 8c404f9 (issue 3) and 79
 | block | not built yet | not built yet | not built yet | 5 min |
 | **whole `.ci/run`** | **121 s** (`time`: 2 min 1 s) | 97 s | 67 s | 60 min |
 
+The same run on a clean clone of c68f334, this issue's last code commit (three more bench
+tests), ended with exit 0 and `SIGNOFF OPEN` in 128 s: characterisation tt 5.0 s and ss 4.3 s,
+pytest 29.1 s (188 passed, 1 listed as an expected failure), `signoff run` 14.9 s, design run
+7.1 s, probes 14.0 s, venvs 18.2 and 25.9 s, extraction 1.2 and 1.3 s.
+
 Within the whole `signoff run` at 140ac84 (from its own lines): spec 11 s (the four lsup
 benches at both corners, lsup_loads at four loads), drc 6 s, abutment 6 s, logic 6 s, arcs 6 s,
 faults 6 s (cut_cross_coupled_layout: `make gds` and lvs on the patched copy;
