@@ -20,7 +20,7 @@ CHARACTERISER := huvox/characterise.py huvox/measure.py huvox/liberty.py huvox/s
 GENERATOR := tech/rules.py tech/template.py huvox/stick.py huvox/draw.py
 TIMED = mkdir -p build/budget && /usr/bin/time -f %e -o build/budget/$(1).s
 
-.PHONY: all venv gds extract lib views-built views test pytest probe design kit-comparison signoff budget clean
+.PHONY: all venv gds extract lib views-built views test pytest probe kit-comparison signoff budget clean
 .DELETE_ON_ERROR:
 
 all: views-built signoff
@@ -74,17 +74,12 @@ views: views-built
 	cp $(BUILT_LIBS) lib/
 	cp $(BUILT_VERILOG) verilog/
 
-test: views-built pytest probe design signoff
+test: views-built pytest probe signoff
 
 # The row template's edges on the kit's deck: probe cells with devices at each band's full
 # width, laid alone and abutted in every flip with hu_tap (the tech README, section "What was run").
 probe: .venv/stamp .venv-hdl21/stamp
 	$(call TIMED,probe) bash tests/cases/template/run_probe.sh
-
-# The design run of hu_lsup_1 (issue 3): its extracted netlist at tt and ss, 45 fF, input amplitude
-# VDDL and 1.0 V; prints the delays and levels and judges no limit (the lsup benches will).
-design: build/extracted/hu_lsup_1.spice
-	$(call TIMED,design) bash benches/design/run_lsup.sh
 
 # huvox's converters beside the kit's, by the same benches (reports/kit-comparison.md; not part of test).
 kit-comparison: build/extracted/hu_lsup_1.spice .venv/stamp

@@ -126,10 +126,9 @@ def setup(args):
     if not netlist.is_file():
         raise BenchError(f"no netlist {netlist}")
     subckt = args.subckt or args.cell
-    found = re.search(rf"(?im)^\.subckt\s+{re.escape(subckt)}\s+(.*)$", netlist.read_text(errors="replace"))
-    if not found:
+    order = spice.subckt_ports(netlist.read_text(errors="replace"), subckt)
+    if order is None:
         raise BenchError(f"{netlist} has no .subckt {subckt}")
-    order = found[1].split()
     ports = {name: name for name in [inp, out, "VDDL", "VDDH", "VSS"]}
     for pair in (args.ports or "").split(","):
         if pair.strip():
@@ -148,17 +147,15 @@ def setup(args):
 def deck(s, title, source, lines_after, loads=None):
     """The cell between DC supplies, its input driven by `source`, its output loaded."""
     node = {theirs.lower(): mine.lower() for mine, theirs in s.ports.items()}
-    lines = [f"* {title}: huvox.benches", s.header.rstrip(), f'.include "{s.netlist.resolve()}"',
-             ".option method=gear reltol=1e-4 chgtol=1e-16"]
-    lines += [f"v_{name.lower()} {name.lower()} 0 {volts:g}" for name, volts in s.volts.items()]
-    lines.append(f"xdut {' '.join(node.get(port.lower(), f'nc_{port.lower()}') for port in s.order)} {s.subckt}")
+    lines = spice.dut_lines(f"{title}: huvox.benches", s.header, s.netlist, s.volts,
+                            [node.get(port.lower(), f"nc_{port.lower()}") for port in s.order], s.subckt)
     lines.append(f"v_{s.inp.lower()} {s.inp.lower()} 0 {source}")
     lines.append(f"c_load {s.out.lower()} 0 {loads or s.cload or VIN_LOAD}")
     return "\n".join(lines + [".control", "set wr_singlescale", *lines_after, "quit", ".endc", ".end"]) + "\n"
 
 
 def ramp_ns():
-    return SLEW_NS / 0.6
+    return spice.ramp_ns(SLEW_NS)
 
 
 def run_waves(s, stem, source, stop_ns, points, load=None):
@@ -296,6 +293,17 @@ def stress(s):
 
 
 BENCHES = {"loads": loads, "vin": vin, "static": static, "stress": stress}
+
+
+def read_figures(text):
+    """{name: value} of the `name = value` lines a bench printed; '#' lines are comments."""
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines()
+            if " = " in line and not line.startswith("#")}
+
+
+def outside_signoff():
+    """The environment for a bench run outside signoff: without signoff's SIGNOFF_* settings."""
+    return {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
 
 
 def main(argv=None):

@@ -50,7 +50,8 @@ REPO = Path(__file__).resolve().parent.parent
 SLEWS_NS = (0.0186, 0.0966, 0.3294, 0.6408, 1.263)  # a subset of the kit's own stdcell index
 LOADS_PF = (0.002, 0.01, 0.045, 0.09, 0.2)  # holds the specification's 10, 45, 90 and 200 fF
 POINTS = 4000  # time steps in each transient: tran stop/POINTS, with the same max step
-DELAY_PCT, SLEW_LOW_PCT, SLEW_HIGH_PCT = 50, 20, 80
+DELAY_PCT = 50
+SLEW_LOW_PCT, SLEW_HIGH_PCT = spice.SLEW_LOW_PCT, spice.SLEW_HIGH_PCT
 SETTLED = 0.02  # an output within 2 % of its rail's swing is settled
 CAP_POINT = (1, 0)  # (slew index, load index) of the input-capacitance runs
 
@@ -93,13 +94,6 @@ def lef_area(path, name):
     return round(float(found[1]) * float(found[2]), 4)
 
 
-def subckt_ports(text, name):
-    found = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
-    if not found:
-        raise CharacteriseError(f"no .subckt {name} in its netlist")
-    return found[1].split()
-
-
 def read_cell(name, netlist, lefs):
     path = REPO / "cells" / name / "pins.toml"
     if not path.is_file():
@@ -107,7 +101,9 @@ def read_cell(name, netlist, lefs):
     data = tomllib.loads(path.read_text())
     pins = {key: Pin(key, entry["direction"], entry.get("related_power_pin", "VDDL"), entry.get("function", ""))
             for key, entry in data.get("pin", {}).items()}
-    ports = subckt_ports(Path(netlist).read_text(), name)
+    ports = spice.subckt_ports(Path(netlist).read_text(), name)
+    if ports is None:
+        raise CharacteriseError(f"no .subckt {name} in {netlist}")
     for pin in pins.values():
         if pin.name not in ports:
             raise CharacteriseError(f"{name}: pin {pin.name} is not a port of {netlist}")
@@ -125,9 +121,7 @@ def supplies(corner):
     return {"VDDL": corner.vddl, "VDDH": corner.vddh, "VSS": 0.0}
 
 
-def ramp_ns(slew_ns):
-    """The full 0-100 % length of a straight ramp whose 20-80 % part lasts slew_ns."""
-    return slew_ns * 100 / (SLEW_HIGH_PCT - SLEW_LOW_PCT)
+ramp_ns = spice.ramp_ns
 
 
 @dataclasses.dataclass(frozen=True)
@@ -153,11 +147,8 @@ def plan(slew_ns, load_pf):
 
 
 def deck_head(cell, corner, netlist, title):
-    lines = [f"* {title}: huvox.characterise", *spice.model_lines(corner), f'.include "{Path(netlist).resolve()}"',
-             ".option method=gear reltol=1e-4 chgtol=1e-16"]
-    lines += [f"v_{port.lower()} {port.lower()} 0 {volts:g}" for port, volts in supplies(corner).items()]
-    lines.append(f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}")
-    return lines
+    return spice.dut_lines(f"{title}: huvox.characterise", "\n".join(spice.model_lines(corner)), netlist,
+                           supplies(corner), [port.lower() for port in cell.ports], cell.name)
 
 
 def transient_deck(cell, corner, netlist, step):
@@ -282,7 +273,7 @@ def _grid(points, key, scale):
     return [[points[(i, j)][key] * scale for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
 
 
-def cell_group(cell, corner, data):
+def cell_group(cell, corner, data, ranges):
     volts = supplies(corner)
     group = Group("cell", [cell.name], [("area", liberty.number(cell.area))])
     if cell.tap:
@@ -312,13 +303,13 @@ def cell_group(cell, corner, data):
                                       ("fall_capacitance", liberty.number(fall_cap)),
                                       ("max_transition", liberty.number(SLEWS_NS[-1]))])
     if cell.level_shifter_type:
-        entry.attrs += [("level_shifter_data_pin", "true"), ("input_voltage_range", voltage_range(pin.related_power))]
+        entry.attrs += [("level_shifter_data_pin", "true"), ("input_voltage_range", ranges[pin.related_power])]
     group.groups.append(entry)
     output = Group("pin", [out.name], [("direction", "output"), ("function", f'"{out.function}"'),
                                        ("related_power_pin", out.related_power), ("related_ground_pin", "VSS"),
                                        ("max_capacitance", liberty.number(LOADS_PF[-1]))])
     if cell.level_shifter_type:
-        output.attrs.append(("output_voltage_range", voltage_range(out.related_power)))
+        output.attrs.append(("output_voltage_range", ranges[out.related_power]))
     timing = Group("timing", [], [("related_pin", f'"{pin.name}"'),
                                   ("timing_sense", "positive_unate" if out.function == "A" else "negative_unate"),
                                   ("timing_type", "combinational")])
@@ -336,15 +327,13 @@ def cell_group(cell, corner, data):
     return group
 
 
-VOLTAGE_RANGES = {}
+def voltage_ranges(corners):
+    """{supply: [least, greatest]} over the corners: the only supplies the library is characterised at."""
+    return {supply: [liberty.number(min(getattr(c, key) for c in corners)), liberty.number(max(getattr(c, key) for c in corners))]
+            for supply, key in (("VDDL", "vddl"), ("VDDH", "vddh"))}
 
 
-def voltage_range(supply):
-    low, high = VOLTAGE_RANGES[supply]
-    return [liberty.number(low), liberty.number(high)]
-
-
-def library(name, corner, cells, data, command):
+def library(name, corner, cells, data, command, ranges):
     volts = supplies(corner)
     lib = Group("library", [name], [
         ("comment", f'"{command}"'), ("delay_model", "table_lookup"),
@@ -366,7 +355,7 @@ def library(name, corner, cells, data, command):
         ("variable_1", "input_net_transition"), ("variable_2", "total_output_net_capacitance"), *index]))
     lib.groups.append(Group("power_lut_template", ["energy_template_5x5"], [
         ("variable_1", "input_transition_time"), ("variable_2", "total_output_net_capacitance"), *index]))
-    lib.groups += [cell_group(cell, corner, data[cell.name]) for cell in cells]
+    lib.groups += [cell_group(cell, corner, data[cell.name], ranges) for cell in cells]
     return lib
 
 
@@ -387,8 +376,6 @@ def main(argv=None):
         if args.corner not in corners:
             raise CharacteriseError(f"no corner {args.corner} in {args.limits}; there are {', '.join(corners)}")
         corner = corners[args.corner]
-        for supply, key in (("VDDL", "vddl"), ("VDDH", "vddh")):
-            VOLTAGE_RANGES[supply] = (min(getattr(c, key) for c in corners.values()), max(getattr(c, key) for c in corners.values()))
         work = Path(args.work or f"build/char/{corner.name}")
         cells, data = [], {}
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
@@ -402,7 +389,8 @@ def main(argv=None):
         stem = Path(args.out).stem
         command = f"huvox.characterise --corner {corner.name} on {args.netlists}/*.spice, slews {SLEWS_NS} ns, loads {LOADS_PF} pF"
         text = f"/* {Path('lib') / Path(args.out).name}: generated by {command}; remake with make lib and make views */\n"
-        text += liberty.write(library(stem, corner, cells, data, f"generated by {command}")) + "\n"
+        text += liberty.write(library(stem, corner, cells, data, f"generated by {command}",
+                                      voltage_ranges(corners.values()))) + "\n"
     except (CharacteriseError, measure.MeasureError, spice.SpiceError, liberty.LibertyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

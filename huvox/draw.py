@@ -322,7 +322,7 @@ class Drawer:
         for yy in (y0, y1):
             c.add("Via1", x - via // 2, yy - via // 2, x + via // 2, yy + via // 2)
         c.add("Metal1", x - via // 2 - r("V1_c1"), y1 - d["m1_on_via1"] // 2, x + via // 2 + r("V1_c1"), y1 + d["m1_on_via1"] // 2)
-        if y0:
+        if y0:  # a jumper's lower end (y0 = 0) lands on the VSS rail's own Metal1
             c.add("Metal1", x - via // 2 - r("V1_c1"), y0 - d["m1_on_via1"] // 2, x + via // 2 + r("V1_c1"), y0 + d["m1_on_via1"] // 2)
         self.m2_lines.append((x, y0 - via // 2 - d["m2_endcap_via1"], y1 + via // 2 + d["m2_endcap_via1"]))
 

@@ -25,7 +25,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from huvox import spice
+from huvox import benches, spice
 
 REPO = Path(__file__).resolve().parent.parent
 KIT_IO = Path("ihp-sg13g2/libs.ref/sg13g2_io")
@@ -50,11 +50,10 @@ def run_bench(label, cell, netlist, subckt, ports, corner, bench, extra):
             str(expand(netlist)), "--subckt", subckt, "--dir", str(folder), *extra]
     if ports:
         args += ["--ports", ports]
-    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run(args, cwd=REPO, capture_output=True, text=True, env=clean)
+    done = subprocess.run(args, cwd=REPO, capture_output=True, text=True, env=benches.outside_signoff())
     if done.returncode:
         raise SystemExit(f"kitcompare: {' '.join(args[2:])} failed: {done.stderr.strip()}")
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines() if " = " in line}
+    return benches.read_figures(done.stdout)
 
 
 def area(gds, name):

@@ -3,7 +3,8 @@ architecture, sections 7 and 9). Small pure functions on numpy arrays; each rais
 MeasureError where there is nothing to measure, never returns a zero in its place.
 
 - read_wrdata(path, names): the columns that ngspice's `wrdata` wrote (with
-  `set wr_singlescale`), as {name: array}, time first.
+  `set wr_singlescale`), as {name: array}, time first; a header row (`set wr_vecnames`), if
+  there is one, must name time and those vectors.
 - crossing(t, v, level, edge, start, stop): the first time in [start, stop] at which v
   crosses level going up (edge "rise") or down ("fall"), linearly interpolated.
 - slew(t, v, low, high, edge, start, stop): the time from crossing the first threshold of
@@ -31,8 +32,10 @@ def read_wrdata(path, names):
     if not path.is_file():
         raise MeasureError(f"{path}: no such wrdata file")
     words = path.read_text(errors="replace").split()
-    if words and not _is_number(words[0]):
-        words = words[len(names) + 1:]  # a header line of vector names (set wr_vecnames)
+    if words and not _is_number(words[0]):  # a header line of vector names (set wr_vecnames)
+        if [word.lower() for word in words[:len(names) + 1]] != ["time", *(name.lower() for name in names)]:
+            raise MeasureError(f"{path}: the header row does not name time and {', '.join(names)}")
+        words = words[len(names) + 1:]
     try:
         data = np.array([float(word) for word in words], float)
     except ValueError as error:

@@ -42,7 +42,7 @@ from pathlib import Path
 
 import numpy as np
 
-from huvox import spice
+from huvox import measure, spice
 
 LIMIT_V = 1.32
 SETTLED_SHARE = 0.1
@@ -296,26 +296,19 @@ def deck(subckt, netlist, header, supplies, states, hold, slew, points, loads, o
 
 
 def read_wrdata(path, vectors, stop, points):
-    """(time, {vector: array}) from a wrdata file with one time column and a header row;
-    raises RunError on a missing, garbled, short or non-finite file."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"no wrdata file {path}")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["time"] + list(vectors):
-        raise RunError(f"{path}: the header row does not name time and {len(vectors)} vectors")
+    """(time, {vector: array}) from a wrdata file with one time column and a header row
+    (huvox.measure.read_wrdata); raises RunError on a missing, garbled, short or non-finite
+    file, or one with fewer rows than steps or that stops before `stop`."""
+    if not Path(path).is_file() or Path(path).read_text().split()[:1] != ["time"]:
+        raise RunError(f"{path}: no wrdata file with a header row")
     try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]], dtype=float)
-    except ValueError as e:
-        raise RunError(f"{path}: a row that is not numbers ({e})") from None
-    if data.ndim != 2 or data.shape[1] != len(vectors) + 1:
-        raise RunError(f"{path}: rows without {len(vectors) + 1} columns")
-    if len(data) < points or data[-1, 0] < stop * (1 - 1e-6):
-        raise RunError(f"{path}: short, {len(data)} rows up to {data[-1, 0] if len(data) else 0:g} s "
-                       f"for {points} steps to {stop:g} s")
-    if not np.all(np.isfinite(data)):
-        raise RunError(f"{path}: non-finite values")
-    return data[:, 0], {v: data[:, i + 1] for i, v in enumerate(vectors)}
+        data = measure.read_wrdata(path, list(vectors))
+    except measure.MeasureError as error:
+        raise RunError(str(error)) from None
+    t = data.pop("time")
+    if len(t) < points or t[-1] < stop * (1 - 1e-6):
+        raise RunError(f"{path}: short, {len(t)} rows up to {t[-1]:g} s for {points} steps to {stop:g} s")
+    return t, data
 
 
 def run_ngspice(workdir, deck_text):

@@ -108,13 +108,32 @@ def run(deck_text, folder, stem, fallback=False):
     if done.returncode:
         raise SpiceError(f"ngspice exited {done.returncode} on {deck}; see {log}")
     excused = fallback and fell_back(text)
-    bad = [match.group(0).strip() for match in ERRORS.finditer(text)
-           if not _harmless(match.group(0)) and not (excused and FALLBACK.search(match.group(0)))]
+    bad = [match.group(0).strip() for match in ERRORS.finditer(text) if not (excused and FALLBACK.search(match.group(0)))]
     if bad:
         raise SpiceError(f"ngspice on {deck}: {bad[0]}; see {log}")
     return text
 
 
-def _harmless(line):
-    """Lines that name the words above without reporting a fault of this run."""
-    return bool(re.search(r"(?i)no compatibility mode selected|note: .*errors? |measurement .*error tolerance", line))
+# The input edge: a straight ramp whose 20-80 % part lasts the slew (huvox architecture, section 7;
+# the driver signoff re-simulates with when the library states no driver waveform).
+SLEW_LOW_PCT, SLEW_HIGH_PCT = 20, 80
+
+
+def ramp_ns(slew_ns):
+    """The full 0-100 % length of a straight ramp whose 20-80 % part lasts slew_ns."""
+    return slew_ns * 100 / (SLEW_HIGH_PCT - SLEW_LOW_PCT)
+
+
+def subckt_ports(text, name):
+    """The ports of `.subckt name` in a netlist's text, in order; None where there is no such subckt."""
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
+    return found[1].split() if found else None
+
+
+def dut_lines(title, header, netlist, volts, nodes, subckt):
+    """A deck's first lines: its title, the model header, the netlist, the options every huvox run
+    takes, a DC source v_NAME on each supply node, and the cell as xdut on `nodes`."""
+    lines = [f"* {title}", header.rstrip(), f'.include "{Path(netlist).resolve()}"',
+             ".option method=gear reltol=1e-4 chgtol=1e-16"]
+    lines += [f"v_{name.lower()} {name.lower()} 0 {value:g}" for name, value in volts.items()]
+    return lines + [f"xdut {' '.join(nodes)} {subckt}"]

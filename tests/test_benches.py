@@ -2,7 +2,6 @@
 outcomes, loads, port maps, and netlists that must fail; a floating gate raises the static
 current and is reported as such (design review R3)."""
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -43,10 +42,9 @@ def test_loads_are_read_with_their_prefix():
         benches.farads("lots")
 
 
-def run(*args, env=None):
-    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+def run(*args):
     return subprocess.run([sys.executable, "-m", "huvox.benches", *args], cwd=ROOT, capture_output=True, text=True,
-                          env={**clean, **(env or {})}, timeout=600)
+                          env=benches.outside_signoff(), timeout=600)
 
 
 def test_missing_and_garbled_netlists_fail(tmp_path):
@@ -69,8 +67,7 @@ def test_unknown_corner_and_missing_load_fail(tmp_path):
     assert found.returncode == 1 and "needs a load" in found.stderr
 
 
-def figures(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+figures = benches.read_figures
 
 
 def test_floating_gate_raises_the_static_current_and_says_so(tmp_path):

@@ -96,3 +96,10 @@ def test_wrdata_missing_truncated_or_garbled_fails(tmp_path):
     write(tmp_path / "nan.txt", [[0, 0, 1], [1e-9, "nan", 1], [2e-9, 1, 1]])
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "nan.txt", ["v(a)", "v(y)"])
+
+
+def test_wrdata_header_must_name_the_vectors(tmp_path):
+    (tmp_path / "h.txt").write_text(" time v(a) v(y)\n0 0 1\n1e-9 0.5 1\n2e-9 1 1\n")
+    assert len(measure.read_wrdata(tmp_path / "h.txt", ["v(a)", "v(y)"])["time"]) == 3
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "h.txt", ["v(a)", "v(z)"])

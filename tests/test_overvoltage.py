@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from huvox import overvoltage as ov
+from huvox.benches import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "overvoltage"
@@ -282,9 +283,7 @@ def run(netlist, cell, header, workdir, *extra, supplies=("VDDL=1.2", "VSS=0"), 
     return subprocess.run(args + list(extra), cwd=ROOT, capture_output=True, text=True, timeout=300)
 
 
-def figures(stdout):
-    out = dict(line.split(" = ") for line in stdout.splitlines() if " = " in line and not line.startswith("#"))
-    return {k: float(v) for k, v in out.items()}
+figures = read_figures
 
 
 def test_missing_netlist_fails(header, tmp_path):

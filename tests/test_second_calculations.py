@@ -8,7 +8,6 @@ architecture, section 12), each at one point at tt, against the committed Libert
   state, against Liberty's leakage_power in that state.
 Each tolerance is checked to be tight enough to catch a factor of 2 or a swapped edge or state.
 The benches run on build/extracted/hu_lsup_1.spice (make extract); a missing netlist fails."""
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -25,12 +24,11 @@ VDDL, VDDH, LOAD_PF = 1.2, 3.3, 0.045
 
 def bench(name, tmp_path, *extra):
     assert NETLIST.is_file(), f"no {NETLIST}: run make extract"
-    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, "-m", "huvox.benches", name, "--cell", "hu_lsup_1", "--corner", "tt",
                            "--netlist", str(NETLIST), "--dir", str(tmp_path / name), *extra], cwd=ROOT,
-                          capture_output=True, text=True, env=clean, timeout=600)
+                          capture_output=True, text=True, env=benches.outside_signoff(), timeout=600)
     assert done.returncode == 0, done.stderr
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines() if " = " in line}
+    return benches.read_figures(done.stdout)
 
 
 def at(table, slew, load):

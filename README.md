@@ -15,7 +15,7 @@ On a fresh machine of this project's kind (KLayout, Magic, Netgen, ngspice, Open
 kit installed, Python 3.11 as `python3.11`):
 
     make          # builds the library (venvs, GDS, netlists, LEF) and signs it off
-    make test     # runs the tests (pytest, the template probes, hu_lsup_1's design run) and signoff run
+    make test     # runs the tests (pytest, the template probes) and signoff run
 
 `make views` copies freshly built views from `build/views/` over the committed `netlist/`,
 `lef/`, `lib/` and `verilog/` when a change is meant; `make budget` prints each step's time from
@@ -57,7 +57,7 @@ fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
     reports/       review.md (design-review findings), ci-budget.md (measured step times),
                    kit-comparison.md (generated: huvox's converters beside the kit's)
     doc/           design_review.rst (cases of the second review)
-    benches/       review/ (the design review's decks), design/ (hu_lsup_1's design run)
+    benches/       review/ (the design review's decks)
     tests/         test_*.py; cases/ (the project's own inputs), fixtures/, faults/
 
 Schematics are written in Hdl21 with ihp-hdl21, in a venv of their own (`.venv-hdl21`);

@@ -31,6 +31,9 @@ tests), ended with exit 0 and `SIGNOFF OPEN` in 128 s: characterisation tt 5.0 s
 pytest 29.1 s (188 passed, 1 listed as an expected failure), `signoff run` 14.9 s, design run
 7.1 s, probes 14.0 s, venvs 18.2 and 25.9 s, extraction 1.2 and 1.3 s.
 
+After c68f334 the design run of hu_lsup_1 left `make test`: the lsup benches that signoff runs
+measure the same delays and levels (loads) and the 1.0 V input (vin), so its row above is history.
+
 Within the whole `signoff run` at 140ac84 (from its own lines): spec 11 s (the four lsup
 benches at both corners, lsup_loads at four loads), drc 6 s, abutment 6 s, logic 6 s, arcs 6 s,
 faults 6 s (cut_cross_coupled_layout: `make gds` and lvs on the patched copy;
