@@ -7,7 +7,7 @@ PY := .venv/bin/python
 HDL21 := .venv-hdl21/bin/python
 CONFIG := signoff/huvox.toml
 # The cells built so far (huvox architecture, section 2, in build order).
-CELLS := hu_tap hu_lsup_1
+CELLS := hu_tap hu_lsup_1 hu_lsdn_1
 
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_NETLISTS := $(CELLS:%=build/views/netlist/%.spice)
@@ -82,7 +82,7 @@ probe: .venv/stamp .venv-hdl21/stamp
 	$(call TIMED,probe) bash tests/cases/template/run_probe.sh
 
 # huvox's converters beside the kit's, by the same benches (reports/kit-comparison.md; not part of test).
-kit-comparison: build/extracted/hu_lsup_1.spice .venv/stamp
+kit-comparison: build/extracted/hu_lsup_1.spice build/extracted/hu_lsdn_1.spice .venv/stamp
 	$(PY) -m huvox.kitcompare --out reports/kit-comparison.md
 
 pytest: .venv/stamp .venv-hdl21/stamp $(EXTRACTED)

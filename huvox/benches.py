@@ -9,7 +9,16 @@ and signoff's environment gives the rest: SIGNOFF_NETLIST (the cell's extracted 
 SIGNOFF_HEADER (the kit's models, temperature, seed and parameters), SIGNOFF_DIR (the run
 folder), SIGNOFF_VDD (VDDL), SIGNOFF_VDDH and, for `loads`, SIGNOFF_CLOAD. Outside signoff, give
 --corner, --netlist, --dir and --cload instead; --subckt and --ports run the same bench on
-another cell with other port names (the kit comparison), whose pins are those of --cell.
+another cell with other port names (the kit comparison), whose pins are those of --cell, and
+--passive-models adds the kit's resistor and diode sections at the corner (huvox.spice's
+passive_model_lines) to the MOS header, for a netlist such as the kit's sg13g2_io.spi that holds
+rppd resistors and antenna diodes, and --substrate NODE makes NODE .global and holds it at VSS
+(the kit's substrate net sub!, which sg13g2_io.spi names in its subckts without a .global, so
+that ngspice would leave it floating in each instance). --ports takes CELLPORT=SUBCKTPORT
+pairs, comma separated; a supply may name more than one subckt port (VSS=vss,VSS=iovss), and
+each is wired to that supply in the deck and held at its voltage by the stress bench; a signal
+pin names one. A subckt port that no pair names and that is not a cell port's own name is left
+on a node of its own, nc_PORT.
 
 The cell's signal pins and the supply each swings to come from cells/CELL/pins.toml: one
 input (its domain's supply is its high level) and one output (levels judged against its
@@ -70,11 +79,14 @@ class BenchError(Exception):
     """A reason to stop with no figure."""
 
 
+SUPPLIES = ("VDDL", "VDDH", "VSS")
+
+
 @dataclasses.dataclass
 class Setup:
     cell: str
     subckt: str
-    ports: dict  # the cell's port name -> the simulated subckt's port name
+    ports: dict  # the cell's port name -> the simulated subckt's port names (one for a signal pin)
     order: list  # the simulated subckt's ports, in order
     inp: str
     out: str
@@ -89,6 +101,10 @@ class Setup:
     def high(self, pin):
         return self.volts[self.in_supply if pin == self.inp else self.out_supply]
 
+    def port(self, pin):
+        """The one subckt port of a signal pin."""
+        return self.ports[pin][0]
+
 
 def farads(text):
     found = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([fpnum]?)\s*", str(text))
@@ -97,18 +113,70 @@ def farads(text):
     return float(found[1]) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[found[2]]
 
 
-def setup(args):
-    pins = REPO / "cells" / args.cell / "pins.toml"
+def signal_pins(cell):
+    """(input, output, input's supply, output's supply) of a cell with one input and one output,
+    from cells/CELL/pins.toml (a pin's supply is its related_power_pin, VDDL where it names none)."""
+    pins = REPO / "cells" / cell / "pins.toml"
     if not pins.is_file():
-        raise BenchError(f"no cells/{args.cell}/pins.toml")
+        raise BenchError(f"no cells/{cell}/pins.toml")
     entries = tomllib.loads(pins.read_text()).get("pin", {})
     inputs = [name for name, entry in entries.items() if entry["direction"] == "input"]
     outputs = [name for name, entry in entries.items() if entry["direction"] == "output"]
     if len(inputs) != 1 or len(outputs) != 1:
-        raise BenchError(f"{args.cell}: these benches take a cell with one input and one output")
+        raise BenchError(f"{cell}: these benches take a cell with one input and one output")
     inp, out = inputs[0], outputs[0]
+    supplies = [entries[pin].get("related_power_pin", "VDDL") for pin in (inp, out)]
+    for pin, supply in zip((inp, out), supplies):
+        if supply not in SUPPLIES:
+            raise BenchError(f"cells/{cell}/pins.toml: {pin}'s related_power_pin {supply!r} is none of {', '.join(SUPPLIES)}")
+    return inp, out, *supplies
+
+
+def port_map(text, names, order, subckt):
+    """{cell port: [subckt ports]} from --ports (CELLPORT=SUBCKTPORT pairs, comma separated) over
+    the default of each cell port on the subckt port of its own name. A cell port that the pairs
+    name takes all the subckt ports they give it, in their order; only a supply may take more than
+    one. Raises BenchError on a pair that is not CELLPORT=SUBCKTPORT, a cell port the cell lacks, a
+    subckt port the subckt lacks, or a subckt port named twice."""
+    given = {}
+    for pair in (text or "").split(","):
+        if not pair.strip():
+            continue
+        mine, sep, theirs = (part.strip() for part in pair.partition("="))
+        if not sep or mine not in names or not re.fullmatch(r"[^\s=,]+", theirs):
+            raise BenchError(f"--ports takes CELLPORT=SUBCKTPORT pairs of {', '.join(names)}; not {pair.strip()!r}")
+        given.setdefault(mine, []).append(theirs)
+    ports = {name: given.get(name, [name]) for name in names}
+    lowered = [port.lower() for port in order]
+    named = {}
+    for mine, theirs in ports.items():
+        if len(theirs) > 1 and mine not in SUPPLIES:
+            raise BenchError(f"--ports: {mine} is a signal pin and takes one subckt port, not {' '.join(theirs)}")
+        for port in theirs:
+            if port.lower() not in lowered:
+                raise BenchError(f"{subckt} has no port {port} (for {mine}); its ports are {' '.join(order)}")
+            if port.lower() in named:
+                raise BenchError(f"--ports: {subckt}'s port {port} is named for {named[port.lower()]} and again for {mine}")
+            named[port.lower()] = mine
+    return ports
+
+
+def substrate_lines(node):
+    """The substrate node of a netlist that names it in every subckt (the kit's sg13g2_io.spi: sub!,
+    the kit's global substrate net, which the file itself does not declare .global, so that
+    ngspice would leave one floating node in each instance) made global and held at VSS, 0 V."""
+    if not re.fullmatch(r"[A-Za-z_][^\s=,()]*", node) or node.lower() in ("0", "gnd"):
+        raise BenchError(f"--substrate takes one node name, not {node!r}")
+    return [f".global {node}", f"v_substrate {node} 0 0"]
+
+
+def setup(args):
+    inp, out, in_supply, out_supply = signal_pins(args.cell)
     under = "SIGNOFF_HEADER" in os.environ
     if under:
+        if args.passive_models or args.substrate:
+            raise BenchError("--passive-models and --substrate are for runs outside signoff; under signoff the "
+                             "header is SIGNOFF_HEADER's")
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist, folder = Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]) / "huvox"
         volts = {"VDDL": float(os.environ["SIGNOFF_VDD"]), "VDDH": float(os.environ["SIGNOFF_VDDH"]), "VSS": 0.0}
@@ -118,7 +186,12 @@ def setup(args):
         if args.corner not in corners:
             raise BenchError(f"no corner {args.corner!r}; there are {', '.join(corners)}")
         corner = corners[args.corner]
-        header = "\n".join(spice.model_lines(corner)) + "\n"
+        lines = spice.model_lines(corner)
+        if args.passive_models:
+            lines += spice.passive_model_lines(corner)
+        if args.substrate:
+            lines += substrate_lines(args.substrate)
+        header = "\n".join(lines) + "\n"
         netlist = Path(args.netlist or f"build/extracted/{args.cell}.spice")
         folder = Path(args.dir or f"build/bench/{args.bench}/{args.cell}/{corner.name}")
         volts = {"VDDL": corner.vddl, "VDDH": corner.vddh, "VSS": 0.0}
@@ -129,24 +202,14 @@ def setup(args):
     order = spice.subckt_ports(netlist.read_text(errors="replace"), subckt)
     if order is None:
         raise BenchError(f"{netlist} has no .subckt {subckt}")
-    ports = {name: name for name in [inp, out, "VDDL", "VDDH", "VSS"]}
-    for pair in (args.ports or "").split(","):
-        if pair.strip():
-            mine, _, theirs = pair.partition("=")
-            if mine.strip() not in ports or not theirs.strip():
-                raise BenchError(f"--ports takes CELLPORT=SUBCKTPORT pairs of {', '.join(ports)}; not {pair!r}")
-            ports[mine.strip()] = theirs.strip()
-    lowered = [port.lower() for port in order]
-    for mine, theirs in ports.items():
-        if theirs.lower() not in lowered:
-            raise BenchError(f"{subckt} has no port {theirs} (for {mine}); its ports are {' '.join(order)}")
-    return Setup(args.cell, subckt, ports, order, inp, out, entries[inp].get("related_power_pin", "VDDL"),
-                 entries[out].get("related_power_pin", "VDDL"), volts, header, netlist, folder, cload)
+    ports = port_map(args.ports, [inp, out, *SUPPLIES], order, subckt)
+    return Setup(args.cell, subckt, ports, order, inp, out, in_supply, out_supply, volts, header, netlist, folder,
+                 cload)
 
 
 def deck(s, title, source, lines_after, loads=None):
     """The cell between DC supplies, its input driven by `source`, its output loaded."""
-    node = {theirs.lower(): mine.lower() for mine, theirs in s.ports.items()}
+    node = {port.lower(): mine.lower() for mine, theirs in s.ports.items() for port in theirs}
     lines = spice.dut_lines(f"{title}: huvox.benches", s.header, s.netlist, s.volts,
                             [node.get(port.lower(), f"nc_{port.lower()}") for port in s.order], s.subckt)
     lines.append(f"v_{s.inp.lower()} {s.inp.lower()} 0 {source}")
@@ -280,10 +343,13 @@ def stress(s):
     header = s.folder / "header.spice"
     s.folder.mkdir(parents=True, exist_ok=True)
     header.write_text(s.header)
+    pin = s.port(s.inp)
     args = [sys.executable, "-m", "huvox.overvoltage", "--netlist", str(s.netlist), "--cell", s.subckt,
-            "--header", str(header), "--inputs", s.ports[s.inp], "--vectors", f"{s.ports[s.inp]}=0",
-            f"{s.ports[s.inp]}=1", f"{s.ports[s.inp]}=0", "--level", f"{s.ports[s.inp]}={s.high(s.inp):g}",
-            *(item for name, volts in s.volts.items() for item in ("--supply", f"{s.ports[name]}={volts:g}")),
+            "--header", str(header), "--inputs", pin, "--vectors", f"{pin}=0", f"{pin}=1", f"{pin}=0",
+            "--level", f"{pin}={s.high(s.inp):g}",
+            # every subckt port of each supply is held at the supply's voltage
+            *(item for name, volts in s.volts.items() for port in s.ports[name]
+              for item in ("--supply", f"{port}={volts:g}")),
             "--hold-ns", f"{HOLD_NS:g}", "--slew-ps", f"{STRESS_RAMP_PS:g}", "--workdir", str(s.folder / "stress")]
     done = subprocess.run(args, cwd=REPO, capture_output=True, text=True, env=spice.environment())
     sys.stdout.write(done.stdout)
@@ -316,6 +382,9 @@ def main(argv=None):
     parser.add_argument("--cload")
     parser.add_argument("--subckt")
     parser.add_argument("--ports")
+    parser.add_argument("--passive-models", action="store_true",
+                        help="add the kit's resistor and diode sections at the corner to the header (outside signoff)")
+    parser.add_argument("--substrate", help="a node to make .global and hold at VSS (outside signoff), e.g. sub!")
     args = parser.parse_args(argv)
     try:
         figures = BENCHES[args.bench](setup(args))

@@ -5,20 +5,29 @@ Usage, from the repo root (make kit-comparison):
 
     .venv/bin/python -m huvox.kitcompare [--out reports/kit-comparison.md] [--jobs N]
 
-Rows: hu_lsup_1 from its extracted netlist (build/extracted/hu_lsup_1.spice, what signoff
-judges) and from its schematic netlist (netlist/hu_lsup_1.spice), and the kit's
-sg13g2_LevelUp from the kit's own netlist (libs.ref/sg13g2_io/spice/sg13g2_io.spi), which has
-no parasitics, so the schematic row is the like-for-like one. Area twice: the bounding box of
-all of each cell's shapes in its GDS, and its placement box (hu_lsup_1's LEF SIZE; the kit
-gives no LEF macro or prBoundary for sg13g2_LevelUp, so its Metal1 extent). Figures per corner: Td rise and
-fall at 45 fF (input 50 % to output 50 %, the benches' input slew), the supplies' energy per
-toggle at 45 fF, the settled power of all sources with the input low and high, the least
-input amplitude that converts, and the largest voltage across a thin device. The report
+Rows, one table for the up-converters (A in VDDL, Y in VDDH) and one for the down-converters
+(A in VDDH, Y in VDDL), as each cell's pins.toml says: hu_lsup_1 and hu_lsdn_1 from their
+extracted netlists (build/extracted/CELL.spice, what signoff judges) and from their schematic
+netlists (netlist/CELL.spice), and the kit's sg13g2_LevelUp and sg13g2_LevelDown from the kit's
+own netlist (libs.ref/sg13g2_io/spice/sg13g2_io.spi), which has no parasitics, so the schematic
+row is the like-for-like one. sg13g2_LevelDown does not simulate as the kit ships it (its XDN
+antenna diode stops ngspice; see LESS_XDN below), so its row is the kit's netlist less that one
+line, written to build/kitcompare/ at each run and named so in the report. It holds the kit's pad protection
+(sg13g2_SecondaryProtection: an rppd resistor and antenna diodes), so its benches take the kit's
+resistor and diode models at each corner (huvox.spice PASSIVE_SECTIONS) and hold the kit's
+substrate net sub!, which the file names in each subckt without a .global, at VSS; its iovss
+is wired to VSS beside vss. Area twice: the bounding box of all of each cell's shapes in its
+GDS, and its placement box (huvox's LEF SIZE, lef/CELL.lef, which must exist; the kit gives no
+LEF macro or prBoundary for its converters, so their Metal1 extent). Figures per corner: Td
+rise and fall at 45 fF (input 50 % to output 50 %, the benches' input slew), the supplies'
+energy per toggle at 45 fF, the settled power of all sources with the input low and high, the
+least input amplitude that converts, and the largest voltage across a thin device. The report
 names the command and the commit it ran at; a run on a tree with changes says so.
 """
 
 import argparse
 import concurrent.futures
+import dataclasses
 import os
 import re
 import subprocess
@@ -29,27 +38,83 @@ from huvox import benches, spice
 
 REPO = Path(__file__).resolve().parent.parent
 KIT_IO = Path("ihp-sg13g2/libs.ref/sg13g2_io")
-ROWS = [  # (label, cell whose pins the bench takes, netlist, subckt, port map, GDS, where the netlist comes from)
-    ("hu_lsup_1, extracted", "hu_lsup_1", "build/extracted/hu_lsup_1.spice", "hu_lsup_1", "", "build/gds/hu_lsup_1.gds",
-     "signoff extract"),
-    ("hu_lsup_1, schematic", "hu_lsup_1", "netlist/hu_lsup_1.spice", "hu_lsup_1", "", "build/gds/hu_lsup_1.gds",
-     "netlist/hu_lsup_1.spice"),
-    ("sg13g2_LevelUp (kit)", "hu_lsup_1", "$PDK_ROOT" + f"/{KIT_IO}/spice/sg13g2_io.spi", "sg13g2_LevelUp",
-     "A=i,Y=o,VDDL=vdd,VDDH=iovdd,VSS=vss", "$PDK_ROOT" + f"/{KIT_IO}/gds/sg13g2_io.gds", "the kit's sg13g2_io.spi"),
+KIT_SPI = "$PDK_ROOT" + f"/{KIT_IO}/spice/sg13g2_io.spi"
+KIT_GDS = "$PDK_ROOT" + f"/{KIT_IO}/gds/sg13g2_io.gds"
+CLOAD = "45f"
+
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    label: str
+    cell: str  # the huvox cell whose pins (pins.toml) the benches take
+    netlist: str
+    subckt: str
+    ports: str  # huvox.benches --ports
+    gds: str
+    source: str  # where the netlist comes from, for the report
+    kit: bool = False  # a kit cell: placement box from its Metal1 extent, not a LEF
+    extra: tuple = ()  # further huvox.benches arguments
+
+
+# The kit's sg13g2_LevelDown: its pad resistor and antenna diodes need the kit's resistor and diode
+# models, and its rppd's body is the kit's substrate net sub!, which the file leaves local to each
+# subckt (ngspice would float it: "singular matrix" at xdut.xsecondprot.sub!).
+KIT_PASSIVE_ARGS = ("--passive-models", "--substrate", "sub!")
+# The kit's sg13g2_LevelDown as the kit ships it does not simulate: in every bench, at tt and ss,
+# ngspice stops with "Timestep too small" at XDN, the dantenna diode (its darea model) from core to
+# iovss, or runs into huvox.spice's hang guard (the run of issue 8, recorded in signoff/pending under
+# brief:report:kit_comparison); the kit's tracker has the same trouble with a darea instance in
+# sg13g2_IOPadIn (IHP-Open-PDK issue 921, open). The row therefore simulates the kit's netlist
+# less that one line, and says so in its label; the diode's own DC current (0.46 nA at 3.3 V and
+# 25 C, by an operating point) is then missing from the A-high leakage.
+LESS_XDN = "build/kitcompare/sg13g2_io_less_XDN.spi"
+XDN_LINE = re.compile(r"(?m)^XDN iovss core dantenna l=3\.1um w=0\.64um\n")
+
+
+def write_less_xdn(kit=KIT_SPI, out=LESS_XDN):
+    """The kit's sg13g2_io.spi less XDN's line, whose first line says so; stops unless that line is there once."""
+    text = expand(kit).read_text()
+    if len(XDN_LINE.findall(text)) != 1:
+        raise SystemExit(f"kitcompare: {kit} does not hold XDN's line exactly once; the kit has changed")
+    path = REPO / out
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {out}: written by huvox.kitcompare from the kit's sg13g2_io.spi, less the line of XDN "
+                    "(a dantenna diode that stops ngspice)\n" + XDN_LINE.sub("", text))
+    return path
+ROWS = [
+    Row("hu_lsup_1, extracted", "hu_lsup_1", "build/extracted/hu_lsup_1.spice", "hu_lsup_1", "",
+        "build/gds/hu_lsup_1.gds", "signoff extract"),
+    Row("hu_lsup_1, schematic", "hu_lsup_1", "netlist/hu_lsup_1.spice", "hu_lsup_1", "", "build/gds/hu_lsup_1.gds",
+        "netlist/hu_lsup_1.spice"),
+    Row("sg13g2_LevelUp (kit)", "hu_lsup_1", KIT_SPI, "sg13g2_LevelUp", "A=i,Y=o,VDDL=vdd,VDDH=iovdd,VSS=vss", KIT_GDS,
+        "the kit's sg13g2_io.spi", kit=True),
+    Row("hu_lsdn_1, extracted", "hu_lsdn_1", "build/extracted/hu_lsdn_1.spice", "hu_lsdn_1", "",
+        "build/gds/hu_lsdn_1.gds", "signoff extract"),
+    Row("hu_lsdn_1, schematic", "hu_lsdn_1", "netlist/hu_lsdn_1.spice", "hu_lsdn_1", "", "build/gds/hu_lsdn_1.gds",
+        "netlist/hu_lsdn_1.spice"),
+    Row("sg13g2_LevelDown (kit) less XDN", "hu_lsdn_1", LESS_XDN, "sg13g2_LevelDown",
+        "A=pad,Y=core,VDDL=vdd,VDDH=iovdd,VSS=vss,VSS=iovss", KIT_GDS,
+        "the kit's sg13g2_io.spi less the line of XDN, the dantenna diode from core to iovss in "
+        "sg13g2_SecondaryProtection (written to build/kitcompare/ at each run), with the kit's resistor and diode "
+        "sections (res_typ and dio_tt at tt, res_wcs and dio_ss at ss) and sub! held at VSS", kit=True,
+        extra=KIT_PASSIVE_ARGS),
 ]
-BENCHES = [("loads", ["--cload", "45f"]), ("static", []), ("vin", []), ("stress", [])]
+BENCHES = [("loads", ["--cload", CLOAD]), ("static", []), ("vin", []), ("stress", [])]
+# Each table's direction, by the (input's, output's) supply of its cells.
+DIRECTIONS = {("VDDL", "VDDH"): ("Up-converters", "A in the VDDL domain, Y in the VDDH domain"),
+              ("VDDH", "VDDL"): ("Down-converters", "A in the VDDH domain, Y in the VDDL domain")}
 
 
 def expand(path):
     return Path(os.path.expandvars(path))
 
 
-def run_bench(label, cell, netlist, subckt, ports, corner, bench, extra):
-    folder = REPO / "build" / "kitcompare" / subckt / ("extracted" if "extracted" in label else "plain") / corner / bench
-    args = [sys.executable, "-m", "huvox.benches", bench, "--cell", cell, "--corner", corner, "--netlist",
-            str(expand(netlist)), "--subckt", subckt, "--dir", str(folder), *extra]
-    if ports:
-        args += ["--ports", ports]
+def run_bench(row, corner, bench, extra):
+    folder = REPO / "build" / "kitcompare" / row.subckt / ("extracted" if "extracted" in row.label else "plain") / corner / bench
+    args = [sys.executable, "-m", "huvox.benches", bench, "--cell", row.cell, "--corner", corner, "--netlist",
+            str(expand(row.netlist)), "--subckt", row.subckt, "--dir", str(folder), *extra, *row.extra]
+    if row.ports:
+        args += ["--ports", row.ports]
     done = subprocess.run(args, cwd=REPO, capture_output=True, text=True, env=benches.outside_signoff())
     if done.returncode:
         raise SystemExit(f"kitcompare: {' '.join(args[2:])} failed: {done.stderr.strip()}")
@@ -65,17 +130,35 @@ def area(gds, name):
                           capture_output=True, text=True)
     if done.returncode:
         raise SystemExit(f"kitcompare: no area of {name} from {gds}: {done.stderr.strip()}")
-    return tuple(float(word) for word in done.stdout.split())
+    sizes = tuple(float(word) for word in done.stdout.split())
+    if len(sizes) != 2 or not all(size > 0 for size in sizes):
+        raise SystemExit(f"kitcompare: no area of {name} from {gds}: klayout printed {done.stdout.strip()!r}")
+    return sizes
 
 
-def placement(name, metal1):
-    """The placement box: the LEF's SIZE for huvox's cells; the kit gives no LEF macro or prBoundary for
-    its converters, so their Metal1 extent stands in."""
-    lef = REPO / "lef" / f"{name}.lef"
-    if lef.is_file():
-        width, height = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text()).groups()
-        return float(width) * float(height), "LEF SIZE"
-    return metal1, "Metal1 extent"
+def placement(row, metal1):
+    """The placement box: the LEF's SIZE for huvox's cells (lef/CELL.lef, which must exist); the kit gives
+    no LEF macro or prBoundary for its converters, so their Metal1 extent stands in."""
+    if row.kit:
+        return metal1, "Metal1 extent"
+    lef = REPO / "lef" / f"{row.subckt}.lef"
+    if not lef.is_file():
+        raise SystemExit(f"kitcompare: no lef/{row.subckt}.lef for the placement area of {row.label}")
+    found = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text())
+    if not found:
+        raise SystemExit(f"kitcompare: lef/{row.subckt}.lef has no SIZE")
+    return float(found[1]) * float(found[2]), "LEF SIZE"
+
+
+def direction(row):
+    """(input's supply, output's supply) of the row's cell, from its pins.toml."""
+    try:
+        _, _, in_supply, out_supply = benches.signal_pins(row.cell)
+    except benches.BenchError as error:
+        raise SystemExit(f"kitcompare: {row.label}: {error}") from None
+    if (in_supply, out_supply) not in DIRECTIONS:
+        raise SystemExit(f"kitcompare: {row.cell} converts {in_supply} to {out_supply}, neither up nor down")
+    return in_supply, out_supply
 
 
 def commit():
@@ -85,48 +168,91 @@ def commit():
     return head + (" (with uncommitted changes)" if dirty else "")
 
 
+def supply_volts(corner, supply):
+    return {"VDDL": corner.vddl, "VDDH": corner.vddh}[supply]
+
+
+def table(rows, results, areas, corners, volts):
+    """The lines of one table: a row per cell and corner."""
+    lines = ["| cell | corner | area, all shapes (um2) | area, placement (um2) | Td rise (ns) | Td fall (ns) | "
+             "energy per toggle (fJ) | leakage, A low / high (pW) | min_convert_v (V) | lv_max_v (V) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        in_supply, _ = direction(row)
+        size, box, how = areas[row.label]
+        for corner in corners:
+            loads, static = results[(row.label, corner, "loads")], results[(row.label, corner, "static")]
+            vin, stress = results[(row.label, corner, "vin")], results[(row.label, corner, "stress")]
+            c = volts[corner]
+            # the input's driver delivers power only while A is high, at its domain's supply
+            leak = [(static[f"iddq_vddl_{s}_ua"] * c.vddl + static[f"iddq_vddh_{s}_ua"] * c.vddh
+                     + static[f"iin_{s}_ua"] * (supply_volts(c, in_supply) if s == "hi" else 0.0)) * 1e6 for s in ("lo", "hi")]
+            lines.append(f"| {row.label} | {corner} | {size:.2f} | {box:.2f} ({how}) | {loads['tdr_ns']:.3f} | "
+                         f"{loads['tdf_ns']:.3f} | {loads['e_toggle_fj']:.0f} | {leak[0]:.1f} / {leak[1]:.1f} | "
+                         f"{vin['min_convert_v']:.2f} | {stress['lv_max_v']:.3f} |")
+    return lines
+
+
+def prose(rows, corners, volts):
+    """What one table's figures are, for its direction: the load's energy is C times the output domain's
+    supply squared; the bench names are those of the specification's rows for its huvox cell."""
+    in_supply, out_supply = direction(rows[0])
+    title, domains = DIRECTIONS[(in_supply, out_supply)]
+    ours = sorted({row.cell for row in rows if not row.kit})
+    kits = [row.subckt for row in rows if row.kit]
+    if not ours:
+        raise SystemExit(f"kitcompare: the {title.lower()} table has no huvox cell to name its benches by")
+    prefixes = sorted({cell.removeprefix("hu_").rsplit("_", 1)[0] for cell in ours})
+    names = lambda bench: " and ".join(f"{prefix}_{bench}" for prefix in prefixes)
+    load = ", ".join(f"{benches.farads(CLOAD) * supply_volts(volts[c], out_supply) ** 2 / 1e-15:.0f} fJ at {c}"
+                     for c in corners)
+    kit_note = (f" The kit's {' and '.join(kits)} is simulated from the kit's own netlist, which has no parasitics: "
+                f"compare it with the schematic row of {' and '.join(ours)}; the extracted row is what signoff "
+                "signs off." if kits else "")
+    if any(row.netlist == LESS_XDN for row in rows):
+        kit_note += (" sg13g2_LevelDown as the kit ships it does not simulate (ngspice stops at XDN, the dantenna "
+                     "diode from core to iovss in its secondary protection, in every bench at both corners; IHP-Open-PDK "
+                     "issue 921 reports the same with a darea instance), so its row is the kit's netlist less that one "
+                     "diode: its A-high leakage lacks the diode's own current, about 0.46 nA at 3.3 V and 25 C.")
+    return [f"## {title}", "",
+            f"{domains}.{kit_note} Energy per toggle is what the supplies (VDDL and VDDH) deliver over one rise and "
+            f"one fall of the input, leakage excluded, with the load's C*{out_supply}^2 ({load}) included. Leakage "
+            f"is the settled power of all sources (both supplies and the input's driver at {in_supply}), input low "
+            f"/ high. min_convert_v is the {names('vin')} bench's least input amplitude from which every higher "
+            f"0.1 V step converts (45 fF); lv_max_v the {names('stress')} bench's largest voltage across a thin "
+            "device, transients included (huvox.overvoltage, the Liberty tables' fastest input edge).", ""]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--out", default="reports/kit-comparison.md")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     spice.pdk_root()
-    corners = list(spice.corners())
+    volts = spice.corners()
+    corners = list(volts)
+    groups, areas = {}, {}
+    for row in ROWS:  # what needs no simulation first, so that a missing GDS or LEF fails before the runs
+        groups.setdefault(direction(row), []).append(row)
+        size, metal1 = area(row.gds, row.subckt)
+        areas[row.label] = (size, *placement(row, metal1))
+    write_less_xdn()
     jobs = [(row, corner, bench, extra) for row in ROWS for corner in corners for bench, extra in BENCHES]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        results = dict(zip([(row[0], corner, bench) for row, corner, bench, _ in jobs],
-                           pool.map(lambda job: run_bench(*job[0][:5], job[1], job[2], job[3]), jobs)))
-    volts = spice.corners()
+        results = dict(zip([(row.label, corner, bench) for row, corner, bench, _ in jobs],
+                           pool.map(lambda job: run_bench(*job), jobs)))
     lines = ["<!-- reports/kit-comparison.md: generated by huvox.kitcompare (make kit-comparison); remake it so -->",
              "# Kit comparison", "",
-             f"Made by `make kit-comparison` (`.venv/bin/python -m huvox.kitcompare`) at commit {commit()}, with the "
-             "benches of huvox.benches (the lsup_loads and lsup_static benches that signoff runs), at the locked "
-             "corners, 45 fF on the output, the benches' input slew (0.0966 ns, 20-80 %). The kit's "
-             "sg13g2_LevelUp is simulated from the kit's own netlist, which has no parasitics: compare it with "
-             "hu_lsup_1's schematic row; the extracted row is what signoff signs off. Energy per toggle is what the supplies deliver over one rise and one fall of the "
-             "input, leakage excluded, with the load's C*VDDH^2 (490 fJ at tt, 405 fJ at ss) included. Leakage is "
-             "the settled power of all sources (both supplies and the input's driver), input low / high. "
-             "min_convert_v is the lsup_vin bench's least input amplitude from which every higher 0.1 V step "
-             "converts (45 fF); lv_max_v the lsup_stress bench's largest voltage across a thin device, transients "
-             "included (huvox.overvoltage, the Liberty tables' fastest input edge). The 'all "
-             "shapes' area is the bounding box of every layer (the NWells reach past the placement box in both "
-             "cells); the placement area is hu_lsup_1's LEF SIZE, and, since the kit gives neither a LEF macro nor "
-             "a prBoundary for sg13g2_LevelUp, its Metal1 extent.", "",
-             "| cell | corner | area, all shapes (um2) | area, placement (um2) | Td rise (ns) | Td fall (ns) | energy per toggle (fJ) | leakage, A low / high (pW) | min_convert_v (V) | lv_max_v (V) |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    for label, cell, netlist, subckt, ports, gds, _ in ROWS:
-        size, metal1 = area(gds, subckt)
-        box, how = placement(subckt, metal1)
-        for corner in corners:
-            loads, static = results[(label, corner, "loads")], results[(label, corner, "static")]
-            vin, stress = results[(label, corner, "vin")], results[(label, corner, "stress")]
-            c = volts[corner]
-            leak = [(static[f"iddq_vddl_{s}_ua"] * c.vddl + static[f"iddq_vddh_{s}_ua"] * c.vddh
-                     + static[f"iin_{s}_ua"] * (c.vddl if s == "hi" else 0.0)) * 1e6 for s in ("lo", "hi")]
-            lines.append(f"| {label} | {corner} | {size:.2f} | {box:.2f} ({how}) | {loads['tdr_ns']:.3f} | {loads['tdf_ns']:.3f} | "
-                         f"{loads['e_toggle_fj']:.0f} | {leak[0]:.1f} / {leak[1]:.1f} | {vin['min_convert_v']:.2f} | "
-                         f"{stress['lv_max_v']:.3f} |")
-    lines += ["", "Netlists: " + "; ".join(f"{label}: {source}" for label, *_, source in ROWS) + "."]
+             f"Made by `make kit-comparison` (`.venv/bin/python -m huvox.kitcompare`) at commit {commit()}: every "
+             "figure below is from that run, with the benches of huvox.benches (loads, static, vin and stress, the "
+             "benches of the specification's lsup_* and lsdn_* rows), at the locked corners, 45 fF on the output, "
+             "the benches' input slew (0.0966 ns, 20-80 %). The 'all shapes' area is the bounding box of every "
+             "layer (in hu_lsup_1 and sg13g2_LevelUp the NWells reach past the placement box); the placement area "
+             "is huvox's LEF SIZE, and, since the kit gives neither a LEF macro nor a prBoundary for its "
+             "converters, their Metal1 extent.", ""]
+    for rows in groups.values():
+        lines += prose(rows, corners, volts) + table(rows, results, areas, corners, volts) + [""]
+    lines += ["Netlists: " + "; ".join(f"{row.label}: {row.source}" for row in ROWS) + "."]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"kitcompare: wrote {args.out}")
     return 0

@@ -4,10 +4,17 @@ huvox architecture, section 1 ("Oxide rule") and section 8.4 ("Overvoltage check
 device (sg13_lv_nmos, sg13_lv_pmos) may never see more than 1.32 V between two of its
 terminals, |Vgs|, |Vgd|, |Vds| or |Vgb|.
 
-Reads: the extracted netlist of one cell (what `signoff extract` writes), taking each
-device's kind and nodes from its own line, since signoff renumbers devices; and the header
-that signoff passes to a command bench as $SIGNOFF_HEADER (model libraries, seed,
-temperature), which the deck includes as it is.
+Reads: the netlist of one cell, flat (what `signoff extract` writes) or hierarchical (the
+kit's sg13g2_io.spi), taking each device's kind and nodes from its own line, since signoff
+renumbers devices; and the header that signoff passes to a command bench as $SIGNOFF_HEADER
+(model libraries, seed, temperature), which the deck includes as it is.  An X line whose
+model is a .subckt of the same netlist is read through, to any depth: its thin devices are
+checked like the cell's own, named by their instance path (Xsecondprot.XR), and a node
+inside it that is none of that subckt's ports is named as ngspice names it under the cell's
+instance, xdut.xinst.node (lower case; ground, 0 or gnd, and the .global nodes of the
+netlist and of the header keep their own names).  An X line of one of the kit's resistors, capacitors, taps or diodes
+(KIT_PASSIVES), R, C and L lines, and subckts with no devices (the kit's guard rings) hold
+no MOS and are passed over; any other model fails.
 
 Runs: one ngspice transient in --workdir.  The deck instantiates the cell as `xdut` in the
 order of its .subckt ports, holds each supply at its DC value, and drives each input with a
@@ -48,8 +55,13 @@ LIMIT_V = 1.32
 SETTLED_SHARE = 0.1
 THIN = ("sg13_lv_nmos", "sg13_lv_pmos")
 THICK = ("sg13_hv_nmos", "sg13_hv_pmos")
-# The kit's resistors, MIM capacitors and well taps, which an X line may name; never thin.
-KIT_PASSIVES = ("rsil", "rppd", "rhigh", "cap_cmim", "cap_rfcmim", "ptap1", "ntap1")
+# The kit's resistors, MIM capacitors, well taps and diodes (libs.tech/ngspice/models:
+# resistors_mod.lib, capacitors_mod.lib, diodes.lib, sg13g2_esd.lib, the Schottky's
+# sg13g2_dschottky_nbl1_mod.lib), which an X line may name; no MOS inside, never thin.
+KIT_PASSIVES = ("rsil", "rppd", "rhigh", "cap_cmim", "cap_rfcmim", "ptap1", "ntap1",
+                "dantenna", "dpantenna", "isolbox", "dpwdnw", "ddnwpsub", "schottky_nbl1",
+                "diodevdd_2kv", "diodevdd_4kv", "diodevss_2kv", "diodevss_4kv")
+GROUND = ("0", "gnd")  # ngspice's ground: the same node in every subckt, named 0 here
 PAIRS = (("gs", "g", "s"), ("gd", "g", "d"), ("ds", "d", "s"), ("gb", "g", "b"))
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?[a-z]*$|^\{.+\}$", re.IGNORECASE)
 
@@ -78,6 +90,7 @@ class Subckt:
     name: str
     ports: tuple
     devices: tuple
+    globals: tuple = ()  # .global nodes (of the netlist or the header): top-level names in every subckt
 
 
 @dataclass(frozen=True)
@@ -119,8 +132,10 @@ def _split(number, line):
     return positional, params
 
 
-def _element(number, line):
-    """The Device of an X or M line (None for a passive); raises on anything else."""
+def _element(number, line, subckts):
+    """What an element line is: ("mos", positional tokens) for a kit MOS on an X or M line,
+    ("subckt", positional tokens) for an X line of a .subckt in `subckts`, or None for a
+    passive; raises on anything else."""
     positional, _ = _split(number, line)
     kind = line[0].lower()
     if kind in "crl":
@@ -129,42 +144,109 @@ def _element(number, line):
         return None
     if kind not in "xm":
         raise NetlistError(f"line {number}: an element this check does not know: {line!r}")
-    if len(positional) < 3:
+    if len(positional) < (2 if kind == "x" else 3):
         raise NetlistError(f"line {number}: too few nodes: {line!r}")
-    name, nodes, model = positional[0], [n.lower() for n in positional[1:-1]], positional[-1].lower()
+    model = positional[-1].lower()
+    if model in THIN + THICK:
+        nodes = positional[1:-1]
+        if len(nodes) != 4:
+            few = "too few" if len(nodes) < 4 else "too many"
+            raise NetlistError(f"line {number}: {few} nodes for {model} (d g s b): {line!r}")
+        return "mos", positional
     if model in KIT_PASSIVES:
         return None
-    if model not in THIN + THICK:
-        raise NetlistError(f"line {number}: model {positional[-1]!r} is neither a kit MOS nor a known passive")
-    if len(nodes) != 4:
-        few = "too few" if len(nodes) < 4 else "too many"
-        raise NetlistError(f"line {number}: {few} nodes for {model} (d g s b): {line!r}")
-    return Device(name, model, *nodes, thin=model in THIN)
+    if kind == "x" and model in subckts:
+        return "subckt", positional
+    raise NetlistError(f"line {number}: model {positional[-1]!r} is neither a kit MOS, a known passive "
+                       f"nor a .subckt of the netlist")
 
 
-def read_subckt(text, cell):
-    """Ports and devices of .subckt `cell` (names compared without case; nodes lower case,
-    as ngspice names them)."""
-    lines = _joined_lines(text)
-    start = next((i for i, (_, line) in enumerate(lines)
-                  if line.lower().split()[:2] == [".subckt", cell.lower()]), None)
-    if start is None:
-        raise NetlistError(f"no .subckt {cell} in the netlist")
-    header = re.sub(r"\s*=\s*", "=", lines[start][1]).split()[2:]
-    ports = tuple(t.lower() for t in header if "=" not in t and t.lower() != "params:")
-    devices = []
+def _ports(number, line):
+    """The ports of a .subckt line, lower case; parameters (after params: or with =) are not ports."""
+    header = re.sub(r"\s*=\s*", "=", line).split()[2:]
+    ports = []
+    for token in header:
+        if "=" in token or token.lower() == "params:":
+            break
+        ports.append(token.lower())
+    return tuple(ports)
+
+
+def _body(lines, start, name):
+    """The element statements of the .subckt at lines[start], up to its .ends."""
+    body = []
     for number, line in lines[start + 1:]:
         word = line.split()[0].lower()
         if word == ".ends":
-            if len(line.split()) > 1 and line.split()[1].lower() != cell.lower():
-                raise NetlistError(f"line {number}: {line!r} closes .subckt {cell}")
-            return Subckt(cell, ports, tuple(devices))
+            if len(line.split()) > 1 and line.split()[1].lower() != name.lower():
+                raise NetlistError(f"line {number}: {line!r} closes .subckt {name}")
+            return body
         if word.startswith("."):
-            raise NetlistError(f"line {number}: unexpected {word} inside .subckt {cell}")
-        device = _element(number, line)
-        if device is not None:
-            devices.append(device)
-    raise NetlistError(f".subckt {cell} has no .ends")
+            raise NetlistError(f"line {number}: unexpected {word} inside .subckt {name}")
+        body.append((number, line))
+    raise NetlistError(f".subckt {name} has no .ends")
+
+
+def _devices(lines, subckts, globals_, name, path, names, connect, within):
+    """The MOS devices of .subckt `name` instantiated at `path` (a prefix of lower-case instance
+    names, "" for the cell itself; `names` the same with the names' own case), its ports on the
+    nodes `connect` gives; `within` the subckts above it, for a subckt that holds itself."""
+    def node(n):
+        n = n.lower()
+        if n in GROUND:
+            return "0"
+        if n in connect:
+            return connect[n]
+        return n if n in globals_ else path + n
+
+    devices = []
+    for number, line in _body(lines, subckts[name], name):
+        found = _element(number, line, subckts)
+        if found is None:
+            continue
+        what, positional = found
+        if what == "mos":
+            nodes = [node(n) for n in positional[1:-1]]
+            model = positional[-1].lower()
+            devices.append(Device(names + positional[0], model, *nodes, thin=model in THIN))
+            continue
+        inner = positional[-1].lower()
+        if inner in within:
+            raise NetlistError(f"line {number}: .subckt {inner} holds itself ({' > '.join(within + (inner,))})")
+        start = subckts[inner]
+        ports = _ports(*lines[start])
+        nodes = positional[1:-1]
+        if len(nodes) != len(ports):
+            raise NetlistError(f"line {number}: {len(nodes)} nodes for the {len(ports)} ports of {inner}: {line!r}")
+        devices += _devices(lines, subckts, globals_, inner, f"{path}{positional[0].lower()}.",
+                            f"{names}{positional[0]}.", {p: node(n) for p, n in zip(ports, nodes)}, within + (inner,))
+    return devices
+
+
+def global_nodes(text):
+    """The nodes that the .global lines of a netlist or header name, lower case, ground left out."""
+    return {w for _, line in _joined_lines(text) if line.lower().split()[0] == ".global"
+            for w in line.lower().split()[1:] if w not in GROUND}
+
+
+def read_subckt(text, cell, also_global=()):
+    """Ports and devices of .subckt `cell` (names compared without case; nodes lower case,
+    as ngspice names them), with the devices of every subckt it instantiates (see the module's
+    docstring for their names); `also_global` are nodes that another file of the deck (the
+    header) makes .global."""
+    lines = _joined_lines(text)
+    subckts, globals_ = {}, {n.lower() for n in also_global} - set(GROUND)
+    for i, (_, line) in enumerate(lines):
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1:
+            subckts.setdefault(words[1], i)
+        elif words[0] == ".global":
+            globals_.update(w for w in words[1:] if w not in GROUND)
+    if cell.lower() not in subckts:
+        raise NetlistError(f"no .subckt {cell} in the netlist")
+    ports = _ports(*lines[subckts[cell.lower()]])
+    devices = _devices(lines, subckts, globals_, cell.lower(), "", "", {p: p for p in ports}, (cell.lower(),))
+    return Subckt(cell, ports, tuple(devices), tuple(sorted(globals_)))
 
 
 def read_devices(text, cell):
@@ -271,10 +353,11 @@ def parse_vectors(vectors, inputs, levels):
 
 
 def saved_nodes(subckt):
-    """Each node a thin device touches, with its ngspice vector: a port by its top-level
-    name, an internal node as xdut.NODE; ground is not saved."""
+    """Each node a thin device touches, with its ngspice vector: a port or a .global node by
+    its top-level name, an internal node as xdut.NODE (xdut.xinst.NODE inside an instance);
+    ground is not saved."""
     nodes = sorted({n for d in subckt.devices if d.thin for n in (d.d, d.g, d.s, d.b)} - {"0"})
-    return {n: f"v({n})" if n in subckt.ports else f"v(xdut.{n})" for n in nodes}
+    return {n: f"v({n})" if n in subckt.ports or n in subckt.globals else f"v(xdut.{n})" for n in nodes}
 
 
 def deck(subckt, netlist, header, supplies, states, hold, slew, points, loads, out):
@@ -358,7 +441,7 @@ def main(argv=None):
         for path, what in ((a.netlist, "netlist"), (a.header, "header")):
             if not path.is_file():
                 raise ValueError(f"no {what} file {path}")
-        subckt = read_subckt(a.netlist.read_text(), a.cell)
+        subckt = read_subckt(a.netlist.read_text(), a.cell, global_nodes(a.header.read_text()))
         supplies = {k: float(v) for k, v in _assignments(a.supply, "--supply").items()}
         loads = _assignments(a.load, "--load")
         if not all(NUMBER.match(c) for c in loads.values()):

@@ -62,6 +62,43 @@ def model_lines(corner):
             ".option seed=1", f".temp {corner.temp:g}"]
 
 
+# The kit's resistor and diode sections that stand for each corner's process. Neither file names
+# its sections by the MOS corners' names, so:
+# - cornerRES.lib has res_typ, res_bcs and res_wcs (with _mismatch variants). tt takes res_typ
+#   (typical sheet resistances, rppd 260 ohm/sq); ss takes res_wcs, the worst case (the highest
+#   sheet resistances, rppd 286 ohm/sq), which is the kit's own pairing for its slow corner: the
+#   kit's IO input simulation (libs.ref/sg13g2_io/doc/InputPerformance.html) runs its slow
+#   corner with ('lvmos_ss', 'hvmos_ss', 'res_wcs', 'dio'); 'dio' is a section that the installed
+#   cornerDIO.lib no longer has.
+# - cornerDIO.lib has dio_tt, dio_ss and dio_ff, named by its own scheme (typical = tt,
+#   -3 sigma = ss), so tt takes dio_tt and ss dio_ss. Each section includes the same diodes.lib
+#   and sg13g2_esd.lib (dantenna and dpantenna have no corner); only the Schottky diode's
+#   parameters differ between them.
+# The ss corner's 125 C comes from model_lines' .temp, which the resistors' and diodes'
+# temperature models follow.
+PASSIVE_SECTIONS = {"tt": (("cornerRES.lib", "res_typ"), ("cornerDIO.lib", "dio_tt")),
+                    "ss": (("cornerRES.lib", "res_wcs"), ("cornerDIO.lib", "dio_ss"))}
+
+
+def passive_model_lines(corner):
+    """The kit's resistor (rppd, rsil, rhigh) and diode (dantenna, dpantenna, ESD) model sections
+    at the corner's process, as .lib lines to add after model_lines(corner); raises SpiceError
+    where a file or its section is missing or the process has no sections here."""
+    models = pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
+    if corner.process not in PASSIVE_SECTIONS:
+        raise SpiceError(f"no resistor and diode sections for the process {corner.process!r}; "
+                         f"there are {', '.join(PASSIVE_SECTIONS)}")
+    lines = []
+    for name, section in PASSIVE_SECTIONS[corner.process]:
+        path = models / name
+        if not path.is_file():
+            raise SpiceError(f"no model file {path}")
+        if not re.search(rf"(?im)^\s*\.lib\s+{re.escape(section)}\s*$", path.read_text(errors="replace")):
+            raise SpiceError(f"{path} has no section {section}")
+        lines.append(f".lib {path} {section}")
+    return lines
+
+
 def prepare(folder):
     """A run folder with the kit's .spiceinit, one thread."""
     folder = Path(folder)

@@ -74,6 +74,63 @@ def test_netlist_error_is_a_value_error():
     assert issubclass(ov.NetlistError, ValueError)
 
 
+# ---- hierarchical netlists (the kit's sg13g2_io.spi) ------------------------------------------
+
+def test_reads_thin_devices_through_instances_with_their_hierarchical_nodes():
+    sub = ov.read_subckt(case("hier_down.spice"), "hier_down")
+    assert sub.ports == ("vdd", "vss", "iovdd", "iovss", "pad", "core")
+    thin = [d for d in sub.devices if d.thin]
+    assert [d.name for d in thin] == ["Xlv.Xinv1.Xn", "Xlv.Xinv1.Xp", "Xlv.Xinv2.Xn", "Xlv.Xinv2.Xp",
+                                      "Xlv.Xinv3.Xn", "Xlv.Xinv3.Xp"]
+    # a port of an instance takes its parent's node; a node of its own takes the instance path
+    assert thin[0] == ov.Device("Xlv.Xinv1.Xn", "sg13_lv_nmos", "xlv.mid", "padres_n", "xlv.xinv1.s1", "vss", True)
+    assert thin[5] == ov.Device("Xlv.Xinv3.Xp", "sg13_lv_pmos", "core", "xlv.ob", "vdd", "vdd", True)
+    # the rppd, the diodes and the empty guard rings hold no MOS; the thick inverter is the cell's own
+    assert [d.name for d in sub.devices if not d.thin] == ["Xn_hvinv", "Xp_hvinv"]
+
+
+def test_saves_the_hierarchical_vectors():
+    sub = ov.read_subckt(case("hier_down.spice"), "hier_down")
+    assert ov.saved_nodes(sub) == {
+        "core": "v(core)", "padres_n": "v(xdut.padres_n)", "vdd": "v(vdd)", "vss": "v(vss)",
+        "xlv.mid": "v(xdut.xlv.mid)", "xlv.ob": "v(xdut.xlv.ob)", "xlv.xinv1.s1": "v(xdut.xlv.xinv1.s1)",
+        "xlv.xinv2.s1": "v(xdut.xlv.xinv2.s1)", "xlv.xinv3.s1": "v(xdut.xlv.xinv3.s1)"}
+
+
+def test_ground_and_global_nodes_keep_their_names_inside_instances():
+    text = (".global vbias\n.subckt inner i o\nXn o i gnd vbias sg13_lv_nmos w=1u l=0.13u\nXp o i s1 0 sg13_lv_pmos\n.ends\n"
+            ".subckt outer a y\nXi a y inner\n.ends\n")
+    sub = ov.read_subckt(text, "outer", ["sub!"])
+    assert sub.devices[0] == ov.Device("Xi.Xn", "sg13_lv_nmos", "y", "a", "0", "vbias", True)
+    assert sub.devices[1].s == "xi.s1" and sub.devices[1].b == "0"
+    assert sub.globals == ("sub!", "vbias")
+    assert ov.saved_nodes(sub)["vbias"] == "v(vbias)" and ov.saved_nodes(sub)["xi.s1"] == "v(xdut.xi.s1)"
+    assert ov.global_nodes(".global sub! 0\n.lib x.lib tt\n") == {"sub!"}
+
+
+def test_reads_the_kits_level_down():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    kit = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
+    sub = ov.read_subckt(kit.read_text(), "sg13g2_LevelDown")
+    assert sub.ports == ("vdd", "vss", "iovdd", "iovss", "pad", "core")
+    assert [(d.name, d.thin) for d in sub.devices] == [("Xn_hvinv", False), ("Xp_hvinv", False),
+                                                       ("Xn_lvinv", True), ("Xp_lvinv", True)]
+    # the kit's pad cell holds the same converter one level down
+    sub = ov.read_subckt(kit.read_text(), "sg13g2_IOPadIn")
+    assert ov.saved_nodes(sub) == {"p2c": "v(p2c)", "vdd": "v(vdd)", "vss": "v(vss)",
+                                   "xleveldown.padres_n": "v(xdut.xleveldown.padres_n)"}
+
+
+@pytest.mark.parametrize("cell, words", [("hg_few_ports", "3 nodes for the 4 ports of hg_inv"),
+                                         ("hg_unknown", "'hg_nokit_inv' is neither"),
+                                         ("hg_loop_a", "holds itself"),
+                                         ("hg_deep_garbled", "too few nodes")])
+def test_garbled_hierarchy_fails(cell, words):
+    with pytest.raises(ov.NetlistError, match=words):
+        ov.read_devices(case("hier_garbled.spice"), cell)
+
+
 # ---- stress ---------------------------------------------------------------------------------
 
 N = ov.Device("XN", "sg13_lv_nmos", "y", "a", "vss", "vss", True)
@@ -322,6 +379,18 @@ def test_bad_arguments_fail(header, tmp_path, extra):
     assert done.returncode == 2 and done.stdout == "" and done.stderr.startswith("overvoltage: ")
 
 
+@pytest.fixture
+def kit_header(tmp_path):
+    """A tt header for the kit's IO netlists: the MOS, resistor and diode sections and the kit's
+    substrate sub! made global at 0 V (huvox.spice and huvox.benches, as the kit row runs)."""
+    from huvox import benches, spice
+    corner = spice.corners()["tt"]
+    path = tmp_path / "kit_header.spice"
+    path.write_text("\n".join(spice.model_lines(corner) + spice.passive_model_lines(corner)
+                              + benches.substrate_lines("sub!")) + "\n")
+    return path
+
+
 def need_ngspice():
     assert shutil.which("ngspice"), "ngspice is not on PATH: this test needs it"
 
@@ -382,3 +451,20 @@ def test_ngspice_error_fails(tmp_path):
     done = run(CASES / "tbuf.spice", "tbuf", bad, tmp_path / "w")
     assert done.returncode == 1 and done.stdout == ""
     assert "ngspice failed" in done.stderr and len(done.stderr.strip().splitlines()) == 1
+
+
+def test_hierarchical_cell_at_tt(kit_header, tmp_path):
+    need_ngspice()
+    args = [sys.executable, "-m", "huvox.overvoltage", "--netlist", str(CASES / "hier_down.spice"),
+            "--cell", "hier_down_sim", "--header", str(kit_header), "--inputs", "pad",
+            "--vectors", "pad=0", "pad=1", "pad=0", "--level", "pad=3.3", "--supply", "vdd=1.2",
+            "--supply", "vss=0", "--supply", "iovdd=3.3", "--supply", "iovss=0", "--hold-ns", "5",
+            "--slew-ps", "50", "--points", "2000", "--workdir", str(tmp_path / "w")]
+    done = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["lv_thin_devices"] == 6
+    assert got["lv_settled_v"] == pytest.approx(1.2, abs=0.02)  # every thin device between vdd and vss
+    assert "v(xdut.xlv.xinv1.s1)" in (tmp_path / "w" / "overvoltage.cir").read_text()
+    header = (tmp_path / "w" / "overvoltage.data").read_text().split("\n")[0].split()
+    assert "v(xdut.xlv.mid)" in header and "v(xdut.xlv.xinv3.s1)" in header

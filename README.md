@@ -29,9 +29,9 @@ and ss into multi-supply NLDM Liberty (`build/views/lib/huvox_tt.lib`, `huvox_ss
 slews x 5 loads, delays at 50 % and slews at 20-80 % of each pin's related supply, pin
 capacitance, leakage per state, internal energy per edge and supply; `voltage_map` for VDDL,
 VDDH and VSS, `pg_pin` on every cell, `related_power_pin` on every signal pin, and the
-level-shifter attributes on hu_lsup_1). `huvox.verilog` writes `verilog/CELL.v` with `specify`
-delays read from the committed `lib/huvox_tt.lib`. The lsup benches (`huvox.benches`: loads,
-vin, static, stress) are `[[bench]]` entries that signoff runs on the extracted netlist at
+level-shifter attributes on hu_lsup_1 and hu_lsdn_1). `huvox.verilog` writes `verilog/CELL.v` with `specify`
+delays read from the committed `lib/huvox_tt.lib`. The lsup and lsdn benches (`huvox.benches`:
+loads, vin, static, stress, on hu_lsup_1 and hu_lsdn_1) are `[[bench]]` entries that signoff runs on the extracted netlist at
 every corner; `huvox.overvoltage` is the thin-oxide stress check that the stress bench runs.
 `.ci/run` is what CI runs: it installs the apt packages it needs, builds both venvs, runs
 `make test` and prints `signoff/pending`.

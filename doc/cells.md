@@ -46,6 +46,48 @@ extraction). Its benches and what they measured are in the closing note of issue
 hold, measured at the commit of issue 4: `lsup_td45` 1.50 ns at ss (the stretch row's 0.5 ns
 is missed), `lsup_vin_convert` 0.9 V at tt and ss (the stretch row's 0.6 V is missed).
 
+## hu_lsdn_1 (drawn and characterised)
+
+The differential-input level down-converter of the ported paper's section 5.2, A (VDDH domain)
+to Y (VDDL domain), Y = A. A thick inverter MP0/MN0 at VDDL makes AB (as the kit's
+sg13g2_LevelDown does, so that a 1.2 V-level A still turns MP0 off); the thick pair MN1 (gate
+A, three fingers) and MN2 (gate AB, four fingers) pulls N1 and N2 against the thick
+cross-coupled PMOS MP1 and MP2 (sources at VDDL, in the lv band); two thin inverters,
+MP3/MN3 on N2 and MP4/MN4 on their output NB, drive Y. 10 devices, 31 sites (14.88 um),
+93.7 um^2. Ports A, Y, VDDL, VDDH, VSS (VDDH feeds no device); pins A on Metal1 track 9
+(Metal2 tracks 1 to 3) and Y on track 7 (Metal2 tracks 26, 27 and 29).
+
+Rules of its design, found while sizing it on the stress bench (the schematic's docstring):
+- No thin device may touch N1, AB or any node whose pull-down is gated by A itself: an edge of
+  A (3.3 V in 31 ps) couples through MN1 onto N1 and MN1's channel charge is dumped there as it
+  turns off, so N1 swings from about -0.6 V to 1.5 V. The buffer therefore reads N2, whose
+  pull-down is gated by AB, and a second inverter restores Y = A; the paper's single output
+  inverter on N1 would put a thin gate on those swings.
+- MN0 is narrow and long (0.3 um, L 1.2 um) so that AB falls slowly when A rises: MN2 lets go
+  of N2 slowly and dumps less charge into it, which keeps N2 within about -0.05 and 1.25 V.
+- With thick devices at VDDL everywhere before N2, each of them is about ten times weaker than
+  a thin one at 1.08 V and 125 C; the thin inverters carry the load.
+
+Rules of its layout:
+- The hv band holds no device (no PMOS here has its source at VDDH) and carries two routing
+  tracks, AB on track 4 and N1 on track 5; MN2's gates join in a poly bar on track 4.
+- N2 reaches the first thin inverter's gate by a poly bar on track 10 from MP1's gate: a thin
+  gate has no room for a poly contact beside a contacted diffusion whose metal crosses that
+  track. For the same reason Y's PMOS and NMOS drains join by a Metal2 link (Metal2 track 29,
+  Metal1 tracks 9 to 11), beside MP4/MN4's gate contact.
+- VSS: jumpers on Metal2 tracks 0, 6, 15, 28 and 30; the one on track 28 lands its Metal1 on
+  the thin inverters' source contacts at track 8, since a strap on track 6 there would cross
+  the Y pin. The other Metal2: AB's link on track 9 (Metal1 tracks 4 to 10). The LEF lists
+  them as OBS.
+
+Its models: Liberty `is_level_shifter : true`, `level_shifter_type : HL`; A's
+`related_power_pin` is VDDH, Y's is VDDL; `input_voltage_range` (3.0, 3.3) and
+`output_voltage_range` (1.08, 1.2) are the characterised spans. The lsdn_vin bench shows
+that every A amplitude from 0.8 V up converts, 1.2 V included, but the Liberty tables time A
+only at VDDH levels, so the range states no more than that. What the lsdn rows hold is in
+`reports/review.md` and the closing note of issue 8; its kit comparison in
+`reports/kit-comparison.md`.
+
 ## hu_ulc_1 and hu_ulcx_1 (not built yet)
 
 The ULC of the plan (huvox architecture, section 2.1), with these rules from the second review ("huvox design review: cases of the second review"):
