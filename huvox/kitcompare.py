@@ -213,7 +213,9 @@ def prose(rows, corners, volts):
         kit_note += (" sg13g2_LevelDown as the kit ships it does not simulate (ngspice stops at XDN, the dantenna "
                      "diode from core to iovss in its secondary protection, in every bench at both corners; IHP-Open-PDK "
                      "issue 921 reports the same with a darea instance), so its row is the kit's netlist less that one "
-                     "diode: its A-high leakage lacks the diode's own current, about 0.46 nA at 3.3 V and 25 C.")
+                     "diode: its A-high leakage lacks the diode's own current, about 0.46 nA at 3.3 V and 25 C. Its "
+                     "areas include that secondary protection (a resistor and two diodes for a pad), which hu_lsdn_1 "
+                     "does not carry.")
     return [f"## {title}", "",
             f"{domains}.{kit_note} Energy per toggle is what the supplies (VDDL and VDDH) deliver over one rise and "
             f"one fall of the input, leakage excluded, with the load's C*{out_supply}^2 ({load}) included. Leakage "

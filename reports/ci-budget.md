@@ -4,35 +4,39 @@ Each step of `.ci/run`, measured on a clean clone with an empty HOME: `git clone
 commit into a fresh folder beside a copy of the shared folder, then
 `HOME=$(mktemp -d) CI=true bash .ci/run`, on this project's machine kind with 8 cores (a CI
 machine may have 2). The times are the ones `.ci/run` printed from `build/budget/`
-(`make budget`). The table gives the run at commit 140ac84 (issue 4: the models of hu_lsup_1
-and hu_tap), which ended with exit 0 and `SIGNOFF OPEN` (184 tests passed, 1 listed as an
-expected failure); the columns after it are the runs at 8c404f9 (issue 3) and 79f2cd0 (issue
-2), for comparison.
+(`make budget`). The table gives the run at commit c88986d (issue 8: hu_lsdn_1 drawn,
+characterised and benched), which ended with exit 0 and `SIGNOFF OPEN` (224 tests passed, 2
+listed as expected failures); the columns after it are the runs at 140ac84 (issue 4: the models
+of hu_lsup_1 and hu_tap) and 8c404f9 (issue 3), for comparison.
 
-| step | measured at 140ac84 | at 8c404f9 | at 79f2cd0 | plan's first estimate |
+| step | measured at c88986d | at 140ac84 | at 8c404f9 | plan's first estimate |
 |------|---------------------|------------|------------|-----------------------|
-| apt (make, python3-venv, time; already installed) | 2 s | 4 s | 1 s | 5 min with the venvs |
-| .venv (numpy, scipy, klayout, pytest, matplotlib) | 18.6 s | 20.5 s | 16.4 s | (with apt) |
-| .venv-hdl21 (hdl21, ihp-hdl21, vlsir, vlsirtools) | 21.2 s | 21.7 s | 19.8 s | (with apt) |
-| netlists (hu_tap, hu_lsup_1) | 1.0 + 1.1 s | 0.9 + 0.8 s | 0.8 s | 3 min with GDS, LEF, extraction |
-| GDS (hu_tap, hu_lsup_1) | 0.2 + 0.2 s | 0.2 + 0.3 s | 0.2 s | (with netlists) |
-| LEF (hu_tap, hu_lsup_1, huvox_site) | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.3 s | (with netlists) |
-| extraction (`signoff extract`, hu_tap, hu_lsup_1) | 0.8 + 0.8 s | (inside the design run) | not built | (with netlists) |
-| characterisation (`huvox.characterise`, hu_tap and hu_lsup_1: 25 grid points and a leakage run each corner, 8 workers) | tt 3.5 s, ss 3.6 s | not built | not built | 12 min (13 cells x 2 corners) |
-| pytest | 23.4 s (185 tests) | 14.1 s (73 tests) | 8.0 s (57 tests) | 3 min |
-| template probes (`tests/cases/template/run_probe.sh`) | 14.5 s | 15.4 s | 13.8 s | not in the plan |
-| design run of hu_lsup_1 (`benches/design/run_lsup.sh`, 4 ngspice transients) | 10.3 s | 8.4 s (with its extraction) | not built | not in the plan |
-| `signoff run signoff/huvox.toml`, whole, with 2 faults | 18.1 s | 10.6 s (1 fault) | 6.3 s | 30 min with faults |
+| apt (make, python3-venv, time; already installed) | 3 s | 2 s | 4 s | 5 min with the venvs |
+| .venv (numpy, scipy, klayout, pytest, matplotlib) | 19.1 s | 18.6 s | 20.5 s | (with apt) |
+| .venv-hdl21 (hdl21, ihp-hdl21, vlsir, vlsirtools) | 21.0 s | 21.2 s | 21.7 s | (with apt) |
+| netlists (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.8 + 0.8 + 1.0 s | 1.0 + 1.1 s | 0.9 + 0.8 s | 3 min with GDS, LEF, extraction |
+| GDS (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 s | 0.2 + 0.3 s | (with netlists) |
+| LEF (hu_tap, hu_lsup_1, hu_lsdn_1, huvox_site) | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | (with netlists) |
+| extraction (`signoff extract`, hu_tap, hu_lsup_1, hu_lsdn_1) | 0.9 + 1.0 + 1.0 s | 0.8 + 0.8 s | (inside the design run) | (with netlists) |
+| characterisation (`huvox.characterise`: 25 grid points and a leakage run each corner for each cell with an output, 8 workers) | tt 7.1 s, ss 7.7 s (3 cells) | tt 3.5 s, ss 3.6 s (2 cells) | not built | 12 min (13 cells x 2 corners) |
+| pytest | 35.5 s (226 tests) | 23.4 s (185 tests) | 14.1 s (73 tests) | 3 min |
+| template probes (`tests/cases/template/run_probe.sh`) | 18.5 s | 14.5 s | 15.4 s | not in the plan |
+| design run of hu_lsup_1 | not in `make test` | 10.3 s | 8.4 s (with its extraction) | not in the plan |
+| `signoff run signoff/huvox.toml`, whole, with 2 faults | 30.8 s | 18.1 s | 10.6 s (1 fault) | 30 min with faults |
 | block | not built yet | not built yet | not built yet | 5 min |
-| **whole `.ci/run`** | **121 s** (`time`: 2 min 1 s) | 97 s | 67 s | 60 min |
+| **whole `.ci/run`** | **150 s** | **121 s** | 97 s | 60 min |
 
-The same run on a clean clone of c68f334, this issue's last code commit (three more bench
+The same run on a clean clone of c68f334, issue 4's last code commit (three more bench
 tests), ended with exit 0 and `SIGNOFF OPEN` in 128 s: characterisation tt 5.0 s and ss 4.3 s,
 pytest 29.1 s (188 passed, 1 listed as an expected failure), `signoff run` 14.9 s, design run
 7.1 s, probes 14.0 s, venvs 18.2 and 25.9 s, extraction 1.2 and 1.3 s.
 
 After c68f334 the design run of hu_lsup_1 left `make test`: the lsup benches that signoff runs
 measure the same delays and levels (loads) and the 1.0 V input (vin), so its row above is history.
+
+Within the whole `signoff run` at c88986d (from its own lines): spec 25 s (the eight lsup and lsdn
+benches at both corners, the loads benches at four loads), abutment 7 s, drc 7 s, arcs 9 s, logic
+6 s, faults 5 s, every other check 1 s or less; the checks run side by side.
 
 Within the whole `signoff run` at 140ac84 (from its own lines): spec 11 s (the four lsup
 benches at both corners, lsup_loads at four loads), drc 6 s, abutment 6 s, logic 6 s, arcs 6 s,
@@ -47,3 +51,8 @@ to the 8-worker one past its first lines (compared with `diff`); a whole `signof
 signoff/huvox.toml` took 40.5 s (its own lines: spec 30 s, abutment 19 s, logic 19 s, drc 18 s,
 arcs 18 s, faults 10 s). signoff sized its own parallel work from the 8 cores it counts, so the
 2-core run oversubscribed them. The whole `.ci/run` was not run on 2 cores.
+
+On 2 cores (`taskset -c 0,1`, on the tree of c88986d with its build in place), `huvox.characterise
+--corner tt --jobs 2` for the three cells took 21.6 s and wrote a Liberty file equal to the
+8-worker one past its first lines (compared with `diff`); the ss corner and the whole `.ci/run`
+were not run on 2 cores.

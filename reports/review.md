@@ -13,14 +13,25 @@ second-review page (doc, cases 1 to 3) and at the end of this table.
 | R4 | block PDN on Metal2 shorts the cells' VSS jumpers | hu_tap keeps Metal2 tracks 1 to 3 free of metal (its only Metal2 is the VSS jumper on track 0): `tests/test_draw.py::test_hu_tap_carries_the_template` counts one Metal2 shape; `routed` DRC and LVS come with the block | partly shown: hu_tap built; block pending (`huvox:routed`) |
 | R5 | device-power cross-check off by C V^2 f | the ranking's cross-check test (comes with the study) | open: `brief:study:ranking` pending |
 | R6 | `[[rebuilt]]` against views written over the committed ones | `make` writes netlists and LEF to build/views/ and never over netlist/ or lef/; `signoff run signoff/huvox.toml --only rebuilt` passed on lef/hu_tap.lef, lef/huvox_site.lef, netlist/hu_tap.spice (3 of 3). One run with lef/hu_tap.lef edited outside its generator (a sed command moved the VDDH rectangle's top from 0.780 to 0.770) failed: "lef/hu_tap.lef: differs from build/views/lef/hu_tap.lef"; the file was then restored and the check passed again. Verilog's delays from the committed Liberty come with issue 4 | shown for LEF, netlists, Liberty and Verilog: issue 4 adds `[[rebuilt]]` for lib/*.lib (built by huvox.characterise into build/views/lib/) and verilog/*.v (huvox.verilog reads its specify delays from the committed lib/huvox_tt.lib, never the fresh one). One run with lib/huvox_tt.lib's !A leakage edited from 20.0399 to 21.0399 failed `rebuilt` ("1 entries differ ... hu_lsup_1/leakage_power/value (21.0399 against 20.0399)"), one with verilog/hu_lsup_1.v's rise delay edited from 0.7924 to 0.7925 failed ("differs from build/views/verilog/hu_lsup_1.v"); both files were restored and `rebuilt` passed |
-| R7 | ThickGateOx islands break TGO.e | `tech/template.py` draws the hv band's ThickGateOx as one full-width band and the drawer raises every ThickGateOx column from inside it (TGO.f below the band's top), so no island is drawn; TGO.b/TGO.c/TGO.d set the band's top edge (`tests/test_template.py`) | shown on the probe cells and on hu_lsup_1 (runs below): hu_lsup_1's two groups of four 0.56 um hv NMOS each stand under a column that rises from the hv band, 0.9 um of empty columns from its thin inverter, and are clean in `drc` and `abutment`; the probe run found two limits the plan had not (the lv column's top half of TGO.e below the top edge, and half of TGO.e from the side edges), now template values |
-| R8 | overvoltage limit equal to the ff supply | the overvoltage check's tests (`tests/test_overvoltage.py`: 1.33 V fails, 1.31 V passes; a 20 ps spike at 1.40 V over a settled 1.20 V shows in `lv_max_v` and not in `lv_settled_v`; two devices of unequal stress in both orders; a garbled netlist fails; a netlist with no thin device stops with exit 3 and says so) | shown at tt and ss: `lsup_stress` prints both figures; hu_lsup_1's `lv_max_v` is 1.243 V at tt (X1, the thin PMOS, Vds on A's falling edge, AB dipping about 40 mV below VSS) and `lv_settled_v` 1.200 V; the row holds the transient maximum. The ff corner's split waits for that corner |
-| R9 | ULC characterisation over its CI share | measured characterisation time on a clean clone (`reports/ci-budget.md`) | partly shown: the characteriser exists (25 grid points a corner for single-input cells, one ngspice process each, plus one leakage run); its measured time for hu_tap and hu_lsup_1 is in the CI budget. The ULC's 3 x 4 grid with enable, disable and both VIN levels in one transient comes with hu_ulc_1 |
-| R10 | hv band and a 0.9 um hv PMOS | the template computes the hv band's PMOS finger from pSD.d1, pSD.i1 and NW.c1: exactly 0.69 um (`tests/test_template.py::test_edges_by_hand`); the band split is kept, since moving the p band only trades width between the two NWell bands (the tech README, section "The band split") | shown: a 0.69 um hv PMOS in the hv band is clean in drc and abutment in probe cell t_hv and in hu_lsup_1 (its output PMOS MP3), runs below |
-| R11 | hv NWell cut at the cell edge fails NW.e1 alone | the template runs both NWells and the hv band's ThickGateOx 0.31 um past the bottom edge (and the lv NWell 0.39 um past the top edge, for NW.e); `signoff run ... --only drc` on a cell laid alone between two hu_tap cells: no violation; `tests/test_template.py::test_lone_cell_well_past_the_bottom_edge` fails an overhang 5 nm short of NW.e1 | shown on hu_tap and hu_lsup_1 (`drc`, run below) |
+| R7 | ThickGateOx islands break TGO.e | `tech/template.py` draws the hv band's ThickGateOx as one full-width band and the drawer raises every ThickGateOx column from inside it (TGO.f below the band's top), so no island is drawn; TGO.b/TGO.c/TGO.d set the band's top edge (`tests/test_template.py`) | shown on the probe cells and on hu_lsup_1 (runs below): hu_lsup_1's two groups of four 0.56 um hv NMOS each stand under a column that rises from the hv band, 0.9 um of empty columns from its thin inverter, and are clean in `drc` and `abutment`; the probe run found two limits the plan had not (the lv column's top half of TGO.e below the top edge, and half of TGO.e from the side edges), now template values. hu_lsdn_1 (issue 8) stands MN0, MP0/MN1 (hv PMOS in the lv band over hv NMOS), MN2 and the lv-band hv PMOS MP1/MP2 under one merged column, 0.72 um of empty columns from its thin inverters, clean in `drc` and `abutment` |
+| R8 | overvoltage limit equal to the ff supply | the overvoltage check's tests (`tests/test_overvoltage.py`: 1.33 V fails, 1.31 V passes; a 20 ps spike at 1.40 V over a settled 1.20 V shows in `lv_max_v` and not in `lv_settled_v`; two devices of unequal stress in both orders; a garbled netlist fails; a netlist with no thin device stops with exit 3 and says so) | shown at tt and ss: `lsup_stress` prints both figures; hu_lsup_1's `lv_max_v` is 1.243 V at tt (X1, the thin PMOS, Vds on A's falling edge, AB dipping about 40 mV below VSS) and `lv_settled_v` 1.200 V; the row holds the transient maximum. hu_lsdn_1's `lsdn_stress` is 1.270 V at tt and 1.149 V at ss (extracted; X4, the thin PMOS MP3, from its gate N2 to its VDDL terminal as A rises and N2 dips below VSS), `lv_settled_v` 1.200 V; its design keeps every thin gate off the nodes that A's edges kick (doc/cells.md, hu_lsdn_1). The kit's own sg13g2_LevelDown (less its XDN diode) reaches 1.654 V at tt on its lv inverter under the same bench (reports/kit-comparison.md). The ff corner's split waits for that corner |
+| R9 | ULC characterisation over its CI share | measured characterisation time on a clean clone (`reports/ci-budget.md`) | partly shown: the characteriser exists (25 grid points a corner for single-input cells, one ngspice process each, plus one leakage run); its measured time for hu_tap, hu_lsup_1 and (issue 8) hu_lsdn_1 is in the CI budget. The ULC's 3 x 4 grid with enable, disable and both VIN levels in one transient comes with hu_ulc_1 |
+| R10 | hv band and a 0.9 um hv PMOS | the template computes the hv band's PMOS finger from pSD.d1, pSD.i1 and NW.c1: exactly 0.69 um (`tests/test_template.py::test_edges_by_hand`); the band split is kept, since moving the p band only trades width between the two NWell bands (the tech README, section "The band split") | shown: a 0.69 um hv PMOS in the hv band is clean in drc and abutment in probe cell t_hv and in hu_lsup_1 (its output PMOS MP3), runs below; hu_lsdn_1 puts no device in the hv band (none of its PMOS has its source at VDDH) and routes AB and N1 there |
+| R11 | hv NWell cut at the cell edge fails NW.e1 alone | the template runs both NWells and the hv band's ThickGateOx 0.31 um past the bottom edge (and the lv NWell 0.39 um past the top edge, for NW.e); `signoff run ... --only drc` on a cell laid alone between two hu_tap cells: no violation; `tests/test_template.py::test_lone_cell_well_past_the_bottom_edge` fails an overhang 5 nm short of NW.e1 | shown on hu_tap, hu_lsup_1 and hu_lsdn_1 (`drc`, runs below) |
 | R12 | does a layout-only hv->lv patch still extract? | the `faults` check with hv_to_lv_lvs and hv_to_lv_stress (come with hu_ulc_1) | open |
 
 ## Runs
+
+- Issue 8, `signoff run signoff/huvox.toml` (whole, 33 s) on the tree of commit c88986d:
+  hu_lsdn_1 passed `drc` (no violation), `abutment` (the whole array: 21 side-by-side junctions
+  in 8 rows, with hu_tap and hu_lsup_1, every flip), `lvs` (10 devices and 5 ports; port order
+  as the LEF's pins), `pex` (13.07 fF of wiring), `lef` (size 14.88 by 6.3 um, 5 pins, cover),
+  `original`, `rebuilt` (12 of 12), `liberty`, `logic` and `arcs` at tt and ss (delays within
+  0.2 % of signoff's ngspice at the points it drew, capacitance 9.09 fF against 9.086 to 9.09 fF
+  at tt, both leakage states and their mean, energy 69.91 fJ against 69.84 fJ at tt); `spec`:
+  lsdn_levels 9.2e-5 % (ss), lsdn_td45 1.285 ns (ss), lsdn_vin_levels 9.2e-5 %, lsdn_vin_convert
+  0.8 V (tt and ss), lsdn_static 5.3e-4 uA (ss), lsdn_stress 1.270 V (tt); stretch rows missed:
+  td45 1.28 ns against 0.5, min_convert_v 0.8 V against 0.6; `faults` 2 of 2 caught.
 
 - Issue 4, on its tree before commit: `signoff run signoff/huvox.toml` (whole, 16 s): hu_lsup_1
   passed `liberty` (OpenSTA and Yosys read both libs with no complaint; pins, area 87.696 um2
