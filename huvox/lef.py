@@ -4,11 +4,11 @@
     python -m huvox.lef --site [--out build/views/lef/huvox_site.lef]
 
 Nets are traced through Metal1, Via1 and Metal2 (and down through Cont to GatPoly and Activ for
-the antenna figures) and named by the top cell's Metal1 labels. The supplies' pins are all the
-metal of their nets (VSS with its Metal2 jumper; the VDDL and VSS rails with SHAPE ABUTMENT);
-a signal pin is its drawn pin shape (Metal1 pin purpose). All other metal is OBS. Pins come in
-the schematic's port order (read from netlist/CELL.spice). ANTENNAGATEAREA is the gate area
-(GatPoly over Activ) on the pin's net; ANTENNADIFFAREA the Activ outside gates on it.
+the antenna figures) and named by the top cell's Metal1 labels. Every pin is all the Metal1 and
+Metal2 of its net (the VDDL and VSS rails with SHAPE ABUTMENT), and a signal port must also have
+a drawn pin shape under its label. The other nets' metal is OBS. Pins come in the schematic's
+port order (read from netlist/CELL.spice). ANTENNAGATEAREA is the gate area (GatPoly over
+Activ) on the pin's net; ANTENNADIFFAREA the Activ outside gates on it.
 """
 
 import argparse
@@ -117,13 +117,11 @@ def abstract(name, gds, netlist_dir=None):
     pins, covered = {}, {"m1": db.Region(), "m2": db.Region()}
     for port in order:
         net = nets[port]
-        if port in SUPPLY_USE:
-            shapes = {"m1": of_net(net, "m1"), "m2": of_net(net, "m2")}
-        else:
+        if port not in SUPPLY_USE:
             own = pins_m1.interacting(db.Region([db.Box(x - 1, y - 1, x + 1, y + 1) for text, x, y in labels if text == port]))
             if own.is_empty():
                 raise LefError(f"{gds}: the signal port {port} has no Metal1 pin shape under its label")
-            shapes = {"m1": own.merged(), "m2": db.Region()}
+        shapes = {"m1": of_net(net, "m1"), "m2": of_net(net, "m2")}
         gate_area = (of_net(net, "poly") & gate_region).area() / 1e6
         diff_area = of_net(net, "diff").area() / 1e6
         pins[port] = (shapes, gate_area, diff_area)

@@ -26,20 +26,94 @@ def test_hu_tap_abstract(tmp_path):
 
 
 def test_hu_lsup_1_abstract(tmp_path):
-    """Signal pins are their Metal1 pin shapes with the directions the devices give; the
-    internal Metal2 (A's link, the jumpers that are not VSS's pin) and the internal nets are OBS."""
+    """A's pin takes its Metal2 link, and the inner nets' Metal1 is OBS. The jumpers are VSS's,
+    so no Metal2 is left for OBS."""
     gds, _ = build("hu_lsup_1", out=tmp_path / "hu_lsup_1.gds")
     text = cell_lef("hu_lsup_1", gds, ROOT / "netlist")
     pins = [line.split()[1] for line in text.split("\n") if line.startswith("  PIN ")]
     assert pins == ["A", "Y", "VDDL", "VDDH", "VSS"]
     pin_a = text[text.index("PIN A"):text.index("END A")]
     pin_y = text[text.index("PIN Y"):text.index("END Y")]
-    assert "DIRECTION INPUT" in pin_a and "ANTENNAGATEAREA" in pin_a and "LAYER Metal2" not in pin_a
+    assert "DIRECTION INPUT" in pin_a and "ANTENNAGATEAREA" in pin_a and "LAYER Metal2" in pin_a
     assert "DIRECTION OUTPUT" in pin_y and "ANTENNADIFFAREA" in pin_y
     obs = text[text.index("  OBS"):text.index("END hu_lsup_1")]
-    assert "LAYER Metal1" in obs and "LAYER Metal2" in obs
+    assert "LAYER Metal1" in obs and "LAYER Metal2" not in obs
     vss = text[text.index("PIN VSS"):text.index("END VSS")]
     assert vss.count("RECT") > 4 and "LAYER Metal2" in vss
+
+
+def drawn_layers(gds, name):
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell, layers = layout.cell(name), load_layers()
+    regions = {key: db.Region(cell.begin_shapes_rec(layout.layer(*layers.get(key)))).merged()
+               for key in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")}
+    labels = {text.string: text for text in db.Texts(cell.begin_shapes_rec(layout.layer(*layers.get("Metal1", "text")))).each()}
+    return regions, labels
+
+
+def traced_net(regions, label):
+    pieces = {"Metal1": regions["Metal1"], "Via1": regions["Via1"], "Metal2": regions["Metal2"],
+              "Cont": regions["Cont"], "GatPoly": regions["GatPoly"], "diff": regions["Activ"] - regions["GatPoly"]}
+    links = [("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "diff")]
+    links += [(far, near) for near, far in links]
+    net = {key: db.Region() for key in pieces}
+    net["Metal1"] = pieces["Metal1"].interacting(db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)))
+    assert not net["Metal1"].is_empty(), f"the label {label.string} is on no Metal1"
+
+    # grow until no layer gains a shape
+    size = 0
+    while size != (size := sum(region.count() for region in net.values())):
+        for near, far in links:
+            net[far] = pieces[far].interacting(net[near] + net[far])
+    return net
+
+
+def lef_shapes(text):
+    shapes, pin, owner, layer = {}, None, None, None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words or words[0] in ("DIRECTION", "USE", "SHAPE") or words[0].startswith("ANTENNA"):
+            continue
+        if words[0] == "PIN":
+            pin = words[1]
+        elif words[0] == "PORT":
+            owner = pin
+        elif words[0] == "OBS":
+            owner = "OBS"
+        elif words[0] == "END" and len(words) == 1:
+            owner = layer = None
+        elif owner and words[0] == "LAYER":
+            layer = words[1]
+        elif owner and words[0] in ("RECT", "POLYGON") and words[-1] == ";":
+            numbers = [round(float(word) * 1000) for word in words[1:-1]]
+            points = [db.Point(x, y) for x, y in zip(numbers[::2], numbers[1::2])]
+            shape = db.Box(*points) if words[0] == "RECT" else db.Polygon(points)
+            shapes.setdefault((owner, layer), db.Region()).insert(shape)
+        elif owner:
+            raise AssertionError(f"unread line in {owner}: {line!r}")
+    return shapes
+
+
+@pytest.mark.parametrize("name, port", [("hu_lsup_1", "A"), ("hu_lsup_1", "Y"), ("hu_lsdn_1", "A"), ("hu_lsdn_1", "Y")])
+def test_signal_pin_holds_its_net(tmp_path, name, port):
+    """The pin's PORT is all of its net's Metal1 and Metal2, and OBS touches no signal net."""
+    gds, _ = build(name, out=tmp_path / f"{name}.gds")
+    text = cell_lef(name, gds, ROOT / "netlist")
+    regions, labels = drawn_layers(gds, name)
+    shapes = lef_shapes(text)
+    signals = {other: traced_net(regions, labels[other]) for other in ("A", "Y")}
+    net = signals[port]
+    assert not shapes.get(("OBS", "Metal1"), db.Region()).is_empty(), "no OBS was read for the inner nets"
+    for layer in ("Metal1", "Metal2"):
+        pin = shapes.get((port, layer), db.Region())
+        left_out = net[layer] - pin
+        assert left_out.is_empty(), f"{port}'s {layer} at {left_out.bbox()} is not in its PORT"
+        stray = pin - net[layer]
+        assert stray.is_empty(), f"{port}'s PORT on {layer} at {stray.bbox()} is off its net"
+        for other, metal in signals.items():
+            touching = shapes.get(("OBS", layer), db.Region()).interacting(metal[layer])
+            assert touching.is_empty(), f"OBS on {layer} at {touching.bbox()} touches {other}'s net"
 
 
 def test_site():
