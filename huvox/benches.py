@@ -1,49 +1,16 @@
-"""The converter benches (huvox architecture, section 9), run by signoff as `command` benches
-on the extracted netlist at every corner, or on their own, outside signoff.
+"""Converter testbenches, run by signoff as command benches on the extracted netlist at every corner.
 
-Under signoff, each [[bench]] calls
+Each bench drives the cell's one input (cells/CELL/pins.toml names it and the supply each pin
+swings to) and prints `name = value` lines. A level beyond a rail counts as far from it as one
+short of it. A bench that cannot make its measurement exits non-zero and prints no figure. An
+output that crosses before its input is such a case, and so is an operating point that ngspice
+finds only by its transient fallback, unless the bench names the node that floats by design.
+The static bench is the exception to the last rule. A floating gate is judged there by the
+current it draws, so it measures from the fallback's start and prints op_fallback = 1.
 
-    .venv/bin/python -m huvox.benches BENCH --cell CELL
-
-and signoff's environment gives the rest: SIGNOFF_NETLIST (the cell's extracted netlist),
-SIGNOFF_HEADER (the kit's models, temperature, seed and parameters), SIGNOFF_DIR (the run
-folder), SIGNOFF_VDD (VDDL), SIGNOFF_VDDH and, for `loads`, SIGNOFF_CLOAD. Outside signoff, give
---corner, --netlist, --dir and --cload instead; --subckt and --ports run the same bench on
-another cell with other port names (the kit comparison), whose pins are those of --cell, and
---passive-models adds the kit's resistor and diode sections at the corner (huvox.spice's
-passive_model_lines) to the MOS header, for a netlist such as the kit's sg13g2_io.spi that holds
-rppd resistors and antenna diodes, and --substrate NODE makes NODE .global and holds it at VSS
-(the kit's substrate net sub!, which sg13g2_io.spi names in its subckts without a .global, so
-that ngspice would leave it floating in each instance). --ports takes CELLPORT=SUBCKTPORT
-pairs, comma separated; a supply may name more than one subckt port (VSS=vss,VSS=iovss), and
-each is wired to that supply in the deck and held at its voltage by the stress bench; a signal
-pin names one. A subckt port that no pair names and that is not a cell port's own name is left
-on a node of its own, nc_PORT.
-
-The cell's signal pins and the supply each swings to come from cells/CELL/pins.toml: one
-input (its domain's supply is its high level) and one output (levels judged against its
-domain's rails). Every bench prints `name = value` lines and exits non-zero, printing no
-figure, when ngspice fails or a measurement cannot be made. Where ngspice finds no DC
-operating point but by its transient fallback (a node with no DC path, such as a floating
-gate), the run goes on from that start and the bench prints op_fallback = 1.
-
-- loads: one transient at the load CLOAD; the input rises and falls with a straight ramp
-  whose 20-80 % time is SLEW_NS (a grid slew of the Liberty tables), each edge followed by
-  HOLD_NS. td_ns is the worse of tdr_ns and tdf_ns (input 50 % to output 50 % of the
-  output's domain); level_err_pct the worse of the output's settled distance from its rails
-  at the end of each half, as a share of the output supply; e_toggle_fj the energy that the
-  supplies deliver over one rise and one fall, less their standing (leakage) currents.
-- vin: the input's high level swept from 0.1 V in 0.1 V steps to its domain's supply (the
-  supply itself the last step), a pulse each; level_err_pct is the worst settled distance
-  of the output from its nearer rail over all steps; min_convert_v is the lowest amplitude
-  from which every higher step converts (output within 10 % of both rails, following the
-  input), nan when the top step does not convert.
-- static: the input held low, then high, each for STATIC_NS after a transient edge, so that
-  every node has a history (a floating gate keeps what the edges left on it); iddq_ua is
-  the largest current drawn from VDDL or VDDH, averaged over the last nanosecond of each
-  state; iddq_* name each supply and state, iin_* the input source's own current.
-- stress: huvox.overvoltage through the input states low, high, low, with the fastest
-  edge the Liberty tables allow (lv_max_v, lv_settled_v).
+Under signoff the netlist, header, run folder, supplies and load come from its SIGNOFF_*
+environment. Outside it, --corner, --netlist, --dir and --cload give them, and --subckt and
+--ports run the same bench on another cell (the kit comparison).
 """
 
 import argparse
@@ -70,9 +37,12 @@ STRESS_RAMP_PS = 31.0  # 0-100 % ramp of the Liberty tables' fastest slew, 18.6 
 POINTS = 8000  # time steps of each loads or static transient
 VIN_POINTS_PER_STEP = 2500
 LEVEL_PCT = 10.0  # an output within 10 % of a rail holds a level (specification rows *_levels)
+END_SHARE = 1e-4  # a run may end this share of its length short of the stop time
+SETTLED_POINTS = 3  # the least number of points that settled() averages
 
 
-FELL_BACK = []  # runs whose operating point ngspice found only by its transient fallback
+STATIC_FLOATS = "any node: its current is the static figure"
+FELL_BACK = []  # excused fallbacks: each run's stem and the nodes that float by design
 
 
 class BenchError(Exception):
@@ -221,18 +191,25 @@ def ramp_ns():
     return spice.ramp_ns(SLEW_NS)
 
 
-def run_waves(s, stem, source, stop_ns, points, load=None):
+def run_waves(s, stem, source, stop_ns, points, load=None, floats=None):
+    """One transient; `floats` names the deck's nodes that may float by design, each with its reason."""
     probes = [f"v({s.inp.lower()})", f"v({s.out.lower()})", "i(v_vddl)", "i(v_vddh)", f"i(v_{s.inp.lower()})"]
     step = stop_ns / points
+    out = f"{stem}.txt"
     text = deck(s, f"{s.cell} {stem}", source, [f"tran {step:.6g}n {stop_ns:.6g}n 0 {step:.6g}n",
-                                                 f"wrdata {stem}.txt {' '.join(probes)}"], load)
-    log = spice.run(text, s.folder, stem, fallback=True)
+                                                 f"wrdata {out} {' '.join(probes)}"], load)
+    log = spice.run(text, s.folder, stem, outputs=[out], floats=floats)
     if spice.fell_back(log):
-        FELL_BACK.append(stem)
-    waves = measure.read_wrdata(s.folder / f"{stem}.txt", probes)
-    if waves["time"][-1] < stop_ns * 1e-9 * 0.9999:
-        raise BenchError(f"{stem}: the run ended at {waves['time'][-1]:.4g} s, short of {stop_ns} ns")
+        FELL_BACK.append(f"{stem}: " + ", ".join(f"{node} ({floats.get(node) or floats[spice.ANY_NODE]})"
+                                                 for node in sorted(spice.singular_nodes(log))))
+    waves = measure.read_wrdata(s.folder / out, probes)
+    check_end(waves, stop_ns, stem)
     return waves, probes
+
+
+def check_end(waves, stop_ns, stem):
+    if waves["time"][-1] < stop_ns * 1e-9 * (1 - END_SHARE):
+        raise BenchError(f"{stem}: the run ended at {waves['time'][-1]:.6g} s, short of {stop_ns} ns")
 
 
 def pulse_pwl(level, start_ns, hold_ns):
@@ -247,12 +224,15 @@ def settled(waves, probe, at_ns):
     """The mean of the probe over the nanosecond before at_ns."""
     t = waves["time"]
     inside = (t >= (at_ns - 1.0) * 1e-9) & (t <= at_ns * 1e-9)
-    if inside.sum() < 3:
-        raise BenchError(f"fewer than 3 points in the nanosecond before {at_ns} ns")
+    if inside.sum() < SETTLED_POINTS:
+        raise BenchError(f"fewer than {SETTLED_POINTS} points in the nanosecond before {at_ns} ns")
     return float(np.mean(waves[probe][inside]))
 
 
 def loads(s):
+    """One rise and fall of the input at the load. td_ns is the worse of tdr_ns and tdf_ns, each
+    from the input's 50 % to the output's 50 % of its own supply; level_err_pct the worse settled
+    distance from a rail; e_toggle_fj the supplies' energy over both edges less their leakage."""
     if not s.cload:
         raise BenchError("loads needs a load: SIGNOFF_CLOAD from the row's at, or --cload")
     high_in, high_out = s.high(s.inp), s.high(s.out)
@@ -262,10 +242,8 @@ def loads(s):
     t, v_in, v_out = waves["time"], waves[probes[0]], waves[probes[1]]
     ns = 1e-9
     split = (fall - ramp_ns() / 2 - 0.01) * ns
-    t_rise = measure.crossing(t, v_in, high_in / 2, "rise", 0, split)
-    t_fall = measure.crossing(t, v_in, high_in / 2, "fall", split, stop * ns)
-    tdr = measure.crossing(t, v_out, high_out / 2, "rise", 0, split) - t_rise
-    tdf = measure.crossing(t, v_out, high_out / 2, "fall", split, stop * ns) - t_fall
+    tdr = edge_delay(t, v_in, v_out, high_in / 2, high_out / 2, "rise", 0, split)
+    tdf = edge_delay(t, v_in, v_out, high_in / 2, high_out / 2, "fall", split, stop * ns)
     y_high, y_low = settled(waves, probes[1], split / ns), settled(waves, probes[1], stop - 0.01)
     err = level_error(y_high, y_low, high_out)
     energy = 0.0
@@ -277,9 +255,40 @@ def loads(s):
             "y_high_v": y_high, "y_low_v": y_low, "e_toggle_fj": energy / 1e-15}
 
 
+def edge_delay(t, v_in, v_out, in_level, out_level, edge, start, stop):
+    """Input crossing to output crossing of one edge inside [start, stop] (s).
+
+    The output must not cross its level before the input crosses, and must cross after it."""
+    t_in = measure.crossing(t, v_in, in_level, edge, start, stop)
+    early = sorted(measure.crossings(t, v_out, out_level, "rise", start, t_in)
+                   + measure.crossings(t, v_out, out_level, "fall", start, t_in))
+    if early:
+        raise BenchError(f"the output crosses {out_level:.4g} V at {early[0] / 1e-9:.4g} ns, before the input's "
+                         f"{edge} at {t_in / 1e-9:.4g} ns")
+    try:
+        t_out = measure.crossing(t, v_out, out_level, edge, t_in, stop)
+    except measure.MeasureError:
+        raise BenchError(f"the output makes no {edge} through {out_level:.4g} V after the input's at "
+                         f"{t_in / 1e-9:.4g} ns") from None
+    if not t_out > t_in:
+        raise BenchError(f"the output's {edge} at {t_out / 1e-9:.4g} ns does not follow the input's")
+    return t_out - t_in
+
+
 def level_error(y_high, y_low, high):
-    """The worse of a settled high's distance below the supply and a settled low's above VSS, in % of it."""
-    return measure.worst({"high": high - y_high, "low": y_low})[1] / high * 100
+    """The worse distance of a settled high from the supply and of a settled low from VSS, in % of
+    the supply; a level beyond its rail counts as far as one short of it."""
+    return measure.worst({"high": abs(high - y_high), "low": abs(y_low)})[1] / high * 100
+
+
+def rail_error(level, high):
+    """A settled level's distance from the nearer rail, in % of the supply."""
+    return min(abs(level), abs(high - level)) / high * 100
+
+
+def converts(y_high, y_low, high):
+    """Whether a settled high and low each lie within LEVEL_PCT of their own rail, on either side."""
+    return abs(high - y_high) <= LEVEL_PCT / 100 * high and abs(y_low) <= LEVEL_PCT / 100 * high
 
 
 def amplitudes(top):
@@ -301,6 +310,9 @@ def convert_from(steps, converts):
 
 
 def vin(s):
+    """A pulse at each input amplitude from 0.1 V in 0.1 V steps to the input's supply.
+    min_convert_v is the lowest amplitude from which every higher step converts, nan when the
+    top step does not."""
     high_out = s.high(s.out)
     steps = amplitudes(s.high(s.inp))
     half, period = ramp_ns() / 2, 2 * VIN_HOLD_NS
@@ -314,20 +326,25 @@ def vin(s):
     stop = marks[-1][1] + half + 0.02
     waves, probes = run_waves(s, "vin", f"pwl({' '.join(points)})", stop, VIN_POINTS_PER_STEP * len(steps),
                               VIN_LOAD)
-    errors, converts = [], []
+    errors, converted = [], []
     for amplitude, (high_at, low_at) in zip(steps, marks):
         y_high, y_low = settled(waves, probes[1], high_at), settled(waves, probes[1], low_at)
-        errors += [min(level, high_out - level) / high_out * 100 for level in (y_high, y_low)]
-        converts.append(y_high >= (1 - LEVEL_PCT / 100) * high_out and y_low <= LEVEL_PCT / 100 * high_out)
-    figures = {"level_err_pct": measure.worst(dict(enumerate(errors)))[1], "min_convert_v": convert_from(steps, converts), "vin_steps": len(steps)}
+        errors += [rail_error(level, high_out) for level in (y_high, y_low)]
+        converted.append(converts(y_high, y_low, high_out))
+    figures = {"level_err_pct": measure.worst(dict(enumerate(errors)))[1], "min_convert_v": convert_from(steps, converted),
+               "vin_steps": len(steps)}
     return figures
 
 
 def static(s):
+    """Supply currents with the input settled low, high and low again, each after a transient
+    edge so that every node has a history; iddq_ua is the largest."""
     high_in = s.high(s.inp)
     source, rise, fall = pulse_pwl(high_in, STATIC_NS, STATIC_NS)
     stop = fall + STATIC_NS
-    waves, probes = run_waves(s, "static", source, stop, POINTS)
+    # a floating gate is judged here by the current it lets through (design review R3), so this
+    # bench measures from ngspice's fallback start; loads, vin and stress refuse that start
+    waves, probes = run_waves(s, "static", source, stop, POINTS, floats={spice.ANY_NODE: STATIC_FLOATS})
     figures = {}
     for state, at in (("lo0", rise - ramp_ns()), ("hi", fall - ramp_ns()), ("lo", stop - 0.01)):
         for supply, probe in (("vddl", "i(v_vddl)"), ("vddh", "i(v_vddh)")):
@@ -340,6 +357,7 @@ def static(s):
 
 
 def stress(s):
+    """huvox.overvoltage through the input states low, high, low, with the fastest Liberty slew."""
     header = s.folder / "header.spice"
     s.folder.mkdir(parents=True, exist_ok=True)
     header.write_text(s.header)
@@ -380,8 +398,9 @@ def main(argv=None):
     parser.add_argument("--netlist")
     parser.add_argument("--dir")
     parser.add_argument("--cload")
-    parser.add_argument("--subckt")
-    parser.add_argument("--ports")
+    parser.add_argument("--subckt", help="the subckt to simulate, if not the cell's own")
+    parser.add_argument("--ports", help="CELLPORT=SUBCKTPORT pairs, comma separated; a supply may take several "
+                                        "subckt ports, a signal pin one; others are left on nodes of their own")
     parser.add_argument("--passive-models", action="store_true",
                         help="add the kit's resistor and diode sections at the corner to the header (outside signoff)")
     parser.add_argument("--substrate", help="a node to make .global and hold at VSS (outside signoff), e.g. sub!")
@@ -394,11 +413,9 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.bench != "stress":
-        # 1 where ngspice found no operating point but by its transient fallback: a node with no DC
-        # path (a floating gate), whose start the fallback's ramp chose.
         print(f"op_fallback = {int(bool(FELL_BACK))}")
-        if FELL_BACK:
-            print(f"# {', '.join(FELL_BACK)}: no DC operating point; ngspice started from its transient fallback")
+        for line in FELL_BACK:
+            print(f"# {line}: no DC operating point; ngspice started from its transient fallback")
     return 0
 
 

@@ -248,7 +248,7 @@ def _run_point(cell, corner, netlist, work, index):
     i, j = index
     step = plan(SLEWS_NS[i], LOADS_PF[j])
     folder = Path(work) / cell.name / f"s{i}l{j}"
-    spice.run(transient_deck(cell, corner, netlist, step), folder, "tran")
+    spice.run(transient_deck(cell, corner, netlist, step), folder, "tran", outputs=["wave.txt"])
     waves = measure.read_wrdata(folder / "wave.txt", probes(cell))
     try:
         return index, measure_point(cell, corner, step, waves)

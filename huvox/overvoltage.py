@@ -394,11 +394,12 @@ def read_wrdata(path, vectors, stop, points):
     return t, data
 
 
-def run_ngspice(workdir, deck_text):
+def run_ngspice(workdir, deck_text, out):
     """Run one deck in `workdir` by huvox.spice.run (the kit's .spiceinit, one thread,
-    PDK=ihp-sg13g2); returns the log, or raises RunError with ngspice's complaint."""
+    PDK=ihp-sg13g2), which removes `out` first and fails if the run does not write it again;
+    returns the log, or raises RunError with ngspice's complaint."""
     try:
-        return spice.run(deck_text, workdir, "overvoltage")
+        return spice.run(deck_text, workdir, "overvoltage", outputs=[out])
     except spice.SpiceError as error:
         raise RunError(f"ngspice failed: {error}") from None
 
@@ -475,7 +476,7 @@ def main(argv=None):
         text = deck(subckt, a.netlist.resolve(), a.header.resolve(), supplies, states, hold, slew,
                     a.points, loads, out)
         started = time.monotonic()
-        run_ngspice(a.workdir, text)
+        run_ngspice(a.workdir, text, out)
         t, data = read_wrdata(a.workdir / out, [v.lower() for v in nodes.values()],
                               len(states) * hold, a.points)
         volts = {n: data[v.lower()] for n, v in nodes.items()}

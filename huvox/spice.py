@@ -118,6 +118,8 @@ def environment():
 # such as a floating gate), it can still start from a transient ramp of the sources.
 FALLBACK = re.compile(r"(?i)singular matrix|gmin stepping failed|source stepping failed")
 FALLBACK_DONE = "Transient op finished successfully"
+ANY_NODE = "*"
+SINGULAR_NODE = re.compile(r"(?im)singular matrix:\s*check node\s+(\S+)")
 
 
 def fell_back(text):
@@ -125,13 +127,44 @@ def fell_back(text):
     return FALLBACK_DONE in text
 
 
-def run(deck_text, folder, stem, fallback=False):
+def singular_nodes(text):
+    """The nodes that ngspice's singular-matrix warnings name, in lower case."""
+    return {node.lower() for node in SINGULAR_NODE.findall(text)}
+
+
+def judge(stdout, stderr, deck, log, floats=None):
+    """Raise SpiceError for the first error line of a run.
+
+    The warnings of an operating point found only by the transient fallback are excused when
+    every node they name is one of `floats` (node: why it floats by design; the key ANY_NODE
+    stands for every node), and only the lines before the fallback's end: an error later in the
+    run is never excused."""
+    before, done, after = stderr.partition(FALLBACK_DONE)
+    excused = False
+    if done:
+        nodes = singular_nodes(before)
+        unnamed = [] if ANY_NODE in (floats or {}) else sorted(nodes - set(floats or {}))
+        if unnamed or not nodes:
+            which = f"node {', '.join(unnamed)} has" if unnamed else "a node that ngspice did not name has"
+            raise SpiceError(f"ngspice on {deck} found the operating point only by its transient fallback: "
+                             f"{which} no DC path; see {log}")
+        excused = True
+    for text, may_excuse in ((stdout, False), (before, excused), (done + after, False)):
+        for match in ERRORS.finditer(text):
+            if not (may_excuse and FALLBACK.search(match.group(0))):
+                raise SpiceError(f"ngspice on {deck}: {match.group(0).strip()}; see {log}")
+
+
+def run(deck_text, folder, stem, outputs=(), floats=None):
     """Write folder/stem.cir, run ngspice -b on it there, and return the log's text.
 
-    With fallback, an operating point that ngspice found only by its transient fallback is
-    let through (the caller reports it, see fell_back); otherwise its warnings fail the run."""
+    `outputs` are the files the deck writes: each is removed before the run and must exist after
+    it, so a run never hands back an earlier run's file. `floats` names the nodes that may float
+    by design, each with its reason (see judge)."""
     folder = prepare(folder)
     deck, log = folder / f"{stem}.cir", folder / f"{stem}.log"
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
     deck.write_text(deck_text)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(), capture_output=True,
@@ -144,10 +177,10 @@ def run(deck_text, folder, stem, fallback=False):
     log.write_text(text)
     if done.returncode:
         raise SpiceError(f"ngspice exited {done.returncode} on {deck}; see {log}")
-    excused = fallback and fell_back(text)
-    bad = [match.group(0).strip() for match in ERRORS.finditer(text) if not (excused and FALLBACK.search(match.group(0)))]
-    if bad:
-        raise SpiceError(f"ngspice on {deck}: {bad[0]}; see {log}")
+    judge(done.stdout, done.stderr, deck, log, floats)
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise SpiceError(f"ngspice wrote no {', '.join(missing)} on {deck}; see {log}")
     return text
 
 

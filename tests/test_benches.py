@@ -1,14 +1,17 @@
 """huvox.benches: the input-amplitude steps, the convert-from figure in every order of
 outcomes, loads, port maps, and netlists that must fail; a floating gate raises the static
 current and is reported as such (design review R3)."""
+import argparse
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from huvox import benches
+from huvox import benches, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -70,12 +73,21 @@ def test_unknown_corner_and_missing_load_fail(tmp_path):
 figures = benches.read_figures
 
 
+@pytest.mark.parametrize("bench", ["loads", "vin", "stress"])
+def test_floating_gate_fails_loads_vin_and_stress(tmp_path, bench):
+    found = run(bench, "--cell", "hu_lsup_1", "--corner", "tt", "--netlist", str(CASES / "hu_lsup_1_floating_gate.spice"),
+                "--cload", "45f", "--dir", str(tmp_path))
+    assert found.returncode == 1 and " = " not in found.stdout
+    assert "transient fallback" in found.stderr and "n.xdut.x13." in found.stderr
+
+
 def test_floating_gate_raises_the_static_current_and_says_so(tmp_path):
     found = run("static", "--cell", "hu_lsup_1", "--corner", "tt", "--netlist", str(CASES / "hu_lsup_1_floating_gate.spice"),
                 "--dir", str(tmp_path))
     assert found.returncode == 0, found.stderr
     values = figures(found.stdout)
     assert values["iddq_ua"] > 1.0 and values["op_fallback"] == 1
+    assert "# static: n.xdut.x13.nsg13_hv_pmos#gp (any node: its current is the static figure)" in found.stdout
 
 
 MODELS = CASES / "model_cells.spice"
@@ -226,3 +238,152 @@ def test_substrate_lines():
     for bad in ("0", "gnd", "sub! vss", "", "a=b"):
         with pytest.raises(benches.BenchError):
             benches.substrate_lines(bad)
+
+
+# ---- outputs beyond a rail, outputs that move before their input ---------------------------------
+
+WRONG = CASES / "wrong_outputs.spice"
+
+
+@pytest.mark.parametrize("y_high, y_low", [(1.2 * 1.101, 0.0), (1.2, -1.2 * 0.101), (1.2 * 1.101, -1.2 * 0.05),
+                                           (1.2 * 1.05, -1.2 * 0.101)])
+def test_level_beyond_a_rail_is_an_error(y_high, y_low):
+    assert benches.level_error(y_high, y_low, 1.2) == pytest.approx(10.1)
+    assert not benches.converts(y_high, y_low, 1.2)
+
+
+def test_level_error_beyond_the_rails_in_both_orders():
+    assert benches.level_error(3.3 + 0.3, -0.1, 3.3) == pytest.approx(0.3 / 3.3 * 100)  # above the supply is worse
+    assert benches.level_error(3.3 + 0.1, -0.3, 3.3) == pytest.approx(0.3 / 3.3 * 100)  # below VSS is worse
+
+
+def test_rail_error_takes_the_nearer_rail_on_either_side():
+    assert benches.rail_error(3.3, 1.2) == pytest.approx(2.1 / 1.2 * 100)
+    assert benches.rail_error(-0.2, 1.2) == pytest.approx(0.2 / 1.2 * 100)
+    assert benches.rail_error(1.1, 1.2) == pytest.approx(0.1 / 1.2 * 100)
+
+
+@pytest.mark.parametrize("y_high, y_low, ok", [
+    (0.899, 0.0, False), (0.901, 0.0, True),     # the 90 % line
+    (1.0, 0.101, False), (1.0, 0.099, True),     # the 10 % line
+    (1.101, 0.0, False), (1.099, 0.0, True),     # above the supply
+    (1.0, -0.101, False), (1.0, -0.099, True),   # below VSS
+])
+def test_convert_lines(y_high, y_low, ok):
+    assert benches.converts(y_high * 3.3, y_low * 3.3, 3.3) is ok
+
+
+def test_output_above_its_supply_fails_loads_and_vin(tmp_path):
+    args = ("--cell", "hu_lsdn_1", "--corner", "tt", "--netlist", str(WRONG), "--subckt", "over")
+    values = figures(run("loads", *args, "--cload", "45f", "--dir", str(tmp_path / "loads")).stdout)
+    assert values["level_err_pct"] == pytest.approx(175, abs=0.5)
+    values = figures(run("vin", *args, "--dir", str(tmp_path / "vin")).stdout)
+    assert values["level_err_pct"] == pytest.approx(175, abs=0.5) and math.isnan(values["min_convert_v"])
+
+
+def test_output_below_vss_fails_loads_and_vin(tmp_path):
+    args = ("--cell", "hu_lsup_1", "--corner", "tt", "--netlist", str(WRONG), "--subckt", "under")
+    values = figures(run("loads", *args, "--cload", "45f", "--dir", str(tmp_path / "loads")).stdout)
+    assert values["level_err_pct"] == pytest.approx(0.4 / 3.3 * 100, abs=0.05)
+    assert math.isnan(figures(run("vin", *args, "--dir", str(tmp_path / "vin")).stdout)["min_convert_v"])
+
+
+@pytest.mark.parametrize("subckt, edge", [("early_rise", "rise"), ("early_fall", "fall"), ("pulse", "rise")])
+def test_output_that_moves_before_its_input_fails(tmp_path, subckt, edge):
+    found = run("loads", "--cell", "hu_lsup_1", "--corner", "tt", "--netlist", str(WRONG), "--subckt", subckt,
+                "--cload", "45f", "--dir", str(tmp_path))
+    assert found.returncode == 1 and " = " not in found.stdout
+    assert f"before the input's {edge}" in found.stderr
+
+
+def ramp_waves(in_at, out_at, out_edge="rise"):
+    """An input rising through 0.6 V at in_at ns and an output through 1.65 V at out_at ns (1 ps steps)."""
+    t = np.arange(0, 10e-9, 1e-12)
+    v_in = np.clip((t - in_at * 1e-9) / 0.1e-9 + 0.5, 0, 1) * 1.2
+    rising = np.clip((t - out_at * 1e-9) / 0.1e-9 + 0.5, 0, 1) * 3.3
+    return t, v_in, rising if out_edge == "rise" else 3.3 - rising
+
+
+def test_edge_delay_is_searched_from_the_input():
+    t, v_in, v_out = ramp_waves(2.0, 2.3)
+    assert benches.edge_delay(t, v_in, v_out, 0.6, 1.65, "rise", 0, 10e-9) == pytest.approx(0.3e-9, abs=2e-12)
+    t, v_in, v_out = ramp_waves(2.0, 1.7)
+    with pytest.raises(benches.BenchError, match="before the input's rise"):
+        benches.edge_delay(t, v_in, v_out, 0.6, 1.65, "rise", 0, 10e-9)
+    t, v_in, v_out = ramp_waves(2.0, 2.3, "fall")  # the output goes the other way
+    with pytest.raises(benches.BenchError):
+        benches.edge_delay(t, v_in, v_out, 0.6, 1.65, "rise", 0, 10e-9)
+
+
+def test_edge_delay_with_no_output_edge_fails():
+    t, v_in, _ = ramp_waves(2.0, 2.3)
+    with pytest.raises(benches.BenchError, match="no rise"):
+        benches.edge_delay(t, v_in, np.zeros_like(t), 0.6, 1.65, "rise", 0, 10e-9)
+    with pytest.raises(measure.MeasureError):  # nor any input edge
+        benches.edge_delay(t, np.zeros_like(t), v_in, 0.6, 1.65, "rise", 0, 10e-9)
+
+
+# ---- run ends, settled windows --------------------------------------------------------------------
+
+def test_run_end_check_just_past_its_limit():
+    benches.check_end({"time": np.array([0.0, 50e-9 * (1 - 0.9e-4)])}, 50.0, "loads")
+    with pytest.raises(benches.BenchError, match="short of 50.0 ns"):
+        benches.check_end({"time": np.array([0.0, 50e-9 * (1 - 1.1e-4)])}, 50.0, "loads")
+
+
+def test_settled_needs_three_points():
+    three = {"time": np.array([0.0, 4.2e-9, 4.6e-9, 5e-9]), "v(y)": np.array([0.0, 1.0, 2.0, 3.0])}
+    assert benches.settled(three, "v(y)", 5.0) == pytest.approx(2.0)
+    two = {"time": np.array([0.0, 3.5e-9, 4.6e-9, 5e-9]), "v(y)": np.array([0.0, 1.0, 2.0, 3.0])}
+    with pytest.raises(benches.BenchError, match="fewer than 3 points"):
+        benches.settled(two, "v(y)", 5.0)
+
+
+# ---- a run never reads an earlier run's file ------------------------------------------------------
+
+def stand_in_path():
+    return f"{ROOT / 'tests' / 'cases' / 'spice'}{os.pathsep}{os.environ['PATH']}"
+
+
+def test_bench_refuses_an_earlier_runs_file(tmp_path):
+    args = ("static", "--cell", "hu_lsup_1", "--corner", "tt", "--netlist", str(MODELS), "--subckt", "model_rc",
+            "--dir", str(tmp_path))
+    assert run(*args).returncode == 0 and (tmp_path / "static.txt").is_file()
+    found = subprocess.run([sys.executable, "-m", "huvox.benches", *args], cwd=ROOT, capture_output=True, text=True,
+                           env={**benches.outside_signoff(), "PATH": stand_in_path()}, timeout=600)
+    assert found.returncode == 1 and "wrote no static.txt" in found.stderr and " = " not in found.stdout
+
+
+# ---- fallback operating points --------------------------------------------------------------------
+
+def bench_setup(monkeypatch, tmp_path, netlist, subckt):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    args = argparse.Namespace(bench="loads", cell="hu_lsup_1", corner="tt", netlist=str(netlist), dir=str(tmp_path),
+                              cload="45f", subckt=subckt, ports=None, passive_models=False, substrate=None)
+    return benches.setup(args)
+
+
+def test_named_high_impedance_node_passes(monkeypatch, tmp_path):
+    setup = bench_setup(monkeypatch, tmp_path, WRONG, "open_output")
+    source, _, _ = benches.pulse_pwl(1.2, 2.0, 5.0)
+    monkeypatch.setattr(benches, "FELL_BACK", [])
+    waves, probes = benches.run_waves(setup, "open", source, 10.0, 1000,
+                                      floats={"y": "the stand-in's output is tied to nothing"})
+    assert np.all(np.abs(waves[probes[1]]) < 1e-3)
+    assert benches.FELL_BACK == ["open: y (the stand-in's output is tied to nothing)"]
+
+
+def test_unnamed_high_impedance_node_fails(monkeypatch, tmp_path):
+    setup = bench_setup(monkeypatch, tmp_path, WRONG, "open_output")
+    source, _, _ = benches.pulse_pwl(1.2, 2.0, 5.0)
+    with pytest.raises(spice.SpiceError, match="node y has no DC path"):
+        benches.run_waves(setup, "open", source, 10.0, 1000)
+    with pytest.raises(spice.SpiceError, match="node y has no DC path"):
+        benches.run_waves(setup, "open", source, 10.0, 1000, floats={"vout": "another node"})
+
+
+def test_naming_the_output_does_not_excuse_a_floating_gate(monkeypatch, tmp_path):
+    setup = bench_setup(monkeypatch, tmp_path, CASES / "hu_lsup_1_floating_gate.spice", "hu_lsup_1")
+    source, _, _ = benches.pulse_pwl(1.2, 2.0, 5.0)
+    with pytest.raises(spice.SpiceError, match="n.xdut.x13.*no DC path"):
+        benches.run_waves(setup, "gate", source, 10.0, 1000, floats={"y": "a three-state output"})

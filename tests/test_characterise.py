@@ -2,12 +2,16 @@
 transitions of each edge, the sense of the arc, energy less the load's C*V^2 on the rising
 edge, input charge), an output that does not settle, leakage from printed currents, and
 inputs that must fail."""
+import os
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from huvox import characterise as ch
 from huvox import measure, spice
 
+ROOT = Path(__file__).resolve().parent.parent
 CORNER = spice.Corner("tt", "tt", 1.2, 3.3, 25)
 
 
@@ -16,9 +20,10 @@ def cell(function="A"):
     return ch.Cell("t", pins, 1.0, ["A", "Y", "VDDL", "VDDH", "VSS"])
 
 
-def waves(step, function="A", out_delay=(0.3, 0.5), settle=True):
+def waves(step, function="A", out_delay=(0.3, 0.5), settle=True, top=1.0, floor=0.0):
     """A straight-ramp input as the deck drives it, an output that ramps 0.2 ns (0-100 %) after
-    the given delays, and supply currents: a 1 pC pulse from VDDH on each output edge."""
+    the given delays from `floor` to `top` (shares of VDDH), and supply currents: a 1 pC pulse
+    from VDDH on each output edge."""
     t = np.linspace(0, step.stop * 1e-9, 40001)
     ns = t * 1e9
     half = step.ramp / 2
@@ -29,6 +34,7 @@ def waves(step, function="A", out_delay=(0.3, 0.5), settle=True):
         level = 1 - level
     if not settle:
         level = np.minimum(level, 0.9)
+    level = floor + (top - floor) * level
     i_h = -1e-6 - sum(np.where((ns >= at) & (ns < at + 0.1), 1e-12 / 0.1e-9, 0.0) for at in (up, down))
     return {"time": t, "v(a)": v_in, "v(y)": 3.3 * level, "i(v_a)": np.zeros_like(t), "i(v_vddl)": np.full_like(t, -1e-7),
             "i(v_vddh)": i_h}
@@ -60,6 +66,39 @@ def test_output_that_does_not_settle_fails():
     step = ch.plan(0.1, 0.01)
     with pytest.raises(measure.MeasureError):
         ch.measure_point(cell(), CORNER, step, waves(step, settle=False))
+
+
+@pytest.mark.parametrize("top, floor, ok", [(0.979, 0.0, False), (0.981, 0.0, True), (1.021, 0.0, False),
+                                            (1.019, 0.0, True), (1.0, 0.021, False), (1.0, 0.019, True),
+                                            (1.0, -0.021, False), (1.0, -0.019, True)])
+def test_settle_limit_on_either_side_of_each_rail(top, floor, ok):
+    step = ch.plan(0.1, 0.01)
+    if ok:
+        ch.measure_point(cell(), CORNER, step, waves(step, top=top, floor=floor))
+    else:
+        with pytest.raises(measure.MeasureError, match="not settled"):
+            ch.measure_point(cell(), CORNER, step, waves(step, top=top, floor=floor))
+
+
+def test_voltage_ranges_in_both_orders():
+    tt, ss = CORNER, spice.Corner("ss", "ss", 1.08, 3.0, 125)
+    expected = {"VDDL": ["1.08", "1.2"], "VDDH": ["3", "3.3"]}
+    assert ch.voltage_ranges([tt, ss]) == expected
+    assert ch.voltage_ranges([ss, tt]) == expected
+
+
+def test_grid_point_refuses_an_earlier_runs_file(tmp_path, monkeypatch):
+    """A real run of a behavioural stand-in leaves wave.txt; a stand-in ngspice that writes
+    nothing must not hand it back."""
+    model = ch.Cell("model_vin", {"A": ch.Pin("A", "input", "VDDL"), "Y": ch.Pin("Y", "output", "VDDH", "A")}, 1.0,
+                    ["A", "Y", "VDDL", "VDDH", "VSS"])
+    netlist = ROOT / "tests" / "cases" / "benches" / "model_cells.spice"
+    index, found = ch._run_point(model, CORNER, netlist, tmp_path, (1, 1))
+    assert index == (1, 1) and np.isfinite(found["delay_rise"])
+    assert (tmp_path / "model_vin" / "s1l1" / "wave.txt").is_file()
+    monkeypatch.setenv("PATH", f"{ROOT / 'tests' / 'cases' / 'spice'}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(spice.SpiceError, match="wrote no wave.txt"):
+        ch._run_point(model, CORNER, netlist, tmp_path, (1, 1))
 
 
 def test_ramp_and_plan():

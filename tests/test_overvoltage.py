@@ -331,13 +331,13 @@ def header(tmp_path):
     return path
 
 
-def run(netlist, cell, header, workdir, *extra, supplies=("VDDL=1.2", "VSS=0"), vectors=("A=0", "A=1", "A=0")):
+def run(netlist, cell, header, workdir, *extra, supplies=("VDDL=1.2", "VSS=0"), vectors=("A=0", "A=1", "A=0"), env=None):
     args = [sys.executable, "-m", "huvox.overvoltage", "--netlist", str(netlist), "--cell", cell,
             "--header", str(header), "--inputs", "A", "--vectors", *vectors,
             "--hold-ns", "5", "--slew-ps", "50", "--points", "2000", "--workdir", str(workdir)]
     for s in supplies:
         args += ["--supply", s]
-    return subprocess.run(args + list(extra), cwd=ROOT, capture_output=True, text=True, timeout=300)
+    return subprocess.run(args + list(extra), cwd=ROOT, capture_output=True, text=True, timeout=300, env=env)
 
 
 figures = read_figures
@@ -406,6 +406,15 @@ def test_thin_buffer_at_tt(header, tmp_path):
     assert got["lv_thin_devices"] == 4
     assert [line for line in done.stdout.splitlines() if line.startswith("# worst X")]
     assert "v(xdut.mid)" in (tmp_path / "w" / "overvoltage.cir").read_text()
+
+
+def test_earlier_runs_file_is_not_read_again(header, tmp_path):
+    need_ngspice()
+    assert run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w").returncode == 0
+    assert (tmp_path / "w" / "overvoltage.data").is_file()
+    stand_in = {**os.environ, "PATH": f"{ROOT / 'tests' / 'cases' / 'spice'}{os.pathsep}{os.environ['PATH']}"}
+    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w", env=stand_in)
+    assert done.returncode == 1 and done.stdout == "" and "wrote no overvoltage.data" in done.stderr
 
 
 @pytest.mark.xfail(strict=True, reason="the unloaded thin buffer's transient maximum is over the "
