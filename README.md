@@ -33,6 +33,10 @@ level-shifter attributes on hu_lsup_1 and hu_lsdn_1). `huvox.verilog` writes `ve
 delays read from the committed `lib/huvox_tt.lib`. The lsup and lsdn benches (`huvox.benches`:
 loads, vin, static, stress, on hu_lsup_1 and hu_lsdn_1) are `[[bench]]` entries that signoff runs on the extracted netlist at
 every corner; `huvox.overvoltage` is the thin-oxide stress check that the stress bench runs.
+A bench fails, printing no figure, when its output crosses before its input or when ngspice finds
+the operating point only by its transient fallback on a node that the bench does not name as
+floating by design. The static bench is the exception, because a floating gate is judged there by
+its current. A level beyond a rail counts as an error of that size.
 `.ci/run` is what CI runs: it installs the apt packages it needs, builds both venvs, runs
 `make test` and prints `signoff/pending`.
 

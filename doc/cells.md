@@ -33,7 +33,8 @@ Rules of its layout, found while drawing it (the tech README, section "What hu_l
 - A reaches MN1 past AB on one Metal2 link (Metal2 track 2): a thin gate holds no poly
   contact beside a contacted diffusion whose metal goes on at that height.
 - The cell's Metal2: the link on track 2 (tracks 7 to 13) and VSS jumpers on tracks 0, 8, 20
-  and 28 (from the VSS rail up to tracks 6 to 8); the LEF lists them as OBS.
+  and 28 (from the VSS rail up to tracks 6 to 8). The LEF puts the link in A's pin and the
+  jumpers in VSS's pin, since every pin carries all of its net's Metal1 and Metal2.
 
 Its models (issue 4): Liberty `is_level_shifter : true`, `level_shifter_type : LH`; A's
 `related_power_pin` is VDDL, Y's is VDDH; `input_voltage_range` and `output_voltage_range`
@@ -77,8 +78,8 @@ Rules of its layout:
   Metal1 tracks 9 to 11), beside MP4/MN4's gate contact.
 - VSS: jumpers on Metal2 tracks 0, 6, 15, 28 and 30; the one on track 28 lands its Metal1 on
   the thin inverters' source contacts at track 8, since a strap on track 6 there would cross
-  the Y pin. The other Metal2: AB's link on track 9 (Metal1 tracks 4 to 10). The LEF lists
-  them as OBS.
+  the Y pin. The other Metal2: AB's link on track 9 (Metal1 tracks 4 to 10). The LEF puts the
+  jumpers in VSS's pin and Y's link in Y's pin, and lists AB's link as OBS.
 
 Its models: Liberty `is_level_shifter : true`, `level_shifter_type : HL`; A's
 `related_power_pin` is VDDH, Y's is VDDL; `input_voltage_range` (3.0, 3.3) and
