@@ -3,7 +3,6 @@ outcomes, loads, port maps, and netlists that must fail; a floating gate raises 
 current and is reported as such (design review R3)."""
 import argparse
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -341,16 +340,12 @@ def test_settled_needs_three_points():
 
 # ---- a run never reads an earlier run's file ------------------------------------------------------
 
-def stand_in_path():
-    return f"{ROOT / 'tests' / 'cases' / 'spice'}{os.pathsep}{os.environ['PATH']}"
-
-
-def test_bench_refuses_an_earlier_runs_file(tmp_path):
+def test_bench_refuses_an_earlier_runs_file(tmp_path, stand_in_path):
     args = ("static", "--cell", "hu_lsup_1", "--corner", "tt", "--netlist", str(MODELS), "--subckt", "model_rc",
             "--dir", str(tmp_path))
     assert run(*args).returncode == 0 and (tmp_path / "static.txt").is_file()
     found = subprocess.run([sys.executable, "-m", "huvox.benches", *args], cwd=ROOT, capture_output=True, text=True,
-                           env={**benches.outside_signoff(), "PATH": stand_in_path()}, timeout=600)
+                           env={**benches.outside_signoff(), "PATH": stand_in_path}, timeout=600)
     assert found.returncode == 1 and "wrote no static.txt" in found.stderr and " = " not in found.stdout
 
 

@@ -2,7 +2,6 @@
 transitions of each edge, the sense of the arc, energy less the load's C*V^2 on the rising
 edge, input charge), an output that does not settle, leakage from printed currents, and
 inputs that must fail."""
-import os
 from pathlib import Path
 
 import numpy as np
@@ -87,7 +86,7 @@ def test_voltage_ranges_in_both_orders():
     assert ch.voltage_ranges([ss, tt]) == expected
 
 
-def test_grid_point_refuses_an_earlier_runs_file(tmp_path, monkeypatch):
+def test_grid_point_refuses_an_earlier_runs_file(tmp_path, monkeypatch, stand_in_path):
     """A real run of a behavioural stand-in leaves wave.txt; a stand-in ngspice that writes
     nothing must not hand it back."""
     model = ch.Cell("model_vin", {"A": ch.Pin("A", "input", "VDDL"), "Y": ch.Pin("Y", "output", "VDDH", "A")}, 1.0,
@@ -96,7 +95,7 @@ def test_grid_point_refuses_an_earlier_runs_file(tmp_path, monkeypatch):
     index, found = ch._run_point(model, CORNER, netlist, tmp_path, (1, 1))
     assert index == (1, 1) and np.isfinite(found["delay_rise"])
     assert (tmp_path / "model_vin" / "s1l1" / "wave.txt").is_file()
-    monkeypatch.setenv("PATH", f"{ROOT / 'tests' / 'cases' / 'spice'}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("PATH", stand_in_path)
     with pytest.raises(spice.SpiceError, match="wrote no wave.txt"):
         ch._run_point(model, CORNER, netlist, tmp_path, (1, 1))
 

@@ -331,10 +331,11 @@ def header(tmp_path):
     return path
 
 
-def run(netlist, cell, header, workdir, *extra, supplies=("VDDL=1.2", "VSS=0"), vectors=("A=0", "A=1", "A=0"), env=None):
+def run(netlist, cell, header, workdir, *extra, supplies=("VDDL=1.2", "VSS=0"), vectors=("A=0", "A=1", "A=0"),
+        inputs="A", hold_ns="5", points="2000", env=None):
     args = [sys.executable, "-m", "huvox.overvoltage", "--netlist", str(netlist), "--cell", cell,
-            "--header", str(header), "--inputs", "A", "--vectors", *vectors,
-            "--hold-ns", "5", "--slew-ps", "50", "--points", "2000", "--workdir", str(workdir)]
+            "--header", str(header), "--inputs", inputs, "--vectors", *vectors,
+            "--hold-ns", hold_ns, "--slew-ps", "50", "--points", points, "--workdir", str(workdir)]
     for s in supplies:
         args += ["--supply", s]
     return subprocess.run(args + list(extra), cwd=ROOT, capture_output=True, text=True, timeout=300, env=env)
@@ -408,12 +409,11 @@ def test_thin_buffer_at_tt(header, tmp_path):
     assert "v(xdut.mid)" in (tmp_path / "w" / "overvoltage.cir").read_text()
 
 
-def test_earlier_runs_file_is_not_read_again(header, tmp_path):
+def test_earlier_runs_file_is_not_read_again(header, tmp_path, stand_in_path):
     need_ngspice()
     assert run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w").returncode == 0
     assert (tmp_path / "w" / "overvoltage.data").is_file()
-    stand_in = {**os.environ, "PATH": f"{ROOT / 'tests' / 'cases' / 'spice'}{os.pathsep}{os.environ['PATH']}"}
-    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w", env=stand_in)
+    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w", env={**os.environ, "PATH": stand_in_path})
     assert done.returncode == 1 and done.stdout == "" and "wrote no overvoltage.data" in done.stderr
 
 
@@ -440,12 +440,8 @@ def test_thin_device_across_vddh_fails_the_verdict(header, tmp_path):
 
 def test_levels_per_pin_and_bit_vectors(header, tmp_path):
     need_ngspice()
-    args = [sys.executable, "-m", "huvox.overvoltage", "--netlist", str(CASES / "two_levels.spice"),
-            "--cell", "two_levels", "--header", str(header), "--inputs", "A,B",
-            "--vectors", "00", "A=1,B=0", "00", "--level", "A=0.7", "--supply", "VDDL=1.2",
-            "--supply", "VSS=0", "--hold-ns", "2", "--slew-ps", "50", "--points", "400",
-            "--workdir", str(tmp_path / "w")]
-    done = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    done = run(CASES / "two_levels.spice", "two_levels", header, tmp_path / "w", "--level", "A=0.7",
+               vectors=("00", "A=1,B=0", "00"), inputs="A,B", hold_ns="2", points="400")
     assert done.returncode == 0, done.stderr
     got = figures(done.stdout)
     assert got["lv_settled_v"] == pytest.approx(0.7, abs=0.005)
@@ -464,12 +460,8 @@ def test_ngspice_error_fails(tmp_path):
 
 def test_hierarchical_cell_at_tt(kit_header, tmp_path):
     need_ngspice()
-    args = [sys.executable, "-m", "huvox.overvoltage", "--netlist", str(CASES / "hier_down.spice"),
-            "--cell", "hier_down_sim", "--header", str(kit_header), "--inputs", "pad",
-            "--vectors", "pad=0", "pad=1", "pad=0", "--level", "pad=3.3", "--supply", "vdd=1.2",
-            "--supply", "vss=0", "--supply", "iovdd=3.3", "--supply", "iovss=0", "--hold-ns", "5",
-            "--slew-ps", "50", "--points", "2000", "--workdir", str(tmp_path / "w")]
-    done = subprocess.run(args, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    done = run(CASES / "hier_down.spice", "hier_down_sim", kit_header, tmp_path / "w", "--level", "pad=3.3",
+               supplies=("vdd=1.2", "vss=0", "iovdd=3.3", "iovss=0"), vectors=("pad=0", "pad=1", "pad=0"), inputs="pad")
     assert done.returncode == 0, done.stderr
     got = figures(done.stdout)
     assert got["lv_thin_devices"] == 6

@@ -1,13 +1,10 @@
 """huvox.spice: which ngspice warnings void a run, and output files that a run must write anew."""
-import os
 from pathlib import Path
 
 import pytest
 
 from huvox import spice
 
-ROOT = Path(__file__).resolve().parent.parent
-STAND_IN = ROOT / "tests" / "cases" / "spice"
 
 FALLBACK = """Warning: singular matrix:  check node y
 Note: Starting dynamic gmin stepping
@@ -76,8 +73,8 @@ def test_clean_run_passes():
     judge("Note: No compatibility mode selected!\n")
 
 
-def test_an_output_is_removed_before_the_run_and_must_be_written_again(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", f"{STAND_IN}{os.pathsep}{os.environ['PATH']}")
+def test_an_output_is_removed_before_the_run_and_must_be_written_again(tmp_path, monkeypatch, stand_in_path):
+    monkeypatch.setenv("PATH", stand_in_path)
     (tmp_path / "wave.txt").write_text("0 0\n1 1\n2 2\n")
     with pytest.raises(spice.SpiceError, match="wrote no wave.txt"):
         spice.run("* stand-in\n.end\n", tmp_path, "tran", outputs=["wave.txt"])
