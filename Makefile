@@ -20,10 +20,13 @@ CHARACTERISER := huvox/characterise.py huvox/measure.py huvox/liberty.py huvox/s
 GENERATOR := tech/rules.py tech/template.py huvox/stick.py huvox/draw.py
 TIMED = mkdir -p build/budget && /usr/bin/time -f %e -o build/budget/$(1).s
 
-.PHONY: all venv gds extract lib views-built views test pytest probe kit-comparison signoff budget clean
+BLOCK_NETLIST := block/huvox_demo.v
+BLOCK_GDS := build/block/6_final.gds
+
+.PHONY: all venv gds extract lib views-built views test pytest probe block block-png kit-comparison signoff budget clean
 .DELETE_ON_ERROR:
 
-all: views-built signoff
+all: views-built block signoff
 
 venv: .venv/stamp .venv-hdl21/stamp
 
@@ -42,7 +45,7 @@ build/gds/%.gds: cells/%/layout.stick cells/%/sizes.toml $(GENERATOR) .venv/stam
 
 # Generated views go to build/views/ and never over the committed files (review R6);
 # signoff's rebuilt check compares the two. `make views` copies them over when a change is meant.
-views-built: $(BUILT_NETLISTS) $(BUILT_LEFS) $(BUILT_LIBS) $(BUILT_VERILOG)
+views-built: $(BUILT_NETLISTS) $(BUILT_LEFS) $(BUILT_LIBS) $(BUILT_VERILOG) build/views/block/huvox_demo.v
 
 build/views/netlist/%.spice: cells/%/schematic.py huvox/netlist.py .venv-hdl21/stamp
 	$(call TIMED,netlist-$*) $(HDL21) -m huvox.netlist $* --out $@
@@ -67,14 +70,32 @@ build/views/lib/huvox_%.lib: $(EXTRACTED) $(BUILT_LEFS) $(CHARACTERISER) .venv/s
 build/views/verilog/%.v: lib/huvox_tt.lib huvox/verilog.py huvox/liberty.py .venv/stamp
 	$(PY) -m huvox.verilog $* --lib lib/huvox_tt.lib --out $@
 
+build/views/block/huvox_demo.v: huvox/block.py .venv/stamp
+	$(PY) -m huvox.block netlist --out $@
+
 views: views-built
-	mkdir -p netlist lef lib verilog
+	mkdir -p netlist lef lib verilog block
+	cp build/views/block/huvox_demo.v block/
 	cp $(BUILT_NETLISTS) netlist/
 	cp $(BUILT_LEFS) lef/
 	cp $(BUILT_LIBS) lib/
 	cp $(BUILT_VERILOG) verilog/
 
-test: views-built pytest probe signoff
+# The demonstration block (huvox architecture, section 10): the netlist's domain rules are
+# checked before OpenROAD places it, and the power grid's Metal2 after (review R4).
+block: $(BLOCK_GDS)
+$(BLOCK_GDS): $(BLOCK_NETLIST) block/flow.tcl block/stream.py huvox/block.py $(GDS) $(CELLS:%=lef/%.lef) lef/huvox_site.lef .venv/stamp
+	$(PY) -m huvox.block check $(BLOCK_NETLIST) --cells $(CELLS)
+	mkdir -p build/block
+	$(call TIMED,block) bash -c 'HUVOX_CELLS="$(CELLS)" openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; exit 1; }'
+	$(PY) -m huvox.block pdn build/block/pdn_metal2.txt --tap hu_tap
+	$(call TIMED,block-stream) $(PY) block/stream.py build/block/6_final.def $@ --cells $(CELLS)
+
+block-png: build/block/huvox_demo.png
+build/block/huvox_demo.png: $(BLOCK_GDS) block/png.py
+	$(PY) block/png.py $< $@
+
+test: views-built pytest probe block signoff
 
 # The row template's edges on the kit's deck: probe cells with devices at each band's full
 # width, laid alone and abutted in every flip with hu_tap (the tech README, section "What was run").
@@ -90,7 +111,7 @@ pytest: .venv/stamp .venv-hdl21/stamp $(EXTRACTED)
 
 # The project's sign-off: only a last line of SIGNOFF PASS is signed off. signoff exits 1 on
 # SIGNOFF FAIL and 2 on SIGNOFF ERROR, which fails this target.
-signoff: $(GDS) views-built
+signoff: $(GDS) views-built $(BLOCK_GDS)
 	$(call TIMED,signoff) signoff run $(CONFIG)
 
 budget:
