@@ -4,12 +4,11 @@
 // VDDL-level input port, goes up to VDDH through hu_lsup_1 and back to VDDL through hu_lsdn_1,
 // and ends at a VDDL-level output port. hu_tap is placed by tapcell, not here.
 //
-// Rules the netlist keeps (huvox.block check reads them from the LEF and pins.toml):
-//   a VDDH-level net never drives a thin-gate input (an input whose related_power_pin is VDDL)
-//   or a block port;
-//   a ULC VOUT that is used in both modes drives only hu_lsdn_1, a ULC's VIN or a block port,
-//   and a VOUT used in one mode only drives that mode's domain (huvox design review, second
-//   review, case 3).
+// A VDDH-level net never drives a thin-gate input (an input whose related_power_pin is VDDL)
+// or a block port; huvox.block check holds the netlist to that, from the LEF and pins.toml.
+// A ULC VOUT that is used in both modes will drive only hu_lsdn_1, a ULC's VIN or a block port,
+// and a VOUT used in one mode only that mode's domain (huvox design review, second review,
+// case 3). The check does not know the ULC's modes yet.
 
 module huvox_demo (a0, a1, a2, a3, y0, y1, y2, y3);
   input a0;

@@ -29,12 +29,11 @@ HEADER = """\
 // VDDL-level input port, goes up to VDDH through hu_lsup_1 and back to VDDL through hu_lsdn_1,
 // and ends at a VDDL-level output port. hu_tap is placed by tapcell, not here.
 //
-// Rules the netlist keeps (huvox.block check reads them from the LEF and pins.toml):
-//   a VDDH-level net never drives a thin-gate input (an input whose related_power_pin is VDDL)
-//   or a block port;
-//   a ULC VOUT that is used in both modes drives only hu_lsdn_1, a ULC's VIN or a block port,
-//   and a VOUT used in one mode only drives that mode's domain (huvox design review, second
-//   review, case 3).
+// A VDDH-level net never drives a thin-gate input (an input whose related_power_pin is VDDL)
+// or a block port; huvox.block check holds the netlist to that, from the LEF and pins.toml.
+// A ULC VOUT that is used in both modes will drive only hu_lsdn_1, a ULC's VIN or a block port,
+// and a VOUT used in one mode only that mode's domain (huvox design review, second review,
+// case 3). The check does not know the ULC's modes yet.
 """
 
 
@@ -76,12 +75,13 @@ def read_lef(path):
     except OSError as error:
         raise BlockError(f"cannot read {path}: {error.strerror}") from None
     macros = {}
-    blocks = re.findall(r"^MACRO\s+(\S+)\s*$(.*?)^END\s+(\S+)\s*$", text, re.M | re.S)
+    blocks = re.findall(r"^MACRO[ \t]+(\S+)[ \t]*$(.*?)^END[ \t]+(\S+)[ \t]*$", text, re.M | re.S)
     for name, body, end in blocks:
         if end != name:
             raise BlockError(f"{path}: MACRO {name} ends with END {end}")
         pins = {}
-        for pin, pin_body, pin_end in re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+(\S+)\s*$", body, re.M | re.S):
+        opened = re.findall(r"^[ \t]*PIN[ \t]+(\S+)", body, re.M)
+        for pin, pin_body, pin_end in re.findall(r"^[ \t]*PIN[ \t]+(\S+)[ \t]*$(.*?)^[ \t]*END[ \t]+(\S+)[ \t]*$", body, re.M | re.S):
             if pin_end != pin:
                 raise BlockError(f"{path}: PIN {pin} of {name} ends with END {pin_end}")
             direction = re.search(r"^\s*DIRECTION\s+(\w+)\s*;", pin_body, re.M)
@@ -91,6 +91,8 @@ def read_lef(path):
             pins[pin] = (direction[1].upper(), use[1].upper())
         if not pins:
             raise BlockError(f"{path}: MACRO {name} has no PIN")
+        if sorted(opened) != sorted(pins):
+            raise BlockError(f"{path}: MACRO {name} opens PINs {sorted(opened)} but completes {sorted(pins)}")
         macros[name] = pins
     opened = re.findall(r"^MACRO\s+(\S+)", text, re.M)
     if not opened or len(opened) != len(blocks):

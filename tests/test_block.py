@@ -60,8 +60,6 @@ def test_missing_lef_fails():
         block.read_lef(CASES / "absent.lef")
 
 
-@pytest.mark.xfail(strict=True, reason="read_lef drops a macro's last PIN when its END line is missing: "
-                   "the PIN pattern finds no END inside the macro body and the PIN lines are not counted")
 def test_last_pin_without_end_fails():
     with pytest.raises(BlockError):
         block.read_lef(CASES / "last_pin_no_end.lef")

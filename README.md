@@ -15,7 +15,7 @@ On a fresh machine of this project's kind (KLayout, Magic, Netgen, ngspice, Open
 kit installed, Python 3.11 as `python3.11`):
 
     make          # builds the library (venvs, GDS, netlists, LEF) and signs it off
-    make test     # runs the tests (pytest, the template probes) and signoff run
+    make test     # runs the tests (pytest, the template probes), builds the block and runs signoff
 
 `make views` copies freshly built views from `build/views/` over the committed `netlist/`,
 `lef/`, `lib/` and `verilog/` when a change is meant; `make budget` prints each step's time from
@@ -40,6 +40,15 @@ its current. A level beyond a rail counts as an error of that size.
 `.ci/run` is what CI runs: it installs the apt packages it needs, builds both venvs, runs
 `make test` and prints `signoff/pending`.
 
+## The block
+
+`make block` places and routes `huvox_demo` (`block/huvox_demo.v`, written by `huvox.block`)
+with OpenROAD on huvox_site: hu_tap columns from `tapcell`, the three supplies on Metal1 with
+straps on Metal4 whose via stacks land only in hu_tap, and routing on Metal2 to Metal5. It
+streams `build/block/6_final.gds` with KLayout from the cells' GDS, which signoff's `routed`
+check runs through the kit's DRC and LVS. `make block-png` draws `build/block/huvox_demo.png`.
+`block/README.md` gives the floorplan, the power grid and what the routed check found.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command: it is the project's sign-off, configured
@@ -53,13 +62,15 @@ fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
     tech/          rules.py (the kit's rules by name), template.py (huvox_site), README.md
     huvox/         stick.py, draw.py, lef.py, netlist.py (the drawn views);
                    characterise.py, measure.py, liberty.py, spice.py, verilog.py (the models);
-                   benches.py, overvoltage.py (the benches signoff runs); kitcompare.py
+                   benches.py, overvoltage.py (the benches signoff runs); kitcompare.py;
+                   block.py (the block's netlist and its domain and power-grid checks)
     cells/CELL/    schematic.py (Hdl21), layout.stick, sizes.toml, pins.toml (pins for Liberty)
     netlist/ lef/  generated views, each with its generator named in its first line
     lib/ verilog/  huvox_tt.lib, huvox_ss.lib (generated) and CELL.v (generated from lib/huvox_tt.lib)
     signoff/       huvox.toml, huvox.limits.toml (locked copy), pending
     reports/       review.md (design-review findings), ci-budget.md (measured step times),
                    kit-comparison.md (generated: huvox's converters beside the kit's)
+    block/         huvox_demo.v (generated), flow.tcl (OpenROAD), stream.py and png.py (KLayout)
     doc/           design_review.rst (cases of the second review)
     benches/       review/ (the design review's decks)
     tests/         test_*.py; cases/ (the project's own inputs), fixtures/, faults/

@@ -102,6 +102,32 @@ these points of the template and the stick grammar (`huvox/stick.py` documents t
   (`wire NET m2 tN k A..B`) takes a net over another's Metal1 at the cost of one Metal2 track,
   which a pin on that track no longer counts among the tracks that reach it.
 
+## In a placed block
+
+The demonstration block (`block/`, `make block`) is the first place where cells of this
+template are placed by a tool rather than abutted by hand. No change to the template or to a
+cell was needed for it to route: the router reached every A and Y pin from Metal2 with no
+violation, and the power grid's via stacks land on hu_tap's free Metal2 tracks 1 to 3 (VSS,
+VDDL and VDDH, in that order), so no other cell has power metal on Metal2 above it (review R4).
+
+Two things the template leaves to the block's flow:
+- The VSS and VDDL rails and the VDDH track are laid by the flow over the whole row, so that
+  gaps between cells do not break them. The VDDH track is 0.26 um from the VSS rail, which is
+  legal (the Metal1 spacing table gives 0.22 um at that width and run length), but pdngen did
+  not lay a 0.30 um stripe there: in trials it laid one 0.41 um from a rail and none at 0.39 um
+  or nearer. The flow therefore lays all three as special wires, and pdngen adds only the
+  straps and their vias.
+- A gap between two cells must be filled. Both NWells and the ThickGateOx band end past the
+  side edges (the hv NWell 0.62 um, the lv NWell 0.24 um, the ThickGateOx 0.27 um), so a gap of
+  one site merges each of them with its neighbour's, and a gap of four or more sites keeps them
+  far enough apart. A gap of two sites (0.96 um) leaves 0.48 um between the lv NWells, where
+  NW.b asks 0.62 um, and 0.42 um between the ThickGateOx bands, where TGO.e asks 0.86 um. A gap
+  of three sites leaves 0.20 um between the hv NWells (reckoned from the overhangs; the block
+  has no such gap yet). No overhang suits every gap width, so the fix is the filler cells
+  hu_fill_1 and hu_fill_4 (build order 7), which carry the bands through a gap. Until they are
+  drawn, the block's DRC holds these errors wherever the placer leaves two or three sites
+  empty (block/README.md gives the run).
+
 ## What was run
 
 - hu_tap, drawn on this template, is clean in signoff's `drc` (the kit's KLayout deck with its
