@@ -1,5 +1,4 @@
-# huvox_demo: floorplan, taps, power grid, placement and routing on huvox_site.
-# Run from the repository root: openroad -exit -no_init block/flow.tcl (make block).
+# run from the repository root by make block
 
 set out build/block
 set cells $::env(HUVOX_CELLS)
@@ -67,8 +66,8 @@ set_voltage_domain -name CORE -power VDDL -ground VSS -secondary_power VDDH
 define_pdn_grid -name grid -voltage_domains CORE -pins Metal4
 
 # Metal1: the VSS and VDDL rails at the row edges and the VDDH track 0.63 inside an N row's
-# bottom or an FS row's top. They are laid here as special wires, because pdngen keeps its
-# Metal1 shapes 0.40 apart and the template has the VDDH track 0.26 from the VSS rail.
+# bottom or an FS row's top. They are laid here as special wires, because in trials pdngen laid
+# no Metal1 stripe nearer than 0.41 to a rail, and the VDDH track is 0.26 from the VSS rail.
 set metal1 [[ord::get_db_tech] findLayer Metal1]
 set left [expr {round($core_x * 1000)}]
 set right [expr {round(($core_x + $core_w) * 1000)}]
