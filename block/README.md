@@ -68,7 +68,7 @@ layer map and the cells' LEF, and takes each cell's layout from `build/gds/`.
 
 ## What the routed check found
 
-Run: `make block` and `signoff run signoff/huvox.toml --only routed` at @RUN@.
+Run: `make block` and `signoff run signoff/huvox.toml --only routed` at commit edcc1a9.
 
 | item | result |
 |------|--------|

@@ -10,7 +10,7 @@ second-review page (doc, cases 1 to 3) and at the end of this table.
 | R1 | down-path PMOS between VOUT and VDDL | `ulc_levels`, `ulc_td45` in both modes at tt and ss (benches come with hu_ulc_1). The second review's case 1 ran the plan's pass-switch path: a thick pull-up in the VDDH NWell never brought VOUT back up, one in an NWell at VDDL did | open: hu_ulc_1 not built; rows pending |
 | R2 | both drivers on during a select change | `ulc_overlap`, `ulc_stress` over the 12 ordered select changes (benches come with hu_ulc_1); case 2 adds a VDDH-first supply ramp | open: rows pending |
 | R3 | planted faults aimed at checks that cannot see them | `faults` check: s0_s1_swap against `spec:ulc_levels`, cut_cross_coupled against `spec:lsup_static`, one entry per target; cut_cross_coupled_layout (layout only) against `lvs` | partly shown: cut_cross_coupled_layout caught by `lvs`; cut_cross_coupled (both views: MP2's gate on a net of its own, NG, in the schematic and a floating contact in the layout; `lvs` still matches, 8 devices and 5 ports) caught by `spec:lsup_static`: 4.03 uA at tt, 2.20 uA at ss against 1 uA, while the output still swings (issue 4 run below). The static bench runs a transient through A low, high, low, so a floating gate keeps what the edges left on it. ngspice finds the operating point only by its transient fallback there, and the static bench measures from that start, printing `op_fallback = 1` and the node (xdut.ng in the fault's extraction). Since issue 14 the loads, vin and stress benches refuse such a start unless the bench names the node as floating by design, so a floating gate cannot pass them (`tests/test_benches.py::test_floating_gate_fails_loads_vin_and_stress`). The run at eb8fc91 caught cut_cross_coupled again with the same 4.03 uA at tt and 2.20 uA at ss. s0_s1_swap comes with hu_ulc_1 |
-| R4 | block PDN on Metal2 shorts the cells' VSS jumpers | hu_tap keeps Metal2 tracks 1 to 3 free of metal (its only Metal2 is the VSS jumper on track 0): `tests/test_draw.py::test_hu_tap_carries_the_template` counts one Metal2 shape; `routed` DRC and LVS come with the block | partly shown: hu_tap built; block pending (`huvox:routed`) |
+| R4 | block PDN on Metal2 shorts the cells' VSS jumpers | hu_tap keeps Metal2 tracks 1 to 3 free of metal (its only Metal2 is the VSS jumper on track 0): `tests/test_draw.py::test_hu_tap_carries_the_template` counts one Metal2 shape. In huvox_demo the straps are on Metal4 over the hu_tap columns, tapcell's checkerboard is completed to a hu_tap in every row of each column, and the Via1 to Via3 stacks land on hu_tap's tracks 1 to 3; `huvox.block pdn` fails the build if any of the grid's Metal2 overlaps another cell (`tests/test_block.py`, 1 nm over fails, an edge that only touches passes); `tests/test_block_flow.py` runs the flow with the straps one hu_tap width off (`tests/faults/pdn_off_tap.patch`) and the check fails. A probe run of that moved grid through `routed` (by hand, not in CI) still matched in LVS and added four M2.b errors beside the taps, so with these cells the hazard shows as Metal2 spacing rather than a short | shown on huvox_demo (issue 9 run below): the grid's Metal2 lies only in hu_tap, 0 routing violations, `routed` LVS 216 devices match, `routed` DRC holds no Metal2 error (its 4 errors are NW.b and TGO.e at a two-site gap, which needs the filler cells); 14 of the 20 hu_tap cells have a converter abutting one side or both |
 | R5 | device-power cross-check off by C V^2 f | the ranking's cross-check test (comes with the study) | open: `brief:study:ranking` pending |
 | R6 | `[[rebuilt]]` against views written over the committed ones | `make` writes netlists and LEF to build/views/ and never over netlist/ or lef/; `signoff run signoff/huvox.toml --only rebuilt` passed on lef/hu_tap.lef, lef/huvox_site.lef, netlist/hu_tap.spice (3 of 3). One run with lef/hu_tap.lef edited outside its generator (a sed command moved the VDDH rectangle's top from 0.780 to 0.770) failed: "lef/hu_tap.lef: differs from build/views/lef/hu_tap.lef"; the file was then restored and the check passed again. Verilog's delays from the committed Liberty come with issue 4 | shown for LEF, netlists, Liberty and Verilog: issue 4 adds `[[rebuilt]]` for lib/*.lib (built by huvox.characterise into build/views/lib/) and verilog/*.v (huvox.verilog reads its specify delays from the committed lib/huvox_tt.lib, never the fresh one). One run with lib/huvox_tt.lib's !A leakage edited from 20.0399 to 21.0399 failed `rebuilt` ("1 entries differ ... hu_lsup_1/leakage_power/value (21.0399 against 20.0399)"), one with verilog/hu_lsup_1.v's rise delay edited from 0.7924 to 0.7925 failed ("differs from build/views/verilog/hu_lsup_1.v"); both files were restored and `rebuilt` passed |
 | R7 | ThickGateOx islands break TGO.e | `tech/template.py` draws the hv band's ThickGateOx as one full-width band and the drawer raises every ThickGateOx column from inside it (TGO.f below the band's top), so no island is drawn; TGO.b/TGO.c/TGO.d set the band's top edge (`tests/test_template.py`) | shown on the probe cells and on hu_lsup_1 (runs below): hu_lsup_1's two groups of four 0.56 um hv NMOS each stand under a column that rises from the hv band, 0.9 um of empty columns from its thin inverter, and are clean in `drc` and `abutment`; the probe run found two limits the plan had not (the lv column's top half of TGO.e below the top edge, and half of TGO.e from the side edges), now template values. hu_lsdn_1 (issue 8) stands MN0, MP0/MN1 (hv PMOS in the lv band over hv NMOS), MN2 and the lv-band hv PMOS MP1/MP2 under one merged column, 0.72 um of empty columns from its thin inverters, clean in `drc` and `abutment` |
@@ -21,6 +21,12 @@ second-review page (doc, cases 1 to 3) and at the end of this table.
 | R12 | does a layout-only hv->lv patch still extract? | the `faults` check with hv_to_lv_lvs and hv_to_lv_stress (come with hu_ulc_1) | open |
 
 ## Runs
+
+- Issue 9, `make block` and `signoff run signoff/huvox.toml --only routed` at commit edcc1a9: detailed
+  routing 0 violations; `routed` passed `uses` for hu_tap, hu_lsup_1 and hu_lsdn_1 and LVS (216
+  devices match) and failed DRC with NW.b (3) and TGO.e (1) at the one two-site gap the placer
+  left (block/README.md). `huvox.block pdn` found no power-grid Metal2 over a cell other than
+  hu_tap.
 
 - Issue 14, `make test` on the tree of commit eb8fc91: pytest 281 passed and 2 listed as
   expected failures; `signoff run signoff/huvox.toml` (whole) ended `SIGNOFF OPEN` with `lef` 9
