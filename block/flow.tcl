@@ -144,8 +144,6 @@ detailed_route -or_seed $seed -output_drc $out/5_route_drc.rpt -verbose 1
 if {[file size $out/5_route_drc.rpt] > 0} {
   error "detailed routing left violations, listed in $out/5_route_drc.rpt"
 }
-write_db $out/5_route.odb
 
 write_db $out/6_final.odb
 write_def $out/6_final.def
-write_verilog $out/6_final.v

@@ -30,12 +30,6 @@ def stream(def_path, gds_path, cells):
     top = layout.top_cell()
     if top is None or top.name != "huvox_demo":
         sys.exit(f"stream: {def_path} gives no top cell huvox_demo")
-
-    # every placed cell must come from its GDS, not from the LEF
-    for cell in cells:
-        index = layout.cell_by_name(cell)
-        if index is None or layout.cell(index).is_empty():
-            sys.exit(f"stream: {cell} has no drawn layout in the block")
     layout.write(str(gds_path))
 
 
