@@ -49,7 +49,7 @@ class hu_ulc_1:
     # up enable shifter: set only for S1 = 1, S0 = 0 with the down enable seen off
     MNUB = thick_n("MNUB")(d=UPN1, g=DNENB, s=UPX1, b=VSS)
     MNUA = thick_n("MNUA")(d=UPX1, g=S1, s=UPX2, b=VSS)
-    MNUC = thick_n("MNUC")(d=UPX2, g=S0B, s=VSS, b=VSS)
+    MNUC = thin_n("MNUC")(d=UPX2, g=S0B, s=VSS, b=VSS)
     MNUD = thick_n("MNUD")(d=UPN2, g=S1B, s=VSS, b=VSS)
     MNUE = thick_n("MNUE")(d=UPN2, g=S0, s=VSS, b=VSS)
     MNUF = thick_n("MNUF")(d=UPN2, g=DNEN, s=VSS, b=VSS)
@@ -63,7 +63,7 @@ class hu_ulc_1:
     # down enable shifter: set only for S1 = 0, S0 = 1 with the up enables seen off
     MNDB = thick_n("MNDB")(d=DNN1, g=UPENB, s=DNX1, b=VSS)
     MNDA = thick_n("MNDA")(d=DNX1, g=S0, s=DNX2, b=VSS)
-    MNDC = thick_n("MNDC")(d=DNX2, g=S1B, s=VSS, b=VSS)
+    MNDC = thin_n("MNDC")(d=DNX2, g=S1B, s=VSS, b=VSS)
     MNDD = thick_n("MNDD")(d=DNN2, g=S0B, s=VSS, b=VSS)
     MNDE = thick_n("MNDE")(d=DNN2, g=S1, s=VSS, b=VSS)
     MNDF = thick_n("MNDF")(d=DNN2, g=UPEN, s=VSS, b=VSS)
