@@ -1,4 +1,50 @@
-"""hu_ulc_1 first cut."""
+"""hu_ulc_1: the universal level converter, baseline. VOUT = VIN converted up (S1 = 1, S0 = 0),
+converted down (S1 = 0, S0 = 1) or high impedance (S1 = S0).
+
+    S1, S0 --[thin inverters]--> S1B, S0B
+    up enable shifter:   UPN1 pulled low by MNUB-MNUA-MNUC (DNENB, S1, S0B in series),
+                         UPN2 by MNUD, MNUE, MNUF (S1B, S0, DNEN) or the clamp MNKU;
+                         MPUA/MPUB cross-coupled at VDDH; UPN1 --[inverter]--> UPEN --[inverter]--> UPENB
+    down enable shifter: the same with S0, S1B, UPENB in series and S0B, S1, UPEN in parallel
+    detector:            DET = VDDH (through MPK1, MPK2) while VDDL is absent, else 0 (MNK)
+    up path:   VIN, VINU (thick inverter at VDDL) -> CCLC MNU1/MNU2/MPU1/MPU2 -> U1 ->
+               three-state inverter MPU3-MPU4 / MNU4-MNU3 (enables UPENB, UPEN) -> VOUT
+    down path: VIN, VIND (thick inverter at VDDL) -> MND1/MND2 with MPD1/MPD2 at VDDL -> D2 ->
+               thin inverter -> DNB -> thick driver MPD4/MND4 at VDDL -> DRV -> pass switch MND5 (gate DNEN) -> VOUT
+
+The select decode sits in the enable shifters' pull-down networks. A shifter is set only while
+the other driver's inverted enable is high, which it reaches only after that driver's own
+enable has fallen, so a select change turns one driver off before the other turns on. A thin
+NAND3 or NOR3 decoder at VDDL was tried first: its stack nodes, kicked by the stress bench's
+31 ps select edges, put up to 1.54 V across thin devices (tt, schematic netlist), and the
+inverter that sensed a VDDH enable at VDDL undershot to -0.25 V.
+
+While VDDL is absent, DET turns on MNKU and MNKD, so both shifters settle disabled whatever
+their latches prefer. MPK1, a diode, keeps MPK2's gate drive, and with it the detector's
+current from VDDH, small while VDDL is present.
+
+Oxides, by the oxide rule (huvox architecture, section 1: thin only where no pair of terminals
+is ever more than 1.32 V apart, transients included):
+
+| devices | oxide | terminals that decide |
+|---------|-------|-----------------------|
+| MPS1, MNS1, MPS0, MNS0 | thin | every terminal between VSS and VDDL |
+| MNUC, MNDC | thin | gate S0B or S1B; drain UPX2 or DNX2 stays below S1 or S0 less a threshold, because MNUA or MNDA above it has its gate at a VDDL level |
+| MNUA, MNDA | thick | drain UPX1 or DNX1 rises to DNENB or UPENB less a threshold (about 2.7 V) while the gate S1 or S0 is at 0 (g-d) |
+| MNUB, MNDB | thick | gate DNENB or UPENB at VDDH |
+| MNUD, MNUE, MNDD, MNDE | thick | drain UPN2 or DNN2 swings to VDDH with the gate at a VDDL level (g-d) |
+| MNUF, MNDF, MPUA-MPUD, MPDA-MPDD, MNUG, MNUH, MNDG, MNDH | thick | shifter and enable inverters at VDDH |
+| MPK1, MPK2, MNK, MNKU, MNKD | thick | VDDH-level nodes; MPK2 and MNK have their gates at VDDL with drain DET at VDDH |
+| MPU0, MNU0, MPD0, MND0, MNU1, MND1 | thick | gate VIN reaches VDDH in down mode (g-s with the source at VDDL or VSS) |
+| MNU2, MPU1-MPU4, MNU3, MNU4 | thick | up path at VDDH |
+| MND2, MPD1, MPD2 | thick | as hu_lsdn_1's MN2, MP1, MP2: VIND and D1 swing beyond the rails when VIN switches |
+| MPD3, MND3 | thin | gate D2, as hu_lsdn_1's MP3 and MN3; drain DNB and sources within VSS to VDDL |
+| MPD4, MND4 | thick | drain DRV is taken to VDDH when the pass switch turns on with VOUT left at VDDH (second review, case 1); MPD4 sits in an NWell at VDDL |
+| MND5 | thick | gate DNEN at VDDH, drain VOUT at VDDH in up mode |
+
+No PMOS joins VOUT to VDDL (design review, R1). The stress bench (ulc_stress) measures each thin
+device. Sizes come from sizes.toml beside this file, which the stick reads too; w there is one finger.
+"""
 
 import hdl21 as h
 from ihp_hdl21.primitives import HV_NMOS, HV_PMOS, LV_NMOS, LV_PMOS
