@@ -276,15 +276,19 @@ def test_output_above_its_supply_fails_loads_and_vin(tmp_path):
     args = ("--cell", "hu_lsdn_1", "--corner", "tt", "--netlist", str(WRONG), "--subckt", "over")
     values = figures(run("loads", *args, "--cload", "45f", "--dir", str(tmp_path / "loads")).stdout)
     assert values["level_err_pct"] == pytest.approx(175, abs=0.5)
-    values = figures(run("vin", *args, "--dir", str(tmp_path / "vin")).stdout)
+    found = run("vin", *args, "--dir", str(tmp_path / "vin"))
+    values = figures(found.stdout)
     assert values["level_err_pct"] == pytest.approx(175, abs=0.5) and math.isnan(values["min_convert_v"])
+    assert found.returncode == 1 and found.stderr.count("\n") == 1 and "does not convert" in found.stderr
 
 
 def test_output_below_vss_fails_loads_and_vin(tmp_path):
     args = ("--cell", "hu_lsup_1", "--corner", "tt", "--netlist", str(WRONG), "--subckt", "under")
     values = figures(run("loads", *args, "--cload", "45f", "--dir", str(tmp_path / "loads")).stdout)
     assert values["level_err_pct"] == pytest.approx(0.4 / 3.3 * 100, abs=0.05)
-    assert math.isnan(figures(run("vin", *args, "--dir", str(tmp_path / "vin")).stdout)["min_convert_v"])
+    found = run("vin", *args, "--dir", str(tmp_path / "vin"))
+    assert math.isnan(figures(found.stdout)["min_convert_v"])
+    assert found.returncode == 1 and found.stderr.count("\n") == 1 and "does not convert" in found.stderr
 
 
 @pytest.mark.parametrize("subckt, edge", [("early_rise", "rise"), ("early_fall", "fall"), ("pulse", "rise")])

@@ -1,0 +1,292 @@
+"""huvox.benches on a ULC (a cell whose pins.toml has a [select] table): the select sequences,
+the overlap and power measurements on hand-built waveforms, the delay and convert figures in both
+orders, the tables and netlists that must fail, and a down mode that never converts."""
+import argparse
+import itertools
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from huvox import benches
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "benches"
+NETLIST = ROOT / "netlist" / "hu_ulc_1.spice"
+PINS = (ROOT / "cells" / "hu_ulc_1" / "pins.toml").read_text()
+KEYS = ["00", "01", "10", "11"]
+NS, PS = 1e-9, 1e-12
+
+
+def ulc_setup(monkeypatch, tmp_path, netlist=NETLIST, bench="stress"):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    args = argparse.Namespace(bench=bench, cell="hu_ulc_1", corner="tt", netlist=str(netlist), dir=str(tmp_path),
+                              cload="45f", subckt=None, ports=None, passive_models=False, substrate=None)
+    return benches.setup(args)
+
+
+def run(*args):
+    return subprocess.run([sys.executable, "-m", "huvox.benches", *args], cwd=ROOT, capture_output=True, text=True,
+                          env=benches.outside_signoff(), timeout=900)
+
+
+def changes(keys):
+    return list(zip(keys, keys[1:]))
+
+
+# select sequences
+
+@pytest.mark.parametrize("first", KEYS)
+def test_select_path_makes_every_ordered_change_once(first):
+    path = benches.select_path(KEYS, first)
+    steps = changes(path)
+    assert path[0] == first and len(path) == 13
+    assert sorted(steps) == sorted(itertools.permutations(KEYS, 2))  # all 12, each once, no self-change
+
+
+def select_keys(u, vectors):
+    selects = u.tables.selects
+    return ["".join("1" if state[pin] > 0 else "0" for pin in selects) for state in vectors]
+
+
+def test_stress_select_runs_make_every_ordered_change_once(monkeypatch, tmp_path):
+    u = ulc_setup(monkeypatch, tmp_path)
+    runs = benches.stress_runs(u)
+    for name in ("select_vin_low", "select_vin_high"):
+        keys = select_keys(u, runs[name])
+        steps = [step for step in changes(keys) if step[0] != step[1]]
+        assert sorted(steps) == sorted(itertools.permutations(KEYS, 2)), name
+        assert keys[0] == "10" and runs[name][0]["VIN"] == 0.0  # the operating point is taken in up mode
+    assert {state["VIN"] for state in runs["select_vin_high"][1:]} == {3.3}
+
+
+def test_down_entry_leaves_vout_at_vddh_before_each_route(monkeypatch, tmp_path):
+    u = ulc_setup(monkeypatch, tmp_path)
+    vectors = benches.stress_runs(u)["down_entry"]
+    keys = select_keys(u, vectors)
+    routes = []
+    for k, key in enumerate(keys):
+        if key == "10" and vectors[k]["VIN"] == 1.2:  # VOUT charged to VDDH by up mode
+            route = [keys[k + 1]]
+            assert route[0] == "10" and vectors[k + 1]["VIN"] == 3.3
+            j = k + 2
+            while keys[j] != "01":
+                route.append(keys[j])
+                j += 1
+            assert [state["VIN"] for state in vectors[j:j + 3]] == [3.3, 0.0, 3.3]
+            routes.append(route[1:] + ["01"])
+    assert routes == [["01"], ["00", "01"], ["11", "01"]]
+
+
+def test_ramps_bring_vddh_up_first(monkeypatch, tmp_path):
+    u = ulc_setup(monkeypatch, tmp_path)
+    runs = benches.ramp_runs(u)
+    assert sorted(runs) == ["ramp_down_up", "ramp_up_down"]
+    for name, vectors in runs.items():
+        assert all(value == 0.0 for value in vectors[0].values())
+        assert (vectors[1]["VDDH"], vectors[1]["VDDL"]) == (3.3, 0.0)
+        assert (vectors[2]["VDDH"], vectors[2]["VDDL"]) == (3.3, 1.2)
+        assert select_keys(u, vectors)[3:] == (["10", "01"] if name == "ramp_up_down" else ["01", "10"])
+
+
+def test_schedule_ramps_and_refuses_a_change_into_the_one_before():
+    schedule = benches.Schedule({"VIN": 0.0})
+    schedule.set(10.0, {"VIN": 1.2})
+    half = benches.ramp_ns() / 2
+    assert schedule.sources()["VIN"] == f"pwl(0.0000n 0 {10 - half:.4f}n 0 {10 + half:.4f}n 1.2)"
+    schedule.set(10.0 + 2 * half + 0.001, {"VIN": 0.0})
+    with pytest.raises(benches.BenchError, match="runs into"):
+        schedule.set(10.0 + 4 * half + 0.001, {"VIN": 1.2})
+
+
+# overlap
+
+T = np.array([0.0, 10.0, 14.998, 15.0, 20.0, 30.0]) * NS
+VDDH = np.full(len(T), 3.3)
+
+
+UP_OFF = np.interp(T, [0, 10 * NS, 20 * NS, 30 * NS], [0.6, 0.6, 0.0, 0.0])  # through 0.3 V at 15 ns
+DOWN_ON = np.array([0.0, 0.0, 0.0, 0.6, 0.6, 0.6])  # through 0.3 V at 14.999 ns
+
+
+def test_no_overlap_is_zero():
+    late = np.array([0.0, 0.0, 0.0, 0.0, 0.6, 0.6])  # up off from 15 ns, down on from 17.5 ns
+    assert benches.conduction_s(T, VDDH, [([UP_OFF], []), ([late], [])]) == 0.0
+
+
+def test_overlap_of_one_picosecond():
+    got = benches.conduction_s(T, VDDH, [([UP_OFF], []), ([DOWN_ON], [])])
+    assert got == pytest.approx(1 * PS, abs=1e-18)
+    assert benches.conduction_s(T, VDDH, [([DOWN_ON], []), ([UP_OFF], [])]) == pytest.approx(got, abs=1e-21)
+
+
+def test_overlap_through_a_low_node():
+    upenb = VDDH - UP_OFF  # more than 0.3 V below VDDH until 15 ns
+    got = benches.conduction_s(T, VDDH, [([np.zeros(len(T))], [upenb]), ([DOWN_ON], [])])
+    assert got == pytest.approx(1 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize("volts, on", [(0.31, True), (0.29, False), (0.30, False)])
+def test_conduction_margin(volts, on):
+    node = np.full(len(T), volts)
+    high = benches.conduction_s(T, VDDH, [([node], []), ([np.full(len(T), 3.3)], [])])
+    low = benches.conduction_s(T, VDDH, [([np.zeros(len(T))], [VDDH - node]), ([np.full(len(T), 3.3)], [])])
+    assert high == low == pytest.approx(30 * NS if on else 0.0, abs=1e-18)
+
+
+def test_either_driver_inside_a_window():
+    drivers = [([UP_OFF], []), ([DOWN_ON], [])]
+    assert benches.conduction_s(T, VDDH, drivers, every=False) == pytest.approx(30 * NS)
+    assert benches.conduction_s(T, VDDH, drivers, every=False, window=(12 * NS, 14 * NS)) == pytest.approx(2 * NS)
+    assert benches.conduction_s(T, VDDH, [([np.zeros(len(T))], [])], every=False) == 0.0
+
+
+def test_low_nodes_follow_the_momentary_vddh():
+    ramp = np.interp(T, [0, 20 * NS], [0.0, 3.3])
+    assert benches.conduction_s(T, ramp, [([], [ramp.copy()])]) == 0.0  # a node that tracks VDDH is off
+    lagging = np.interp(T, [0, 20 * NS, 30 * NS], [0.0, 3.3 - 0.6, 3.3 - 0.6])
+    assert benches.conduction_s(T, ramp, [([], [lagging])]) == pytest.approx(20 * NS, rel=1e-9)  # over 0.3 V from 10 ns
+
+
+@pytest.mark.parametrize("t, drivers, words", [
+    (T, [], "no driver"),
+    (T, [([], [])], "no node"),
+    (T, [([UP_OFF[:-1]], [])], "not as long"),
+    (T, [([np.where(T > 12 * NS, np.nan, UP_OFF)], [])], "not finite"),
+    (T[::-1], [([UP_OFF], [])], "not rising"),
+    (T[:1], [([UP_OFF[:1]], [])], "fewer than 2"),
+])
+def test_garbled_waveforms_fail(t, drivers, words):
+    with pytest.raises(benches.BenchError, match=words):
+        benches.conduction_s(t, VDDH[:len(t)], drivers)
+
+
+# delays, convert figures and power
+
+def test_td_is_the_worse_mode_whichever_it_is():
+    up, down = {"rise": 1.0 * NS, "fall": 2.0 * NS}, {"rise": 3.0 * NS, "fall": 0.5 * NS}
+    figures = benches.delay_figures({"up": up, "down": down})
+    assert (figures["td_ns"], figures["td_up_ns"], figures["td_down_ns"]) == pytest.approx((3.0, 2.0, 3.0))
+    assert (figures["tdr_down_ns"], figures["tdf_up_ns"]) == pytest.approx((3.0, 2.0))
+    figures = benches.delay_figures({"up": down, "down": up})
+    assert (figures["td_ns"], figures["td_up_ns"], figures["td_down_ns"]) == pytest.approx((3.0, 3.0, 2.0))
+
+
+def test_min_convert_is_the_worse_mode_and_nan_when_one_never_converts():
+    assert benches.worse_convert({"up": 0.9, "down": 0.8}) == 0.9
+    assert benches.worse_convert({"up": 0.8, "down": 0.9}) == 0.9
+    assert math.isnan(benches.worse_convert({"up": 0.8, "down": math.nan}))
+    assert math.isnan(benches.worse_convert({"up": math.nan, "down": 0.8}))
+    with pytest.raises(benches.BenchError):
+        benches.worse_convert({})
+
+
+def test_mean_power_of_hand_currents():
+    t = np.linspace(0, 40 * NS, 401)
+    vddl = np.full(len(t), -1e-6)  # 1 uA drawn from VDDL throughout
+    vddh = np.where((t > 10 * NS) & (t <= 20 * NS), -2e-6, 0.0)  # 2 uA from VDDH for 10 ns
+    got = benches.mean_power(t, [(1.2, vddl), (3.3, vddh)], 0.0, 40 * NS)
+    assert got == pytest.approx(1.2e-6 + 3.3 * 2e-6 * 10 / 40, rel=2e-3)
+    assert benches.mean_power(t, [(1.2, vddl)], 5 * NS, 7 * NS) == pytest.approx(1.2e-6)
+    with pytest.raises(benches.BenchError, match="outside the run"):
+        benches.mean_power(t, [(1.2, vddl)], 0.0, 40 * NS * (1 + 1e-9))
+    with pytest.raises(benches.BenchError, match="not as long"):
+        benches.mean_power(t, [(1.2, vddl[:-1])], 0.0, 40 * NS)
+    with pytest.raises(benches.BenchError, match="no current"):
+        benches.mean_power(t, [], 0.0, 40 * NS)
+
+
+# pins.toml tables
+
+def tables_from(monkeypatch, tmp_path, text):
+    folder = tmp_path / "cells" / "hu_ulc_1"
+    folder.mkdir(parents=True)
+    if text is not None:
+        (folder / "pins.toml").write_text(text)
+    monkeypatch.setattr(benches, "REPO", tmp_path)
+    return benches.ulc_tables("hu_ulc_1")
+
+
+def test_the_cells_tables():
+    tables = benches.ulc_tables("hu_ulc_1")
+    assert (tables.inp, tables.out, tables.selects) == ("VIN", "VOUT", ["S1", "S0"])
+    assert tables.key("up") == "10" and tables.key("down") == "01" and tables.keys("block") == ["00", "11"]
+    assert tables.drivers["up"] == benches.Driver(["UPEN"], ["UPENB"], "UPN2", "UPN1")
+    assert benches.ulc_tables("hu_lsup_1") is None
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('"11" = "block"\n', "", "keys each of"),
+    ('"11" = "block"', '"1x" = "block"', "keys each of"),
+    ('"01" = "down"', '"01" = "sideways"', "'sideways' is none of"),
+    ('"01" = "down"', '"01" = "up"', "no key for down"),
+    ('"00" = "block"\n"10" = "up"\n"01" = "down"\n"11" = "block"', '"00" = "up"\n"10" = "up"\n"01" = "down"\n"11" = "down"',
+     "no key for block"),
+    ("[mode.up]", "[notmode.up]", "no table [mode.up]"),
+    ('input_supply = "VDDL"', 'input_supply = "VDDX"', "[mode.up] needs"),
+    ('latch_on = "UPN2"\n', "", "[driver.up] needs"),
+    ('high = ["DNEN"]', 'high = "DNEN"', "[driver.down] needs"),
+    ('high = ["DNEN"]', 'high = []', "[driver.down] names no node"),
+    ('high = ["UPEN"]', 'high = ["UP EN"]', "[driver.up] needs"),
+    ("[driver.down]", "[driver.sideways]", "[driver.sideways] is none of"),
+    ('function = "VIN"', 'function = "VDDL"', "function 'VDDL' is none of the input pins"),
+    ('[select]', '[select\n', "pins.toml"),
+])
+def test_garbled_tables_fail(monkeypatch, tmp_path, old, new, words):
+    assert old in PINS
+    with pytest.raises(benches.BenchError, match=words.replace("[", r"\[").replace("]", r"\]")):
+        tables_from(monkeypatch, tmp_path, PINS.replace(old, new, 1))
+
+
+def test_missing_pins_fail(monkeypatch, tmp_path):
+    with pytest.raises(benches.BenchError, match="no cells/hu_ulc_1/pins.toml"):
+        tables_from(monkeypatch, tmp_path, None)
+
+
+def test_a_ulc_bench_on_a_one_input_cell_fails(tmp_path):
+    found = run("modes", "--cell", "hu_lsup_1", "--netlist", str(CASES / "model_cells.spice"), "--subckt", "model_rc",
+                "--dir", str(tmp_path))
+    assert found.returncode == 1 and "[select] table" in found.stderr and " = " not in found.stdout
+
+
+# netlists
+
+RENAMED = CASES / "hu_ulc_1_renamed_enable.spice"
+
+
+def test_missing_internal_node_fails(tmp_path):
+    found = run("modes", "--cell", "hu_ulc_1", "--netlist", str(RENAMED), "--dir", str(tmp_path))
+    assert found.returncode == 1 and "has no node UPENB" in found.stderr and " = " not in found.stdout
+    assert not list(tmp_path.glob("*/*.cir"))
+
+
+def test_leaning_widens_exactly_the_latch_pmos(monkeypatch, tmp_path):
+    u = ulc_setup(monkeypatch, tmp_path)
+    original = NETLIST.read_text().splitlines()
+    for which, names in (("on", {"XMPUE2", "XMPDE2"}), ("off", {"XMPUE1", "XMPDE1"})):
+        lines = benches.lean_netlist(u, which, tmp_path / f"{which}.spice").read_text().splitlines()
+        assert lines[0].startswith("* ")
+        changed = set(lines[1:]) - set(original[1:])
+        assert {line.split()[0] for line in changed} == names and len(lines) == len(original)
+        assert all(" w=0.315u " in line for line in changed)
+
+
+def test_leaning_with_no_latch_device_fails(monkeypatch, tmp_path):
+    u = ulc_setup(monkeypatch, tmp_path)
+    u.tables.drivers["down"].latch_on = "NOSUCH"
+    with pytest.raises(benches.BenchError, match="no sg13_hv_pmos .* nosuch"):
+        benches.lean_netlist(u, "on", tmp_path / "on.spice")
+    assert not (tmp_path / "on.spice").exists()
+
+
+def test_a_down_mode_that_never_converts_fails(tmp_path):
+    found = run("vin", "--cell", "hu_ulc_1", "--corner", "tt", "--netlist", str(CASES / "hu_ulc_1_no_down_switch.spice"),
+                "--dir", str(tmp_path))
+    values = benches.read_figures(found.stdout)
+    assert found.returncode == 1
+    assert math.isnan(values["min_convert_v"]) and math.isnan(values["min_convert_down_v"])
+    assert values["min_convert_up_v"] == pytest.approx(0.9)
+    assert found.stderr.count("\n") == 1 and "down mode the top step (3.3 V) does not convert" in found.stderr
