@@ -448,6 +448,19 @@ def test_levels_per_pin_and_bit_vectors(header, tmp_path):
     assert "X0 sg13_lv_nmos" in done.stdout.split("settled worst")[1]
 
 
+def test_a_supply_driven_as_an_input(header, tmp_path):
+    need_ngspice()
+    vectors = ("A=0v,VDDL=0v", "A=0v,VDDL=1.2v", "A=0v,VDDL=0.8v")
+    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w", "--level", "A=1.2", "--level", "VDDL=1.2",
+               supplies=("VSS=0",), vectors=vectors, inputs="A,VDDL", hold_ns="2", points="400")
+    assert done.returncode == 0, done.stderr
+    assert "v_vddl vddl 0 pwl(0 0 2e-09 0 " in (tmp_path / "w" / "overvoltage.cir").read_text()
+    assert figures(done.stdout)["lv_settled_v"] == pytest.approx(1.2, abs=0.02)  # the second vector's VDDL
+    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w", "--level", "A=1.2",
+               supplies=("VSS=0",), vectors=vectors, inputs="A,VDDL", hold_ns="2", points="400")
+    assert done.returncode == 2 and done.stdout == "" and "no --level" in done.stderr
+
+
 def test_ngspice_error_fails(tmp_path):
     need_ngspice()
     bad = tmp_path / "bad_header.spice"
