@@ -8,6 +8,9 @@ hu_lsup_1 and for hu_lsdn_1:
   internal energy of both edges and both supplies at that point;
 - leakage: the static bench's settled currents times their sources' volts, in each input
   state, against Liberty's leakage_power in that state.
+For hu_ulc_1, which has no Liberty yet, the power bench in up mode on netlist/hu_ulc_1.spice: the
+difference between its figures at 45 fF and at no load against 45 fF * VDDH^2 * f, f being the
+bench's toggle rate.
 Each tolerance is checked to be tight enough to catch a factor of 2 or a swapped edge or state.
 hu_lsdn_1's two leakage states differ by less than 0.1 %, so a swapped state cannot show there:
 that guard is a listed miss (xfail) for it. The benches run on build/extracted/CELL.spice (make
@@ -92,3 +95,17 @@ def test_leakage_states_differ_enough_to_show_a_swap(cell, request):
                                               "in its two states at tt, so a swapped state cannot show"))
     stated = leakage(cell)
     assert stated["A"] > 1.2 * stated["!A"] or stated["!A"] > 1.2 * stated["A"], "states too alike to show a swap"
+
+
+def test_ulc_power_difference_against_the_loads_cv2f(tmp_path):
+    def up_power(load):
+        done = subprocess.run([sys.executable, "-m", "huvox.benches", "power", "--cell", "hu_ulc_1", "--corner", "tt",
+                               "--netlist", str(ROOT / "netlist" / "hu_ulc_1.spice"), "--cload", load,
+                               "--dir", str(tmp_path / load)], cwd=ROOT, capture_output=True, text=True,
+                              env=benches.outside_signoff(), timeout=600)
+        assert done.returncode == 0, done.stderr
+        return benches.read_figures(done.stdout)["p45_up_uw"]
+
+    expected_uw = LOAD_PF * 1e-12 * VDDH ** 2 / (benches.TOGGLE_PERIOD_NS * 1e-9) / 1e-6
+    tolerance = 0.15
+    assert up_power("45f") - up_power("0") == pytest.approx(expected_uw, rel=tolerance)
