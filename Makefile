@@ -8,9 +8,11 @@ HDL21 := .venv-hdl21/bin/python
 CONFIG := signoff/huvox.toml
 # The cells built so far (huvox architecture, section 2, in build order).
 CELLS := hu_tap hu_lsup_1 hu_lsdn_1
+# Cells with a schematic but no layout yet: their netlist view is built and compared.
+SCHEMATIC_CELLS := $(CELLS) hu_ulc_1
 
 GDS := $(CELLS:%=build/gds/%.gds)
-BUILT_NETLISTS := $(CELLS:%=build/views/netlist/%.spice)
+BUILT_NETLISTS := $(SCHEMATIC_CELLS:%=build/views/netlist/%.spice)
 BUILT_LEFS := $(CELLS:%=build/views/lef/%.lef) build/views/lef/huvox_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CORNERS := tt ss
@@ -23,7 +25,7 @@ TIMED = mkdir -p build/budget && /usr/bin/time -f %e -o build/budget/$(1).s
 BLOCK_NETLIST := block/huvox_demo.v
 BLOCK_GDS := build/block/6_final.gds
 
-.PHONY: all venv gds extract lib views-built views test pytest probe block block-png kit-comparison signoff budget clean
+.PHONY: all venv gds extract lib views-built views test pytest probe block block-png kit-comparison ulc-circuit signoff budget clean
 .DELETE_ON_ERROR:
 
 all: views-built block signoff
@@ -101,6 +103,10 @@ test: views-built pytest probe block signoff
 # width, laid alone and abutted in every flip with hu_tap (the tech README, section "What was run").
 probe: .venv/stamp .venv-hdl21/stamp
 	$(call TIMED,probe) bash tests/cases/template/run_probe.sh
+
+# Every ULC bench on the schematic netlist at tt and ss (reports/ulc-circuit.md; not part of test).
+ulc-circuit: netlist/hu_ulc_1.spice .venv/stamp
+	$(call TIMED,ulc-circuit) benches/ulc_circuit.sh netlist/hu_ulc_1.spice build/ulc-circuit/schematic
 
 # huvox's converters beside the kit's, by the same benches (reports/kit-comparison.md; not part of test).
 kit-comparison: build/extracted/hu_lsup_1.spice build/extracted/hu_lsdn_1.spice .venv/stamp

@@ -413,8 +413,12 @@ SETTLED_STEPS_PER_NS = 20
 SELECT_HOLD_NS = 20.0
 STRESS_LOAD = "200f"
 STRESS_STEPS_PER_VECTOR = 1000
-SUPPLY_RAMP_NS = 10.0
-RAMP_HOLD_NS = 40.0
+# supplies ramp over 10 us, as in the second review's case 2, and the selects with them, since
+# huvox.overvoltage takes one slew for every pin; a 10 ns ramp leaves the enables 0.5 V behind
+# VDDH below 1.3 V, which no real supply does
+SUPPLY_RAMP_NS = 10000.0
+RAMP_HOLD_NS = 12000.0
+RAMP_STEPS_PER_VECTOR = 2000
 LEANS = ("on", "off")
 LEAN = 1.05
 # The thick devices' threshold is 0.58 to 0.63 V at tt and ss (100 nA x W/L on hv nmos 0.56/0.45
@@ -743,14 +747,30 @@ def ulc_static(u):
         schedule.set(fall, {inp: 0.0})
         marks += [(label, "lo0", rise - ramp_ns()), (label, "hi", fall - ramp_ns()), (label, "lo", end - ramp_ns())]
         begin = end
+    drivers = u.tables.drivers.values()
+    check_nodes(u, [node for driver in drivers for node in driver.high + driver.low])
+    probe = {node: f"v(xdut.{node.lower()})" for driver in drivers for node in driver.high + driver.low}
     # a floating gate is judged here by the current it lets through, as in the one-input static
-    waves = ulc_run(u, "static", schedule.sources(), begin, SETTLED_STEPS_PER_NS, ulc_probes(u), VIN_LOAD,
-                    floats={spice.ANY_NODE: STATIC_FLOATS})
-    figures = {}
+    waves = ulc_run(u, "static", schedule.sources(), begin, SETTLED_STEPS_PER_NS,
+                    ulc_probes(u) + list(dict.fromkeys(probe.values())), VIN_LOAD, floats={spice.ANY_NODE: STATIC_FLOATS})
+    figures, drive = {}, {}
+    blocks = {label for label, key, _ in static_states(u) if key in u.tables.keys(BLOCK)}
     for label, state, at in marks:
         for supply in ("vddl", "vddh"):
             figures[f"iddq_{supply}_{label}_{state}_ua"] = -settled(waves, f"i(v_{supply})", at) / 1e-6
-    return {"iddq_ua": measure.worst({name: abs(value) for name, value in figures.items()})[1], **figures}
+        if label in blocks:
+            drive[f"{label}_{state}"] = block_drive(u, waves, probe, at)
+    return {"iddq_ua": measure.worst({name: abs(value) for name, value in figures.items()})[1], **figures,
+            "block_drive_v": measure.worst(drive)[1], **{f"drive_{name}_v": value for name, value in drive.items()}}
+
+
+def block_drive(u, waves, probe, at):
+    """How far, settled before `at`, any driver's enable node stands from its off level toward
+    conducting (a high node above VSS, a low node below VDDH), in volts; both drivers are off in a
+    block state while this stays under CONDUCT_V."""
+    vddh = u.volts["VDDH"]
+    return max([settled(waves, probe[node], at) for driver in u.tables.drivers.values() for node in driver.high]
+               + [vddh - settled(waves, probe[node], at) for driver in u.tables.drivers.values() for node in driver.low])
 
 
 def stress_runs(u):
@@ -981,7 +1001,8 @@ def ulc_modes(u):
         for lean in (None, *LEANS):
             run = f"modes_{name}" + ("" if lean is None else f"_lean_{lean}")
             netlist = None if lean is None else lean_netlist(u, lean, u.folder / run / f"{u.subckt}_lean_{lean}.spice")
-            waves = ulc_run(u, run, sources, len(vectors) * RAMP_HOLD_NS, STEPS_PER_NS, probes, load, netlist=netlist)
+            waves = ulc_run(u, run, sources, len(vectors) * RAMP_HOLD_NS, RAMP_STEPS_PER_VECTOR / RAMP_HOLD_NS, probes,
+                            load, netlist=netlist)
             time, vddh = waves["time"], waves["v(vddh)"]
             parts[f"overlap_{run[6:]}_ps"] = conduction_s(time, vddh, drivers(waves)) / 1e-12
             parts[f"ramp_on_{run[6:]}_ps"] = conduction_s(time, vddh, drivers(waves), every=False,

@@ -252,6 +252,29 @@ def test_a_ulc_bench_on_a_one_input_cell_fails(tmp_path):
     assert found.returncode == 1 and "[select] table" in found.stderr and " = " not in found.stdout
 
 
+def settled_waves(levels):
+    t = np.linspace(0, 10 * NS, 101)
+    return {"time": t, **{f"v(xdut.{node})": np.full_like(t, volts) for node, volts in levels.items()}}
+
+
+@pytest.mark.parametrize("levels, drive", [
+    ({"upen": 0.2, "upenb": 3.25, "dnen": 0.0}, 0.2),      # a high node the furthest
+    ({"upen": 0.05, "upenb": 3.1, "dnen": 0.0}, 0.2),      # a low node the furthest
+    ({"upen": 0.0, "upenb": 3.3, "dnen": 0.31}, 0.31),     # just past the conduction margin
+])
+def test_block_drive_takes_the_node_furthest_from_off(monkeypatch, tmp_path, levels, drive):
+    u = ulc_setup(monkeypatch, tmp_path)
+    probe = {node: f"v(xdut.{node.lower()})" for node in ("UPEN", "UPENB", "DNEN")}
+    assert benches.block_drive(u, settled_waves(levels), probe, 10.0) == pytest.approx(drive, abs=1e-9)
+
+
+def test_block_drive_with_a_missing_probe_fails(monkeypatch, tmp_path):
+    u = ulc_setup(monkeypatch, tmp_path)
+    probe = {node: f"v(xdut.{node.lower()})" for node in ("UPEN", "UPENB", "DNEN")}
+    with pytest.raises(KeyError):
+        benches.block_drive(u, settled_waves({"upen": 0.0, "upenb": 3.3}), probe, 10.0)
+
+
 # netlists
 
 RENAMED = CASES / "hu_ulc_1_renamed_enable.spice"
@@ -266,7 +289,7 @@ def test_missing_internal_node_fails(tmp_path):
 def test_leaning_widens_exactly_the_latch_pmos(monkeypatch, tmp_path):
     u = ulc_setup(monkeypatch, tmp_path)
     original = NETLIST.read_text().splitlines()
-    for which, names in (("on", {"XMPUE2", "XMPDE2"}), ("off", {"XMPUE1", "XMPDE1"})):
+    for which, names in (("on", {"XMPUB", "XMPDB"}), ("off", {"XMPUA", "XMPDA"})):
         lines = benches.lean_netlist(u, which, tmp_path / f"{which}.spice").read_text().splitlines()
         assert lines[0].startswith("* ")
         changed = set(lines[1:]) - set(original[1:])
