@@ -19,7 +19,8 @@ kit installed, Python 3.11 as `python3.11`):
 
 `make views` copies freshly built views from `build/views/` over the committed `netlist/`,
 `lef/`, `lib/` and `verilog/` when a change is meant; `make budget` prints each step's time from
-the last run. `make kit-comparison` writes `reports/kit-comparison.md`.
+the last run. `make kit-comparison` writes `reports/kit-comparison.md`, and `make ulc-circuit`
+runs every ULC bench on hu_ulc_1's schematic netlist at tt and ss (`reports/ulc-circuit.md`).
 
 ## Models and benches
 
@@ -64,15 +65,17 @@ fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
                    characterise.py, measure.py, liberty.py, spice.py, verilog.py (the models);
                    benches.py, overvoltage.py (the benches signoff runs); kitcompare.py;
                    block.py (the block's netlist and its domain and power-grid checks)
-    cells/CELL/    schematic.py (Hdl21), layout.stick, sizes.toml, pins.toml (pins for Liberty)
+    cells/CELL/    schematic.py (Hdl21), layout.stick, sizes.toml, pins.toml (pins for Liberty;
+                   a ULC's select, mode and driver tables for its benches)
     netlist/ lef/  generated views, each with its generator named in its first line
     lib/ verilog/  huvox_tt.lib, huvox_ss.lib (generated) and CELL.v (generated from lib/huvox_tt.lib)
     signoff/       huvox.toml, huvox.limits.toml (locked copy), pending
     reports/       review.md (design-review findings), ci-budget.md (measured step times),
-                   kit-comparison.md (generated: huvox's converters beside the kit's)
+                   kit-comparison.md (generated: huvox's converters beside the kit's),
+                   ulc-circuit.md (hu_ulc_1's bench figures on its schematic netlist)
     block/         huvox_demo.v (generated), flow.tcl (OpenROAD), stream.py and png.py (KLayout)
     doc/           design_review.rst (cases of the second review)
-    benches/       review/ (the design review's decks)
+    benches/       review/ (the design review's decks), ulc_circuit.sh (every ULC bench at tt and ss)
     tests/         test_*.py; cases/ (the project's own inputs), fixtures/, faults/
 
 Schematics are written in Hdl21 with ihp-hdl21, in a venv of their own (`.venv-hdl21`);

@@ -89,7 +89,22 @@ only at VDDH levels, so the range states no more than that. What the lsdn rows h
 `reports/review.md` and the closing note of issue 8; its kit comparison in
 `reports/kit-comparison.md`.
 
-## hu_ulc_1 and hu_ulcx_1 (not built yet)
+## hu_ulc_1 and hu_ulcx_1
+
+hu_ulc_1's schematic is built (`cells/hu_ulc_1/schematic.py`, whose docstring gives each
+device's oxide); its layout and models are not yet, and hu_ulcx_1 is not built. The select
+decode sits in the two enable shifters' thick pull-down networks, so a driver's enable is set
+only while the other driver's inverted enable is high. A detector at VDDH clamps both
+shifters off while VDDL is absent. The down path ends in a thick driver at VDDL and a thick
+NMOS pass switch, so no PMOS joins VOUT to VDDL. Its figures on the schematic netlist are in
+`reports/ulc-circuit.md`.
+
+| pin | direction | domain |
+|-----|-----------|--------|
+| VIN | input | VDDL levels in up mode, VDDH levels in down mode; every gate on it is thick |
+| S1, S0 | input | VDDL |
+| VOUT | output, three-state | VDDH levels in up mode (S1 = 1, S0 = 0), VDDL levels in down mode (S1 = 0, S0 = 1), high impedance for S1 = S0 |
+
 
 The ULC of the plan (huvox architecture, section 2.1), with these rules from the second review ("huvox design review: cases of the second review"):
 - Every device on the node between the down-path driver and the thick NMOS pass switch is
