@@ -4,29 +4,30 @@ Each step of `.ci/run`, measured on a clean clone with an empty HOME: `git clone
 commit into a fresh folder beside a copy of the shared folder, then
 `HOME=$(mktemp -d) CI=true bash .ci/run`, on this project's machine kind with 8 cores (a CI
 machine may have 2). The times are the ones `.ci/run` printed from `build/budget/`
-(`make budget`). The table gives the run at commit 3077374 (issue 9: the block huvox_demo),
-which ended with exit 0 and `SIGNOFF OPEN` (315 tests passed, 2 listed as expected failures);
-the columns after it are the runs at eb8fc91 (issue 14: the bench repairs and the LEF pins),
+(`make budget`). The table gives the run at commit 8505a24 (issue 15: hu_ulc_1's schematic and
+the ULC benches), which ended with exit 0 and `SIGNOFF OPEN` in 227 s (367 tests passed, 2
+listed as expected failures); the columns after it are the runs at 3077374 (issue 9: the block
+huvox_demo), eb8fc91 (issue 14: the bench repairs and the LEF pins),
 c88986d (issue 8: hu_lsdn_1 drawn,
 characterised and benched), 140ac84 (issue 4: the models of hu_lsup_1 and hu_tap) and 8c404f9
 (issue 3), for comparison.
 
-| step | measured at 3077374 | at eb8fc91 | at c88986d | at 140ac84 | at 8c404f9 | plan's first estimate |
-|------|---------------------|---------------------|------------|------------|------------|-----------------------|
-| apt (make, python3-venv, time; already installed) | 2 s | 3 s | 3 s | 2 s | 4 s | 5 min with the venvs |
-| .venv (numpy, scipy, klayout, pytest, matplotlib) | 17.7 s | 17.9 s | 19.1 s | 18.6 s | 20.5 s | (with apt) |
-| .venv-hdl21 (hdl21, ihp-hdl21, vlsir, vlsirtools) | 20.4 s | 20.6 s | 21.0 s | 21.2 s | 21.7 s | (with apt) |
-| netlists (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.9 + 0.9 + 0.9 s | 0.8 + 0.8 + 0.9 s | 0.8 + 0.8 + 1.0 s | 1.0 + 1.1 s | 0.9 + 0.8 s | 3 min with GDS, LEF, extraction |
-| GDS (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 s | 0.2 + 0.3 s | (with netlists) |
-| LEF (hu_tap, hu_lsup_1, hu_lsdn_1, huvox_site) | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | (with netlists) |
-| extraction (`signoff extract`, hu_tap, hu_lsup_1, hu_lsdn_1) | 0.8 + 0.8 + 0.8 s | 0.8 + 0.8 + 1.0 s | 0.9 + 1.0 + 1.0 s | 0.8 + 0.8 s | (inside the design run) | (with netlists) |
-| characterisation (`huvox.characterise`: 25 grid points and a leakage run each corner for each cell with an output, 8 workers) | tt 7.0 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.7 s (3 cells) | tt 3.5 s, ss 3.6 s (2 cells) | not built | 12 min (13 cells x 2 corners) |
-| pytest | 46.8 s (317 tests) | 42.4 s (283 tests) | 35.5 s (226 tests) | 23.4 s (185 tests) | 14.1 s (73 tests) | 3 min |
-| template probes (`tests/cases/template/run_probe.sh`) | 13.1 s | 15.7 s | 18.5 s | 14.5 s | 15.4 s | not in the plan |
-| design run of hu_lsup_1 | not in `make test` | not in `make test` | not in `make test` | 10.3 s | 8.4 s (with its extraction) | not in the plan |
-| `signoff run signoff/huvox.toml`, whole, with 2 faults | 31.0 s | 28.7 s | 30.8 s | 18.1 s | 10.6 s (1 fault) | 30 min with faults |
-| block | 1.3 s (OpenROAD) + 0.1 s (stream) | not built yet | not built yet | not built yet | not built yet | 5 min |
-| **whole `.ci/run`** | **154 s** | **150 s** | **150 s** | **121 s** | 97 s | 60 min |
+| step | measured at 8505a24 | at 3077374 | at eb8fc91 | at c88986d | at 140ac84 | at 8c404f9 | plan's first estimate |
+|------|------------------------------------------|---------------------|------------|------------|------------|-----------------------|
+| apt (make, python3-venv, time; already installed) | 2 s | 2 s | 3 s | 3 s | 2 s | 4 s | 5 min with the venvs |
+| .venv (numpy, scipy, klayout, pytest, matplotlib) | 17.5 s | 17.7 s | 17.9 s | 19.1 s | 18.6 s | 20.5 s | (with apt) |
+| .venv-hdl21 (hdl21, ihp-hdl21, vlsir, vlsirtools) | 20.3 s | 20.4 s | 20.6 s | 21.0 s | 21.2 s | 21.7 s | (with apt) |
+| netlists (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.8 + 0.9 + 0.8 s, and hu_ulc_1 0.8 s | 0.9 + 0.9 + 0.9 s | 0.8 + 0.8 + 0.9 s | 0.8 + 0.8 + 1.0 s | 1.0 + 1.1 s | 0.9 + 0.8 s | 3 min with GDS, LEF, extraction |
+| GDS (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 s | 0.2 + 0.3 s | (with netlists) |
+| LEF (hu_tap, hu_lsup_1, hu_lsdn_1, huvox_site) | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | (with netlists) |
+| extraction (`signoff extract`, hu_tap, hu_lsup_1, hu_lsdn_1) | 0.9 + 0.8 + 0.9 s | 0.8 + 0.8 + 0.8 s | 0.8 + 0.8 + 1.0 s | 0.9 + 1.0 + 1.0 s | 0.8 + 0.8 s | (inside the design run) | (with netlists) |
+| characterisation (`huvox.characterise`: 25 grid points and a leakage run each corner for each cell with an output, 8 workers) | tt 7.1 s, ss 7.4 s (3 cells) | tt 7.0 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.7 s (3 cells) | tt 3.5 s, ss 3.6 s (2 cells) | not built | 12 min (13 cells x 2 corners) |
+| pytest | 118.6 s (369 tests) | 46.8 s (317 tests) | 42.4 s (283 tests) | 35.5 s (226 tests) | 23.4 s (185 tests) | 14.1 s (73 tests) | 3 min |
+| template probes (`tests/cases/template/run_probe.sh`) | 13.7 s | 13.1 s | 15.7 s | 18.5 s | 14.5 s | 15.4 s | not in the plan |
+| design run of hu_lsup_1 | not in `make test` | not in `make test` | not in `make test` | not in `make test` | 10.3 s | 8.4 s (with its extraction) | not in the plan |
+| `signoff run signoff/huvox.toml`, whole, with 2 faults | 30.9 s | 31.0 s | 28.7 s | 30.8 s | 18.1 s | 10.6 s (1 fault) | 30 min with faults |
+| block | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.1 s (stream) | not built yet | not built yet | not built yet | not built yet | 5 min |
+| **whole `.ci/run`** | **227 s** | **154 s** | **150 s** | **150 s** | **121 s** | 97 s | 60 min |
 
 The block step is `make block`: the netlist check, the OpenROAD flow (`block/flow.tcl`: floorplan,
 taps, power grid, placement, routing with 0 violations), the power-grid check and the KLayout
@@ -65,3 +66,12 @@ On 2 cores (`taskset -c 0,1`, on the tree of c88986d with its build in place), `
 --corner tt --jobs 2` for the three cells took 21.6 s and wrote a Liberty file equal to the
 8-worker one past its first lines (compared with `diff`); the ss corner and the whole `.ci/run`
 were not run on 2 cores.
+
+## ULC benches (issue 15, not in CI)
+
+`make ulc-circuit` at 016c22f ran the 18 ULC bench jobs on hu_ulc_1's schematic netlist in
+87 s on 8 cores, one ngspice thread a job. Each job's time on its own core: loads 11 to 13 s
+at each load, vin 34 s (tt) and 29 s (ss), static 13 s, stress 50 s (tt) and 52 s (ss), modes
+64 s (tt) and 61 s (ss), power 18 s (tt) and 16 s (ss). The ULC tests added about 72 s to
+pytest (two power runs of the second calculation and the never-converting vin run). On 2 cores
+the benches were not timed; that comes with their `[[bench]]` entries.
