@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs every ULC bench on a netlist at tt and ss, one ngspice thread a job, and prints each
-# figure line; exits non-zero if any bench did.
 # usage: benches/ulc_circuit.sh NETLIST OUTDIR [CELL]
 set -u -o pipefail
 netlist=$(realpath "$1")

@@ -818,13 +818,10 @@ def lean_netlist(u, which, path):
     vddh = {port.lower() for port in u.ports["VDDH"]}
     latch = {mode: getattr(driver, f"latch_{which}").lower() for mode, driver in u.tables.drivers.items()}
     leaned = {mode: [] for mode in latch}
-    statements = []
-    for raw in u.netlist.read_text(errors="replace").splitlines():
-        line = raw.strip()
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            statements.append(line)
+    try:
+        statements = [line for _, line in overvoltage._joined_lines(u.netlist.read_text(errors="replace"))]
+    except overvoltage.NetlistError as error:
+        raise BenchError(f"{u.netlist}: {error}") from None
     out, inside = [], False
     for line in statements:
         words = re.sub(r"\s*=\s*", "=", line).split()
