@@ -37,12 +37,15 @@ class Cell:
     """Shapes by kit layer name, in nm."""
 
     def __init__(self, name):
-        self.name, self.shapes, self.labels = name, {}, []
+        self.name, self.shapes, self.labels, self.cuts = name, {}, [], {}
 
     def add(self, layer, x0, y0, x1, y1):
         if x1 <= x0 or y1 <= y0:
             raise DrawError(f"{self.name}: an empty {layer} box ({x0}, {y0}, {x1}, {y1})")
         self.shapes.setdefault(layer, []).append(db.Box(x0, y0, x1, y1))
+
+    def cut(self, layer, x0, y0, x1, y1):
+        self.cuts.setdefault(layer, []).append(db.Box(x0, y0, x1, y1))
 
     def label(self, text, x, y, layer="Metal1"):
         self.labels.append((layer, text, x, y))
@@ -77,7 +80,11 @@ class Drawer:
         for n, column in enumerate(columns):
             before = columns[n - 1] if n else None
             after = columns[n + 1] if n + 1 < len(columns) else None
-            if column.kind == "diff":
+            if column.kind == "tap":
+                keep = self.t.tap_to_thick_activ if self._thick_beside(n) else self.t.tap_to_activ
+                spans.append((x, x + 2 * keep))
+                self.contact_x[n] = x + keep
+            elif column.kind == "diff":
                 if not before:
                     x = t.ptap_to_nmos_activ
                 if all(net in (None, "~") for net in column.nets):
@@ -118,6 +125,20 @@ class Drawer:
             width = self.stick.width * site
         return spans, width
 
+    def _thick_beside(self, n):
+        """Whether the gate column nearest to tap column n on either side holds a thick device in
+        the lv or p band: its ThickGateOx column then keeps tgo_column_side from the tap."""
+        columns = self.stick.columns
+        for step in (-1, 1):
+            i = n + step
+            while 0 <= i < len(columns) and columns[i].kind == "diff":
+                i += step
+            if 0 <= i < len(columns) and columns[i].kind == "gate":
+                for band, name in zip(BANDS, columns[i].devices):
+                    if name and band != "hv" and self.stick.devices[name].oxide == "hv":
+                        return True
+        return False
+
     def _runs(self, b):
         """The Activ runs of band b, each a list of column indices: a diff column, then (gate, diff) pairs."""
         columns, n = self.stick.columns, 0
@@ -156,10 +177,11 @@ class Drawer:
 
     def draw(self):
         self.spans, self.width = self.place_columns()
-        if self.width > 15000:
-            raise DrawError(f"{self.stick.path}: cells wider than 15 um need inner ptap1 columns, which the drawer does not draw yet")
         self.template_shapes()
+        self.taps()
         self.devices()
+        self.merge_thick_oxide()
+        self.latch_up()
         self.poly_bars()
         self.poly_contacts()
         self.m2_lines = []
@@ -186,14 +208,59 @@ class Drawer:
         c.add("ThickGateOx", -t.tgo_hv_side, t.tgo_hv.lo, w + t.tgo_hv_side, t.tgo_hv.hi)
         c.add("pSD", 0, t.psd_hv.lo, w, t.psd_hv.hi)
         c.add("pSD", 0, t.psd_lv.lo, w, t.psd_lv.hi)
-        half, ph, cont = t.ptap_half_width, t.ptap_psd_half_width, r("Cnt_a")
+        self.ties = {band: [] for band in BANDS}
+        self.ties["lv"].append(db.Box(0, t.lv_ntap.lo, w, t.lv_ntap.hi))
+        self.ties["hv"].append(db.Box(0, t.hv_ntap.lo, w, t.hv_ntap.hi))
         for x in (0, w):
-            c.add("Activ", x - half, t.ptap.lo, x + half, t.ptap.hi)
-            c.add("pSD", x - ph, t.ptap_psd.lo, x + ph, t.ptap_psd.hi)
-            for y in t.ptap_cont:
-                c.add("Cont", x - cont // 2, y, x + cont // 2, y + cont)
-            c.add("Metal1", x - cont // 2, t.ptap_m1.lo, x + cont // 2, t.ptap_m1.hi)
+            self._ptap(x)
         c.shapes.setdefault("prBoundary.boundary", []).append(db.Box(0, 0, w, t.height))
+
+    def _ptap(self, x):
+        c, t, cont = self.cell, self.t, self.r("Cnt_a")
+        half, ph = t.ptap_half_width, t.ptap_psd_half_width
+        c.add("Activ", x - half, t.ptap.lo, x + half, t.ptap.hi)
+        c.add("pSD", x - ph, t.ptap_psd.lo, x + ph, t.ptap_psd.hi)
+        for y in t.ptap_cont:
+            c.add("Cont", x - cont // 2, y, x + cont // 2, y + cont)
+        c.add("Metal1", x - cont // 2, t.ptap_m1.lo, x + cont // 2, t.ptap_m1.hi)
+        self.ties["p"].append(db.Box(x - half, t.ptap.lo, x + half, t.ptap.hi))
+
+    def taps(self):
+        """Inner tap columns: a ptap1 like the side edges' in the p band; in an NWell band an ntap1
+        column that joins the band's tie strip, with the band's pSD cut around it and its Metal1
+        run onto the band's supply."""
+        c, t, r = self.cell, self.t, self.r
+        half, cont, space = t.ptap_half_width, r("Cnt_a"), r("Cnt_b")
+        cut = t.ntap_psd_cut_half_width
+        for i, column in enumerate(self.stick.columns):
+            if column.kind != "tap":
+                continue
+            x = self.contact_x[i]
+            lv, p, hv = column.nets
+            if p:
+                self._ptap(x)
+            for net, span, psd, below in ((lv, t.lv_ntap_column, t.psd_lv, t.lv_ntap_cont.lo - space),
+                                          (hv, t.hv_ntap_column, t.psd_hv, t.hv_ntap_column.hi - r("Cnt_c"))):
+                if not net:
+                    continue
+                c.add("Activ", x - half, span.lo, x + half, span.hi)
+                c.cut("pSD", x - cut, psd.lo, x + cut, psd.hi)
+                if net == "VDDL":
+                    lo, hi = span.lo + r("Cnt_c"), below
+                else:
+                    lo, hi = t.hv_ntap_cont.hi + space, below
+                count = (hi - lo + space) // (cont + space)
+                first = lo + (hi - lo - count * cont - (count - 1) * space) // 2 // 5 * 5
+                for n in range(count):
+                    y = first + n * (cont + space)
+                    c.add("Cont", x - cont // 2, y, x + cont // 2, y + cont)
+                if net == "VDDL":
+                    c.add("Metal1", x - cont // 2, first - r("M1_c1"), x + cont // 2, t.vddl_rail.lo + r("M1_a"))
+                    self.ties["lv"].append(db.Box(x - half, span.lo, x + half, span.hi))
+                else:
+                    top = first + count * cont + (count - 1) * space + r("M1_c1")
+                    c.add("Metal1", x - cont // 2, t.vddh_track.hi - r("M1_a"), x + cont // 2, top)
+                    self.ties["hv"].append(db.Box(x - half, span.lo, x + half, span.hi))
 
     def _activ_y(self, band, oxide, width):
         t = self.t
@@ -209,6 +276,8 @@ class Drawer:
     def devices(self):
         c, r, columns = self.cell, self.r, self.stick.columns
         self.gate_y, self.poly_span = {}, {}
+        self.activ = []           # (band, oxide, first device, box) of every device Activ
+        self.tgo_columns = []
         for b, band in enumerate(BANDS):
             for run in self._runs(b):
                 gates = [columns[i].devices[b] for i in run if columns[i].kind == "gate"]
@@ -230,6 +299,7 @@ class Drawer:
                 if columns[run[0]].nets[b] == "~" or columns[run[-1]].nets[b] == "~":
                     self._fail(columns[run[0]].line, f"an Activ in the {band} band ends on an uncontacted column")
                 c.add("Activ", x0, lo, x1, hi)
+                self.activ.append((band, oxide, gates[0], db.Box(x0, lo, x1, hi)))
                 for i in run:
                     if columns[i].kind == "gate":
                         self.gate_y.setdefault(i, []).append((lo, hi))
@@ -271,7 +341,50 @@ class Drawer:
         # The column rises from inside the hv band's ThickGateOx, so the two are one shape (R7). A device
         # within its band's capacity keeps the column under tgo_column_top_lv (tech/template.py).
         margin = self._tgo_margin()
-        self.cell.add("ThickGateOx", x0 - margin, t.tgo_hv.hi - r("TGO_f"), x1 + margin, top + margin)
+        box = db.Box(x0 - margin, t.tgo_hv.hi - r("TGO_f"), x1 + margin, top + margin)
+        self.tgo_columns.append(box)
+        self.cell.add("ThickGateOx", box.left, box.bottom, box.right, box.top)
+
+    def merge_thick_oxide(self):
+        """Fill every gap and notch narrower than TGO.e between ThickGateOx columns, so that the
+        hv band's ThickGateOx and its columns form one shape that keeps TGO.e (review R7). The fill
+        must keep TGO.b from thin Activ and from the ties outside ThickGateOx, and TGO.d from thin
+        gates; where it cannot, the drawer stops and names the device."""
+        t, r = self.t, self.r
+        grow = -(-(r("TGO_e") - 5) // 2)
+        band = db.Box(-t.tgo_hv_side, t.tgo_hv.lo, self.width + t.tgo_hv_side, t.tgo_hv.hi)
+        drawn = db.Region(self.tgo_columns + [band])
+        merged = drawn.sized(grow).sized(-grow)
+        for polygon in (merged - drawn).each():
+            box = polygon.bbox()
+            self.cell.add("ThickGateOx", box.left, box.bottom, box.right, box.top)
+        keep_out = [(f"the thin {name}", box, r("TGO_b")) for band_name, oxide, name, box in self.activ if oxide == "lv"]
+        keep_out += [(f"the {band_name} band's tie", box, r("TGO_b")) for band_name in ("lv", "p") for box in self.ties[band_name]]
+        columns = self.stick.columns
+        for i, column in enumerate(columns):
+            if column.kind == "gate" and self._oxide(column) == "lv":
+                name = next(one for one in column.devices if one)
+                keep_out += [(f"the thin gate of {name}", db.Box(self.spans[i][0], lo, self.spans[i][1], hi), r("TGO_d"))
+                             for lo, hi in self.gate_y[i]]
+        for what, box, space in keep_out:
+            near = db.Region(box)
+            if not (near & merged).is_empty() or not near.separation_check(merged, space).is_empty():
+                raise DrawError(f"{self.stick.path}: {what} at x = {box.left / 1000:.3f} um lies within {space / 1000:.2f} um "
+                                "of ThickGateOx (TGO.b, TGO.d); widen the gap between thin and thick devices")
+
+    def latch_up(self):
+        """Every device Activ lies within the kit's latch-up distance of a tie of its well: NMOS Activ
+        (N+ in the p band) within LU.b of a ptap1, PMOS Activ within LU.a of its NWell's ntap1."""
+        rule = {"p": "LU_b", "lv": "LU_a", "hv": "LU_a"}
+        tie = {"p": "ptap1", "lv": "ntap1", "hv": "ntap1"}
+        for band, _, name, box in self.activ:
+            ties = self.ties[band]
+            worst, where = farthest(box, ties)
+            limit = self.r(rule[band])
+            if worst > limit:
+                raise DrawError(f"{self.stick.path}: {name}'s Activ at x = {where / 1000:.3f} um lies {worst / 1000:.3f} um "
+                                f"from the nearest {tie[band]}, past {rule[band].replace('_', '.')} ({limit / 1000:g} um): "
+                                "add a tap column")
 
     def poly_bars(self):
         """Horizontal GatPoly bars (`wire NET poly cA..cB k K`), Gat_a high on track K; each gate column
@@ -282,6 +395,9 @@ class Drawer:
                 continue
             lo, hi = sorted(int(word[1:]) - 1 for word in wire.x)
             y = self.t.track_y(wire.k[0])
+            for i in range(lo, hi + 1):
+                if self.stick.columns[i].kind == "tap":
+                    self._fail(wire.line, f"the poly bar of {wire.net} crosses the tap column {i + 1}")
             self.cell.add("GatPoly", self.spans[lo][0], y - half, self.spans[hi][1], y + half)
             for i in range(lo, hi + 1):
                 if i in self.poly_span:
@@ -394,6 +510,26 @@ class Drawer:
             self.cell.label(net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
 
 
+def farthest(box, ties):
+    """The largest distance from a point of box to the nearest of the boxes ties (nm), and that
+    point's x. The farthest point lies on box's top or bottom edge, at its ends or half way
+    between two ties' facing sides."""
+    candidates = {box.left, box.right}
+    edges = sorted((tie.left, tie.right) for tie in ties)
+    for (_, right), (left, _) in zip(edges, edges[1:]):
+        middle = (right + left) // 2
+        if box.left < middle < box.right:
+            candidates.add(middle)
+    best, where = -1, box.left
+    for x in sorted(candidates):
+        for y in (box.bottom, box.top):
+            distance = min((max(tie.left - x, 0, x - tie.right) ** 2 + max(tie.bottom - y, 0, y - tie.top) ** 2) ** 0.5
+                           for tie in ties) if ties else float("inf")
+            if distance > best:
+                best, where = distance, x
+    return best, where
+
+
 def to_layout(cell, layers):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -403,6 +539,8 @@ def to_layout(cell, layers):
         index = layout.layer(*layers.get(layer, purpose or "drawing"))
         region = db.Region(cell.shapes[name])
         region.merge()
+        if name in cell.cuts:
+            region -= db.Region(cell.cuts[name])
         for polygon in sorted(region.each(), key=lambda one: (one.bbox().left, one.bbox().bottom, str(one))):
             top.shapes(index).insert(polygon)
     for layer, text, x, y in sorted(cell.labels):

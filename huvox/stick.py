@@ -9,6 +9,7 @@ and hv (bottom, NWell at VDDH), and every column line gives one word a band in t
     diff  VDDL       VSS        -          # a diffusion column: a net a band, '-' for none
     gate  A   MP1:lv MN1:lv     -          # a gate column: its net, then a device a band
     diff  Y          Y          -
+    tap   VDDL       VSS        -          # a tap column: each band's tie, '-' for none
     pc    2 k 9                            # poly contact of column 2 on Metal1 track 9
     jumper t 0 k 6                         # VSS: Metal2 on Metal2 track 0 up to Metal1 track 6
     wire  VSS m1 L..c1 k 6                 # Metal1: x from..to, track from..to
@@ -16,6 +17,10 @@ and hv (bottom, NWell at VDDH), and every column line gives one word a band in t
     wire  A   poly c2..c6 k 9              # a poly bar joining the gates of columns 2 to 6
     pin   A   m1 c2..t2 k 9                # a port's Metal1 shape
     pin   Y   m1 c3 k 6..9
+
+A tap column holds a ptap1 in the p band (VSS) and an ntap1 in either NWell band (VDDL in the
+lv band, VDDH in the hv band), so that no Activ lies farther from a tie than the kit's
+latch-up rules allow (the drawer checks it); it stands between two other columns.
 
 x positions: `cN` the centre of column N (from 1), `tN` Metal2 track N (x = 0.24 + 0.48 N),
 `L` and `R` the left and right side edges. A poly bar runs on one track between two gate
@@ -47,6 +52,7 @@ KINDS = {  # (band, oxide): kit device
     ("hv", "hv"): "sg13_hv_pmos",
 }
 SUPPLIES = ("VDDL", "VDDH", "VSS")
+TIES = {"lv": "VDDL", "p": "VSS", "hv": "VDDH"}
 NET = re.compile(r"[A-Za-z_][\w\[\]]*$")
 
 
@@ -68,8 +74,8 @@ class Device:
 
 @dataclasses.dataclass
 class Column:
-    kind: str          # "diff" or "gate"
-    nets: tuple        # diff: a net or None a band; gate: (gate net,)
+    kind: str          # "diff", "gate" or "tap"
+    nets: tuple        # diff: a net or None a band; gate: (gate net,); tap: a supply or None a band
     devices: tuple = ()  # gate: a device name or None a band
     line: int = 0
 
@@ -183,6 +189,16 @@ def parse(path, sizes_path=None, tracks=15, m2_tracks=None):
             if len({stick.devices[name].oxide for name in names if name}) > 1:
                 _fail(path, number, "one gate column holds thin and thick devices; their gate lengths differ")
             stick.columns.append(Column("gate", (rest[0],), tuple(names), line=number))
+        elif key == "tap":
+            if len(rest) != len(BANDS):
+                _fail(path, number, f"a tap column gives one tie a band ({' '.join(BANDS)})")
+            nets = tuple(None if word == "-" else word for word in rest)
+            for band, net in zip(BANDS, nets):
+                if net is not None and net != TIES[band]:
+                    _fail(path, number, f"a tap in the {band} band ties {TIES[band]}, not {net}")
+            if not any(nets):
+                _fail(path, number, "a tap column with no tap")
+            stick.columns.append(Column("tap", nets, line=number))
         elif key == "pc":
             if len(rest) != 3 or rest[1] != "k" or not rest[0].isdigit():
                 _fail(path, number, "'pc COLUMN k TRACK'")
@@ -214,6 +230,7 @@ def parse(path, sizes_path=None, tracks=15, m2_tracks=None):
     if stick is None:
         raise StickError(f"{path}: no 'cell NAME' statement")
     _columns_in_range(stick)
+    _taps_inside(stick)
     _sizes(stick, Path(sizes_path) if sizes_path else path.with_name("sizes.toml"))
     return stick
 
@@ -235,6 +252,13 @@ def _columns_in_range(stick):
     for column, _, line in stick.poly_contacts:
         if not 1 <= column <= count or stick.columns[column - 1].kind != "gate":
             _fail(stick.path, line, f"column {column} is no gate column")
+
+
+def _taps_inside(stick):
+    columns = stick.columns
+    for n, column in enumerate(columns):
+        if column.kind == "tap" and (n == 0 or n == len(columns) - 1 or "tap" in (columns[n - 1].kind, columns[n + 1].kind)):
+            _fail(stick.path, column.line, "a tap column stands between two columns that are no taps; the side edges carry their own")
 
 
 def _sizes(stick, path):

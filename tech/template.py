@@ -96,6 +96,13 @@ class Template:
     ptap_to_nmos_activ: int
     ptap_to_lv_ngate: int
     ptap_to_hv_ngate: int
+    # inner tap columns: the ntap1 columns' Activ in each NWell band, which joins the band's
+    # strip, and what a neighbour's Activ keeps from a tap column's centre line
+    lv_ntap_column: Span
+    hv_ntap_column: Span
+    ntap_psd_cut_half_width: int
+    tap_to_activ: int
+    tap_to_thick_activ: int
 
     def track_y(self, k):
         if not 0 <= k < self.m1_tracks:
@@ -203,6 +210,18 @@ def template(rules=None, plan=None):
     ptap_cont = tuple(first + n * (cont + r("Cnt_b")) for n in range(count))
     ptap_m1 = Span(ptap_cont[0] - r("M1_c1"), ptap_cont[-1] + cont + r("M1_c1"))
     half = tap // 2
+
+    # Inner tap columns. An ntap1 column runs from its NWell's tie strip to NW.e (lv band) or
+    # NW.e1 (hv band, under ThickGateOx) inside the NWell's edge, and the band's pSD is cut
+    # pSD.d1 around it. A neighbour's Activ keeps pSD.c1 + pSD.d from a ptap1, pSD.d1 + pSD.c from
+    # an ntap1 and Act.b from either; a thick neighbour's ThickGateOx column keeps tgo_column_side,
+    # which is TGO.b from the tap's Activ and half of TGO.e, so that the columns on both sides stay
+    # TGO.e apart and are not merged over the tap.
+    lv_ntap_column = Span(nwell_lv.lo + r("NW_e"), lv_ntap.lo)
+    hv_ntap_column = Span(hv_ntap.hi, nwell_hv_top - r("NW_e1"))
+    _at_least("an ntap1 column in the hv band", hv_ntap_column.size, 2 * r("Cnt_c") + cont + r("Cnt_b") + cont, ["NW_e1", "Cnt_b", "Cnt_c"])
+    tap_to_activ = half + max(r("pSD_c1") + r("pSD_d"), r("pSD_d1") + r("pSD_c"), r("Act_b"))
+    tap_to_thick_activ = max(tap_to_activ, tgo_column_side + max(r("TGO_a"), r("TGO_c")))
     return Template(
         site_width=plan["site_width"], height=height, m1_pitch=plan["m1_pitch"], m1_offset=plan["m1_offset"],
         m1_tracks=plan["m1_tracks"], m2_pitch=plan["m2_pitch"], m2_offset=plan["m2_offset"], pin_tracks=tuple(plan["pin_tracks"]),
@@ -218,6 +237,9 @@ def template(rules=None, plan=None):
         ptap_to_nmos_activ=half + r("pSD_c1") + r("pSD_d"),
         ptap_to_lv_ngate=half + r("pSD_c1") + r("pSD_j"),
         ptap_to_hv_ngate=half + r("pSD_c1") + r("pSD_j1"),
+        lv_ntap_column=lv_ntap_column, hv_ntap_column=hv_ntap_column,
+        ntap_psd_cut_half_width=half + r("pSD_d1"),
+        tap_to_activ=tap_to_activ, tap_to_thick_activ=tap_to_thick_activ,
     )
 
 
