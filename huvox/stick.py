@@ -22,7 +22,9 @@ A tap column holds a ptap1 in the p band (VSS) and an ntap1 in either NWell band
 lv band, VDDH in the hv band), so that no Activ lies farther from a tie than the kit's
 latch-up rules allow (the drawer checks it); it stands between two other columns.
 
-x positions: `cN` the centre of column N (from 1), `tN` Metal2 track N (x = 0.24 + 0.48 N),
+A column line may end with a label (`@NAME`), which wires and `pc` take in place of its number.
+
+x positions: `cN` the centre of column N (from 1), `@NAME` that of the labelled column, `tN` Metal2 track N (x = 0.24 + 0.48 N),
 `L` and `R` the left and right side edges. A poly bar runs on one track between two gate
 columns (`cN` only) and joins the gates it passes, which must all be its net; metal may cross
 it, and a `pc` on one of its gate columns at its track contacts it. A Metal2 link
@@ -54,6 +56,7 @@ KINDS = {  # (band, oxide): kit device
 SUPPLIES = ("VDDL", "VDDH", "VSS")
 TIES = {"lv": "VDDL", "p": "VSS", "hv": "VDDH"}
 NET = re.compile(r"[A-Za-z_][\w\[\]]*$")
+LABEL = re.compile(r"@[A-Za-z_]\w*")
 
 
 class StickError(Exception):
@@ -111,9 +114,9 @@ def _fail(path, line, reason):
 
 
 def _position(word, path, line):
-    if word in ("L", "R") or re.fullmatch(r"[ct]\d+", word):
+    if word in ("L", "R") or re.fullmatch(r"[ct]\d+", word) or LABEL.fullmatch(word):
         return word
-    _fail(path, line, f"'{word}' is no x position (cN, tN, L or R)")
+    _fail(path, line, f"'{word}' is no x position (cN, @LABEL, tN, L or R)")
 
 
 def _span(text, path, line, what):
@@ -141,12 +144,17 @@ def parse(path, sizes_path=None, tracks=15, m2_tracks=None):
         text = path.read_text()
     except OSError as error:
         raise StickError(f"{path}: cannot read it: {error.strerror}") from None
-    stick, claimed = None, {}
+    stick, claimed, labels = None, {}, {}
     for number, raw in enumerate(text.split("\n"), 1):
         words = raw.split("#", 1)[0].split()
         if not words:
             continue
         key, rest = words[0], words[1:]
+        if key in ("diff", "gate", "tap") and stick is not None and rest and rest[-1].startswith("@"):
+            if not LABEL.fullmatch(rest[-1]) or rest[-1] in labels:
+                _fail(path, number, f"'{rest[-1]}' is no new column label (@NAME, once in a cell)")
+            labels[rest[-1]] = len(stick.columns) + 1
+            rest = rest[:-1]
         if stick is None and key != "cell":
             _fail(path, number, "the first statement must be 'cell NAME'")
         if key == "cell":
@@ -200,9 +208,9 @@ def parse(path, sizes_path=None, tracks=15, m2_tracks=None):
                 _fail(path, number, "a tap column with no tap")
             stick.columns.append(Column("tap", nets, line=number))
         elif key == "pc":
-            if len(rest) != 3 or rest[1] != "k" or not rest[0].isdigit():
-                _fail(path, number, "'pc COLUMN k TRACK'")
-            stick.poly_contacts.append((int(rest[0]), _tracks(rest[2], path, number, tracks)[0], number))
+            if len(rest) != 3 or rest[1] != "k" or not (rest[0].isdigit() or LABEL.fullmatch(rest[0])):
+                _fail(path, number, "'pc COLUMN k TRACK' (COLUMN a number or @LABEL)")
+            stick.poly_contacts.append((rest[0], _tracks(rest[2], path, number, tracks)[0], number))
         elif key == "jumper":
             if len(rest) != 4 or rest[0] != "t" or rest[2] != "k" or not rest[1].isdigit():
                 _fail(path, number, "'jumper t N k TRACK'")
@@ -214,7 +222,7 @@ def parse(path, sizes_path=None, tracks=15, m2_tracks=None):
                 _fail(path, number, f"'{rest[1]}' is no wiring layer of a cell {'pin (m1)' if key == 'pin' else '(m1, m2, poly)'}")
             x = tuple(_position(word, path, number) for word in _span(rest[2], path, number, "x span"))
             k = _tracks(rest[4], path, number, tracks)
-            if rest[1] == "poly" and (not all(word[0] == "c" for word in x) or k[0] != k[1]):
+            if rest[1] == "poly" and (not all(word[0] in "c@" for word in x) or k[0] != k[1]):
                 _fail(path, number, "a poly bar runs between two columns (cN..cM) on one track")
             if rest[1] == "m2" and (x[0] != x[1] or x[0][0] != "t" or k[0] == k[1]):
                 _fail(path, number, "a Metal2 link runs on one Metal2 track (tN) between two Metal1 tracks (k A..B)")
@@ -229,6 +237,7 @@ def parse(path, sizes_path=None, tracks=15, m2_tracks=None):
             _fail(path, number, f"unknown keyword '{key}'")
     if stick is None:
         raise StickError(f"{path}: no 'cell NAME' statement")
+    _resolve_labels(stick, labels)
     _columns_in_range(stick)
     _taps_inside(stick)
     _sizes(stick, Path(sizes_path) if sizes_path else path.with_name("sizes.toml"))
@@ -252,6 +261,20 @@ def _columns_in_range(stick):
     for column, _, line in stick.poly_contacts:
         if not 1 <= column <= count or stick.columns[column - 1].kind != "gate":
             _fail(stick.path, line, f"column {column} is no gate column")
+
+
+def _resolve_labels(stick, labels):
+    """Column labels (@NAME) become column numbers, so the drawer sees cN only."""
+    def column(word, line):
+        if not word.startswith("@"):
+            return word
+        if word not in labels:
+            _fail(stick.path, line, f"no column is labelled {word}")
+        return f"c{labels[word]}"
+
+    for wire in stick.wires:
+        wire.x = tuple(column(word, wire.line) for word in wire.x)
+    stick.poly_contacts = [(int(column(word, line).lstrip("c")), track, line) for word, track, line in stick.poly_contacts]
 
 
 def _taps_inside(stick):
