@@ -20,7 +20,8 @@ and hv (bottom, NWell at VDDH), and every column line gives one word a band in t
 
 A tap column holds a ptap1 in the p band (VSS) and an ntap1 in either NWell band (VDDL in the
 lv band, VDDH in the hv band), so that no Activ lies farther from a tie than the kit's
-latch-up rules allow (the drawer checks it); it stands between two other columns.
+latch-up rules allow (the drawer checks it); it stands between two other columns. The stick
+wires its ptap1's Metal1 to VSS, as at the side edges, and no poly bar may cross it.
 
 x positions: `cN` the centre of column N (from 1), `tN` Metal2 track N (x = 0.24 + 0.48 N),
 `L` and `R` the left and right side edges. A poly bar runs on one track between two gate
@@ -36,7 +37,8 @@ fingers is named in nf gate columns.
 The parser stops with StickError, naming the file, the line and the reason, on an unknown
 keyword, a device with no size or a size with no device, a device in a band its kind may not
 sit in, a net that two pins claim, a wire off the track grid, a poly bar that does not run
-between gate columns of its own net, a Metal2 link off one Metal2 track, and a malformed line.
+between gate columns of its own net, a Metal2 link off one Metal2 track, a tap column with a
+wrong tie or none, or at either end or beside another tap column, and a malformed line.
 """
 
 import dataclasses

@@ -4,7 +4,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from huvox.draw import DrawError, build
+from huvox.draw import Drawer, DrawError, build, farthest
+from huvox.stick import parse
 from tech.rules import load_layers
 from tech.template import template
 
@@ -99,3 +100,190 @@ def test_hu_lsup_1_same_bytes_and_its_metal2(tmp_path):
     two, _ = build("hu_lsup_1", out=tmp_path / "two.gds")
     assert one.read_bytes() == two.read_bytes()
     assert _polygons(one, "hu_lsup_1", "Metal2").count() == 5
+
+
+def _shifted(**deltas_nm):
+    """The kit's rule table with some rules moved by whole nm."""
+    from tech.rules import Rules, load_rules
+
+    kit = load_rules()
+    values = dict(kit._values)
+    for name, delta in deltas_nm.items():
+        values[name] = (round(kit[name] * 1000) + delta) / 1000
+    return Rules(values, "a shifted copy of the kit's table")
+
+
+def _copy(name, tmp_path, folder="stick"):
+    import shutil
+    shutil.copytree(CASES / folder / name, tmp_path / name)
+    return tmp_path / name
+
+
+def _worst(drawer):
+    return max(farthest(box, drawer.ties[band])[0] for band, _, _, box in drawer.activ if band == "p")
+
+
+def test_tap_column_shapes(tmp_path):
+    """tap_ok: the inner tap column draws a ptap1 like the side edges' in the p band, and in the lv
+    band an ntap1 column that joins the VDDL strip, with the lv band's pSD cut pSD.d1 around it and
+    Metal1 from its contacts up to the VDDL rail."""
+    path, drawer = build("tap_ok", cells_dir=CASES / "stick", out=tmp_path / "tap_ok.gds")
+    t, x = template(), drawer.contact_x[3]
+    activ = _polygons(path, "tap_ok", "Activ")
+    ptap = db.Region(db.Box(x - t.ptap_half_width, t.ptap.lo, x + t.ptap_half_width, t.ptap.hi))
+    assert (ptap - activ).is_empty()
+    column = db.Region(db.Box(x - t.ptap_half_width, t.lv_ntap_column.lo, x + t.ptap_half_width, t.lv_ntap_column.hi))
+    strip = db.Region(db.Box(0, t.lv_ntap.lo, drawer.width, t.lv_ntap.hi))
+    joined = activ.interacting(column)
+    assert joined.count() == 1 and not (joined & strip).is_empty()
+    cut = db.Region(db.Box(x - t.ntap_psd_cut_half_width, t.psd_lv.lo, x + t.ntap_psd_cut_half_width, t.psd_lv.hi))
+    psd = _polygons(path, "tap_ok", "pSD")
+    assert (psd & cut).is_empty() and not (psd & db.Region(db.Box(0, t.psd_lv.lo, 100, t.psd_lv.hi))).is_empty()
+    metal1 = _polygons(path, "tap_ok", "Metal1").interacting(db.Region(db.Box(x - 1, 5000, x + 1, 5001)))
+    assert metal1.count() == 1 and metal1.bbox().top >= t.vddl_rail.lo
+
+
+def test_poly_bar_over_a_tap_column_stops(tmp_path):
+    with pytest.raises(DrawError) as caught:
+        build("bar_over_tap", cells_dir=CASES / "stick", out=tmp_path / "x.gds")
+    assert f"{CASES / 'stick' / 'bar_over_tap' / 'layout.stick'}:13: the poly bar of A crosses the tap column 4" in str(caught.value)
+
+
+def test_latch_up_just_past_lu_b_stops(tmp_path):
+    """lu_far: MN1 runs past the middle of a cell 84 sites (40.32 um) wide with no inner tap column.
+    Its Activ lies within the ptap1 columns' height, so at the middle (x = 20.160 um) it lies
+    20.160 - 0.150 = 20.010 um from both columns' Activ, past LU.b (20 um)."""
+    with pytest.raises(DrawError) as caught:
+        build("lu_far", cells_dir=CASES / "stick", out=tmp_path / "x.gds")
+    assert "MN1's Activ at x = 20.160 um lies 20.010 um from the nearest ptap1, past LU.b (20 um)" in str(caught.value)
+
+
+def test_latch_up_one_site_narrower_draws(tmp_path):
+    """lu_far at 83 sites: the middle is 19.920 um, so MN1 lies 19.770 um from a ptap1."""
+    folder = _copy("lu_far", tmp_path)
+    stick = folder / "layout.stick"
+    stick.write_text(stick.read_text().replace("width 84", "width 83"))
+    _, drawer = build("lu_far", cells_dir=tmp_path, out=tmp_path / "x.gds")
+    assert _worst(drawer) == 19770
+
+
+def test_latch_up_tap_column_in_the_middle_draws(tmp_path):
+    """lu_tap: lu_far with a ptap1 column between MN1's seventh and eighth fingers. The farthest
+    point is the right Activ's end, 10.580 um from the tap column."""
+    _, drawer = build("lu_tap", cells_dir=CASES / "stick", out=tmp_path / "lu_tap.gds")
+    assert drawer.width == 84 * template().site_width
+    assert _worst(drawer) == 10580
+
+
+def test_t_wide_needs_its_inner_ptap(tmp_path):
+    """t_wide draws with 10.460 um from MN3's Activ to the nearest ptap1 at most; without the ptap1
+    of column 58 (the column and its ntap1 stay, so nothing moves) MN3's right end lies 20.300 um
+    from the ptap1 of column 5."""
+    _, drawer = build("t_wide", cells_dir=CASES / "template", out=tmp_path / "t_wide.gds")
+    assert _worst(drawer) == 10460
+    folder = _copy("t_wide", tmp_path / "copy", "template")
+    stick = folder / "layout.stick"
+    line = "tap   -          VSS        VDDH\n"
+    assert stick.read_text().count(line) == 1
+    stick.write_text(stick.read_text().replace(line, "tap   -          -          VDDH\n"))
+    with pytest.raises(DrawError, match=r"MN3's Activ at x = 22\.160 um lies 20\.300 um from the nearest ptap1, past LU\.b"):
+        build("t_wide", cells_dir=tmp_path / "copy", out=tmp_path / "x.gds")
+
+
+def _latch_up(activ, ties):
+    drawer = Drawer(parse(CASES / "stick" / "t_ok" / "layout.stick"))
+    drawer.activ = [("p", "hv", "MN9", activ)]
+    drawer.ties = {"lv": [], "p": ties, "hv": []}
+    drawer.latch_up()
+
+
+def test_farthest_by_hand():
+    t = template()
+    left = db.Box(-150, t.ptap.lo, 150, t.ptap.hi)
+    # at the limit (the kit's LU.b, 20 um) and 5 nm past it
+    _latch_up(db.Box(1000, 3140, 20150, 3700), [left])
+    with pytest.raises(DrawError, match=r"MN9's Activ at x = 20\.155 um lies 20\.005 um from the nearest ptap1, past LU\.b \(20 um\)"):
+        _latch_up(db.Box(1000, 3140, 20155, 3700), [left])
+    # a point 3 um right of and 4 um above a tie lies 5 um from it
+    assert farthest(db.Box(3150, t.ptap.hi + 4000, 3150, t.ptap.hi + 4000), [left]) == (5000, 3150)
+
+
+def test_farthest_takes_the_nearest_tie_in_any_order():
+    near, far = db.Box(-150, 2760, 150, 3990), db.Box(11850, 2760, 12150, 3990)
+    box = db.Box(1000, 3140, 5000, 3700)
+    assert farthest(box, [near, far]) == farthest(box, [far, near]) == (4850, 5000)
+    # three ties out of order: the farthest points lie half way between neighbours
+    ties = [db.Box(9850, 2760, 10150, 3990), db.Box(19850, 2760, 20150, 3990), db.Box(-150, 2760, 150, 3990)]
+    assert farthest(db.Box(0, 3140, 20000, 3700), ties) == (4850, 5000)
+    assert farthest(db.Box(0, 3140, 20000, 3700), ties[::-1]) == (4850, 5000)
+
+
+def test_latch_up_without_ties_stops():
+    assert farthest(db.Box(0, 3140, 1000, 3700), [])[0] == float("inf")
+    with pytest.raises(DrawError, match="MN9's Activ"):
+        _latch_up(db.Box(0, 3140, 1000, 3700), [])
+
+
+def _tgo_columns(path, name):
+    """The ThickGateOx above the hv band's: the columns over the p band's thick devices."""
+    above = db.Region(db.Box(-10 ** 6, template().tgo_hv.hi, 10 ** 6, 10 ** 6))
+    return _polygons(path, name, "ThickGateOx") & above
+
+
+def test_thick_oxide_columns_exactly_tgo_e_apart_stay_apart(tmp_path):
+    """tgo_gap: MP1's gate (1.54 um) parts MN1's and MN2's Activs, so their columns stand
+    1.54 - 2 x 0.34 = 0.86 um apart, exactly TGO.e: two columns."""
+    path, drawer = build("tgo_gap", cells_dir=CASES / "stick", out=tmp_path / "tgo_gap.gds")
+    columns = _tgo_columns(path, "tgo_gap")
+    assert columns.count() == 2
+    assert sorted(box.left for box in drawer.tgo_columns)[1] - sorted(box.right for box in drawer.tgo_columns)[0] == 860
+
+
+def test_thick_oxide_columns_nearer_than_tgo_e_are_joined(tmp_path):
+    """tgo_gap with MP1 5 nm shorter: the columns stand 0.855 um apart, and the fill joins them."""
+    folder = _copy("tgo_gap", tmp_path)
+    sizes = folder / "sizes.toml"
+    sizes.write_text(sizes.read_text().replace("l = 1.54}", "l = 1.535}"))
+    path, drawer = build("tgo_gap", cells_dir=tmp_path, out=tmp_path / "tgo_gap.gds")
+    columns = _tgo_columns(path, "tgo_gap")
+    assert columns.count() == 1
+    left, right = sorted(drawer.tgo_columns, key=lambda box: box.left)
+    gap = db.Region(db.Box(left.right, template().tgo_hv.hi, right.left, min(left.top, right.top)))
+    assert (gap - columns).is_empty()
+
+
+def test_tap_column_between_thick_devices_keeps_tgo_e(tmp_path):
+    """lu_tap: the tap column between two thick runs is 2 x tap_to_thick_activ wide, so the
+    columns on both sides stand exactly TGO.e apart and are not joined over its ptap1. A template
+    that gives the column 5 nm less on each side would have the fill cover the ptap1."""
+    import dataclasses
+
+    path, _ = build("lu_tap", cells_dir=CASES / "stick", out=tmp_path / "lu_tap.gds")
+    assert _tgo_columns(path, "lu_tap").count() == 2
+    narrow = dataclasses.replace(template(), tap_to_thick_activ=template().tap_to_thick_activ - 5)
+    drawer = Drawer(parse(CASES / "stick" / "lu_tap" / "layout.stick"), tmpl=narrow)
+    with pytest.raises(DrawError, match=r"the p band's tie at x = .* lies within 0\.27 um of ThickGateOx"):
+        drawer.draw()
+
+
+def test_thin_device_in_a_gap_under_tgo_e_stops(tmp_path):
+    """tgo_thin with two empty columns on each side of the thin MN2 instead of four: the columns
+    stand 0.85 um apart, under TGO.e, and MN2 lies within TGO.b of the ThickGateOx (of the drawn
+    columns as well as of the fill: with the kit's rules no thin run, 0.81 um wide at least,
+    keeps TGO.b from both columns in a gap under TGO.e)."""
+    folder = _copy("tgo_thin", tmp_path)
+    stick = folder / "layout.stick"
+    empty = "diff  -         -         -\n"
+    stick.write_text(stick.read_text().replace(4 * empty, 2 * empty))
+    with pytest.raises(DrawError, match=r"the thin MN2 at x = \d+\.\d+ um lies within 0\.27 um of ThickGateOx"):
+        build("tgo_thin", cells_dir=tmp_path, out=tmp_path / "x.gds")
+
+
+def test_thin_device_under_the_fill_alone_stops(tmp_path):
+    """tgo_thin draws with the kit's rules: MN2 keeps 0.38 um from both columns, which stand
+    1.57 um apart. With TGO.e raised to 1.6 um (a shifted rule table) the fill closes that gap and
+    would cover MN2, and the drawer stops naming it."""
+    build("tgo_thin", cells_dir=CASES / "stick", out=tmp_path / "tgo_thin.gds")
+    drawer = Drawer(parse(CASES / "stick" / "tgo_thin" / "layout.stick"), rules=_shifted(TGO_e=740))
+    with pytest.raises(DrawError, match="the thin MN2 at x = "):
+        drawer.draw()

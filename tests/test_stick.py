@@ -89,3 +89,25 @@ def test_a_pin_on_metal2_stops(tmp_path):
     path.write_text(path.read_text().replace("pin A m1 t0..t1 k 8", "pin A m2 t0..t1 k 8"))
     with pytest.raises(StickError, match="'m2' is no wiring layer of a cell pin"):
         parse(path)
+
+
+def test_tap_columns_parse():
+    found = parse(stick("tap_ok"))
+    assert [column.kind for column in found.columns] == ["diff", "gate", "diff", "tap", "diff", "gate", "diff"]
+    tap = found.columns[3]
+    assert tap.nets == ("VDDL", "VSS", None) and tap.devices == () and tap.line == 8
+
+
+@pytest.mark.parametrize("case, line, reason", [
+    ("tap_wrong_tie", 5, "a tap in the hv band ties VDDH, not VDDL"),
+    ("tap_no_tie", 5, "a tap column with no tap"),
+    ("tap_first", 2, "a tap column stands between two columns that are no taps"),
+    ("tap_last", 5, "a tap column stands between two columns that are no taps"),
+    ("tap_twice", 5, "a tap column stands between two columns that are no taps"),
+    ("tap_malformed", 5, "a tap column gives one tie a band (lv p hv)"),
+])
+def test_bad_tap_columns_stop(case, line, reason):
+    with pytest.raises(StickError) as caught:
+        parse(stick(case))
+    assert f"{stick(case)}:{line}: " in str(caught.value)
+    assert reason in str(caught.value)

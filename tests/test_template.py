@@ -144,3 +144,41 @@ def test_column_side_takes_the_higher_need_in_both_orders():
     r, t = load_rules().nm, template()
     assert t.tgo_column_side == -(-r("TGO_e") // 10) * 5       # half of TGO.e (0.43) over 0.15 + TGO.b (0.42)
     assert template(shifted(TGO_b=20)).tgo_column_side == t.ptap_half_width + r("TGO_b") + 20
+
+
+def test_tap_columns_by_hand():
+    r, t = load_rules().nm, template()
+    # ntap1 columns: NW.e inside the lv NWell's lower edge up to the VDDL strip, and from the VDDH
+    # strip up to NW.e1 inside the hv NWell's upper edge
+    assert t.lv_ntap_column.lo == 4320 + r("NW_e") == 4560
+    assert t.lv_ntap_column.hi == t.lv_ntap.lo == 6150
+    assert t.hv_ntap_column.lo == t.hv_ntap.hi == 780
+    assert t.hv_ntap_column.hi == 2520 - r("NW_e1") == 1900
+    assert t.ntap_psd_cut_half_width == 150 + r("pSD_d1") == 180
+    # beside thin devices: the column's half width and pSD.c1 + pSD.d (0.21, as are pSD.d1 + pSD.c and Act.b)
+    assert t.tap_to_activ == 150 + r("pSD_c1") + r("pSD_d") == 360
+    # beside thick devices: tgo_column_side, then TGO.c (0.34) to the gate under the column
+    assert t.tap_to_thick_activ == t.tgo_column_side + r("TGO_c") == 430 + 340 == 770
+
+
+@pytest.mark.parametrize("rule", ["pSD_d", "pSD_c", "Act_b"])
+def test_tap_to_activ_takes_the_highest_need(rule):
+    # the three needs are equal in the kit's table; 20 nm more on any one of them wins
+    assert template(shifted(**{rule: 20})).tap_to_activ == template().tap_to_activ + 20
+
+
+def test_tap_to_thick_activ_takes_the_higher_need_in_both_orders():
+    t = template()
+    assert t.tap_to_thick_activ > t.tap_to_activ
+    wide = template(shifted(Act_b=500))                   # the thin need: 0.15 + 0.71 = 0.86 um
+    assert wide.tap_to_activ == 860 and wide.tap_to_thick_activ == 860
+    assert template(shifted(TGO_c=20)).tap_to_thick_activ == t.tap_to_thick_activ + 20
+
+
+def test_hv_ntap_column_just_too_short():
+    # the column must hold two contacts: 2 Cnt.c + 2 Cnt.a + Cnt.b = 0.64 um, of 1.12 um. 0.48 um
+    # more NW.e1 leaves exactly that; 0.485 um more fails. The overhang grows so that NW.e1's own
+    # check at the bottom edge holds.
+    with pytest.raises(TemplateError, match="an ntap1 column in the hv band"):
+        template(shifted(NW_e1=485), plan={"edge_overhang": 700})
+    assert template(shifted(NW_e1=480), plan={"edge_overhang": 700}).hv_ntap_column.size == 640

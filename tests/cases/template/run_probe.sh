@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Build the template probes t_lv and t_hv (and hu_tap beside them) under build/probe/, then
+# Build the template probes t_lv, t_hv and t_wide (and hu_tap beside them) under build/probe/, then
 # sign them off with tests/cases/template/probe.toml: drc and abutment (alone, abutted and
 # flipped, with hu_tap), lvs, pex and lef. Run from the repo root:
 #     bash tests/cases/template/run_probe.sh
@@ -13,7 +13,7 @@ CASES=tests/cases/template
 OUT=build/probe
 
 mkdir -p "$OUT/gds" "$OUT/netlist" "$OUT/lef"
-for name in t_lv t_hv hu_tap; do
+for name in t_lv t_hv t_wide hu_tap; do
     if [ "$name" = hu_tap ]; then cells=cells; else cells=$CASES; fi
     "$PYTHON" -m huvox.draw "$name" --cells "$cells" --out "$OUT/gds/$name.gds"
     "$PYTHON_HDL21" -m huvox.netlist "$name" --cells "$cells" --out "$OUT/netlist/$name.spice"

@@ -1,0 +1,3 @@
+MN1 = {w = 0.56, l = 0.45}
+MN2 = {w = 0.5, l = 0.13}
+MN3 = {w = 0.56, l = 0.45}

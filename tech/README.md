@@ -50,6 +50,11 @@ All values are in um, y from the cell's bottom edge. The bands, bottom to top: t
 | ptap_to_nmos_activ | 0.360 | an NMOS Activ keeps this from a side edge: column half + pSD.c1 + pSD.d |
 | ptap_to_lv_ngate | 0.480 | a thin NMOS gate: column half + pSD.c1 + pSD.j |
 | ptap_to_hv_ngate | 0.580 | a thick NMOS gate: column half + pSD.c1 + pSD.j1 |
+| lv_ntap_column | 4.560 .. 6.150 | an inner ntap1 column in the lv band: NW.e above the NWell's lower edge, up to the VDDL strip, which it joins |
+| hv_ntap_column | 0.780 .. 1.900 | an inner ntap1 column in the hv band: from the VDDH strip, which it joins, to NW.e1 below the NWell's upper edge |
+| ntap_psd_cut_half_width | 0.180 | the NWell band's pSD is cut this far on each side of an ntap1 column's centre line: column half + pSD.d1 |
+| tap_to_activ | 0.360 | a thin neighbour's Activ keeps this from an inner tap column's centre line: column half + the largest of pSD.c1 + pSD.d, pSD.d1 + pSD.c and Act.b (0.21 each) |
+| tap_to_thick_activ | 0.770 | the same beside a thick device in the lv or p band: tgo_column_side + TGO.c, from the tap's centre line to the device's Activ |
 
 ## The band split
 
@@ -69,6 +74,53 @@ centred on the side edges: a cell draws the whole column, and two abutted cells 
 the same place. Everything else a cell draws keeps inside its outline. The VSS rail sits over
 the hv band's NWell (VDDH); VSS reaches the p band on a Metal2 jumper that crosses the VDDH
 track (huvox architecture, section 3). DigiBnd is not drawn (R10).
+
+## Inner tap columns
+
+The kit's latch-up rules bound how far a device's Activ may lie from a tie of its own well:
+
+| rule | from | to | largest distance (um) |
+|------|------|----|-----------------------|
+| LU.a | any point of a PMOS Activ (lv and hv bands) | an ntap1 in its NWell | 20.0 |
+| LU.b | any point of an NMOS Activ (p band) | a ptap1 | 20.0 |
+
+The drawer measures the distance from every point of each device Activ to the nearest tie of
+its band, and stops with the device, its farthest point, the distance and the rule when the
+distance exceeds the limit. The kit's KLayout deck (section 7.2, Latch-up) checks LU.b more
+loosely: it flags only an N+ Activ that lies wholly beyond the ptap1 grown by 20 um, so a
+partly covered Activ passes there and is stopped by the drawer. The side edges' ptap1 columns
+cover an NMOS up to about 20 um from the edge, so a cell whose NMOS runs across its middle
+needs an inner ptap1 column once it is wider than 40.3 um (84 sites).
+
+An inner tap column is a `tap` column of the stick (huvox/stick.py gives the grammar). It
+stands between two other columns and draws, on one centre line, a ptap1 in the p band like
+the side edges' (ptap, ptap_cont and ptap_m1 above), and in either NWell band an ntap1 column
+(lv_ntap_column, hv_ntap_column) that joins the band's strip, with the band's pSD cut around
+it. The ntap1's Metal1 is drawn up to the VDDL rail or down to the VDDH track; the ptap1's
+Metal1 must be wired to VSS by the stick, as at the side edges. The column is 0.72 um wide
+(twice tap_to_activ) between thin devices and 1.54 um wide (twice tap_to_thick_activ) when
+the nearest gate column on either side holds a thick device in the lv or p band. The thick
+neighbours' ThickGateOx columns then stand at least TGO.e apart across the tap (exactly, where
+their Activ flanks it), so they are not joined over its ptap1, which must keep TGO.b from
+ThickGateOx.
+
+An ntap1 column is rarely needed. The ntap1 strips run the whole width under the VDDL rail and
+the VDDH track, so no PMOS Activ lies farther from its tie than its band allows: 1.52 um in
+the lv band (lv_ntap less the lowest lv PMOS edge) and 1.12 um in the hv band, far inside
+LU.a. The ntap1 columns are drawn for the probe cell t_wide and for any cell that wants more
+well contacts.
+
+A tap column blocks Metal1 tracks across it, and no poly bar may cross it (the drawer stops).
+Reckoned from the drawn shapes, a ptap1's Metal1 blocks tracks 6 to 9, an lv ntap1's tracks 11
+and above (track 10 keeps exactly M1.b from it) and an hv ntap1's tracks 4 and below. t_wide
+crosses its column with an lv ntap1 on track 10 and its column with an hv ntap1 on track 5.
+
+Where thick runs stand nearer than TGO.e, the drawer fills the gap between their ThickGateOx
+columns (and any notch narrower than TGO.e), so that the hv band's ThickGateOx and its columns
+keep TGO.e as one shape. It stops, naming the device, if the fill would come within TGO.b of a
+thin Activ or a tie outside ThickGateOx, or within TGO.d of a thin gate. With the kit's rules a
+thin run (0.81 um wide at least) cannot keep TGO.b from two columns less than TGO.e apart, so a
+thin device in such a gap is already too near the columns themselves.
 
 ## Pin tracks over the p band
 
