@@ -196,3 +196,12 @@ Two things the template leaves to the block's flow:
   tests/cases/template/probe.toml --only drc,abutment,lvs,pex,lef`). That run found the lv
   band's ThickGateOx column top too near the top edge (TGO.e across the mirrored rows) and
   the columns too near the side edges; both limits are now template values above.
+- The probe cell `tests/cases/template/t_wide`, 43.2 um wide, has two thin inverters with a
+  tap column between them (a ptap1 and an lv ntap1) and two thick inverters of 22 fingers with
+  a tap column between them (a ptap1 and an hv ntap1). It is clean in `drc` and `abutment`
+  (with t_lv, t_hv and hu_tap, every flip: 36 side-by-side junctions in 7 rows), matches in
+  `lvs` (8 devices, 5 ports) and passes `pex` and `lef`, by
+  `bash tests/cases/template/run_probe.sh` at commit 6317c0e. The drawer places no NMOS Activ
+  farther than 10.46 um from a ptap1; without the ptap1 of the middle column, MN3's Activ would
+  end 20.30 um from one, past LU.b (both figures are asserted in the drawer's tests). The
+  kit's LU.b ran in that `drc` (its log names the rule) and found nothing.
