@@ -187,7 +187,8 @@ class Drawer:
         self.m2_lines = []
         self.jumpers()
         self.m2_links()
-        if any(column.nets[1] == "VSS" for column in self.stick.columns if column.kind == "diff") and not self.stick.jumpers:
+        if any(column.nets[1] == "VSS" for column in self.stick.columns if column.kind == "diff") \
+                and not any(net == "VSS" for net, *_ in self.stick.jumpers):
             raise DrawError(f"{self.stick.path}: VSS is used in the p band but no jumper brings it there")
         self.wires()
         self.labels()
@@ -275,7 +276,7 @@ class Drawer:
 
     def devices(self):
         c, r, columns = self.cell, self.r, self.stick.columns
-        self.gate_y, self.poly_span = {}, {}
+        self.gate_y, self.poly_span, self.gate_span, self.poly_features = {}, {}, {}, {}
         self.activ = []           # (band, oxide, first device, box) of every device Activ
         self.tgo_columns = []
         for b, band in enumerate(BANDS):
@@ -315,6 +316,7 @@ class Drawer:
                 lo = min(y for y, _ in ys) - r("Gat_c")
                 hi = max(y for _, y in ys) + r("Gat_c")
                 self.poly_span[i] = [lo, hi]
+                self.gate_span[i] = (lo, hi)
 
     def _contacts(self, i, band, net, lo, hi):
         c, r, t = self.cell, self.r, self.t
@@ -401,6 +403,7 @@ class Drawer:
             self.cell.add("GatPoly", self.spans[lo][0], y - half, self.spans[hi][1], y + half)
             for i in range(lo, hi + 1):
                 if i in self.poly_span:
+                    self.poly_features.setdefault(i, []).append((y - half, y + half))
                     span = self.poly_span[i]
                     span[0], span[1] = min(span[0], y - half), max(span[1], y + half)
 
@@ -416,19 +419,41 @@ class Drawer:
             c.add("Metal1", x - r("Cnt_a") // 2 - r("M1_c1"), y - r("Cnt_a") // 2, x + r("Cnt_a") // 2 + r("M1_c1"), y + r("Cnt_a") // 2)
             span = self.poly_span[i]
             span[0], span[1] = min(span[0], y - pad // 2), max(span[1], y + pad // 2)
+            self.poly_features.setdefault(i, []).append((y - pad // 2, y + pad // 2))
+        # Past its devices a gate runs on to its contacts and bars Gat_a wide, centred, so that it keeps
+        # Gat.d from a neighbour's Activ in a band where the column has no device.
+        narrow = r("Gat_a")
         for i, (lo, hi) in sorted(self.poly_span.items()):
-            c.add("GatPoly", self.spans[i][0], lo, self.spans[i][1], hi)
+            x0, x1 = self.spans[i]
+            first, last = self.gate_span[i]
+            # a bar or pad nearer than Gat.b to the gate's end joins it at full width, leaving no notch
+            for _ in range(2):
+                for bottom, top in self.poly_features.get(i, []):
+                    if bottom - last < r("Gat_b") and first - top < r("Gat_b"):
+                        first, last = min(first, bottom), max(last, top)
+            c.add("GatPoly", x0, first, x1, last)
+            middle = (x0 + x1) // 2 // 5 * 5
+            left = max(x0, middle - narrow // 2 // 5 * 5)
+            if lo < first:
+                c.add("GatPoly", left, lo, min(x1, left + narrow), first)
+            if hi > last:
+                c.add("GatPoly", left, last, min(x1, left + narrow), hi)
 
     def jumpers(self):
         t = self.t
-        for track, k, line in self.stick.jumpers:
+        for net, track, k, line in self.stick.jumpers:
             x = t.m2_x(track)
             if not 0 < x < self.width:
                 self._fail(line, f"Metal2 track {track} is outside the cell")
             y = t.track_y(k)
             if not t.p_band.lo <= y <= t.p_band.hi:
-                self._fail(line, f"the VSS jumper must land in the p band; track {k} is outside it")
-            self._m2_link(x, 0, y)
+                self._fail(line, f"the {net} jumper must land in the p band; track {k} is outside it")
+            # A VDDL jumper starts on the top edge, as a VSS one does on the bottom edge, so that the
+            # mirrored row's jumper at the same place merges with it instead of standing under M2.b.
+            if net == "VSS":
+                self._m2_link(x, 0, y)
+            else:
+                self._m2_link(x, y, t.height)
 
     def _m2_link(self, x, y0, y1):
         """Metal2 on the line x from y0 to y1, a Via1 at each end, and Metal1 under each Via1."""
@@ -437,7 +462,8 @@ class Drawer:
         c.add("Metal2", x - half, y0 - via // 2 - d["m2_endcap_via1"], x + half, y1 + via // 2 + d["m2_endcap_via1"])
         for yy in (y0, y1):
             c.add("Via1", x - via // 2, yy - via // 2, x + via // 2, yy + via // 2)
-        c.add("Metal1", x - via // 2 - r("V1_c1"), y1 - d["m1_on_via1"] // 2, x + via // 2 + r("V1_c1"), y1 + d["m1_on_via1"] // 2)
+        if y1 != self.t.height:  # a VDDL jumper's upper end lands on the VDDL rail's own Metal1
+            c.add("Metal1", x - via // 2 - r("V1_c1"), y1 - d["m1_on_via1"] // 2, x + via // 2 + r("V1_c1"), y1 + d["m1_on_via1"] // 2)
         if y0:  # a jumper's lower end (y0 = 0) lands on the VSS rail's own Metal1
             c.add("Metal1", x - via // 2 - r("V1_c1"), y0 - d["m1_on_via1"] // 2, x + via // 2 + r("V1_c1"), y0 + d["m1_on_via1"] // 2)
         self.m2_lines.append((x, y0 - via // 2 - d["m2_endcap_via1"], y1 + via // 2 + d["m2_endcap_via1"]))

@@ -6,12 +6,14 @@ and hv (bottom, NWell at VDDH), and every column line gives one word a band in t
     cell hu_inv_1
     width 6                         # optional: sites (0.48 um each); default: the columns' need
     #     lv         p          hv
-    diff  VDDL       VSS        -          # a diffusion column: a net a band, '-' for none
+    diff  VDDL       VSS        -          # a diffusion column: a net a band, '-' for none,
+                                           # '~' for a diffusion between two gates in series, uncontacted
     gate  A   MP1:lv MN1:lv     -          # a gate column: its net, then a device a band
     diff  Y          Y          -
     tap   VDDL       VSS        -          # a tap column: each band's tie, '-' for none
     pc    2 k 9                            # poly contact of column 2 on Metal1 track 9
     jumper t 0 k 6                         # VSS: Metal2 on Metal2 track 0 up to Metal1 track 6
+    jumper VDDL t 3 k 9                    # VDDL: Metal2 from the top edge down to track 9
     wire  VSS m1 L..c1 k 6                 # Metal1: x from..to, track from..to
     wire  Y   m1 c3 k 6..11
     wire  A   poly c2..c6 k 9              # a poly bar joining the gates of columns 2 to 6
@@ -104,7 +106,7 @@ class Stick:
     devices: dict = dataclasses.field(default_factory=dict)
     wires: list = dataclasses.field(default_factory=list)
     poly_contacts: list = dataclasses.field(default_factory=list)  # (column, track, line)
-    jumpers: list = dataclasses.field(default_factory=list)        # (Metal2 track, Metal1 track, line)
+    jumpers: list = dataclasses.field(default_factory=list)        # (net, Metal2 track, Metal1 track, line)
 
     @property
     def pins(self):
@@ -172,7 +174,7 @@ def parse(path, sizes_path=None, tracks=15, m2_tracks=None):
                 _fail(path, number, f"a diff column gives one net a band ({' '.join(BANDS)})")
             nets = tuple(None if word == "-" else word for word in rest)
             for net in nets:
-                if net is not None and not NET.match(net):
+                if net is not None and net != "~" and not NET.match(net):
                     _fail(path, number, f"'{net}' is no net name")
             stick.columns.append(Column("diff", nets, line=number))
         elif key == "gate":
@@ -214,9 +216,10 @@ def parse(path, sizes_path=None, tracks=15, m2_tracks=None):
                 _fail(path, number, "'pc COLUMN k TRACK' (COLUMN a number or @LABEL)")
             stick.poly_contacts.append((rest[0], _tracks(rest[2], path, number, tracks)[0], number))
         elif key == "jumper":
+            net = rest.pop(0) if rest and rest[0] in ("VSS", "VDDL") else "VSS"
             if len(rest) != 4 or rest[0] != "t" or rest[2] != "k" or not rest[1].isdigit():
-                _fail(path, number, "'jumper t N k TRACK'")
-            stick.jumpers.append((int(rest[1]), _tracks(rest[3], path, number, tracks)[0], number))
+                _fail(path, number, "'jumper [VSS|VDDL] t N k TRACK'")
+            stick.jumpers.append((net, int(rest[1]), _tracks(rest[3], path, number, tracks)[0], number))
         elif key in ("wire", "pin"):
             if len(rest) != 5 or rest[3] != "k" or not NET.match(rest[0]):
                 _fail(path, number, f"'{key} NET m1 X[..X] k K[..K]'")

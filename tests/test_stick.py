@@ -20,7 +20,7 @@ def test_a_good_stick_parses():
     assert found.devices["MP1"].kind == "sg13_lv_pmos" and found.devices["MN1"].kind == "sg13_lv_nmos"
     assert found.devices["MN1"].nf == 1 and found.devices["MP1"].w == 1.0
     assert [pin.net for pin in found.pins] == ["A", "Y"]
-    assert found.jumpers == [(0, 6, 8)]
+    assert found.jumpers == [("VSS", 0, 6, 8)]
 
 
 def test_hu_tap_parses():
