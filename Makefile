@@ -6,15 +6,15 @@ PYTHON ?= python3.11
 PY := .venv/bin/python
 HDL21 := .venv-hdl21/bin/python
 CONFIG := signoff/huvox.toml
-# The cells built so far (huvox architecture, section 2, in build order).
+# The cells drawn so far (huvox architecture, section 2, in build order), and those of them
+# with Liberty and Verilog views, which the block places. hu_ulc_1's models come later.
+DRAWN := hu_tap hu_lsup_1 hu_lsdn_1 hu_ulc_1
 CELLS := hu_tap hu_lsup_1 hu_lsdn_1
-# Cells with a schematic but no layout yet: their netlist view is built and compared.
-SCHEMATIC_CELLS := $(CELLS) hu_ulc_1
 
-GDS := $(CELLS:%=build/gds/%.gds)
-BUILT_NETLISTS := $(SCHEMATIC_CELLS:%=build/views/netlist/%.spice)
-BUILT_LEFS := $(CELLS:%=build/views/lef/%.lef) build/views/lef/huvox_site.lef
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+GDS := $(DRAWN:%=build/gds/%.gds)
+BUILT_NETLISTS := $(DRAWN:%=build/views/netlist/%.spice)
+BUILT_LEFS := $(DRAWN:%=build/views/lef/%.lef) build/views/lef/huvox_site.lef
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 CORNERS := tt ss
 BUILT_LIBS := $(CORNERS:%=build/views/lib/huvox_%.lib)
 BUILT_VERILOG := $(CELLS:%=build/views/verilog/%.v)
@@ -65,7 +65,7 @@ build/extracted/%.spice: build/gds/%.gds netlist/%.spice
 
 # Liberty at each locked corner, from the extracted netlists (huvox architecture, section 7).
 lib: $(BUILT_LIBS)
-build/views/lib/huvox_%.lib: $(EXTRACTED) $(BUILT_LEFS) $(CHARACTERISER) .venv/stamp
+build/views/lib/huvox_%.lib: $(CELLS:%=build/extracted/%.spice) $(BUILT_LEFS) $(CHARACTERISER) .venv/stamp
 	$(call TIMED,char-$*) $(PY) -m huvox.characterise --corner $* --out $@ --cells $(CELLS)
 
 # Verilog takes its specify delays from the committed Liberty, never the fresh one (review R6).
@@ -86,7 +86,7 @@ views: views-built
 # The demonstration block (huvox architecture, section 10): the netlist's domain rules are
 # checked before OpenROAD places it, and the power grid's Metal2 after (review R4).
 block: $(BLOCK_GDS)
-$(BLOCK_GDS): $(BLOCK_NETLIST) block/flow.tcl block/stream.py huvox/block.py $(GDS) $(CELLS:%=lef/%.lef) lef/huvox_site.lef .venv/stamp
+$(BLOCK_GDS): $(BLOCK_NETLIST) block/flow.tcl block/stream.py huvox/block.py $(CELLS:%=build/gds/%.gds) $(CELLS:%=lef/%.lef) lef/huvox_site.lef .venv/stamp
 	$(PY) -m huvox.block check $(BLOCK_NETLIST) --cells $(CELLS)
 	mkdir -p build/block
 	$(call TIMED,block) bash -c 'HUVOX_CELLS="$(CELLS)" openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; exit 1; }'
