@@ -14,7 +14,7 @@ module hu_lsdn_1 (A, Y
   assign Y = A;
   specify
     // A to Y: cell_rise and cell_fall at input slew 0.0966 ns, load 0.045 pF
-    (A => Y) = (0.5922, 0.7366);
+    (A => Y) = (0.5914, 0.7334);
   endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module hu_lsup_1 (A, Y
   assign Y = A;
   specify
     // A to Y: cell_rise and cell_fall at input slew 0.0966 ns, load 0.045 pF
-    (A => Y) = (0.7924, 0.8688);
+    (A => Y) = (0.7895, 0.8621);
   endspecify
 endmodule
 `endcelldefine
