@@ -1,4 +1,5 @@
 """The drawer: deterministic output, the template's supply shapes, and pins that a router can reach."""
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -287,3 +288,222 @@ def test_thin_device_under_the_fill_alone_stops(tmp_path):
     drawer = Drawer(parse(CASES / "stick" / "tgo_thin" / "layout.stick"), rules=_shifted(TGO_e=740))
     with pytest.raises(DrawError, match="the thin MN2 at x = "):
         drawer.draw()
+
+
+def _edit(folder, old, new, name="layout.stick"):
+    path = folder / name
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return folder / "layout.stick"
+
+
+def test_labelled_stick_draws_as_its_numbered_twin():
+    labelled = Drawer(parse(CASES / "stick" / "t_label" / "layout.stick")).draw()
+    numbered = Drawer(parse(CASES / "stick" / "t_bar" / "layout.stick")).draw()
+    assert labelled.shapes == numbered.shapes and labelled.labels == numbered.labels
+
+
+@pytest.mark.parametrize("case, rule", [("series_thin", "Gat_b"), ("series_thick", "Gat_b1")])
+def test_series_pair_on_an_uncontacted_diffusion(tmp_path, case, rule):
+    """Two NMOS in series: one Activ from column 1 to column 5, no Cont over column 3, and
+    column 3 as wide as the poly space of its gates' oxide."""
+    path, drawer = build(case, cells_dir=CASES / "stick", out=tmp_path / f"{case}.gds")
+    spans = drawer.spans
+    [(band, _, _, box)] = drawer.activ
+    assert band == "p" and (box.left, box.right) == (spans[0][0], spans[4][1])
+    assert _polygons(path, case, "Activ").interacting(db.Region(box)).count() == 1
+    band = template().p_band
+    cont = _polygons(path, case, "Cont")
+    assert (cont & db.Region(db.Box(spans[2][0], band.lo, spans[2][1], band.hi))).is_empty()
+    assert not (cont & db.Region(db.Box(spans[0][0], band.lo, spans[0][1], band.hi))).is_empty()
+    assert spans[2][1] - spans[2][0] == drawer.r(rule)
+
+
+@pytest.mark.parametrize("left, right", [("lv", "hv"), ("hv", "lv")])
+def test_uncontacted_diffusion_beside_a_thick_gate_takes_gat_b1(tmp_path, left, right):
+    folder = _copy("series_thin", tmp_path)
+    _edit(folder, "MN1:lv", f"MN1:{left}")
+    stick = _edit(folder, "MN2:lv", f"MN2:{right}")
+    drawer = Drawer(parse(stick))
+    spans, _ = drawer.place_columns()
+    assert spans[2][1] - spans[2][0] == drawer.r("Gat_b1")
+
+
+@pytest.mark.parametrize("left, right", [
+    ("hv", "lv"),
+    pytest.param("lv", "hv", marks=pytest.mark.xfail(strict=True, reason=(
+        "a thin device first on an Activ sets the run's oxide: the thick MN2 beside it is drawn with no "
+        "ThickGateOx column and nothing stops"))),
+])
+def test_thin_and_thick_devices_on_one_activ_stop(tmp_path, left, right):
+    folder = _copy("series_thin", tmp_path)
+    _edit(folder, "MN1:lv", f"MN1:{left}")
+    stick = _edit(folder, "MN2:lv", f"MN2:{right}")
+    with pytest.raises(DrawError, match=re.escape(str(stick))):
+        build("series_thin", cells_dir=tmp_path, out=tmp_path / "x.gds")
+
+
+@pytest.mark.parametrize("old", ["-         VSS       -", "-         Y         -"])
+def test_activ_ending_on_an_uncontacted_diffusion_stops(tmp_path, old):
+    folder = _copy("series_thin", tmp_path)
+    stick = _edit(folder, old, "-         ~         -")
+    with pytest.raises(DrawError) as caught:
+        build("series_thin", cells_dir=tmp_path, out=tmp_path / "x.gds")
+    assert f"{stick}:5: an Activ in the p band ends on an uncontacted column" in str(caught.value)
+
+
+@pytest.mark.xfail(strict=True, reason="a '~' column with no gate of its band beside it is skipped and nothing stops")
+def test_uncontacted_diffusion_beside_no_gate_stops(tmp_path):
+    with pytest.raises(DrawError) as caught:
+        build("tilde_alone", cells_dir=CASES / "stick", out=tmp_path / "x.gds")
+    assert f"{CASES / 'stick' / 'tilde_alone' / 'layout.stick'}:7: " in str(caught.value)
+
+
+def test_vddl_jumper_runs_from_the_top_edge(tmp_path):
+    """jumper_vddl: Metal2 track 3 (x = 1.680 um) from the Via1 on the VDDL rail at the top edge
+    down to the Via1 and its Metal1 pad on track 9 (y = 3.990 um)."""
+    path, drawer = build("jumper_vddl", cells_dir=CASES / "stick", out=tmp_path / "jumper_vddl.gds")
+    t, r, d = template(), drawer.r, drawer.d
+    x, y, via, cap = t.m2_x(3), t.track_y(9), r("V1_a") // 2, d["m2_endcap_via1"]
+    assert (x, y) == (1680, 3990)
+    line = _polygons(path, "jumper_vddl", "Metal2").interacting(db.Region(db.Box(x - 1, y, x + 1, y + 1)))
+    assert [str(one.bbox()) for one in line.each()] == [str(db.Box(x - 100, y - via - cap, x + 100, t.height + via + cap))]
+    vias = _polygons(path, "jumper_vddl", "Via1").interacting(line)
+    assert sorted(str(one.bbox()) for one in vias.each()) == \
+        sorted(str(db.Box(x - via, level - via, x + via, level + via)) for level in (y, t.height))
+    metal1 = _polygons(path, "jumper_vddl", "Metal1")
+    pad = db.Region(db.Box(x - via - r("V1_c1"), y - d["m1_on_via1"] // 2, x + via + r("V1_c1"), y + d["m1_on_via1"] // 2))
+    assert (pad - metal1).is_empty()
+    rail = db.Region(db.Box(0, t.vddl_rail.lo, drawer.width, t.vddl_rail.hi))
+    reach = via + r("V1_c1")
+    assert (db.Region(db.Box(x - reach, t.height - reach, x + reach, t.height + reach)) - rail).is_empty()
+    assert (rail - metal1).is_empty()
+
+
+@pytest.mark.parametrize("track, lands", [(5, False), (6, True), (9, True), (10, False)])
+def test_vddl_jumper_lands_in_the_p_band(tmp_path, track, lands):
+    folder = _copy("jumper_vddl", tmp_path)
+    stick = _edit(folder, "jumper VDDL t 3 k 9", f"jumper VDDL t 3 k {track}")
+    if lands:
+        build("jumper_vddl", cells_dir=tmp_path, out=tmp_path / "x.gds")
+        return
+    with pytest.raises(DrawError) as caught:
+        build("jumper_vddl", cells_dir=tmp_path, out=tmp_path / "x.gds")
+    assert f"{stick}:10: the VDDL jumper must land in the p band; track {track} is outside it" in str(caught.value)
+
+
+def test_vss_in_the_p_band_with_only_a_vddl_jumper_stops(tmp_path):
+    folder = _copy("jumper_vddl", tmp_path)
+    _edit(folder, "jumper t 0 k 6\n", "")
+    with pytest.raises(DrawError, match="no jumper brings it there"):
+        build("jumper_vddl", cells_dir=tmp_path, out=tmp_path / "x.gds")
+
+
+def test_vss_jumper_with_and_without_its_net_word_same_bytes(tmp_path):
+    one, _ = build("jumper_vddl", cells_dir=CASES / "stick", out=tmp_path / "one.gds")
+    folder = _copy("jumper_vddl", tmp_path / "copy")
+    _edit(folder, "jumper t 0 k 6", "jumper VSS t 0 k 6")
+    two, _ = build("jumper_vddl", cells_dir=tmp_path / "copy", out=tmp_path / "two.gds")
+    assert one.read_bytes() == two.read_bytes()
+
+
+def _column_poly(path, name, drawer, i, lo, hi):
+    x0, x1 = drawer.spans[i]
+    return _polygons(path, name, "GatPoly") & db.Region(db.Box(x0, lo, x1, hi))
+
+
+def test_gate_past_its_devices_keeps_gat_d_from_the_p_band_activ(tmp_path):
+    """gate_neck: MP1's gate runs from the hv band past MN1's Activ, which ends on its left side,
+    to its contact on track 10, Gat_a wide and centred in its 0.45 um column: 0.16 um from the
+    Activ."""
+    path, drawer = build("gate_neck", cells_dir=CASES / "stick", out=tmp_path / "gate_neck.gds")
+    r, t = drawer.r, template()
+    poly, activ = _polygons(path, "gate_neck", "GatPoly"), _polygons(path, "gate_neck", "Activ")
+    assert poly.separation_check(activ, r("Gat_d")).is_empty()
+    pairs = list(poly.separation_check(activ, 1000).each())
+    assert min(pair.distance() for pair in pairs) == 160
+    bottom, top = drawer.gate_span[3][1], t.track_y(10) - (r("Cnt_a") + 2 * r("Cnt_d")) // 2
+    neck = _column_poly(path, "gate_neck", drawer, 3, bottom, top)
+    x0, x1 = drawer.spans[3]
+    assert neck.count() == 1 and neck.bbox() == db.Box(x0 + 160, bottom, x1 - 160, top) and neck.area() == neck.bbox().area()
+    assert neck.bbox().width() == r("Gat_a")
+    assert neck.width_check(r("Gat_a")).is_empty() and not neck.width_check(r("Gat_a") + 1).is_empty()
+
+
+def test_gate_pad_exactly_gat_b_away_keeps_the_neck(tmp_path):
+    """gate_pad: the contact pad stands Gat_b above the gate's end, so a Gat_a neck joins them and
+    the notch beside it is exactly Gat_b high."""
+    path, drawer = build("gate_pad", cells_dir=CASES / "stick", out=tmp_path / "gate_pad.gds")
+    r = drawer.r
+    end, pad = drawer.gate_span[1][1], template().track_y(9) - (r("Cnt_a") + 2 * r("Cnt_d")) // 2
+    assert pad - end == r("Gat_b")
+    assert _column_poly(path, "gate_pad", drawer, 1, end, pad).bbox().width() == r("Gat_a")
+    poly = _polygons(path, "gate_pad", "GatPoly")
+    assert poly.notch_check(r("Gat_b")).is_empty() and not poly.notch_check(r("Gat_b") + 1).is_empty()
+
+
+def test_gate_pad_nearer_than_gat_b_joins_at_full_width(tmp_path):
+    """gate_pad with MN1 5 nm wider: the pad stands 0.175 um above the gate's end, and the gate
+    runs on to it at full width, one rectangle with no notch."""
+    folder = _copy("gate_pad", tmp_path)
+    _edit(folder, "w = 0.34", "w = 0.345", "sizes.toml")
+    path, drawer = build("gate_pad", cells_dir=tmp_path, out=tmp_path / "gate_pad.gds")
+    r = drawer.r
+    x0, x1 = drawer.spans[1]
+    bottom, top = drawer.gate_span[1][0], template().track_y(9) + (r("Cnt_a") + 2 * r("Cnt_d")) // 2
+    poly = _polygons(path, "gate_pad", "GatPoly")
+    assert poly.count() == 1 and poly.bbox() == db.Box(x0, bottom, x1, top) and poly.area() == poly.bbox().area()
+    assert poly.notch_check(r("Gat_b")).is_empty()
+
+
+@pytest.mark.parametrize("order", [
+    (9, 10, 11),
+    pytest.param((11, 10, 9), marks=pytest.mark.xfail(strict=True, reason=(
+        "the join takes two passes over the pads in stick order, so a third pad in a chain listed before "
+        "the others stays apart, 0.12 um under Gat_b from the joined part"))),
+])
+def test_chain_of_gate_pads_joins_in_any_order(tmp_path, order):
+    folder = _copy("gate_pads", tmp_path)
+    _edit(folder, "pc    2 k 9\npc    2 k 10\npc    2 k 11\n", "".join(f"pc    2 k {k}\n" for k in order))
+    path, drawer = build("gate_pads", cells_dir=tmp_path, out=tmp_path / "gate_pads.gds")
+    r = drawer.r
+    x0, x1 = drawer.spans[1]
+    top = template().track_y(11) + (r("Cnt_a") + 2 * r("Cnt_d")) // 2
+    poly = _polygons(path, "gate_pads", "GatPoly")
+    assert poly.notch_check(r("Gat_b")).is_empty()
+    assert poly.count() == 1 and poly.bbox() == db.Box(x0, drawer.gate_span[1][0], x1, top) and poly.area() == poly.bbox().area()
+
+
+def test_poly_bar_near_the_gates_joins_at_full_width(tmp_path):
+    """t_bar: the bar on track 9 stands 0.045 um above the gates' end; each gate column is one full
+    width rectangle from its gate's lower end to the bar's top (column 2's to its contact pad's)."""
+    path, drawer = build("t_bar", cells_dir=CASES / "stick", out=tmp_path / "t_bar.gds")
+    r, track = drawer.r, template().track_y(9)
+    for i, top in ((1, track + (r("Cnt_a") + 2 * r("Cnt_d")) // 2), (3, track + r("Gat_a") // 2)):
+        x0, x1 = drawer.spans[i]
+        bottom = drawer.gate_span[i][0]
+        column = _column_poly(path, "t_bar", drawer, i, bottom - 1000, top + 1000)
+        assert column.count() == 1 and column.bbox() == db.Box(x0, bottom, x1, top) and column.area() == column.bbox().area()
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "a gate column with devices in the lv and hv bands is drawn full width across the p band, "
+    "abutting the p band's Activ beside it"))
+def test_gate_between_two_bands_keeps_gat_d_from_the_p_band_activ(tmp_path):
+    path, drawer = build("gate_between", cells_dir=CASES / "stick", out=tmp_path / "gate_between.gds")
+    poly, activ = _polygons(path, "gate_between", "GatPoly"), _polygons(path, "gate_between", "Activ")
+    assert poly.separation_check(activ, drawer.r("Gat_d")).is_empty()
+
+
+@pytest.mark.parametrize("name", ["hu_lsup_1", "hu_lsdn_1"])
+def test_level_shifters_still_draw(tmp_path, name):
+    path, drawer = build(name, out=tmp_path / f"{name}.gds")
+    assert path.exists() and drawer.width % template().site_width == 0
+
+
+def test_hu_ulc_1_same_bytes_and_its_width(tmp_path):
+    one, drawer = build("hu_ulc_1", out=tmp_path / "one.gds")
+    two, _ = build("hu_ulc_1", out=tmp_path / "two.gds")
+    assert one.read_bytes() == two.read_bytes()
+    assert drawer.width == 231 * template().site_width == 110880

@@ -111,3 +111,83 @@ def test_bad_tap_columns_stop(case, line, reason):
         parse(stick(case))
     assert f"{stick(case)}:{line}: " in str(caught.value)
     assert reason in str(caught.value)
+
+
+def _edited(tmp_path, case, old, new):
+    """A copy of the case with one piece of text changed, and the line it stands on."""
+    import shutil
+    shutil.copytree(CASES / case, tmp_path / case)
+    path = tmp_path / case / "layout.stick"
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return path, text[:text.index(old)].count("\n") + 1
+
+
+def test_labelled_stick_parses_as_its_numbered_twin():
+    labelled, numbered = parse(stick("t_label")), parse(stick("t_bar"))
+    assert labelled.columns == numbered.columns
+    assert labelled.wires == numbered.wires
+    assert labelled.poly_contacts == numbered.poly_contacts == [(2, 9, 13)]
+    assert labelled.devices == numbered.devices and labelled.jumpers == numbered.jumpers
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("pc    @g1 k 9", "pc    @g9 k 9", "no column is labelled @g9"),
+    ("m1 @g1 k 9..12", "m1 @nowhere k 9..12", "no column is labelled @nowhere"),
+    ("poly @g1..@g2", "poly @g1..@gx", "no column is labelled @gx"),
+    ("@g2\n", "@g1\n", "'@g1' is no new column label"),
+    ("@drain\n", "@1x\n", "'@1x' is no new column label"),
+    ("@drain\n", "@\n", "'@' is no new column label"),
+    ("m1 @drain k 8..10", "m1 @1x k 8..10", "'@1x' is no x position"),
+    ("pc    @g1 k 9", "pc    @ k 9", "'pc COLUMN k TRACK'"),
+    ("pc    @g1 k 9", "pc    @drain k 9", "column 3 is no gate column"),
+    ("poly @g1..@g2", "poly @g1..@drain", "a poly bar starts and ends on gate columns"),
+])
+def test_bad_labels_stop(tmp_path, old, new, reason):
+    path, line = _edited(tmp_path, "t_label", old, new)
+    with pytest.raises(StickError) as caught:
+        parse(path)
+    assert f"{path}:{line}: " in str(caught.value)
+    assert reason in str(caught.value)
+
+
+def test_uncontacted_diffusion_parses():
+    found = parse(stick("series_thin"))
+    nets = [column.nets for column in found.columns if column.kind == "diff"]
+    assert nets == [(None, "VSS", None), (None, "~", None), (None, "Y", None)]
+
+
+@pytest.mark.parametrize("case, old, new, reason", [
+    ("series_thin", "-         ~         -", "-         ~~        -", "'~~' is no net name"),
+    ("series_thin", "-         ~         -", "-         ~Y        -", "'~Y' is no net name"),
+    ("series_thin", "-         ~         -", "-         Y~        -", "'Y~' is no net name"),
+    ("series_thin", "gate  A  -      MN1:lv", "gate  ~  -      MN1:lv", "a gate column gives its net"),
+    ("tap_ok", "tap   VDDL      VSS       -", "tap   VDDL      ~         -", "a tap in the p band ties VSS, not ~"),
+])
+def test_other_words_in_place_of_a_net_stop(tmp_path, case, old, new, reason):
+    path, line = _edited(tmp_path, case, old, new)
+    with pytest.raises(StickError) as caught:
+        parse(path)
+    assert f"{path}:{line}: " in str(caught.value)
+    assert reason in str(caught.value)
+
+
+def test_jumpers_parse_with_their_net(tmp_path):
+    assert parse(stick("jumper_vddl")).jumpers == [("VSS", 0, 6, 9), ("VDDL", 3, 9, 10)]
+    path, _ = _edited(tmp_path, "jumper_vddl", "jumper t 0 k 6", "jumper VSS t 0 k 6")
+    assert parse(path).jumpers == [("VSS", 0, 6, 9), ("VDDL", 3, 9, 10)]
+
+
+@pytest.mark.parametrize("new", [
+    "jumper VDDH t 3 k 9",
+    "jumper vddl t 3 k 9",
+    "jumper VDDL VSS t 3 k 9",
+    "jumper VDDL 3 k 9",
+    "jumper VDDL t 3 k",
+])
+def test_bad_jumpers_stop(tmp_path, new):
+    path, line = _edited(tmp_path, "jumper_vddl", "jumper VDDL t 3 k 9", new)
+    with pytest.raises(StickError) as caught:
+        parse(path)
+    assert f"{path}:{line}: 'jumper [VSS|VDDL] t N k TRACK'" in str(caught.value)

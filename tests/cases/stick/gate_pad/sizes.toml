@@ -1,0 +1,1 @@
+MN1 = {w = 0.34, l = 0.45}

@@ -1,0 +1,2 @@
+MN1 = {w = 0.5, l = 0.45}
+MN2 = {w = 0.5, l = 0.45}

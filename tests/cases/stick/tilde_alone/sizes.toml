@@ -1,0 +1,1 @@
+MN1 = {w = 0.5, l = 0.13}
