@@ -276,17 +276,18 @@ class Drawer:
 
     def devices(self):
         c, r, columns = self.cell, self.r, self.stick.columns
-        self.gate_y, self.poly_span, self.gate_span, self.poly_features = {}, {}, {}, {}
+        self.gate_y, self.poly_span, self.gate_span, self.poly_features, self.gate_bands = {}, {}, {}, {}, {}
         self.activ = []           # (band, oxide, first device, box) of every device Activ
         self.tgo_columns = []
         for b, band in enumerate(BANDS):
             for run in self._runs(b):
                 gates = [columns[i].devices[b] for i in run if columns[i].kind == "gate"]
                 if not gates:
-                    if columns[run[0]].nets[b] != "~":
-                        self._fail(columns[run[0]].line, f"a diff column in the {band} band with no gate beside it")
-                    continue
+                    self._fail(columns[run[0]].line, f"a diff column in the {band} band with no gate beside it")
                 devices = [self.stick.devices[name] for name in gates]
+                if len({one.oxide for one in devices}) > 1:
+                    self._fail(columns[run[0]].line, f"thin and thick devices ({', '.join(sorted(set(gates)))}) share one Activ in "
+                               f"the {band} band; TGO.b and TGO.d need a gap between them")
                 widths = {nm(one.w) for one in devices}
                 if len(widths) > 1:
                     self._fail(columns[run[0]].line, f"the devices {', '.join(sorted(set(gates)))} share one Activ in the {band} band "
@@ -304,6 +305,7 @@ class Drawer:
                 for i in run:
                     if columns[i].kind == "gate":
                         self.gate_y.setdefault(i, []).append((lo, hi))
+                        self.gate_bands.setdefault(i, set()).add(b)
                     elif columns[i].nets[b] not in (None, "~"):
                         self._contacts(i, band, columns[i].nets[b], lo, hi)
                 if oxide == "hv" and band != "hv":
@@ -313,10 +315,18 @@ class Drawer:
                 ys = self.gate_y.get(i)
                 if not ys:
                     self._fail(column.line, "a gate column whose devices lie on no Activ")
+                for b, name in enumerate(column.devices):
+                    if name and b not in self.gate_bands[i]:
+                        self._fail(column.line, f"{name} lies on no Activ: the {BANDS[b]} band has no diffusion beside this gate")
                 lo = min(y for y, _ in ys) - r("Gat_c")
                 hi = max(y for _, y in ys) + r("Gat_c")
                 self.poly_span[i] = [lo, hi]
-                self.gate_span[i] = (lo, hi)
+                # devices in bands that are not neighbours (lv and hv) keep full width only over themselves
+                bands = sorted(self.gate_bands[i])
+                if len(bands) == 2 and bands[1] - bands[0] == 2:
+                    self.gate_span[i] = tuple((y0 - r("Gat_c"), y1 + r("Gat_c")) for y0, y1 in sorted(ys))
+                else:
+                    self.gate_span[i] = ((lo, hi),)
 
     def _contacts(self, i, band, net, lo, hi):
         c, r, t = self.cell, self.r, self.t
@@ -425,19 +435,21 @@ class Drawer:
         narrow = r("Gat_a")
         for i, (lo, hi) in sorted(self.poly_span.items()):
             x0, x1 = self.spans[i]
-            first, last = self.gate_span[i]
-            # a bar or pad nearer than Gat.b to the gate's end joins it at full width, leaving no notch
-            for _ in range(2):
-                for bottom, top in self.poly_features.get(i, []):
-                    if bottom - last < r("Gat_b") and first - top < r("Gat_b"):
-                        first, last = min(first, bottom), max(last, top)
-            c.add("GatPoly", x0, first, x1, last)
+            # a bar or pad nearer than Gat.b to a full-width part joins it, leaving no notch
+            full = [list(span) for span in self.gate_span[i]]
+            changed = True
+            while changed:
+                changed = False
+                for part in full:
+                    for bottom, top in self.poly_features.get(i, []):
+                        if bottom - part[1] < r("Gat_b") and part[0] - top < r("Gat_b") and (bottom < part[0] or top > part[1]):
+                            part[0], part[1] = min(part[0], bottom), max(part[1], top)
+                            changed = True
             middle = (x0 + x1) // 2 // 5 * 5
             left = max(x0, middle - narrow // 2 // 5 * 5)
-            if lo < first:
-                c.add("GatPoly", left, lo, min(x1, left + narrow), first)
-            if hi > last:
-                c.add("GatPoly", left, last, min(x1, left + narrow), hi)
+            c.add("GatPoly", left, lo, min(x1, left + narrow), hi)
+            for first, last in full:
+                c.add("GatPoly", x0, first, x1, last)
 
     def jumpers(self):
         t = self.t

@@ -332,9 +332,7 @@ def test_uncontacted_diffusion_beside_a_thick_gate_takes_gat_b1(tmp_path, left, 
 
 @pytest.mark.parametrize("left, right", [
     ("hv", "lv"),
-    pytest.param("lv", "hv", marks=pytest.mark.xfail(strict=True, reason=(
-        "a thin device first on an Activ sets the run's oxide: the thick MN2 beside it is drawn with no "
-        "ThickGateOx column and nothing stops"))),
+    ("lv", "hv"),
 ])
 def test_thin_and_thick_devices_on_one_activ_stop(tmp_path, left, right):
     folder = _copy("series_thin", tmp_path)
@@ -353,7 +351,6 @@ def test_activ_ending_on_an_uncontacted_diffusion_stops(tmp_path, old):
     assert f"{stick}:5: an Activ in the p band ends on an uncontacted column" in str(caught.value)
 
 
-@pytest.mark.xfail(strict=True, reason="a '~' column with no gate of its band beside it is skipped and nothing stops")
 def test_uncontacted_diffusion_beside_no_gate_stops(tmp_path):
     with pytest.raises(DrawError) as caught:
         build("tilde_alone", cells_dir=CASES / "stick", out=tmp_path / "x.gds")
@@ -423,7 +420,7 @@ def test_gate_past_its_devices_keeps_gat_d_from_the_p_band_activ(tmp_path):
     assert poly.separation_check(activ, r("Gat_d")).is_empty()
     pairs = list(poly.separation_check(activ, 1000).each())
     assert min(pair.distance() for pair in pairs) == 160
-    bottom, top = drawer.gate_span[3][1], t.track_y(10) - (r("Cnt_a") + 2 * r("Cnt_d")) // 2
+    bottom, top = drawer.gate_span[3][-1][1], t.track_y(10) - (r("Cnt_a") + 2 * r("Cnt_d")) // 2
     neck = _column_poly(path, "gate_neck", drawer, 3, bottom, top)
     x0, x1 = drawer.spans[3]
     assert neck.count() == 1 and neck.bbox() == db.Box(x0 + 160, bottom, x1 - 160, top) and neck.area() == neck.bbox().area()
@@ -436,7 +433,7 @@ def test_gate_pad_exactly_gat_b_away_keeps_the_neck(tmp_path):
     the notch beside it is exactly Gat_b high."""
     path, drawer = build("gate_pad", cells_dir=CASES / "stick", out=tmp_path / "gate_pad.gds")
     r = drawer.r
-    end, pad = drawer.gate_span[1][1], template().track_y(9) - (r("Cnt_a") + 2 * r("Cnt_d")) // 2
+    end, pad = drawer.gate_span[1][-1][1], template().track_y(9) - (r("Cnt_a") + 2 * r("Cnt_d")) // 2
     assert pad - end == r("Gat_b")
     assert _column_poly(path, "gate_pad", drawer, 1, end, pad).bbox().width() == r("Gat_a")
     poly = _polygons(path, "gate_pad", "GatPoly")
@@ -451,7 +448,7 @@ def test_gate_pad_nearer_than_gat_b_joins_at_full_width(tmp_path):
     path, drawer = build("gate_pad", cells_dir=tmp_path, out=tmp_path / "gate_pad.gds")
     r = drawer.r
     x0, x1 = drawer.spans[1]
-    bottom, top = drawer.gate_span[1][0], template().track_y(9) + (r("Cnt_a") + 2 * r("Cnt_d")) // 2
+    bottom, top = drawer.gate_span[1][0][0], template().track_y(9) + (r("Cnt_a") + 2 * r("Cnt_d")) // 2
     poly = _polygons(path, "gate_pad", "GatPoly")
     assert poly.count() == 1 and poly.bbox() == db.Box(x0, bottom, x1, top) and poly.area() == poly.bbox().area()
     assert poly.notch_check(r("Gat_b")).is_empty()
@@ -459,9 +456,7 @@ def test_gate_pad_nearer_than_gat_b_joins_at_full_width(tmp_path):
 
 @pytest.mark.parametrize("order", [
     (9, 10, 11),
-    pytest.param((11, 10, 9), marks=pytest.mark.xfail(strict=True, reason=(
-        "the join takes two passes over the pads in stick order, so a third pad in a chain listed before "
-        "the others stays apart, 0.12 um under Gat_b from the joined part"))),
+    (11, 10, 9),
 ])
 def test_chain_of_gate_pads_joins_in_any_order(tmp_path, order):
     folder = _copy("gate_pads", tmp_path)
@@ -472,7 +467,7 @@ def test_chain_of_gate_pads_joins_in_any_order(tmp_path, order):
     top = template().track_y(11) + (r("Cnt_a") + 2 * r("Cnt_d")) // 2
     poly = _polygons(path, "gate_pads", "GatPoly")
     assert poly.notch_check(r("Gat_b")).is_empty()
-    assert poly.count() == 1 and poly.bbox() == db.Box(x0, drawer.gate_span[1][0], x1, top) and poly.area() == poly.bbox().area()
+    assert poly.count() == 1 and poly.bbox() == db.Box(x0, drawer.gate_span[1][0][0], x1, top) and poly.area() == poly.bbox().area()
 
 
 def test_poly_bar_near_the_gates_joins_at_full_width(tmp_path):
@@ -482,14 +477,11 @@ def test_poly_bar_near_the_gates_joins_at_full_width(tmp_path):
     r, track = drawer.r, template().track_y(9)
     for i, top in ((1, track + (r("Cnt_a") + 2 * r("Cnt_d")) // 2), (3, track + r("Gat_a") // 2)):
         x0, x1 = drawer.spans[i]
-        bottom = drawer.gate_span[i][0]
+        bottom = drawer.gate_span[i][0][0]
         column = _column_poly(path, "t_bar", drawer, i, bottom - 1000, top + 1000)
         assert column.count() == 1 and column.bbox() == db.Box(x0, bottom, x1, top) and column.area() == column.bbox().area()
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "a gate column with devices in the lv and hv bands is drawn full width across the p band, "
-    "abutting the p band's Activ beside it"))
 def test_gate_between_two_bands_keeps_gat_d_from_the_p_band_activ(tmp_path):
     path, drawer = build("gate_between", cells_dir=CASES / "stick", out=tmp_path / "gate_between.gds")
     poly, activ = _polygons(path, "gate_between", "GatPoly"), _polygons(path, "gate_between", "Activ")
@@ -507,3 +499,16 @@ def test_hu_ulc_1_same_bytes_and_its_width(tmp_path):
     two, _ = build("hu_ulc_1", out=tmp_path / "two.gds")
     assert one.read_bytes() == two.read_bytes()
     assert drawer.width == 231 * template().site_width == 110880
+
+
+def test_device_with_no_diffusion_in_its_band_stops(tmp_path):
+    """A gate column's NMOS with no diff net beside it in the p band, while its PMOS has one."""
+    folder = _copy("t_ok", tmp_path)
+    stick = folder / "layout.stick"
+    text = stick.read_text()
+    lines = [line for line in text.split("\n") if line.startswith("diff")]
+    for line in lines:
+        words = line.split()
+        stick.write_text(stick.read_text().replace(line, f"diff  {words[1]}  -  {words[3]}", 1))
+    with pytest.raises(DrawError, match="MN1 lies on no Activ"):
+        build("t_ok", cells_dir=tmp_path, out=tmp_path / "x.gds")
