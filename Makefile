@@ -25,7 +25,7 @@ TIMED = mkdir -p build/budget && /usr/bin/time -f %e -o build/budget/$(1).s
 BLOCK_NETLIST := block/huvox_demo.v
 BLOCK_GDS := build/block/6_final.gds
 
-.PHONY: all venv gds extract lib views-built views test pytest probe block block-png kit-comparison ulc-circuit signoff budget clean
+.PHONY: all venv gds extract lib views-built views test pytest probe block block-png kit-comparison ulc-circuit ulc-stages signoff budget clean
 .DELETE_ON_ERROR:
 
 all: views-built block signoff
@@ -104,9 +104,16 @@ test: views-built pytest probe block signoff
 probe: .venv/stamp .venv-hdl21/stamp
 	$(call TIMED,probe) bash tests/cases/template/run_probe.sh
 
-# Every ULC bench on the schematic netlist at tt and ss (reports/ulc-circuit.md; not part of test).
-ulc-circuit: netlist/hu_ulc_1.spice .venv/stamp
-	$(call TIMED,ulc-circuit) benches/ulc_circuit.sh netlist/hu_ulc_1.spice build/ulc-circuit/schematic
+# Every ULC bench on the schematic and on the extracted netlist at tt and ss (reports/ulc-circuit.md;
+# not part of test, where signoff runs the same benches on the extracted netlist).
+ulc-circuit: netlist/hu_ulc_1.spice build/extracted/hu_ulc_1.spice .venv/stamp
+	$(call TIMED,ulc-circuit) bash -c 'benches/ulc_circuit.sh netlist/hu_ulc_1.spice build/ulc-circuit/schematic \
+		&& benches/ulc_circuit.sh build/extracted/hu_ulc_1.spice build/ulc-circuit/extracted'
+
+# Td_up stage by stage at ss on the extracted netlist, with and without its wiring capacitance
+# (reports/ulc-circuit.md, section "Where Td_up goes"; not part of test).
+ulc-stages: build/extracted/hu_ulc_1.spice
+	$(call TIMED,ulc-stages) benches/ulc_stages.sh build/extracted/hu_ulc_1.spice build/ulc-stages ss
 
 # huvox's converters beside the kit's, by the same benches (reports/kit-comparison.md; not part of test).
 kit-comparison: build/extracted/hu_lsup_1.spice build/extracted/hu_lsdn_1.spice .venv/stamp

@@ -654,13 +654,31 @@ def delay_figures(edges):
     return figures
 
 
+def pulse_figures(name, waves, probes, high_in, high_out, rise, fall, stop):
+    """The edges {"rise": s, "fall": s} of one VIN pulse (rise, fall, stop in ns), or None with a
+    note on `name` when the output makes no edge through half its supply or crosses before the
+    input; and VOUT settled high and low."""
+    ns = 1e-9
+    t, v_in, v_out = waves["time"], waves[probes[0]], waves[probes[1]]
+    split = (fall - ramp_ns() / 2 - 0.01) * ns
+    try:
+        edges = {"rise": edge_delay(t, v_in, v_out, high_in / 2, high_out / 2, "rise", (rise - ramp_ns()) * ns, split),
+                 "fall": edge_delay(t, v_in, v_out, high_in / 2, high_out / 2, "fall", split, stop * ns)}
+    except BenchError as error:
+        NOTES.append(f"{name}: no delay: {error}")
+        edges = None
+    return edges, settled(waves, probes[1], split / ns), settled(waves, probes[1], stop - 0.01)
+
+
 def ulc_loads(u):
     """A pulse of VIN at the load in up and in down mode, one run each. Td_up runs from VIN's
     50 % of VDDL to VOUT's 50 % of VDDH, Td_down from 50 % of VDDH to 50 % of VDDL; td_ns is
-    the worst edge of both modes, level_err_pct the worst settled level of both."""
+    the worst edge of both modes, level_err_pct the worst settled level of both. Where a mode's
+    output makes no edge through half its supply, no td figure is printed (its rows then have no
+    value and fail) and the levels still are, so a cell stuck at the wrong rail fails its level row."""
     if not u.cload:
         raise BenchError("loads needs a load: SIGNOFF_CLOAD from the row's at, or --cload")
-    ns, inp = 1e-9, u.tables.inp
+    inp = u.tables.inp
     edges, errors, levels = {}, {}, {}
     for mode in ULC_MODES:
         high_in, high_out = u.levels(mode)
@@ -671,14 +689,11 @@ def ulc_loads(u):
         schedule.set(fall, {inp: 0.0})
         probes = ulc_probes(u)
         waves = ulc_run(u, f"loads_{mode}", schedule.sources(), stop, LOADS_STEPS_PER_NS, probes, u.cload)
-        t, v_in, v_out = waves["time"], waves[probes[0]], waves[probes[1]]
-        split = (fall - ramp_ns() / 2 - 0.01) * ns
-        edges[mode] = {"rise": edge_delay(t, v_in, v_out, high_in / 2, high_out / 2, "rise", (rise - ramp_ns()) * ns, split),
-                       "fall": edge_delay(t, v_in, v_out, high_in / 2, high_out / 2, "fall", split, stop * ns)}
-        levels[f"y_high_{mode}_v"] = settled(waves, probes[1], split / ns)
-        levels[f"y_low_{mode}_v"] = settled(waves, probes[1], stop - 0.01)
+        edges[mode], levels[f"y_high_{mode}_v"], levels[f"y_low_{mode}_v"] = pulse_figures(
+            f"{mode} mode", waves, probes, high_in, high_out, rise, fall, stop)
         errors[mode] = level_error(levels[f"y_high_{mode}_v"], levels[f"y_low_{mode}_v"], high_out)
-    return {**delay_figures(edges), "level_err_pct": measure.worst(errors)[1],
+    delays = delay_figures(edges) if all(edges.values()) else {}
+    return {**delays, "level_err_pct": measure.worst(errors)[1],
             **{f"level_err_{mode}_pct": value for mode, value in errors.items()}, **levels}
 
 

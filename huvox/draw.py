@@ -7,9 +7,10 @@ VDDL rail and the VDDH track, both NWells, the hv band's ThickGateOx and pSD, th
 pSD, the ptap1 columns at both side edges of the p band, the boundary), then the stick's
 devices (Activ, gates, contacts, a ThickGateOx column over every thick device outside the hv
 band), poly bars that join gate columns, poly contacts, the Metal2 VSS jumpers and Metal2
-links, and Metal1 wires and pins. It labels every port on Metal1 in the top cell. Layer numbers
-come from the kit's layer names; lengths from the kit's rules through tech/template.py. The
-same inputs give the same bytes.
+links, and Metal1 wires and pins. It labels every port on Metal1 in the top cell, and every
+other net of a Metal1 wire on the first such wire. Layer numbers come from the kit's layer
+names; lengths from the kit's rules through tech/template.py. The same inputs give the same
+bytes.
 """
 
 import argparse
@@ -504,7 +505,7 @@ class Drawer:
 
     def wires(self):
         half = self.d["m1_on_via1"] // 2
-        self.pin_boxes = {}
+        self.pin_boxes, self.net_boxes = {}, []
         for wire in self.stick.wires:
             if wire.layer != "m1":
                 continue
@@ -518,6 +519,7 @@ class Drawer:
             if left < 0 or right > self.width:
                 self._fail(wire.line, f"the {wire.net} wire runs past the cell's side")
             self.cell.add("Metal1", *box)
+            self.net_boxes.append((wire.net, box))
             if wire.pin:
                 if not all(self.t.pin_tracks[0] <= k <= self.t.pin_tracks[1] for k in wire.k):
                     self._fail(wire.line, f"the pin {wire.net} is off the pin tracks {self.t.pin_tracks[0]} to {self.t.pin_tracks[1]}")
@@ -546,6 +548,13 @@ class Drawer:
         self.cell.label("VDDH", w // 2, (t.vddh_track.lo + t.vddh_track.hi) // 2)
         for net, box in sorted(self.pin_boxes.items()):
             self.cell.label(net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+        # every other net on its first Metal1 wire, so that an extraction whose match fails (a
+        # layout fault) still names the nodes that the benches probe; Metal1.text is no port
+        named = {"VSS", "VDDL", "VDDH", *self.pin_boxes}
+        for net, box in self.net_boxes:
+            if net not in named:
+                named.add(net)
+                self.cell.label(net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
 
 
 def farthest(box, ties):

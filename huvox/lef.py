@@ -6,7 +6,8 @@
 Nets are traced through Metal1, Via1 and Metal2 (and down through Cont to GatPoly and Activ for
 the antenna figures) and named by the top cell's Metal1 labels. Every pin is all the Metal1 and
 Metal2 of its net (the VDDL and VSS rails with SHAPE ABUTMENT), and a signal port must also have
-a drawn pin shape under its label. The other nets' metal is OBS. Pins come in the schematic's
+a drawn pin shape under its label. A label that is no port must name an inner net of the
+schematic. The other nets' metal is OBS. Pins come in the schematic's
 port order (read from netlist/CELL.spice). ANTENNAGATEAREA is the gate area (GatPoly over
 Activ) on the pin's net; ANTENNADIFFAREA the Activ outside gates on it.
 """
@@ -35,16 +36,36 @@ def um(value):
     return f"{value / 1000:.3f}"
 
 
-def port_order(name, netlist_dir=None):
+def _subckt(name, netlist_dir=None):
     path = Path(netlist_dir or ROOT / "netlist") / f"{name}.spice"
     try:
         text = path.read_text()
     except OSError:
         raise LefError(f"cannot read {path}, whose .subckt line gives the port order") from None
-    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.I | re.S)
     if not found:
-        raise LefError(f"{path} has no .subckt {name}")
-    return found[1].split()
+        raise LefError(f"{path} has no .subckt {name} with its .ends")
+    return path, found[1].split(), found[2]
+
+
+def port_order(name, netlist_dir=None):
+    return _subckt(name, netlist_dir)[1]
+
+
+def schematic_nets(name, netlist_dir=None):
+    """Every node of the subckt's instance lines: the words between the instance's name and its
+    model, which is the last word before the first parameter."""
+    path, ports, body = _subckt(name, netlist_dir)
+    nets = set(ports)
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0].lower() not in "xm":
+            raise LefError(f"{path}: cannot read the line {line.strip()!r} of {name}")
+        plain = [word for word in words[1:] if "=" not in word]
+        nets.update(plain[:-1])
+    return nets
 
 
 def abstract(name, gds, netlist_dir=None):
@@ -100,15 +121,17 @@ def abstract(name, gds, netlist_dir=None):
     for text, x, y in labels:
         net = net_at(text, x, y)
         if text in nets and nets[text].cluster_id != net.cluster_id:
-            raise LefError(f"{gds}: the port {text} is labelled on two unconnected pieces")
+            raise LefError(f"{gds}: the net {text} is labelled on two unconnected pieces")
         nets[text] = net
     order = port_order(name, netlist_dir)
     missing = [port for port in order if port not in nets]
     if missing:
         raise LefError(f"{gds}: the ports {', '.join(missing)} have no label on Metal1")
-    strangers = [text for text in nets if text not in order]
+    # a label that is no port must name an inner net of the schematic: it stays in OBS
+    inner = schematic_nets(name, netlist_dir)
+    strangers = [text for text in nets if text not in order and text not in inner]
     if strangers:
-        raise LefError(f"{gds}: the labels {', '.join(strangers)} are no port of the schematic")
+        raise LefError(f"{gds}: the labels {', '.join(strangers)} are no net of the schematic")
 
     def of_net(net, key):
         return tracer.shapes_of_net(net, regs[key], True).merged()

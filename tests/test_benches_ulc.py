@@ -175,6 +175,53 @@ def test_td_is_the_worse_mode_whichever_it_is():
     assert (figures["td_ns"], figures["td_up_ns"], figures["td_down_ns"]) == pytest.approx((3.0, 3.0, 2.0))
 
 
+def pulse_waves(out_high, delay_ns):
+    """VIN 0 to 1.2 V at 10 ns and back at 30 ns (100 ps ramps); VOUT follows after delay_ns,
+    from 0 to out_high; 40 ns in 1 ps steps."""
+    t = np.arange(0, 40001) * PS
+    ramp = benches.ramp_ns()
+    v_in = np.interp(t, np.array([0, 10 - ramp / 2, 10 + ramp / 2, 30 - ramp / 2, 30 + ramp / 2, 40]) * NS,
+                     [0, 0, 1.2, 1.2, 0, 0])
+    v_out = np.interp(t, np.array([0, 10 + delay_ns - 0.05, 10 + delay_ns + 0.05, 30 + delay_ns - 0.05,
+                                   30 + delay_ns + 0.05, 40]) * NS, [0, 0, out_high, out_high, 0, 0])
+    probes = ["v(vin)", "v(vout)"]
+    return {"time": t, probes[0]: v_in, probes[1]: v_out}, probes
+
+
+def test_pulse_delays_and_levels(monkeypatch):
+    monkeypatch.setattr(benches, "NOTES", [])
+    waves, probes = pulse_waves(3.3, 1.5)
+    edges, high, low = benches.pulse_figures("up mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
+    assert edges["rise"] == pytest.approx(1.5 * NS, abs=2 * PS) and edges["fall"] == pytest.approx(1.5 * NS, abs=2 * PS)
+    assert (high, low) == pytest.approx((3.3, 0.0))
+    assert benches.NOTES == []
+
+
+def test_an_output_stuck_at_the_wrong_rail_gives_levels_and_no_delay(monkeypatch):
+    """S0 and S1 exchanged: the 'up' key selects down mode and VOUT swings to VDDL only, which
+    never crosses half of VDDH. The levels still come out, 64 % short; the delay does not."""
+    monkeypatch.setattr(benches, "NOTES", [])
+    waves, probes = pulse_waves(1.2, 1.0)
+    edges, high, low = benches.pulse_figures("up mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
+    assert edges is None and (high, low) == pytest.approx((1.2, 0.0))
+    assert benches.level_error(high, low, 3.3) == pytest.approx(63.64, abs=0.01)
+    assert len(benches.NOTES) == 1 and benches.NOTES[0].startswith("up mode: no delay: the output makes no rise")
+
+
+def test_an_output_that_moves_before_its_input_gives_no_delay(monkeypatch):
+    monkeypatch.setattr(benches, "NOTES", [])
+    waves, probes = pulse_waves(3.3, -0.03)
+    edges, _, _ = benches.pulse_figures("down mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
+    assert edges is None and "before the input" in benches.NOTES[0]
+
+
+def test_a_pulse_with_a_missing_probe_fails(monkeypatch):
+    waves, probes = pulse_waves(3.3, 1.5)
+    del waves[probes[1]]
+    with pytest.raises(KeyError):
+        benches.pulse_figures("up mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
+
+
 def test_min_convert_is_the_worse_mode_and_nan_when_one_never_converts():
     assert benches.worse_convert({"up": 0.9, "down": 0.8}) == 0.9
     assert benches.worse_convert({"up": 0.8, "down": 0.9}) == 0.9

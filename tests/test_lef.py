@@ -146,3 +146,42 @@ def test_garbled_netlist_stops(tmp_path):
     (tmp_path / "hu_tap.spice").write_text("* no subckt line here\n")
     with pytest.raises(LefError, match="no .subckt hu_tap"):
         cell_lef("hu_tap", gds, tmp_path)
+
+
+def relabel(gds, name, old, new):
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell, layer = layout.cell(name), layout.layer(*load_layers().get("Metal1", "text"))
+    texts = list(db.Texts(cell.shapes(layer)).each())
+    assert old in [text.string for text in texts]
+    cell.shapes(layer).clear()
+    for text in texts:
+        cell.shapes(layer).insert(db.Text(new, text.x, text.y) if text.string == old else text)
+    layout.write(str(gds))
+
+
+def test_inner_net_labels_stay_in_obs(tmp_path):
+    """The drawer labels hu_lsup_1's inner nets (N1, N2, AB); none becomes a pin."""
+    gds, _ = build("hu_lsup_1", out=tmp_path / "hu_lsup_1.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    layer = layout.layer(*load_layers().get("Metal1", "text"))
+    assert {"N1", "N2", "AB"} <= {text.string for text in db.Texts(layout.cell("hu_lsup_1").shapes(layer)).each()}
+    text = cell_lef("hu_lsup_1", gds, ROOT / "netlist")
+    assert [line.split()[1] for line in text.split("\n") if line.startswith("  PIN ")] == ["A", "Y", "VDDL", "VDDH", "VSS"]
+
+
+def test_label_of_no_net_stops(tmp_path):
+    gds, _ = build("hu_lsup_1", out=tmp_path / "hu_lsup_1.gds")
+    relabel(gds, "hu_lsup_1", "N1", "NX")
+    with pytest.raises(LefError, match="NX are no net of the schematic"):
+        cell_lef("hu_lsup_1", gds, ROOT / "netlist")
+
+
+def test_netlist_line_it_cannot_read_stops(tmp_path):
+    gds, _ = build("hu_lsup_1", out=tmp_path / "hu_lsup_1.gds")
+    text = (ROOT / "netlist" / "hu_lsup_1.spice").read_text()
+    first = next(line for line in text.splitlines() if line.startswith("X"))
+    (tmp_path / "hu_lsup_1.spice").write_text(text.replace(first, first + "\n+ w=1u"))
+    with pytest.raises(LefError, match="cannot read the line"):
+        cell_lef("hu_lsup_1", gds, tmp_path)

@@ -20,7 +20,8 @@ kit installed, Python 3.11 as `python3.11`):
 `make views` copies freshly built views from `build/views/` over the committed `netlist/`,
 `lef/`, `lib/` and `verilog/` when a change is meant; `make budget` prints each step's time from
 the last run. `make kit-comparison` writes `reports/kit-comparison.md`, and `make ulc-circuit`
-runs every ULC bench on hu_ulc_1's schematic netlist at tt and ss (`reports/ulc-circuit.md`).
+runs every ULC bench on hu_ulc_1's schematic and extracted netlists at tt and ss, and
+`make ulc-stages` splits its Td_up at ss into stages (`reports/ulc-circuit.md`).
 
 ## Models and benches
 
@@ -32,12 +33,18 @@ capacitance, leakage per state, internal energy per edge and supply; `voltage_ma
 VDDH and VSS, `pg_pin` on every cell, `related_power_pin` on every signal pin, and the
 level-shifter attributes on hu_lsup_1 and hu_lsdn_1). `huvox.verilog` writes `verilog/CELL.v` with `specify`
 delays read from the committed `lib/huvox_tt.lib`. The lsup and lsdn benches (`huvox.benches`:
-loads, vin, static, stress, on hu_lsup_1 and hu_lsdn_1) are `[[bench]]` entries that signoff runs on the extracted netlist at
-every corner; `huvox.overvoltage` is the thin-oxide stress check that the stress bench runs.
+loads, vin, static, stress, on hu_lsup_1 and hu_lsdn_1) and the ULC benches (loads, vin,
+static, stress, modes and power, on hu_ulc_1 in each mode its `pins.toml` selects) are
+`[[bench]]` entries that signoff runs on the extracted netlist at every corner;
+`huvox.overvoltage` is the thin-oxide stress check that the stress benches run.
 A bench fails, printing no figure, when its output crosses before its input or when ngspice finds
 the operating point only by its transient fallback on a node that the bench does not name as
 floating by design. The static bench is the exception, because a floating gate is judged there by
-its current. A level beyond a rail counts as an error of that size.
+its current. The ULC loads bench is another: where a mode's output makes no edge through half its
+supply, it prints the levels and no delay, so the delay rows fail for want of a value and the
+level row fails on its figure. A level beyond a rail counts as an error of that size. The drawer
+labels every inner net on Metal1 text, so a layout fault's extraction, whose match fails, still
+names the nodes that the ULC benches probe.
 `.ci/run` is what CI runs: it installs the apt packages it needs, builds both venvs, runs
 `make test` and prints `signoff/pending`.
 
@@ -72,10 +79,11 @@ fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
     signoff/       huvox.toml, huvox.limits.toml (locked copy), pending
     reports/       review.md (design-review findings), ci-budget.md (measured step times),
                    kit-comparison.md (generated: huvox's converters beside the kit's),
-                   ulc-circuit.md (hu_ulc_1's bench figures on its schematic netlist)
+                   ulc-circuit.md (hu_ulc_1's bench figures on its schematic and extracted netlists)
     block/         huvox_demo.v (generated), flow.tcl (OpenROAD), stream.py and png.py (KLayout)
     doc/           design_review.rst (cases of the second review)
-    benches/       review/ (the design review's decks), ulc_circuit.sh (every ULC bench at tt and ss)
+    benches/       review/ (the design review's decks), ulc_circuit.sh (every ULC bench at tt and ss),
+                   ulc_stages.sh (Td_up stage by stage, with and without wiring capacitance)
     tests/         test_*.py; cases/ (the project's own inputs), fixtures/, faults/
 
 Schematics are written in Hdl21 with ihp-hdl21, in a venv of their own (`.venv-hdl21`);

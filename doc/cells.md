@@ -91,13 +91,35 @@ only at VDDH levels, so the range states no more than that. What the lsdn rows h
 
 ## hu_ulc_1 and hu_ulcx_1
 
-hu_ulc_1's schematic is built (`cells/hu_ulc_1/schematic.py`, whose docstring gives each
-device's oxide); its layout and models are not yet, and hu_ulcx_1 is not built. The select
-decode sits in the two enable shifters' thick pull-down networks, so a driver's enable is set
-only while the other driver's inverted enable is high. A detector at VDDH clamps both
-shifters off while VDDL is absent. The down path ends in a thick driver at VDDL and a thick
-NMOS pass switch, so no PMOS joins VOUT to VDDL. Its figures on the schematic netlist are in
-`reports/ulc-circuit.md`.
+hu_ulc_1 is drawn and extracted (`cells/hu_ulc_1/schematic.py`, whose docstring gives each
+device's oxide, and `layout.stick`); its Liberty and Verilog views come with its models, and
+hu_ulcx_1 is not built. The select decode sits in the two enable shifters' thick pull-down
+networks, so a driver's enable is set only while the other driver's inverted enable is high.
+A detector at VDDH clamps both shifters off while VDDL is absent. The down path ends in a
+thick driver at VDDL and a thick NMOS pass switch, so no PMOS joins VOUT to VDDL. The up
+driver's three-state inverter is drawn as two series pairs a side (MPU3A-MPU4A, MPU3B-MPU4B,
+MNU3A-MNU4A, MNU3B-MNU4B), each joined on an uncontacted diffusion, and the schematic says the
+same. 231 sites (110.88 um), 698.5 um^2, 2 inner ptap1 columns. Its figures on the schematic
+and the extracted netlist are in `reports/ulc-circuit.md`.
+
+Rules of its layout, found while drawing it (the tech README, section "What hu_ulc_1 showed"):
+- The up path's Td at ss follows U1's capacitance (about 0.06 ns a fF on the extracted
+  netlist), so U1 is kept short: MNU1's drains, MPU1 and MPU2, and the driver's U1 gates sit
+  side by side, and VOUT and VIN take the long runs instead.
+- An enable that floats while VDDH ramps with VDDL at 0 follows the net it couples to. UPENB
+  (off at VDDH) runs over the VDDH well; DNEN and UPEN (off at 0) run clear of it. With UPENB
+  beside DNEN over 12 um, UPENB lagged VDDH by more than the modes bench's 0.3 V for 0.5 us a
+  ramp at tt.
+- A thin gate is contacted only where neither neighbouring diffusion has Metal1 at the
+  contact's height; MPD3/MND3's D2 contact sits beside the diffusion whose DNB joins on a
+  Metal2 link.
+
+| pin | Metal1 | Metal2 tracks that reach it |
+|-----|--------|-----------------------------|
+| S1 | track 9, over MNDE's gates | 19 and 20 |
+| S0 | track 9, over MNUE's gates | 29 and 30 |
+| VIN | track 6, beside MNU1 | 126, 127 and 129 |
+| VOUT | track 6, over the pass switch | 168 to 171 |
 
 | pin | direction | domain |
 |-----|-----------|--------|

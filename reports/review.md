@@ -7,23 +7,37 @@ second-review page (doc, cases 1 to 3) and at the end of this table.
 
 | id | finding | test or run that shows it | state |
 |----|---------|---------------------------|-------|
-| R1 | down-path PMOS between VOUT and VDDL | hu_ulc_1 reaches VOUT in down mode only through the thick NMOS pass switch MND5 (gate DNEN at VDDH); its schematic holds no PMOS with a terminal on VOUT other than the up path's MPU4 at VDDH. `ulc_levels` and `ulc_td45` measure both modes: `loads` at 10, 45, 90 and 200 fF. The second review's case 1 ran the plan's pass-switch path: a thick pull-up in the VDDH NWell never brought VOUT back up, one in an NWell at VDDL did | shown on the schematic netlist (`make ulc-circuit` at 016c22f, schematic netlist): down mode's high level is within 0.001 % of VDDL at every load, Td_down at 45 fF 1.173 ns at tt and 1.891 ns at ss; up mode's within 0.108 % of VDDH. Open for the extracted netlist: rows pending until the layout |
-| R2 | both drivers on during a select change | hu_ulc_1's enable shifters are set only while the other driver's inverted enable is high (break-before-make). `ulc_modes` measures the time both drivers conduct (an enable node 0.3 V past its off level) over the 12 ordered select changes with VIN low and at VDDH, and adds any conduction during the VDDH-first ramps; `ulc_stress` runs the same changes with 200 fF on VOUT. The overlap measure's tests (`tests/test_benches_ulc.py`: no overlap, exactly 1 ps, the drivers swapped, 0.29 and 0.31 V) | shown on the schematic netlist (`make ulc-circuit` at 016c22f, schematic netlist): overlap_ps 0 at tt and ss; lv_max_v 1.284 V at tt, 1.170 V at ss. Open for the extracted netlist |
-| R3 | planted faults aimed at checks that cannot see them | `faults` check: s0_s1_swap against `spec:ulc_levels`, cut_cross_coupled against `spec:lsup_static`, one entry per target; cut_cross_coupled_layout (layout only) against `lvs` | partly shown: cut_cross_coupled_layout caught by `lvs`; cut_cross_coupled (both views: MP2's gate on a net of its own, NG, in the schematic and a floating contact in the layout; `lvs` still matches, 8 devices and 5 ports) caught by `spec:lsup_static`: 4.03 uA at tt, 2.20 uA at ss against 1 uA, while the output still swings (issue 4 run below). The static bench runs a transient through A low, high, low, so a floating gate keeps what the edges left on it. ngspice finds the operating point only by its transient fallback there, and the static bench measures from that start, printing `op_fallback = 1` and the node (xdut.ng in the fault's extraction). Since issue 14 the loads, vin and stress benches refuse such a start unless the bench names the node as floating by design, so a floating gate cannot pass them (`tests/test_benches.py::test_floating_gate_fails_loads_vin_and_stress`). The run at eb8fc91 caught cut_cross_coupled again with the same 4.03 uA at tt and 2.20 uA at ss. Since issue 15 the ULC `loads` bench sets each mode by S1 and S0 and measures up mode against VDDH's rails, so a swap that leaves VOUT at VDDL in up mode (64 % short of VDDH) cannot pass that row: VOUT never crosses half of VDDH, and the bench stops with no figure (a run by hand at tt on a copy of the schematic netlist with S1 and S0 exchanged on every device line: exit 1, "the output makes no rise through 1.65 V"); the s0_s1_swap entry itself comes with hu_ulc_1's layout |
-| R4 | block PDN on Metal2 shorts the cells' VSS jumpers | hu_tap keeps Metal2 tracks 1 to 3 free of metal (its only Metal2 is the VSS jumper on track 0): `tests/test_draw.py::test_hu_tap_carries_the_template` counts one Metal2 shape. In huvox_demo the straps are on Metal4 over the hu_tap columns, tapcell's checkerboard is completed to a hu_tap in every row of each column, and the Via1 to Via3 stacks land on hu_tap's tracks 1 to 3; `huvox.block pdn` fails the build if any of the grid's Metal2 overlaps another cell (`tests/test_block.py`, 1 nm over fails, an edge that only touches passes); `tests/test_block_flow.py` runs the flow with the straps one hu_tap width off (`tests/faults/pdn_off_tap.patch`) and the check fails. A probe run of that moved grid through `routed` (by hand, not in CI) still matched in LVS and added four M2.b errors beside the taps, so with these cells the hazard shows as Metal2 spacing rather than a short | shown on huvox_demo (issue 9 run below): the grid's Metal2 lies only in hu_tap, 0 routing violations, `routed` LVS 216 devices match, `routed` DRC holds no Metal2 error (its 4 errors are NW.b and TGO.e at a two-site gap, which needs the filler cells); 14 of the 20 hu_tap cells have a converter abutting one side or both |
+| R1 | down-path PMOS between VOUT and VDDL | hu_ulc_1 reaches VOUT in down mode only through the thick NMOS pass switch MND5 (gate DNEN at VDDH); its schematic holds no PMOS with a terminal on VOUT other than the up path's MPU4 at VDDH. `ulc_levels` and `ulc_td45` measure both modes: `loads` at 10, 45, 90 and 200 fF. The second review's case 1 ran the plan's pass-switch path: a thick pull-up in the VDDH NWell never brought VOUT back up, one in an NWell at VDDL did | shown on the extracted netlist (issue 16 run below): both modes' levels within 0.161 % of their rail at every load and corner (ulc_levels met); Td_down at 45 fF 1.242 ns at tt and 2.027 ns at ss. ulc_td45 is missed at ss by Td_up, 2.209 ns against 2.0 (listed in `signoff/pending`; reports/ulc-circuit.md, "Where Td_up goes") |
+| R2 | both drivers on during a select change | hu_ulc_1's enable shifters are set only while the other driver's inverted enable is high (break-before-make). `ulc_modes` measures the time both drivers conduct (an enable node 0.3 V past its off level) over the 12 ordered select changes with VIN low and at VDDH, and adds any conduction during the VDDH-first ramps; `ulc_stress` runs the same changes with 200 fF on VOUT. The overlap measure's tests (`tests/test_benches_ulc.py`: no overlap, exactly 1 ps, the drivers swapped, 0.29 and 0.31 V) | shown on the extracted netlist (issue 16 run below): overlap_ps 0 at tt and ss; lv_max_v 1.304 V at tt (MNDC, Vgs, at a select edge), 1.206 V at ss. The first layout arrangement read 3.1 us of overlap at tt, in the VDDH-first ramp, from UPENB's coupling to DNEN; the drawn arrangement moves UPENB away (reports/ulc-circuit.md, layout findings) |
+| R3 | planted faults aimed at checks that cannot see them | `faults` check: s0_s1_swap against `spec:ulc_levels`, cut_cross_coupled against `spec:lsup_static`, one entry per target; cut_cross_coupled_layout (layout only) against `lvs` | shown (issue 16 run below, `faults` 5 of 5): s0_s1_swap (S1 and S0 exchanged in the schematic, its netlist and the stick; `lvs` still matches) caught by `spec:ulc_levels`, 175 % at tt and 177.8 % at ss against 10 %: the "up" key now selects down mode, whose VOUT ends at VDDL (64 % short of VDDH), and the "down" key up mode, whose VOUT reaches VDDH (175 % past VDDL), the worse of the two. For this the ULC loads bench prints the levels and no delay where an output makes no edge through half its supply (`tests/test_benches_ulc.py::test_an_output_stuck_at_the_wrong_rail_gives_levels_and_no_delay`); before, it stopped with no figure and the fault read as not caught (the whole run at f0ed7c1). cut_cross_coupled_layout caught by `lvs`; cut_cross_coupled (both views: MP2's gate on a net of its own, NG; `lvs` still matches) caught by `spec:lsup_static`, 2.55 uA at tt against 1 uA (4.03 uA before the drawer's narrower gate extensions of issue 16), while the output still swings. The static bench runs a transient through A low, high, low, so a floating gate keeps what the edges left on it; ngspice finds the operating point only by its transient fallback there, and the static bench measures from that start, printing `op_fallback = 1` and the node. The loads, vin and stress benches refuse such a start unless the bench names the node as floating by design (`tests/test_benches.py::test_floating_gate_fails_loads_vin_and_stress`) |
+| R4 | block PDN on Metal2 shorts the cells' VSS jumpers | hu_tap keeps Metal2 tracks 1 to 3 free of metal (its only Metal2 is the VSS jumper on track 0): `tests/test_draw.py::test_hu_tap_carries_the_template` counts one Metal2 shape. In huvox_demo the straps are on Metal4 over the hu_tap columns, tapcell's checkerboard is completed to a hu_tap in every row of each column, and the Via1 to Via3 stacks land on hu_tap's tracks 1 to 3; `huvox.block pdn` fails the build if any of the grid's Metal2 overlaps another cell (`tests/test_block.py`, 1 nm over fails, an edge that only touches passes); `tests/test_block_flow.py` runs the flow with the straps one hu_tap width off (`tests/faults/pdn_off_tap.patch`) and the check fails. A one-off run of that moved grid through `routed` (not in CI) still matched in LVS and added four M2.b errors beside the taps, so with these cells the hazard shows as Metal2 spacing rather than a short | shown on huvox_demo (issue 9 run below): the grid's Metal2 lies only in hu_tap, 0 routing violations, `routed` LVS 216 devices match, `routed` DRC holds no Metal2 error (its 4 errors are NW.b and TGO.e at a two-site gap, which needs the filler cells); 14 of the 20 hu_tap cells have a converter abutting one side or both |
 | R5 | device-power cross-check off by C V^2 f | the ranking's cross-check test (comes with the study) | open: `brief:study:ranking` pending |
 | R6 | `[[rebuilt]]` against views written over the committed ones | `make` writes netlists and LEF to build/views/ and never over netlist/ or lef/; `signoff run signoff/huvox.toml --only rebuilt` passed on lef/hu_tap.lef, lef/huvox_site.lef, netlist/hu_tap.spice (3 of 3). One run with lef/hu_tap.lef edited outside its generator (a sed command moved the VDDH rectangle's top from 0.780 to 0.770) failed: "lef/hu_tap.lef: differs from build/views/lef/hu_tap.lef"; the file was then restored and the check passed again. Verilog's delays from the committed Liberty come with issue 4 | shown for LEF, netlists, Liberty and Verilog: issue 4 adds `[[rebuilt]]` for lib/*.lib (built by huvox.characterise into build/views/lib/) and verilog/*.v (huvox.verilog reads its specify delays from the committed lib/huvox_tt.lib, never the fresh one). One run with lib/huvox_tt.lib's !A leakage edited from 20.0399 to 21.0399 failed `rebuilt` ("1 entries differ ... hu_lsup_1/leakage_power/value (21.0399 against 20.0399)"), one with verilog/hu_lsup_1.v's rise delay edited from 0.7924 to 0.7925 failed ("differs from build/views/verilog/hu_lsup_1.v"); both files were restored and `rebuilt` passed |
-| R7 | ThickGateOx islands break TGO.e | `tech/template.py` draws the hv band's ThickGateOx as one full-width band and the drawer raises every ThickGateOx column from inside it (TGO.f below the band's top), so no island is drawn; TGO.b/TGO.c/TGO.d set the band's top edge (`tests/test_template.py`) | shown on the probe cells and on hu_lsup_1 (runs below): hu_lsup_1's two groups of four 0.56 um hv NMOS each stand under a column that rises from the hv band, 0.9 um of empty columns from its thin inverter, and are clean in `drc` and `abutment`; the probe run found two limits the plan had not (the lv column's top half of TGO.e below the top edge, and half of TGO.e from the side edges), now template values. hu_lsdn_1 (issue 8) stands MN0, MP0/MN1 (hv PMOS in the lv band over hv NMOS), MN2 and the lv-band hv PMOS MP1/MP2 under one merged column, 0.72 um of empty columns from its thin inverters, clean in `drc` and `abutment` |
-| R8 | overvoltage limit equal to the ff supply | the overvoltage check's tests (`tests/test_overvoltage.py`: 1.33 V fails, 1.31 V passes; a 20 ps spike at 1.40 V over a settled 1.20 V shows in `lv_max_v` and not in `lv_settled_v`; two devices of unequal stress in both orders; a garbled netlist fails; a netlist with no thin device stops with exit 3 and says so) | shown at tt and ss: `lsup_stress` prints both figures; hu_lsup_1's `lv_max_v` is 1.243 V at tt (X1, the thin PMOS, Vds on A's falling edge, AB dipping about 40 mV below VSS) and `lv_settled_v` 1.200 V; the row holds the transient maximum. hu_lsdn_1's `lsdn_stress` is 1.270 V at tt and 1.149 V at ss (extracted; X4, the thin PMOS MP3, from its gate N2 to its VDDL terminal as A rises and N2 dips below VSS), `lv_settled_v` 1.200 V; its design keeps every thin gate off the nodes that A's edges kick (doc/cells.md, hu_lsdn_1). The kit's own sg13g2_LevelDown (less its XDN diode) reaches 1.654 V at tt on its lv inverter under the same bench (reports/kit-comparison.md). The ff corner's split waits for that corner. hu_ulc_1 on its schematic netlist (`make ulc-circuit` at 016c22f, schematic netlist): `ulc_stress` 1.284 V at tt (MPS1, Vds, a select edge) and 1.170 V at ss, settled 1.200 and 1.080 V |
+| R7 | ThickGateOx islands break TGO.e | `tech/template.py` draws the hv band's ThickGateOx as one full-width band and the drawer raises every ThickGateOx column from inside it (TGO.f below the band's top), so no island is drawn; TGO.b/TGO.c/TGO.d set the band's top edge (`tests/test_template.py`) | shown on the probe cells and on hu_lsup_1 (runs below): hu_lsup_1's two groups of four 0.56 um hv NMOS each stand under a column that rises from the hv band, 0.9 um of empty columns from its thin inverter, and are clean in `drc` and `abutment`; the probe run found two limits the plan had not (the lv column's top half of TGO.e below the top edge, and half of TGO.e from the side edges), now template values. hu_lsdn_1 (issue 8) stands MN0, MP0/MN1 (hv PMOS in the lv band over hv NMOS), MN2 and the lv-band hv PMOS MP1/MP2 under one merged column, 0.72 um of empty columns from its thin inverters, clean in `drc` and `abutment`. hu_ulc_1 (issue 16) raises columns over its thick devices in the lv and p bands and merges neighbouring columns, clean in `drc` and `abutment` (issue 16 run below) |
+| R8 | overvoltage limit equal to the ff supply | the overvoltage check's tests (`tests/test_overvoltage.py`: 1.33 V fails, 1.31 V passes; a 20 ps spike at 1.40 V over a settled 1.20 V shows in `lv_max_v` and not in `lv_settled_v`; two devices of unequal stress in both orders; a garbled netlist fails; a netlist with no thin device stops with exit 3 and says so) | shown at tt and ss: `lsup_stress` prints both figures; hu_lsup_1's `lv_max_v` is 1.243 V at tt (X1, the thin PMOS, Vds on A's falling edge, AB dipping about 40 mV below VSS) and `lv_settled_v` 1.200 V; the row holds the transient maximum. hu_lsdn_1's `lsdn_stress` is 1.270 V at tt and 1.149 V at ss (extracted; X4, the thin PMOS MP3, from its gate N2 to its VDDL terminal as A rises and N2 dips below VSS), `lv_settled_v` 1.200 V; its design keeps every thin gate off the nodes that A's edges kick (doc/cells.md, hu_lsdn_1). The kit's own sg13g2_LevelDown (less its XDN diode) reaches 1.654 V at tt on its lv inverter under the same bench (reports/kit-comparison.md). The ff corner's split waits for that corner. hu_ulc_1 on its extracted netlist (issue 16 run below): `ulc_stress` 1.304 V at tt (MNDC, Vgs, a select edge) and 1.206 V at ss, settled 1.200 and 1.080 V; on its schematic netlist 1.284 and 1.170 V |
 | R9 | ULC characterisation over its CI share | measured characterisation time on a clean clone (`reports/ci-budget.md`) | partly shown: the characteriser exists (25 grid points a corner for single-input cells, one ngspice process each, plus one leakage run); its measured time for hu_tap, hu_lsup_1 and (issue 8) hu_lsdn_1 is in the CI budget. The ULC's 3 x 4 grid with enable, disable and both VIN levels in one transient comes with hu_ulc_1. The ULC benches' times on one core each are in the CI budget (issue 15); the ULC's Liberty comes with its models issue |
 | R10 | hv band and a 0.9 um hv PMOS | the template computes the hv band's PMOS finger from pSD.d1, pSD.i1 and NW.c1: exactly 0.69 um (`tests/test_template.py::test_edges_by_hand`); the band split is kept, since moving the p band only trades width between the two NWell bands (the tech README, section "The band split") | shown: a 0.69 um hv PMOS in the hv band is clean in drc and abutment in probe cell t_hv and in hu_lsup_1 (its output PMOS MP3), runs below; hu_lsdn_1 puts no device in the hv band (none of its PMOS has its source at VDDH) and routes AB and N1 there |
 | R11 | hv NWell cut at the cell edge fails NW.e1 alone | the template runs both NWells and the hv band's ThickGateOx 0.31 um past the bottom edge (and the lv NWell 0.39 um past the top edge, for NW.e); `signoff run ... --only drc` on a cell laid alone between two hu_tap cells: no violation; `tests/test_template.py::test_lone_cell_well_past_the_bottom_edge` fails an overhang 5 nm short of NW.e1 | shown on hu_tap, hu_lsup_1 and hu_lsdn_1 (`drc`, runs below) |
-| R12 | does a layout-only hv->lv patch still extract? | the `faults` check with hv_to_lv_lvs and hv_to_lv_stress (come with hu_ulc_1) | open |
-| case 1 | entering down mode with VOUT at VDDH | hu_ulc_1's DRV holds only thick devices (MPD4 in an NWell at VDDL, MND4, MND5); `ulc_stress` charges 200 fF on VOUT to VDDH in up mode and enters down mode directly and through 00 and 11, each with VIN at VDDH then toggling | shown on the schematic netlist (`make ulc-circuit` at 016c22f, schematic netlist): that run's lv_max_v 1.269 V at tt and 1.151 V at ss, on a decoder device (MNDC) at a select edge, not on the down path. Open for the extracted netlist |
-| case 2 | VDDH up before VDDL | the detector MPK1, MPK2, MNK drives DET to VDDH while VDDL is absent, and MNKU, MNKD clamp both shifters off; `ulc_modes` and `ulc_stress` ramp VDDH over 10 us with VDDL at 0, then VDDL, then the selects in both orders, plain and with each enable latch's cross-coupled PMOS 5 % wider on either side | shown on the schematic netlist (`make ulc-circuit` at 016c22f, schematic netlist): no driver conducts while VDDL is at 0 (ramp_on_ps 0 in all 6 ramp runs at each corner), lv_max_v 1.205 V at most; the detector's current with VDDL present is 0.223 uA at tt (the stand-in drew 0.997 uA). With 10 ns ramps the enables lagged VDDH by 0.5 V below 1.3 V (a probe by hand, reports/ulc-circuit.md). Open for the extracted netlist |
+| R12 | does a layout-only hv->lv patch still extract? | the `faults` check with hv_to_lv_lvs and hv_to_lv_stress (tests/faults/hv_to_lv.patch: MND0, the down input stage's thick NMOS on VIN, drawn thin in the stick only) | shown (issue 16 run below): hv_to_lv_lvs caught by `lvs` (sg13_lv_nmos 6 in the layout, 5 in the schematic; port VIN has a thin gate); hv_to_lv_stress caught by `spec:ulc_stress`, 3.3 V at tt and 3.0 V at ss against 1.32 V. The extraction of a layout whose match fails is written, but only nets labelled in the top cell keep their names, so at f0ed7c1 the stress bench stopped ("no sg13_hv_pmos ... between VDDH and upn2") and the fault read as not caught. The drawer now labels every inner net on Metal1 text (a label Magic does not make a port; the LEF writer keeps such nets in OBS and refuses a label that names no net of the schematic: `tests/test_lef.py`) |
+| case 1 | entering down mode with VOUT at VDDH | hu_ulc_1's DRV holds only thick devices (MPD4 in an NWell at VDDL, MND4, MND5); `ulc_stress` charges 200 fF on VOUT to VDDH in up mode and enters down mode directly and through 00 and 11, each with VIN at VDDH then toggling | shown on the extracted netlist (issue 16 run below): that run's lv_max_v 1.293 V at tt and 1.187 V at ss, on the select NMOS MNDC and MNUC at a select edge, not on the down path; on the schematic netlist 1.270 and 1.151 V |
+| case 2 | VDDH up before VDDL | the detector MPK1, MPK2, MNK drives DET to VDDH while VDDL is absent, and MNKU, MNKD clamp both shifters off; `ulc_modes` and `ulc_stress` ramp VDDH over 10 us with VDDL at 0, then VDDL, then the selects in both orders, plain and with each enable latch's cross-coupled PMOS 5 % wider on either side | shown on the schematic netlist (`make ulc-circuit` at 016c22f, schematic netlist): no driver conducts while VDDL is at 0 (ramp_on_ps 0 in all 6 ramp runs at each corner), lv_max_v 1.205 V at most; the detector's current with VDDL present is 0.223 uA at tt (the stand-in drew 0.997 uA). With 10 ns ramps the enables lagged VDDH by 0.5 V below 1.3 V (a one-off probe deck, reports/ulc-circuit.md). On the extracted netlist (issue 16 run below): ramp_on_ps 0 in every ramp run at both corners, lv_max_v 1.205 V at most at tt; the detector's current 0.229 uA at tt |
 | case 3 | VOUT read by a receiver of one domain | the block netlist's header states the rule; `huvox.block check` does not know the ULC's modes yet | open: comes with hu_ulc_1 in the block |
 
 ## Runs
+
+- Issue 16, hu_ulc_1 drawn (231 sites, 110.88 by 6.30 um, 698.54 um2 in its LEF, against about
+  75 sites in the review's estimate). `signoff run signoff/huvox.toml` (whole, 7 min 6 s on 8
+  cores) on the tree of f0ed7c1: hu_ulc_1 passed `drc`, `abutment`, `lvs` (58 devices, 7
+  ports), `pex`, `lef` and `original`; `spec` met every binding ulc row but ulc_td45 (2.209 ns
+  at ss against 2.0; figures at both corners in the report "hu_ulc_1 on its schematic and
+  extracted netlists"); `faults` 3 of 5: s0_s1_swap and hv_to_lv_stress read as not caught,
+  since their benches stopped with no figure (R3, R12). After the loads bench's levels without
+  a delay and the drawer's net labels, `signoff run signoff/huvox.toml --only faults` (21 min,
+  of which 20 for the clean spec that `--only` makes it run first, one bench at a time) caught
+  all 5; the drawn checks (`--only drc,lvs,lef,original,abutment,pex`) passed again on the
+  labelled GDS, and `signoff extract` wrote the same extracted netlist, byte for byte. The
+  benches on the extracted netlist (`make ulc-circuit`'s script on build/extracted at dae35b6)
+  and the stage split (`make ulc-stages`) are in the same report.
 
 - Issue 15, `make ulc-circuit` (every ULC bench on netlist/hu_ulc_1.spice at tt and ss, 18 jobs
   on 8 cores, 87 s) at commit 016c22f: every binding ulc row is met on the schematic netlist

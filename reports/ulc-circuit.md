@@ -1,101 +1,153 @@
-# hu_ulc_1 on its schematic netlist
+# hu_ulc_1 on its schematic and extracted netlists
 
 hu_ulc_1 is the baseline universal level converter: every device that the oxide rule allows
 is thin. The select decode is folded into the two enable shifters. Each shifter is a
 cross-coupled pair at VDDH whose set side is three NMOS in series (the two selects and the
 other driver's inverted enable), so an enable rises only after the other driver's inverted
 enable is high. A detector (DET) clamps both shifters off while VDDL is absent. The up path
-is a CCLC followed by a three-state inverter at VDDH. The down path is hu_lsdn_1's
-differential converter, a thin inverter, a thick driver at VDDL (its PMOS in an NWell at
-VDDL) and a thick NMOS pass switch onto VOUT. No PMOS joins VOUT to VDDL.
+is a CCLC followed by a three-state inverter at VDDH, whose four devices are each drawn as
+two in series (MPU3A/B, MPU4A/B, MNU3A/B, MNU4A/B) so that the row's height holds them. The
+down path is hu_lsdn_1's differential converter, a thin inverter, a thick driver at VDDL
+(its PMOS in an NWell at VDDL) and a thick NMOS pass switch onto VOUT. No PMOS joins VOUT to
+VDDL.
 
-The cell holds 54 devices: 8 thin and 46 thick. Its schematic's docstring gives each
-device's oxide and the terminals that decide it.
+The cell holds 58 devices: 8 thin and 50 thick. Its schematic's docstring gives each
+device's oxide and the terminals that decide it. The layout is 231 sites, 110.88 × 6.30 µm
+(698.54 µm²); doc/cells.md gives its arrangement and pins.
 
-Every figure below was printed by `make ulc-circuit` (benches/ulc_circuit.sh, which runs
-`python -m huvox.benches BENCH --cell hu_ulc_1 --corner C --netlist netlist/hu_ulc_1.spice`)
-at commit 016c22f. The netlist is the schematic's, so no parasitics are included. The
-extracted figures come with the layout.
+## What was run
 
-## Figures against the specification
+- Schematic: `make ulc-circuit` runs benches/ulc_circuit.sh, which runs
+  `python -m huvox.benches BENCH --cell hu_ulc_1 --corner C --netlist N` for every bench at
+  tt and ss, six jobs at once, each with one ngspice thread. The schematic column is its run
+  on netlist/hu_ulc_1.spice at commit 43ef8b5 (the series split); no parasitics.
+- Extracted: the same script on build/extracted/hu_ulc_1.spice (`signoff extract`, Magic's
+  flat netlist with junction and wiring capacitance) of the layout at commit dae35b6. The
+  drawer's net labels (commit after 9c707b7) add text only: the extracted netlist is the same
+  bytes.
+- `signoff run signoff/huvox.toml --only spec` at f0ed7c1 printed the same extracted figures
+  for every row (ulc_td45 2.20896 ns at ss, ulc_stress 1.3036 V at tt).
+- Where Td_up goes: `make ulc-stages` (benches/ulc_stages.sh) on the same extracted netlist.
 
 Td_up is measured from VIN's 50 % of VDDL to VOUT's 50 % of VDDH, and Td_down from VIN's
 50 % of VDDH to VOUT's 50 % of VDDL. td_ns is the larger of the two. Power is what VDDL and
 VDDH deliver while VIN is a 50 MHz square wave (period 20 ns), leakage and the load's
 C·V²·f included.
 
+## Figures against the specification
+
 ### tt (VDDL 1.2 V, VDDH 3.3 V, 25 °C)
 
-| row | figure | limit | value | met |
-|-----|--------|-------|-------|-----|
-| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00033 / 0.00034 / 0.00037 / 0.00089 % | yes |
-| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 1.173 ns (Td_up 1.031, Td_down 1.173) | yes |
-| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.173 ns | no (stretch) |
-| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.0011 % | yes |
-| ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 0.9 V (up 0.9, down 0.8) | yes |
-| ulc_vin_convert_stretch | the same | ≤ 0.6 V | 0.9 V | no (stretch) |
-| ulc_static | static iddq_ua | ≤ 1 µA | 0.223 µA | yes |
-| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.284 V (MPS1, Vds, at a select edge) | yes |
-| ulc_overlap | modes overlap_ps | ≤ 0 ps | 0 ps | yes |
-| ulc_power45 | power p45_uw at 45 fF | printed | 51.1 µW (up 51.1, down 23.8, block 19.5) | printed |
+| row | figure | limit | schematic | extracted | met (extracted) |
+|-----|--------|-------|-----------|-----------|-----------------|
+| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00041 / 0.00043 / 0.00047 / 0.00103 % | 0.00020 / 0.00021 / 0.00023 / 0.00111 % | yes |
+| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 1.175 ns (Td_up 1.041, Td_down 1.175) | 1.253 ns (Td_up 1.253, Td_down 1.242) | yes |
+| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.175 ns | 1.253 ns | no (stretch) |
+| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.00055 % | 0.0017 % | yes |
+| ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 0.9 V (up 0.9, down 0.8) | 0.9 V (up 0.9, down 0.8) | yes |
+| ulc_vin_convert_stretch | the same | ≤ 0.6 V | 0.9 V | 0.9 V | no (stretch) |
+| ulc_static | static iddq_ua | ≤ 1 µA | 0.223 µA | 0.229 µA | yes |
+| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.284 V (MPS0, Vds) | 1.304 V (MNDC, Vgs) | yes |
+| ulc_overlap | modes overlap_ps | ≤ 0 ps | 0 ps | 0 ps | yes |
+| ulc_power45 | power p45_uw at 45 fF | printed | 51.7 µW (up 51.7, down 23.9, block 19.6) | 61.6 µW (up 61.6, down 29.7, block 23.8) | printed |
 
-Td at the other loads: 0.949 ns at 10 fF, 1.448 ns at 90 fF and 2.461 ns at 200 fF.
+Td at the other loads, schematic / extracted: 0.952 / 1.086 ns at 10 fF, 1.450 / 1.508 ns
+at 90 fF, 2.473 / 2.571 ns at 200 fF.
 
 ### ss (VDDL 1.08 V, VDDH 3.0 V, 125 °C)
 
-| row | figure | limit | value | met |
-|-----|--------|-------|-------|-----|
-| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00084 / 0.00093 / 0.0011 / 0.108 % | yes |
-| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 1.891 ns (Td_up 1.788, Td_down 1.891) | yes |
-| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.891 ns | no (stretch) |
-| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.020 % | yes |
-| ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 0.9 V (up 0.9, down 0.8) | yes |
-| ulc_vin_convert_stretch | the same | ≤ 0.6 V | 0.9 V | no (stretch) |
-| ulc_static | static iddq_ua | ≤ 1 µA | 0.131 µA | yes |
-| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.170 V (MPS0, Vds, at a select edge) | yes |
-| ulc_overlap | modes overlap_ps | ≤ 0 ps | 0 ps | yes |
-| ulc_power45 | power p45_uw at 45 fF | printed | 42.5 µW (up 42.5, down 19.8, block 16.4) | printed |
+| row | figure | limit | schematic | extracted | met (extracted) |
+|-----|--------|-------|-----------|-----------|-----------------|
+| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00106 / 0.00117 / 0.00134 / 0.111 % | 0.00052 / 0.00057 / 0.00070 / 0.161 % | yes |
+| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 1.896 ns (Td_up 1.804, Td_down 1.896) | 2.209 ns (Td_up 2.209, Td_down 2.027) | **no** |
+| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.896 ns | 2.209 ns | no (stretch) |
+| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.0197 % | 0.0186 % | yes |
+| ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 0.9 V (up 0.9, down 0.8) | 0.9 V (up 0.9, down 0.8) | yes |
+| ulc_vin_convert_stretch | the same | ≤ 0.6 V | 0.9 V | 0.9 V | no (stretch) |
+| ulc_static | static iddq_ua | ≤ 1 µA | 0.131 µA | 0.139 µA | yes |
+| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.170 V (MPS0, Vds) | 1.206 V (MNDC, Vgs) | yes |
+| ulc_overlap | modes overlap_ps | ≤ 0 ps | 0 ps | 0 ps | yes |
+| ulc_power45 | power p45_uw at 45 fF | printed | 43.0 µW (up 43.0, down 19.9, block 16.5) | 51.8 µW (up 51.8, down 25.2, block 20.4) | printed |
 
-Td at the other loads: 1.520 ns at 10 fF, 2.350 ns at 90 fF and 4.048 ns at 200 fF.
+Td at the other loads, schematic / extracted: 1.536 / 1.947 ns at 10 fF, 2.355 / 2.519 ns
+at 90 fF, 4.071 / 4.266 ns at 200 fF.
 
-Td_down at ss is the figure with the least margin, 5 % inside its row before parasitics.
-DRV's rise through the thick PMOS MPD4, whose gate drive is only VDDL, takes most of it, so
-the extracted netlist may miss the row.
+ulc_td45 is the one row that the extracted netlist misses: 2.209 ns at ss against 2.0 ns,
+10 % over. It stays on the pending list with these figures; the ULC study sizes the cell
+against it at ss. Extraction adds 0.41 ns to Td_up at ss and 0.13 ns to Td_down, so Td_up,
+which had the margin on the schematic, is now the worse edge.
+
+## Where Td_up goes
+
+`make ulc-stages` on the extracted netlist at ss, up mode, 45 fF, VIN falling (the slower
+edge of Td_up). Each figure is the time from VIN's 50 % of VDDL to the node's 50 % (VINU
+at half VDDL, the others at half VDDH), with the stage's own share in brackets, in ns:
+
+| netlist | VINU | U2 | U1 | VOUT |
+|---------|------|----|----|------|
+| as extracted | 0.374 (+0.374) | 0.979 (+0.605) | 1.637 (+0.658) | 2.209 (+0.572) |
+| every wiring capacitor dropped | 0.267 (+0.267) | 0.667 (+0.400) | 1.074 (+0.407) | 1.521 (+0.447) |
+| U1's wiring capacitors dropped | 0.373 (+0.373) | 0.974 (+0.601) | 1.424 (+0.449) | 1.946 (+0.523) |
+
+The first row's 2.209 ns is the loads bench's Td_up at ss to the picosecond, a second
+simulation of the same edge by another deck. Of the 0.69 ns that wiring adds, U1's node
+takes 0.26 ns; with junctions alone (1.521 ns) the row would be met. Magic's wiring
+capacitance to all other nets, summed per node: U1 4.0 fF, VOUT 11.8 fF, DRV 3.4 fF,
+DNB 6.3 fF. U1 joins the CCLC (MNU1, MPU1, MPU2's gate) to the gates of the three-state
+driver's four series pairs; VOUT carries the up driver's drains, the down path's pass switch
+and the pin.
+
+Tried on copies of the extracted netlist, none kept: a wider MPU1 (the CCLC's PMOS on U1)
+met Td but raised min_convert_v in up mode to 1.0 V; a third NMOS stack on U2 gave
+2.109 ns; two more fingers on MNU2 gave 2.26 ns. These were one-off runs of the loads deck on
+edited netlists, not kept in the repository. The sizing is left to the ULC study, which has Td at ss as its objective.
 
 ## Block states and S1 = S0 = 1
 
 In both block states (00 and 11), with VIN settled low and high at either supply, the
-static bench reads every enable node within 1.1 µV of its off level at both corners
-(block_drive_v 0.46 µV at tt, 1.03 µV at ss), against the 0.3 V at which the modes bench
-counts a driver as conducting. The current in 11 is the same as in 00: 0.223 µA from VDDH
-at tt, which is the detector's. The modes bench's select walk enters 11 from every other
-state and leaves it to every other state, with VIN low and at VDDH, and both drivers never
-conduct at once. VOUT is left floating in 11, as in 00.
+static bench reads every enable node within 2.5 µV of its off level (block_drive_v, extracted:
+1.02 µV at tt, 2.49 µV at ss), against the 0.3 V at which the modes bench counts a driver as
+conducting. The current in 11 is the same as in 00, which is the detector's. The modes
+bench's select walk enters 11 from every other state and leaves it to every other state,
+with VIN low and at VDDH, and both drivers never conduct at once. VOUT is left floating in
+11, as in 00.
 
-Block mode still draws power while VIN toggles (19.5 µW at tt), because both converters
-follow VIN in every mode and only their outputs are disabled.
+Block mode still draws power while VIN toggles (23.8 µW at tt, extracted), because both
+converters follow VIN in every mode and only their outputs are disabled.
 
 ## Stress, by run
 
-| run (200 fF on VOUT) | tt lv_max_v | ss lv_max_v |
-|----------------------|-------------|-------------|
-| every mode held, VIN low and high | 1.269 V | 1.151 V |
-| the 12 ordered select changes, VIN low | 1.284 V | 1.170 V |
-| the 12 ordered select changes, VIN at VDDH | 1.284 V | 1.170 V |
-| down mode entered with VOUT at VDDH, directly and through 00 and 11 (second review, case 1) | 1.269 V | 1.151 V |
-| VDDH ramped first (10 µs), then VDDL, selects up then down and down then up, plain and leaning | 1.205 V at most | 1.083 V at most |
+| run (200 fF on VOUT) | tt schematic | tt extracted | ss schematic | ss extracted |
+|----------------------|--------------|--------------|--------------|--------------|
+| every mode held, VIN low and high | 1.269 V | 1.304 V | 1.151 V | 1.206 V |
+| the 12 ordered select changes, VIN low | 1.284 V | 1.304 V | 1.170 V | 1.206 V |
+| the 12 ordered select changes, VIN at VDDH | 1.284 V | 1.304 V | 1.170 V | 1.206 V |
+| down mode entered with VOUT at VDDH, directly and through 00 and 11 (second review, case 1) | 1.270 V | 1.293 V | 1.151 V | 1.187 V |
+| VDDH ramped first (10 µs), then VDDL, selects up then down and down then up, plain and leaning | 1.205 V at most | 1.205 V at most | 1.083 V at most | 1.084 V at most |
 
-The settled figure is VDDL itself (1.200 V at tt, 1.080 V at ss).
+On the extracted netlist the worst device is MNDC (the down shifter's thin select NMOS, gate
+S1B): |Vgs| 1.304 V at tt at a select edge, with its source on DNX2. That is 16 mV
+inside the row. The settled figure is VDDL itself (1.200
+V at tt, 1.080 V at ss).
+
+## Layout findings from the runs
+
+- The first arrangement ran UPENB beside DNEN for most of the cell (2.4 fF between them).
+  In the modes bench's tt power-up, UPENB lagged VDDH by more than 0.3 V while VDDH was
+  below 0.62 V, so ulc_overlap read 3.1 µs of both drivers on. UPENB now runs over the VDDH
+  well (Metal1 track 5), away from DNEN and UPEN, and overlap is 0 at both corners.
+- The first arrangement gave U1 10.25 fF and DRV 11 fF of wiring, and Td_up 2.458 ns at
+  ss; the arrangement of dae35b6 gives U1 4.0 fF, DRV 3.4 fF and 2.209 ns.
 
 ## Second calculation of p45
 
-The power bench at tt in up mode gave 51.145 µW with 45 fF and 27.013 µW with no load. The
-difference, 24.13 µW, stands against C·VDDH²·f = 45 fF × 3.3² V² × 50 MHz = 24.50 µW, 1.5 %
-apart. A factor of 2 in the load's share, or power taken from one edge only, would be off
-by 50 % or more. `tests/test_second_calculations.py` repeats the comparison with a 15 %
-tolerance.
+The power bench at tt in up mode gave 51.145 µW with 45 fF and 27.013 µW with no load, on
+the schematic netlist at 016c22f. The difference, 24.13 µW, stands against C·VDDH²·f =
+45 fF × 3.3² V² × 50 MHz = 24.50 µW, 1.5 % apart. A factor of 2 in the load's share, or
+power taken from one edge only, would be off by 50 % or more.
+`tests/test_second_calculations.py` repeats the comparison with a 15 % tolerance.
 
-## Design notes from the runs
+## Design notes from the schematic runs
 
 - A thin NAND3 and then a thin NOR3 decoder at VDDL were tried first. Their stack nodes,
   kicked by the bench's 31 ps select edges, put 1.50 V and then 1.54 V across thin devices

@@ -154,6 +154,35 @@ these points of the template and the stick grammar (`huvox/stick.py` documents t
   (`wire NET m2 tN k A..B`) takes a net over another's Metal1 at the cost of one Metal2 track,
   which a pin on that track no longer counts among the tracks that reach it.
 
+## What hu_ulc_1 showed
+
+hu_ulc_1 is the first cell wider than one pair of edge ptap1 columns can serve, and the first
+with more nets than the tracks above and below the p band can carry side by side. Drawing it
+settled these points:
+- Two layers share the routing: long nets run along Metal1 tracks, and any vertical join that
+  would cross another net's track goes on a Metal2 link. A link landing on a contact's Metal1
+  needs a short strap on the same track (k 3..4 over an hv-band contact, k 7..8 over a p-band
+  one) for M1.d and M1.a. Gates reach their tracks in poly, which crosses Metal1 freely; a gate
+  in the hv band whose column is empty in the p band can be contacted anywhere up to track 13.
+- With one jumper a source, the tracks below the p band (3 to 6) stay free for through nets.
+  A ptap1 column blocks tracks 6 to 9 at its place (its Metal1 spans 2.905 to 3.845 um), so
+  nets pass it on tracks 3 to 5 or 10 to 13.
+- Over an hv PMOS in the lv band only tracks 9 and 10 pass: the contacts block 11 and 12, and
+  the VDDL diffusions' Metal1 runs through 13 to the rail.
+- Past its devices a gate runs on to its contacts Gat_a wide, so that a gate rising through a
+  band where it has no device keeps Gat.d from a neighbour's Activ there; a pad or bar within
+  Gat.b of the full-width part joins it.
+- Four additions to the grammar: column labels (`@NAME`), which wires and `pc` take in place
+  of numbers; `~` for an uncontacted diffusion between two gates in series; tap columns; and
+  VDDL jumpers (`jumper VDDL t N k K`), which start on the top edge as VSS jumpers do on the
+  bottom one, so that the mirrored row's jumper merges with them instead of standing 0.13 um
+  away under M2.b (a Metal2 link landing on track 14 did, in `abutment`).
+- 231 sites (110.88 um) against the plan's estimate of about 75: the p band holds 84 NMOS
+  fingers in one row, and a gate column holds one gate net and one length, so each PMOS with no
+  NMOS of its gate below it (the latches, the detector's 5 um MPK2, the down converter, six of
+  MPD4's twelve fingers) takes its own columns, and each change between thin and thick devices
+  costs about 0.7 um of empty columns.
+
 ## In a placed block
 
 The demonstration block (`block/`, `make block`) is the first place where cells of this
@@ -196,6 +225,10 @@ Two things the template leaves to the block's flow:
   tests/cases/template/probe.toml --only drc,abutment,lvs,pex,lef`). That run found the lv
   band's ThickGateOx column top too near the top edge (TGO.e across the mirrored rows) and
   the columns too near the side edges; both limits are now template values above.
+- hu_ulc_1 is clean in `drc` (the kit's deck with its extra rules, laid between two hu_tap
+  cells) and `abutment` (with hu_tap, hu_lsup_1 and hu_lsdn_1, every flip), matches in `lvs`
+  (its schematic's 58 devices, 7 ports), and passes `pex`, `lef` and `original`, in `signoff run
+  signoff/huvox.toml` at commit f0ed7c1.
 - The probe cell `tests/cases/template/t_wide`, 43.2 um wide, has two thin inverters with a
   tap column between them (a ptap1 and an lv ntap1) and two thick inverters of 22 fingers with
   a tap column between them (a ptap1 and an hv ntap1). It is clean in `drc` and `abutment`
