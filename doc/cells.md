@@ -118,7 +118,7 @@ Rules of its layout, found while drawing it (the tech README, section "What hu_u
 |-----|--------|-----------------------------|
 | S1 | track 9, over MNDE's gates | 19 and 20 |
 | S0 | track 9, over MNUE's gates | 29 and 30 |
-| VIN | track 6, beside MNU1 | 126, 127 and 129 |
+| VIN | track 6, beside MNU1 | 127, 128 and 129 |
 | VOUT | track 6, over the pass switch | 168 to 171 |
 
 | pin | direction | domain |
