@@ -112,8 +112,8 @@ ulc-circuit: netlist/hu_ulc_1.spice build/extracted/hu_ulc_1.spice .venv/stamp
 
 # Td_up stage by stage at ss on the extracted netlist, with and without its wiring capacitance
 # (reports/ulc-circuit.md, section "Where Td_up goes"; not part of test).
-ulc-stages: build/extracted/hu_ulc_1.spice
-	$(call TIMED,ulc-stages) benches/ulc_stages.sh build/extracted/hu_ulc_1.spice build/ulc-stages ss
+ulc-stages: build/extracted/hu_ulc_1.spice .venv/stamp
+	$(call TIMED,ulc-stages) $(PY) -m huvox.stages --netlist build/extracted/hu_ulc_1.spice --dir build/ulc-stages --corner ss
 
 # huvox's converters beside the kit's, by the same benches (reports/kit-comparison.md; not part of test).
 kit-comparison: build/extracted/hu_lsup_1.spice build/extracted/hu_lsdn_1.spice .venv/stamp

@@ -548,8 +548,7 @@ class Drawer:
         self.cell.label("VDDH", w // 2, (t.vddh_track.lo + t.vddh_track.hi) // 2)
         for net, box in sorted(self.pin_boxes.items()):
             self.cell.label(net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
-        # every other net on its first Metal1 wire, so that an extraction whose match fails (a
-        # layout fault) still names the nodes that the benches probe; Metal1.text is no port
+        # inner nets too, because an extraction whose match fails keeps only labelled names
         named = {"VSS", "VDDL", "VDDH", *self.pin_boxes}
         for net, box in self.net_boxes:
             if net not in named:

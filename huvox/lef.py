@@ -7,9 +7,9 @@ Nets are traced through Metal1, Via1 and Metal2 (and down through Cont to GatPol
 the antenna figures) and named by the top cell's Metal1 labels. Every pin is all the Metal1 and
 Metal2 of its net (the VDDL and VSS rails with SHAPE ABUTMENT), and a signal port must also have
 a drawn pin shape under its label. A label that is no port must name an inner net of the
-schematic. The other nets' metal is OBS. Pins come in the schematic's
-port order (read from netlist/CELL.spice). ANTENNAGATEAREA is the gate area (GatPoly over
-Activ) on the pin's net; ANTENNADIFFAREA the Activ outside gates on it.
+schematic. The other nets' metal is OBS. Pins come in the schematic's port order (read from
+netlist/CELL.spice). ANTENNAGATEAREA is the gate area (GatPoly over Activ) on the pin's net;
+ANTENNADIFFAREA the Activ outside gates on it.
 """
 
 import argparse
@@ -19,6 +19,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from huvox import overvoltage
 from huvox.draw import ROOT
 from tech.rules import RuleError, load_layers
 from tech.template import template
@@ -36,36 +37,30 @@ def um(value):
     return f"{value / 1000:.3f}"
 
 
-def _subckt(name, netlist_dir=None):
+def _netlist(name, netlist_dir=None):
     path = Path(netlist_dir or ROOT / "netlist") / f"{name}.spice"
     try:
-        text = path.read_text()
+        return path, path.read_text()
     except OSError:
         raise LefError(f"cannot read {path}, whose .subckt line gives the port order") from None
-    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.I | re.S)
-    if not found:
-        raise LefError(f"{path} has no .subckt {name} with its .ends")
-    return path, found[1].split(), found[2]
 
 
 def port_order(name, netlist_dir=None):
-    return _subckt(name, netlist_dir)[1]
+    path, text = _netlist(name, netlist_dir)
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise LefError(f"{path} has no .subckt {name}")
+    return found[1].split()
 
 
 def schematic_nets(name, netlist_dir=None):
-    """Every node of the subckt's instance lines: the words between the instance's name and its
-    model, which is the last word before the first parameter."""
-    path, ports, body = _subckt(name, netlist_dir)
-    nets = set(ports)
-    for line in body.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0][0].lower() not in "xm":
-            raise LefError(f"{path}: cannot read the line {line.strip()!r} of {name}")
-        plain = [word for word in words[1:] if "=" not in word]
-        nets.update(plain[:-1])
-    return nets
+    """Every node of the subckt's devices and ports, in lower case, by huvox.overvoltage's reader."""
+    path, text = _netlist(name, netlist_dir)
+    try:
+        cell = overvoltage.read_subckt(text, name)
+    except overvoltage.NetlistError as error:
+        raise LefError(f"{path}: {error}") from None
+    return set(cell.ports) | {node for device in cell.devices for node in (device.d, device.g, device.s, device.b)}
 
 
 def abstract(name, gds, netlist_dir=None):
@@ -127,9 +122,9 @@ def abstract(name, gds, netlist_dir=None):
     missing = [port for port in order if port not in nets]
     if missing:
         raise LefError(f"{gds}: the ports {', '.join(missing)} have no label on Metal1")
-    # a label that is no port must name an inner net of the schematic: it stays in OBS
+    # inner-net labels stay in OBS
     inner = schematic_nets(name, netlist_dir)
-    strangers = [text for text in nets if text not in order and text not in inner]
+    strangers = [text for text in nets if text not in order and text.lower() not in inner]
     if strangers:
         raise LefError(f"{gds}: the labels {', '.join(strangers)} are no net of the schematic")
 

@@ -1,5 +1,7 @@
 """The drawer: deterministic output, the template's supply shapes, and pins that a router can reach."""
+import dataclasses
 import re
+import shutil
 from pathlib import Path
 
 import klayout.db as db
@@ -7,7 +9,7 @@ import pytest
 
 from huvox.draw import Drawer, DrawError, build, farthest
 from huvox.stick import parse
-from tech.rules import load_layers
+from tech.rules import Rules, load_layers, load_rules
 from tech.template import template
 
 CASES = Path(__file__).parent / "cases"
@@ -53,7 +55,6 @@ def test_missing_cell_folder_stops(tmp_path):
 
 def test_device_just_past_its_band_stops(tmp_path):
     """The template probe t_hv fills each band; 5 nm more on the lv band's hv PMOS is refused."""
-    import shutil
     source = CASES / "template" / "t_hv"
     shutil.copytree(source, tmp_path / "t_hv")
     sizes = tmp_path / "t_hv" / "sizes.toml"
@@ -64,7 +65,6 @@ def test_device_just_past_its_band_stops(tmp_path):
 
 
 def test_vss_in_the_p_band_without_a_jumper_stops(tmp_path):
-    import shutil
     shutil.copytree(CASES / "stick" / "t_ok", tmp_path / "t_ok")
     stick = tmp_path / "t_ok" / "layout.stick"
     stick.write_text("\n".join(line for line in stick.read_text().split("\n") if not line.startswith("jumper")))
@@ -105,8 +105,6 @@ def test_hu_lsup_1_same_bytes_and_its_metal2(tmp_path):
 
 def _shifted(**deltas_nm):
     """The kit's rule table with some rules moved by whole nm."""
-    from tech.rules import Rules, load_rules
-
     kit = load_rules()
     values = dict(kit._values)
     for name, delta in deltas_nm.items():
@@ -115,7 +113,6 @@ def _shifted(**deltas_nm):
 
 
 def _copy(name, tmp_path, folder="stick"):
-    import shutil
     shutil.copytree(CASES / folder / name, tmp_path / name)
     return tmp_path / name
 
@@ -257,8 +254,6 @@ def test_tap_column_between_thick_devices_keeps_tgo_e(tmp_path):
     """lu_tap: the tap column between two thick runs is 2 x tap_to_thick_activ wide, so the
     columns on both sides stand exactly TGO.e apart and are not joined over its ptap1. A template
     that gives the column 5 nm less on each side would have the fill cover the ptap1."""
-    import dataclasses
-
     path, _ = build("lu_tap", cells_dir=CASES / "stick", out=tmp_path / "lu_tap.gds")
     assert _tgo_columns(path, "lu_tap").count() == 2
     narrow = dataclasses.replace(template(), tap_to_thick_activ=template().tap_to_thick_activ - 5)

@@ -182,6 +182,14 @@ def test_netlist_line_it_cannot_read_stops(tmp_path):
     gds, _ = build("hu_lsup_1", out=tmp_path / "hu_lsup_1.gds")
     text = (ROOT / "netlist" / "hu_lsup_1.spice").read_text()
     first = next(line for line in text.splitlines() if line.startswith("X"))
-    (tmp_path / "hu_lsup_1.spice").write_text(text.replace(first, first + "\n+ w=1u"))
-    with pytest.raises(LefError, match="cannot read the line"):
+    (tmp_path / "hu_lsup_1.spice").write_text(text.replace(first, first + "\nQ1 N1 N2 VSS npn13G2"))
+    with pytest.raises(LefError, match="an element this check does not know"):
         cell_lef("hu_lsup_1", gds, tmp_path)
+
+
+def test_inner_label_in_another_case_stays_in_obs(tmp_path):
+    """ngspice and the reader compare nodes without case; a label n1 names the net N1."""
+    gds, _ = build("hu_lsup_1", out=tmp_path / "hu_lsup_1.gds")
+    relabel(gds, "hu_lsup_1", "N1", "n1")
+    text = cell_lef("hu_lsup_1", gds, ROOT / "netlist")
+    assert "PIN n1" not in text and "PIN N1" not in text

@@ -1,4 +1,5 @@
 """The stick parser: each malformed input stops with its file, its line and the reason."""
+import shutil
 from pathlib import Path
 
 import pytest
@@ -83,7 +84,6 @@ def test_bad_bars_and_links_stop(case, reason):
 
 
 def test_a_pin_on_metal2_stops(tmp_path):
-    import shutil
     shutil.copytree(CASES / "t_ok", tmp_path / "t_ok")
     path = tmp_path / "t_ok" / "layout.stick"
     path.write_text(path.read_text().replace("pin A m1 t0..t1 k 8", "pin A m2 t0..t1 k 8"))
@@ -115,7 +115,6 @@ def test_bad_tap_columns_stop(case, line, reason):
 
 def _edited(tmp_path, case, old, new):
     """A copy of the case with one piece of text changed, and the line it stands on."""
-    import shutil
     shutil.copytree(CASES / case, tmp_path / case)
     path = tmp_path / case / "layout.stick"
     text = path.read_text()

@@ -71,6 +71,7 @@ fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
     huvox/         stick.py, draw.py, lef.py, netlist.py (the drawn views);
                    characterise.py, measure.py, liberty.py, spice.py, verilog.py (the models);
                    benches.py, overvoltage.py (the benches signoff runs); kitcompare.py;
+                   stages.py (hu_ulc_1's Td_up by stage);
                    block.py (the block's netlist and its domain and power-grid checks)
     cells/CELL/    schematic.py (Hdl21), layout.stick, sizes.toml, pins.toml (pins for Liberty;
                    a ULC's select, mode and driver tables for its benches)
@@ -82,8 +83,7 @@ fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
                    ulc-circuit.md (hu_ulc_1's bench figures on its schematic and extracted netlists)
     block/         huvox_demo.v (generated), flow.tcl (OpenROAD), stream.py and png.py (KLayout)
     doc/           design_review.rst (cases of the second review)
-    benches/       review/ (the design review's decks), ulc_circuit.sh (every ULC bench at tt and ss),
-                   ulc_stages.sh (Td_up stage by stage, with and without wiring capacitance)
+    benches/       review/ (the design review's decks), ulc_circuit.sh (every ULC bench at tt and ss)
     tests/         test_*.py; cases/ (the project's own inputs), fixtures/, faults/
 
 Schematics are written in Hdl21 with ihp-hdl21, in a venv of their own (`.venv-hdl21`);

@@ -96,11 +96,11 @@ bench run's time there, from its run folder's creation to its log's last write: 
 cores; with them at their 8-core times the whole would be about 671 - 454 + 827 = 1044 s,
 17 min, inside the 60 minutes, but that sum was not measured.
 
-`signoff run signoff/huvox.toml --only faults` is far slower than the whole run (1260 s on
-the tree of ca985ad before its commit, 8 cores): with spec not in the run, it first runs the whole spec as
-its clean reference, one bench at a time. While working, run the whole command instead.
+`signoff run signoff/huvox.toml --only faults` is far slower than the whole run (1260 s on the
+tree of ca985ad before its commit, 8 cores): with spec not in the run, it first runs the whole
+spec as its clean reference, one bench at a time. While working, run the whole command instead.
 
 benches/ulc_circuit.sh (the script of `make ulc-circuit`) ran the 18 ULC bench jobs on the
-extracted netlist of dae35b6's layout with six jobs at once on 8 cores: loads 33 to 51 s a job, vin 96 and 132 s, static 38 and 64 s, stress
-189 and 184 s, modes 245 and 227 s, power 44 and 76 s (tt and ss). `make ulc-stages` took 43 s
-(three transients in series on one core).
+extracted netlist of dae35b6's layout with six jobs at once on 8 cores: loads 33 to 51 s a job,
+vin 96 and 132 s, static 38 and 64 s, stress 189 and 184 s, modes 245 and 227 s, power 44 and 76
+s (tt and ss). `make ulc-stages` took 42.7 s (three transients in series on one core).

@@ -27,7 +27,7 @@ device's oxide and the terminals that decide it. The layout is 231 sites, 110.88
   bytes.
 - `signoff run signoff/huvox.toml --only spec` at f0ed7c1 printed the same extracted figures
   for every row (ulc_td45 2.20896 ns at ss, ulc_stress 1.3036 V at tt).
-- Where Td_up goes: `make ulc-stages` (benches/ulc_stages.sh) on the same extracted netlist.
+- Where Td_up goes: `make ulc-stages` (`python -m huvox.stages`) on the same extracted netlist.
 
 Td_up is measured from VIN's 50 % of VDDL to VOUT's 50 % of VDDH, and Td_down from VIN's
 50 % of VDDH to VOUT's 50 % of VDDL. td_ns is the larger of the two. Power is what VDDL and
@@ -79,8 +79,9 @@ which had the margin on the schematic, is now the worse edge.
 
 ## Where Td_up goes
 
-`make ulc-stages` on the extracted netlist at ss, up mode, 45 fF, VIN falling (the slower
-edge of Td_up). Each figure is the time from VIN's 50 % of VDDL to the node's 50 % (VINU
+`make ulc-stages` on the extracted netlist at ss: the loads bench's up-mode run at 45 fF,
+measured on VIN's falling edge (the slower edge of Td_up, and the one on which the path runs
+through every stage in turn). Each figure is the time from VIN's 50 % of VDDL to the node's 50 % (VINU
 at half VDDL, the others at half VDDH), with the stage's own share in brackets, in ns:
 
 | netlist | VINU | U2 | U1 | VOUT |
@@ -89,8 +90,11 @@ at half VDDL, the others at half VDDH), with the stage's own share in brackets, 
 | every wiring capacitor dropped | 0.267 (+0.267) | 0.667 (+0.400) | 1.074 (+0.407) | 1.521 (+0.447) |
 | U1's wiring capacitors dropped | 0.373 (+0.373) | 0.974 (+0.601) | 1.424 (+0.449) | 1.946 (+0.523) |
 
-The first row's 2.209 ns is the loads bench's Td_up at ss to the picosecond, a second
-simulation of the same edge by another deck. Of the 0.69 ns that wiring adds, U1's node
+The first row's 2.209 ns is the loads bench's Td_up at ss, as it must be, since the run is
+the loads bench's own. A deck written apart from the benches (its own sources, supplies and
+`meas` statements; a shell script at ca985ad, since replaced by huvox.stages) gave every time
+in the table to the picosecond, so the stage times are not an artefact of the benches'
+schedule or crossing code. Of the 0.69 ns that wiring adds, U1's node
 takes 0.26 ns; with junctions alone (1.521 ns) the row would be met. Magic's wiring
 capacitance to all other nets, summed per node: U1 4.0 fF, VOUT 11.8 fF, DRV 3.4 fF,
 DNB 6.3 fF. U1 joins the CCLC (MNU1, MPU1, MPU2's gate) to the gates of the three-state
@@ -134,8 +138,10 @@ V at tt, 1.080 V at ss).
 
 - The first arrangement ran UPENB beside DNEN for most of the cell (2.4 fF between them).
   In the modes bench's tt power-up, UPENB lagged VDDH by more than 0.3 V while VDDH was
-  below 0.62 V, so ulc_overlap read 3.1 µs of both drivers on. UPENB now runs over the VDDH
-  well (Metal1 track 5), away from DNEN and UPEN, and overlap is 0 at both corners.
+  below 0.62 V, so the up driver counted as conducting with VDDL at 0, and ulc_overlap, which
+  adds that time to the select changes' overlap, read 3.1 µs over the six ramp runs. UPENB now
+  runs over the VDDH well (Metal1 track 5), away from DNEN and UPEN, and overlap is 0 at both
+  corners.
 - The first arrangement gave U1 10.25 fF and DRV 11 fF of wiring, and Td_up 2.458 ns at
   ss; the arrangement of dae35b6 gives U1 4.0 fF, DRV 3.4 fF and 2.209 ns.
 
