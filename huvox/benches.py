@@ -283,18 +283,10 @@ def edge_delay(t, v_in, v_out, in_level, out_level, edge, start, stop):
 
     The output must not cross its level before the input crosses, and must cross after it."""
     t_in = measure.crossing(t, v_in, in_level, edge, start, stop)
-    early = sorted(measure.crossings(t, v_out, out_level, "rise", start, t_in)
-                   + measure.crossings(t, v_out, out_level, "fall", start, t_in))
-    if early:
-        raise BenchError(f"the output crosses {out_level:.4g} V at {early[0] / 1e-9:.4g} ns, before the input's "
-                         f"{edge} at {t_in / 1e-9:.4g} ns")
     try:
-        t_out = measure.crossing(t, v_out, out_level, edge, t_in, stop)
-    except measure.MeasureError:
-        raise BenchError(f"the output makes no {edge} through {out_level:.4g} V after the input's at "
-                         f"{t_in / 1e-9:.4g} ns") from None
-    if not t_out > t_in:
-        raise BenchError(f"the output's {edge} at {t_out / 1e-9:.4g} ns does not follow the input's")
+        t_out = measure.crossing_after(t, v_out, out_level, edge, start, t_in, stop, f"the input's {edge}")
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
     return t_out - t_in
 
 

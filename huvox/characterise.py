@@ -15,8 +15,9 @@ For a cell with one input and one output (the level converters, inverters and bu
 - one transient per grid point, 5 input slews x 5 loads: the input makes a straight ramp up,
   then down, each centred on its 50 % time, with 20-80 % taking the slew (the driver that
   signoff re-simulates with when the library states no driver waveform); the output's delay
-  from the input's 50 % to its own 50 % and its 20-80 % transition, each of the output's
-  related supply; a run whose output does not settle within 2 % of its rail fails;
+  from the input's 50 % to its own first 50 % after it, and that edge's 20-80 % transition,
+  each of the output's related supply; a run whose output crosses its 50 % before the input
+  does, or does not settle within 2 % of its rail, fails;
 - internal energy of each output edge and each supply (`internal_power` with
   `related_pg_pin`): the energy the supply delivers over the edge, less its standing current,
   less the load's C*V^2 on the rising output's own supply;
@@ -171,6 +172,16 @@ def probes(cell):
             *(f"i(v_{port.lower()})" for port in ("VDDL", "VDDH"))]
 
 
+def edge_transition(t, v_out, low, high, edge, begin, t_out, end):
+    """Low to high threshold time of the output edge through t_out: the last crossing of the edge's
+    first threshold at or before t_out, to the first crossing of its second after t_out."""
+    first, second = (low, high) if edge == "rise" else (high, low)
+    before = measure.crossings(t, v_out, first, edge, begin, t_out)
+    if not before:
+        raise measure.MeasureError(f"no {edge} through {first:.4g} V between {begin / 1e-9:.4g} and {t_out / 1e-9:.4g} ns")
+    return measure.crossing(t, v_out, second, edge, t_out, end) - before[-1]
+
+
 def measure_point(cell, corner, step, waves):
     """Delays, transitions (s), supply energies (J) and input charge (C) of one grid point's run."""
     pin, out = cell.inputs[0], cell.outputs[0]
@@ -192,10 +203,10 @@ def measure_point(cell, corner, step, waves):
         last = float(np.interp(end, t, v_out))
         if abs(last - settled) > SETTLED * high:
             raise measure.MeasureError(f"{out.name} is at {last:.4g} V, not settled at {settled:g} V, by {end / ns:.4g} ns")
-        t_out = measure.crossing(t, v_out, high * DELAY_PCT / 100, out_edge, begin, end)
+        t_out = measure.crossing_after(t, v_out, high * DELAY_PCT / 100, out_edge, begin, t_in, end, f"{pin.name}'s {edge}")
         found[f"delay_{out_edge}"] = t_out - t_in
-        found[f"transition_{out_edge}"] = measure.slew(t, v_out, high * SLEW_LOW_PCT / 100, high * SLEW_HIGH_PCT / 100,
-                                                       out_edge, begin, end)
+        found[f"transition_{out_edge}"] = edge_transition(t, v_out, high * SLEW_LOW_PCT / 100, high * SLEW_HIGH_PCT / 100,
+                                                          out_edge, begin, t_out, end)
         for supply in ("VDDL", "VDDH"):
             delivered = -measure.charge(t, waves[f"i(v_{supply.lower()})"], begin, end) * volts[supply]
             if supply == out.related_power and out_edge == "rise":
@@ -253,7 +264,9 @@ def _run_point(cell, corner, netlist, work, index):
     try:
         return index, measure_point(cell, corner, step, waves)
     except measure.MeasureError as error:
-        raise CharacteriseError(f"{cell.name} at {corner.name}, slew {step.slew} ns, load {step.load} pF: {error}") from None
+        pin, out = cell.inputs[0].name, cell.outputs[0].name
+        raise CharacteriseError(f"{cell.name} at {corner.name}, arc {pin} to {out}, slew {step.slew} ns, load {step.load} pF: "
+                                f"{error}") from None
 
 
 def characterise(cell, corner, netlist, work, pool):

@@ -7,6 +7,8 @@ MeasureError where there is nothing to measure, never returns a zero in its plac
   there is one, must name time and those vectors.
 - crossing(t, v, level, edge, start, stop): the first time in [start, stop] at which v
   crosses level going up (edge "rise") or down ("fall"), linearly interpolated.
+- crossing_after(t, v, level, edge, start, t_in, stop, cause): the first crossing after the
+  input's crossing t_in; any crossing of level, either way, between start and t_in fails.
 - slew(t, v, low, high, edge, start, stop): the time from crossing the first threshold of
   the edge to crossing the second (low then high rising, high then low falling).
 - charge(t, i, start, stop): the charge a source delivered over [start, stop], less its
@@ -78,6 +80,17 @@ def crossing(t, v, level, edge, start=-math.inf, stop=math.inf):
     found = crossings(t, v, level, edge, start, stop)
     if not found:
         raise MeasureError(f"no {edge} through {level:.4g} V between {start:.4g} s and {stop:.4g} s")
+    return found[0]
+
+
+def crossing_after(t, v, level, edge, start, t_in, stop, cause="the input's edge"):
+    early = sorted(crossings(t, v, level, "rise", start, t_in) + crossings(t, v, level, "fall", start, t_in))
+    if early:
+        raise MeasureError(f"the output crosses {level:.4g} V at {early[0] / 1e-9:.4g} ns, before {cause} at "
+                           f"{t_in / 1e-9:.4g} ns")
+    found = [time for time in crossings(t, v, level, edge, t_in, stop) if time > t_in]
+    if not found:
+        raise MeasureError(f"the output makes no {edge} through {level:.4g} V after {cause} at {t_in / 1e-9:.4g} ns")
     return found[0]
 
 

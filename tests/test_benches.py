@@ -3,6 +3,7 @@ outcomes, loads, port maps, and netlists that must fail; a floating gate raises 
 current and is reported as such (design review R3)."""
 import argparse
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -297,6 +298,22 @@ def test_output_that_moves_before_its_input_fails(tmp_path, subckt, edge):
                 "--cload", "45f", "--dir", str(tmp_path))
     assert found.returncode == 1 and " = " not in found.stdout
     assert f"before the input's {edge}" in found.stderr
+    if subckt == "pulse":
+        assert pwl_first_move_ns((tmp_path / "loads.cir").read_text(), "v_a") > 0.5
+
+
+def pwl_first_move_ns(deck, source):
+    """The time (ns) of the source's last pwl point before its value first changes."""
+    found = re.search(rf"(?im)^{source}\s+\S+\s+\S+\s+pwl\(([^)]*)\)", deck)
+    assert found, f"no pwl source {source} in the deck"
+    words = found[1].split()
+    points = [(float(time.rstrip("n")), float(value)) for time, value in zip(words[0::2], words[1::2])]
+    held = points[0]
+    for point in points[1:]:
+        if point[1] != points[0][1]:
+            return held[0]
+        held = point
+    raise AssertionError(f"{source} never moves")
 
 
 def ramp_waves(in_at, out_at, out_edge="rise"):

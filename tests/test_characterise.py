@@ -1,7 +1,7 @@
 """huvox.characterise: the measurement of one grid point on made-up waveforms (delays and
 transitions of each edge, the sense of the arc, energy less the load's C*V^2 on the rising
-edge, input charge), an output that does not settle, leakage from printed currents, and
-inputs that must fail."""
+edge, input charge), an output that does not settle, outputs of behavioural stand-ins that
+cross before or after their input, leakage from printed currents, and inputs that must fail."""
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +17,14 @@ CORNER = spice.Corner("tt", "tt", 1.2, 3.3, 25)
 def cell(function="A"):
     pins = {"A": ch.Pin("A", "input", "VDDL"), "Y": ch.Pin("Y", "output", "VDDH", function)}
     return ch.Cell("t", pins, 1.0, ["A", "Y", "VDDL", "VDDH", "VSS"])
+
+
+EDGES = ROOT / "tests" / "cases" / "characterise" / "edges.spice"
+
+
+def stand_in(name):
+    return ch.Cell(name, {"A": ch.Pin("A", "input", "VDDL"), "Y": ch.Pin("Y", "output", "VDDH", "A")}, 1.0,
+                   ["A", "Y", "VDDL", "VDDH", "VSS"])
 
 
 def waves(step, function="A", out_delay=(0.3, 0.5), settle=True, top=1.0, floor=0.0):
@@ -79,6 +87,37 @@ def test_settle_limit_on_either_side_of_each_rail(top, floor, ok):
             ch.measure_point(cell(), CORNER, step, waves(step, top=top, floor=floor))
 
 
+def test_transition_spans_an_edge_that_starts_before_the_input_crosses():
+    step = ch.plan(0.1, 0.01)
+    found = ch.measure_point(cell(), CORNER, step, waves(step, out_delay=(0.05, 0.05)))
+    # the output's 20 % comes 10 ps before the input's 50 %, its 50 % 50 ps after
+    assert found["delay_rise"] == pytest.approx(0.05e-9, abs=2e-13)
+    assert found["transition_rise"] == pytest.approx(0.12e-9, abs=2e-13)
+    assert found["transition_fall"] == pytest.approx(0.12e-9, abs=2e-13)
+
+
+def test_stand_ins_assume_the_second_slew_at_1v2():
+    assert ch.SLEWS_NS[1] == 0.0966 and CORNER.vddl == 1.2
+
+
+def test_output_1ps_after_its_input_passes(tmp_path):
+    _, found = ch._run_point(stand_in("late"), CORNER, EDGES, tmp_path, (1, 1))
+    assert found["delay_rise"] == pytest.approx(1e-12, abs=0.1e-12)
+    assert found["delay_fall"] == pytest.approx(1e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("name, edge, at_ns", [("early_rise", "rise", 0.611), ("early_fall", "fall", 5.572),
+                                               ("glitch_rise", "rise", 0.6006), ("glitch_fall", "fall", 5.562)])
+def test_output_that_crosses_before_its_input_fails_the_point(tmp_path, name, edge, at_ns):
+    step = ch.plan(ch.SLEWS_NS[1], ch.LOADS_PF[1])
+    with pytest.raises(ch.CharacteriseError) as failed:
+        ch._run_point(stand_in(name), CORNER, EDGES, tmp_path, (1, 1))
+    message = str(failed.value)
+    assert message.startswith(f"{name} at tt, arc A to Y, slew 0.0966 ns, load 0.01 pF: the output crosses 1.65 V at ")
+    assert f"before A's {edge} at {getattr(step, edge):.4g} ns" in message
+    assert float(message.split(" V at ")[1].split()[0]) == pytest.approx(at_ns, abs=0.002)
+
+
 def test_voltage_ranges_in_both_orders():
     tt, ss = CORNER, spice.Corner("ss", "ss", 1.08, 3.0, 125)
     expected = {"VDDL": ["1.08", "1.2"], "VDDH": ["3", "3.3"]}
@@ -89,15 +128,12 @@ def test_voltage_ranges_in_both_orders():
 def test_grid_point_refuses_an_earlier_runs_file(tmp_path, monkeypatch, stand_in_path):
     """A real run of a behavioural stand-in leaves wave.txt; a stand-in ngspice that writes
     nothing must not hand it back."""
-    model = ch.Cell("model_vin", {"A": ch.Pin("A", "input", "VDDL"), "Y": ch.Pin("Y", "output", "VDDH", "A")}, 1.0,
-                    ["A", "Y", "VDDL", "VDDH", "VSS"])
-    netlist = ROOT / "tests" / "cases" / "benches" / "model_cells.spice"
-    index, found = ch._run_point(model, CORNER, netlist, tmp_path, (1, 1))
+    index, found = ch._run_point(stand_in("late"), CORNER, EDGES, tmp_path, (1, 1))
     assert index == (1, 1) and np.isfinite(found["delay_rise"])
-    assert (tmp_path / "model_vin" / "s1l1" / "wave.txt").is_file()
+    assert (tmp_path / "late" / "s1l1" / "wave.txt").is_file()
     monkeypatch.setenv("PATH", stand_in_path)
     with pytest.raises(spice.SpiceError, match="wrote no wave.txt"):
-        ch._run_point(model, CORNER, netlist, tmp_path, (1, 1))
+        ch._run_point(stand_in("late"), CORNER, EDGES, tmp_path, (1, 1))
 
 
 def test_ramp_and_plan():

@@ -103,3 +103,18 @@ def test_wrdata_header_must_name_the_vectors(tmp_path):
     assert len(measure.read_wrdata(tmp_path / "h.txt", ["v(a)", "v(y)"])["time"]) == 3
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "h.txt", ["v(a)", "v(z)"])
+
+
+def test_crossing_after_the_input():
+    t = np.linspace(0, 4e-9, 401)
+    rise = np.clip(t / 1e-9 - 2.0, 0, 1)  # through 0.5 at 2.5 ns
+    assert measure.crossing_after(t, rise, 0.5, "rise", 0, 2.4e-9, 4e-9) == pytest.approx(2.5e-9)
+    with pytest.raises(MeasureError, match="at 2.5 ns, before A's rise at 2.6 ns"):
+        measure.crossing_after(t, rise, 0.5, "rise", 0, 2.6e-9, 4e-9, "A's rise")
+    with pytest.raises(MeasureError, match="at 2.5 ns, before"):  # a crossing the other way counts as well
+        measure.crossing_after(t, 1 - rise, 0.5, "rise", 0, 2.6e-9, 4e-9)
+    with pytest.raises(MeasureError, match="makes no fall"):
+        measure.crossing_after(t, rise, 0.5, "fall", 0, 2.4e-9, 4e-9)
+    glitch = rise + np.where((t > 1.0e-9) & (t < 1.2e-9), 1.0, 0.0)  # up and back before the input
+    with pytest.raises(MeasureError, match="before"):
+        measure.crossing_after(t, glitch, 0.5, "rise", 0, 2.4e-9, 4e-9)

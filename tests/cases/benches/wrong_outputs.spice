@@ -26,8 +26,8 @@ B1 Y VSS V = V(VDDH, VSS) * (0.5 + 0.5 * tanh((V(A, VSS) - 0.06) * 500))
 B1 Y VSS V = V(VDDH, VSS) * (0.5 + 0.5 * tanh((V(A, VSS) - 1.14) * 500))
 .ends early_fall
 *
-* pulse: Y follows A at 0.6 V, and also goes to VDDH from 0.2 to 0.5 ns, before A moves (the
-* loads bench starts A's ramp after 1 ns).
+* pulse: Y follows A at 0.6 V, and also goes to VDDH from 0.2 to 0.5 ns; the test that runs it
+* reads A's source in the deck and stops unless A holds 0 V until after 0.5 ns.
 .subckt pulse A Y VDDL VDDH VSS
 B1 Y VSS V = V(VDDH, VSS) * max(0.5 + 0.5 * tanh((V(A, VSS) - 0.6) * 500), u(time - 0.2e-9) - u(time - 0.5e-9))
 .ends pulse
