@@ -6,10 +6,10 @@ PYTHON ?= python3.11
 PY := .venv/bin/python
 HDL21 := .venv-hdl21/bin/python
 CONFIG := signoff/huvox.toml
-# The cells drawn so far (huvox architecture, section 2, in build order), and those of them
-# with Liberty and Verilog views, which the block places. hu_ulc_1's models come later.
+# The cells drawn so far (huvox architecture, section 2, in build order); each has Liberty and
+# Verilog views.
 DRAWN := hu_tap hu_lsup_1 hu_lsdn_1 hu_ulc_1
-CELLS := hu_tap hu_lsup_1 hu_lsdn_1
+CELLS := $(DRAWN)
 
 GDS := $(DRAWN:%=build/gds/%.gds)
 BUILT_NETLISTS := $(DRAWN:%=build/views/netlist/%.spice)
@@ -18,10 +18,12 @@ EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 CORNERS := tt ss
 BUILT_LIBS := $(CORNERS:%=build/views/lib/huvox_%.lib)
 BUILT_VERILOG := $(CELLS:%=build/views/verilog/%.v)
-CHARACTERISER := huvox/characterise.py huvox/measure.py huvox/liberty.py huvox/spice.py $(CELLS:%=cells/%/pins.toml)
+CHARACTERISER := huvox/characterise.py huvox/characterise_ulc.py huvox/benches.py huvox/measure.py huvox/liberty.py huvox/spice.py $(CELLS:%=cells/%/pins.toml)
 GENERATOR := tech/rules.py tech/template.py huvox/stick.py huvox/draw.py
 TIMED = mkdir -p build/budget && /usr/bin/time -f %e -o build/budget/$(1).s
 
+# The block places every drawn row cell, with or without its Liberty view.
+BLOCK_CELLS := $(DRAWN)
 BLOCK_NETLIST := block/huvox_demo.v
 BLOCK_GDS := build/block/6_final.gds
 
@@ -86,12 +88,12 @@ views: views-built
 # The demonstration block (huvox architecture, section 10): the netlist's domain rules are
 # checked before OpenROAD places it, and the power grid's Metal2 after (review R4).
 block: $(BLOCK_GDS)
-$(BLOCK_GDS): $(BLOCK_NETLIST) block/flow.tcl block/stream.py huvox/block.py $(CELLS:%=build/gds/%.gds) $(CELLS:%=lef/%.lef) lef/huvox_site.lef .venv/stamp
-	$(PY) -m huvox.block check $(BLOCK_NETLIST) --cells $(CELLS)
+$(BLOCK_GDS): $(BLOCK_NETLIST) block/flow.tcl block/stream.py huvox/block.py $(BLOCK_CELLS:%=build/gds/%.gds) $(BLOCK_CELLS:%=lef/%.lef) $(BLOCK_CELLS:%=cells/%/pins.toml) lef/huvox_site.lef .venv/stamp
+	$(PY) -m huvox.block check $(BLOCK_NETLIST) --cells $(BLOCK_CELLS)
 	mkdir -p build/block
-	$(call TIMED,block) bash -c 'HUVOX_CELLS="$(CELLS)" openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; exit 1; }'
+	$(call TIMED,block) bash -c 'HUVOX_CELLS="$(BLOCK_CELLS)" openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; exit 1; }'
 	$(PY) -m huvox.block pdn build/block/pdn_metal2.txt --tap hu_tap
-	$(call TIMED,block-stream) $(PY) block/stream.py build/block/6_final.def $@ --cells $(CELLS)
+	$(call TIMED,block-stream) $(PY) block/stream.py build/block/6_final.def $@ --cells $(BLOCK_CELLS)
 
 block-png: build/block/huvox_demo.png
 build/block/huvox_demo.png: $(BLOCK_GDS) block/png.py
@@ -116,7 +118,7 @@ ulc-stages: build/extracted/hu_ulc_1.spice .venv/stamp
 	$(call TIMED,ulc-stages) $(PY) -m huvox.stages --netlist build/extracted/hu_ulc_1.spice --dir build/ulc-stages --corner ss
 
 # huvox's converters beside the kit's, by the same benches (reports/kit-comparison.md; not part of test).
-kit-comparison: build/extracted/hu_lsup_1.spice build/extracted/hu_lsdn_1.spice .venv/stamp
+kit-comparison: build/extracted/hu_lsup_1.spice build/extracted/hu_lsdn_1.spice build/extracted/hu_ulc_1.spice .venv/stamp
 	$(PY) -m huvox.kitcompare --out reports/kit-comparison.md
 
 pytest: .venv/stamp .venv-hdl21/stamp $(EXTRACTED)

@@ -77,6 +77,7 @@ class Cell:
     ports: list
     level_shifter_type: str = ""
     tap: bool = False
+    three_state: str = ""
 
     @property
     def inputs(self):
@@ -112,6 +113,12 @@ def read_cell(name, netlist, lefs):
             raise CharacteriseError(f"{name}: pin {pin.name} must be an input or output related to VDDL or VDDH")
     cell = Cell(name, pins, lef_area(Path(lefs) / f"{name}.lef", name), ports,
                 data.get("level_shifter_type", ""), bool(data.get("tap", False)))
+    if "select" in data:
+        outputs = cell.outputs
+        if len(outputs) != 1 or not data["pin"][outputs[0].name].get("three_state"):
+            raise CharacteriseError(f"{name}: a cell with [select] has one output, with a three_state function")
+        cell.three_state = data["pin"][outputs[0].name]["three_state"]
+        return cell
     if not cell.tap and (len(cell.inputs) != 1 or len(cell.outputs) != 1 or cell.outputs[0].function not in ("A", "!A")
                          or cell.inputs[0].name != "A"):
         raise CharacteriseError(f"{name}: this characteriser times cells with one input A and one output of function A or !A")
@@ -271,6 +278,9 @@ def _run_point(cell, corner, netlist, work, index):
 
 def characterise(cell, corner, netlist, work, pool):
     """{"leakage": {when: W}, and for timed cells "points": {(i, j): figures}}."""
+    if cell.three_state:
+        from huvox import characterise_ulc
+        return characterise_ulc.characterise_cell(cell, corner, netlist, work, pool)
     text, sources, states = leakage_deck(cell, corner, netlist)
     log = spice.run(text, Path(work) / cell.name / "leakage", "op")
     data = {"leakage": read_leakage(cell, corner, log, sources, states)}
@@ -287,6 +297,9 @@ def _grid(points, key, scale):
 
 
 def cell_group(cell, corner, data, ranges):
+    if cell.three_state:
+        from huvox import characterise_ulc
+        return characterise_ulc.cell_group(cell, corner, data, ranges)
     volts = supplies(corner)
     group = Group("cell", [cell.name], [("area", liberty.number(cell.area))])
     if cell.tap:
@@ -368,6 +381,9 @@ def library(name, corner, cells, data, command, ranges):
         ("variable_1", "input_net_transition"), ("variable_2", "total_output_net_capacitance"), *index]))
     lib.groups.append(Group("power_lut_template", ["energy_template_5x5"], [
         ("variable_1", "input_transition_time"), ("variable_2", "total_output_net_capacitance"), *index]))
+    if any(cell.three_state for cell in cells):
+        from huvox import characterise_ulc
+        lib.groups += characterise_ulc.templates()
     lib.groups += [cell_group(cell, corner, data[cell.name], ranges) for cell in cells]
     return lib
 

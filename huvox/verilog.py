@@ -1,17 +1,11 @@
 """Write the behavioural Verilog view of a huvox cell from the committed Liberty (huvox
 architecture, section 7; design review R6).
 
-Usage, from the repo root:
-
     .venv/bin/python -m huvox.verilog CELL [--lib lib/huvox_tt.lib] [--out build/views/verilog/CELL.v]
 
-The module's signal ports, their directions and each output's function come from the cell's
-Liberty group; the supplies VDDL, VDDH and VSS are ports under `ifdef USE_POWER_PINS`. Each
-timing arc becomes a `specify` path whose rise and fall delays are the Liberty cell_rise and
-cell_fall at one stated grid point, GRID_POINT (the second slew and the 45 fF load), read
-from the committed Liberty, never from a fresh characterisation, so that the view does not
-change in its last digit when the Liberty is rebuilt. A cell with supply pins only (hu_tap)
-is a module of supply ports alone.
+Each `specify` delay is the committed Liberty's value at GRID_POINT, so the view does not move in
+its last digit when the Liberty is rebuilt. A three-state output is a bufif0 on its three_state
+function, and its enable and disable arcs make one six-delay path for each select pin and state.
 """
 
 import argparse
@@ -19,10 +13,12 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from huvox import liberty
 
 REPO = Path(__file__).resolve().parent.parent
-GRID_POINT = (1, 2)  # (slew index, load index): 0.0966 ns and 0.045 pF in the huvox tables
+GRID_POINT = (0.0966, 0.045)  # input slew (ns) and load (pF); the nearest entry of each index is taken
 SUPPLIES = ("VDDL", "VDDH", "VSS")
 
 
@@ -40,10 +36,33 @@ def expression(function):
 
 def delay_at(timing, kind):
     index_1, index_2, values = liberty.grid(timing.find(kind))
-    i, j = GRID_POINT
-    if i >= len(index_1) or j >= len(index_2):
-        raise VerilogError(f"{kind} has no grid point {GRID_POINT}")
+    i, j = (int(np.argmin(np.abs(index - value))) for index, value in zip((index_1, index_2), GRID_POINT))
     return float(values[i, j]), float(index_1[i]), float(index_2[j])
+
+
+def three_state_paths(name, out, timings, inputs):
+    """One six-delay path for each select pin and side state, from its enable and disable arcs:
+    (01, 10, 0z, z1, 1z, z0), with 01 and 10 taken as z1 and z0."""
+    paths, pairs = [], {}
+    for timing in timings:
+        kind = timing.get("timing_type")
+        related = timing.get("related_pin", "").strip('"')
+        if related not in inputs:
+            raise VerilogError(f"{name}: {out}'s arc names {related!r}, which is no input")
+        pairs.setdefault((related, timing.get("when", '""').strip('"')), {})[kind] = timing
+    for (related, when), found in pairs.items():
+        if set(found) != {"three_state_enable", "three_state_disable"}:
+            raise VerilogError(f"{name}: {related} to {out} when {when or 'always'} has {', '.join(sorted(found))}, "
+                               "not an enable and a disable")
+        z1, slew, load = delay_at(found["three_state_enable"], "cell_rise")
+        z0, _, _ = delay_at(found["three_state_enable"], "cell_fall")
+        to_z = [delay_at(found["three_state_disable"], kind)[0] for kind in ("cell_rise", "cell_fall")]
+        condition = f"if ({expression(when)}) " if when else ""
+        delays = ", ".join(f"{value:.4f}" for value in (z1, z0, to_z[0], z1, to_z[1], z0))
+        paths.append(f"    // {related} to {out} when {when or 'always'}: enable and disable at input slew {slew:g} ns, "
+                     f"load {load:g} pF")
+        paths.append(f"    {condition}({related} => {out}) = ({delays});")
+    return paths
 
 
 def module(cell, lib_name):
@@ -66,15 +85,27 @@ def module(cell, lib_name):
         function = pins[out].get("function")
         if not function:
             raise VerilogError(f"{name}: output {out} has no function")
-        lines.append(f"  assign {out} = {expression(function)};")
-        for timing in pins[out].all("timing"):
+        three_state = pins[out].get("three_state", "").strip('"')
+        if three_state:
+            lines.append(f"  bufif0 ({out}, {expression(function)}, {expression(three_state)});")
+        else:
+            lines.append(f"  assign {out} = {expression(function)};")
+        timings = pins[out].all("timing")
+        for timing in timings:
+            if timing.get("timing_type", "combinational") != "combinational":
+                continue
             related = timing.get("related_pin", "").strip('"')
             if related not in inputs:
                 raise VerilogError(f"{name}: {out}'s arc names {related!r}, which is no input")
+            when = timing.get("when", '""').strip('"')
             rise, slew, load = delay_at(timing, "cell_rise")
             fall, _, _ = delay_at(timing, "cell_fall")
-            paths.append(f"    // {related} to {out}: cell_rise and cell_fall at input slew {slew:g} ns, load {load:g} pF")
-            paths.append(f"    ({related} => {out}) = ({rise:.4f}, {fall:.4f});")
+            condition = f"if ({expression(when)}) " if when else ""
+            paths.append(f"    // {related} to {out}{' when ' + when if when else ''}: cell_rise and cell_fall at input "
+                         f"slew {slew:g} ns, load {load:g} pF")
+            paths.append(f"    {condition}({related} => {out}) = ({rise:.4f}, {fall:.4f});")
+        paths += three_state_paths(name, out, [timing for timing in timings if timing.get("timing_type", "combinational")
+                                               != "combinational"], inputs)
     if paths:
         lines += ["  specify", *paths, "  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]

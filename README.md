@@ -31,8 +31,10 @@ and ss into multi-supply NLDM Liberty (`build/views/lib/huvox_tt.lib`, `huvox_ss
 slews x 5 loads, delays at 50 % and slews at 20-80 % of each pin's related supply, pin
 capacitance, leakage per state, internal energy per edge and supply; `voltage_map` for VDDL,
 VDDH and VSS, `pg_pin` on every cell, `related_power_pin` on every signal pin, and the
-level-shifter attributes on hu_lsup_1 and hu_lsdn_1). `huvox.verilog` writes `verilog/CELL.v` with `specify`
-delays read from the committed `lib/huvox_tt.lib`. The lsup and lsdn benches (`huvox.benches`:
+level-shifter attributes on the converters). hu_ulc_1 is three-state, on 3 slews x 4 loads, with
+one transient per grid point for its VIN, enable and disable arcs (`huvox.characterise_ulc`;
+doc/cells.md, section on hu_ulc_1). `huvox.verilog` writes `verilog/CELL.v` with `specify`
+delays read from the committed `lib/huvox_tt.lib`, and a `bufif0` for a three-state output. The lsup and lsdn benches (`huvox.benches`:
 loads, vin, static, stress, on hu_lsup_1 and hu_lsdn_1) and the ULC benches (loads, vin,
 static, stress, modes and power, on hu_ulc_1 in each mode its `pins.toml` selects) are
 `[[bench]]` entries that signoff runs on the extracted netlist at every corner;
@@ -69,7 +71,8 @@ fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
 
     tech/          rules.py (the kit's rules by name), template.py (huvox_site), README.md
     huvox/         stick.py, draw.py, lef.py, netlist.py (the drawn views);
-                   characterise.py, measure.py, liberty.py, spice.py, verilog.py (the models);
+                   characterise.py, characterise_ulc.py, measure.py, liberty.py, spice.py,
+                   verilog.py (the models);
                    benches.py, overvoltage.py (the benches signoff runs); kitcompare.py;
                    stages.py (hu_ulc_1's Td_up by stage);
                    block.py (the block's netlist and its domain and power-grid checks)

@@ -33,8 +33,9 @@ Rules of its layout, found while drawing it (the tech README, section "What hu_l
 - A reaches MN1 past AB on one Metal2 link (Metal2 track 2): a thin gate holds no poly
   contact beside a contacted diffusion whose metal goes on at that height.
 - The cell's Metal2: the link on track 2 (tracks 7 to 13) and VSS jumpers on tracks 0, 8, 20
-  and 28 (from the VSS rail up to tracks 6 to 8). The LEF puts the link in A's pin and the
-  jumpers in VSS's pin, since every pin carries all of its net's Metal1 and Metal2.
+  and 28 (from the VSS rail up to tracks 6 to 8). The LEF puts the jumpers in VSS's pin,
+  which carries all of its net's Metal1 and Metal2, and the link in OBS, since a signal pin is
+  its drawn pin shape alone.
 
 Its models (issue 4): Liberty `is_level_shifter : true`, `level_shifter_type : LH`; A's
 `related_power_pin` is VDDL, Y's is VDDH; `input_voltage_range` and `output_voltage_range`
@@ -79,7 +80,7 @@ Rules of its layout:
 - VSS: jumpers on Metal2 tracks 0, 6, 15, 28 and 30; the one on track 28 lands its Metal1 on
   the thin inverters' source contacts at track 8, since a strap on track 6 there would cross
   the Y pin. The other Metal2: AB's link on track 9 (Metal1 tracks 4 to 10). The LEF puts the
-  jumpers in VSS's pin and Y's link in Y's pin, and lists AB's link as OBS.
+  jumpers in VSS's pin, and lists Y's and AB's links as OBS.
 
 Its models: Liberty `is_level_shifter : true`, `level_shifter_type : HL`; A's
 `related_power_pin` is VDDH, Y's is VDDL; `input_voltage_range` (3.0, 3.3) and
@@ -91,9 +92,8 @@ only at VDDH levels, so the range states no more than that. What the lsdn rows h
 
 ## hu_ulc_1 and hu_ulcx_1
 
-hu_ulc_1 is drawn and extracted (`cells/hu_ulc_1/schematic.py`, whose docstring gives each
-device's oxide, and `layout.stick`); its Liberty and Verilog views come with its models, and
-hu_ulcx_1 is not built. The select decode sits in the two enable shifters' thick pull-down
+hu_ulc_1 is drawn, extracted and characterised (`cells/hu_ulc_1/schematic.py`, whose docstring
+gives each device's oxide, and `layout.stick`); hu_ulcx_1 is not built. The select decode sits in the two enable shifters' thick pull-down
 networks, so a driver's enable is set only while the other driver's inverted enable is high.
 A detector at VDDH clamps both shifters off while VDDL is absent. The down path ends in a
 thick driver at VDDL and a thick NMOS pass switch, so no PMOS joins VOUT to VDDL. The up
@@ -126,6 +126,37 @@ Rules of its layout, found while drawing it (the tech README, section "What hu_u
 | VIN | input | VDDL levels in up mode, VDDH levels in down mode; every gate on it is thick |
 | S1, S0 | input | VDDL |
 | VOUT | output, three-state | VDDH levels in up mode (S1 = 1, S0 = 0), VDDL levels in down mode (S1 = 0, S0 = 1), high impedance for S1 = S0 |
+
+Its models: Liberty `is_level_shifter : true`, `level_shifter_type : HL_LH`, and on VOUT
+`function : "VIN"` and `three_state : "!(S1 ^ S0)"`. Liberty gives VOUT one related supply,
+VDDL, so every VOUT delay runs to 50 % of VDDL and every transition is 20-80 % of VDDL, in up
+mode too, where the benches time Td_up to 50 % of VDDH. VIN is timed at VDDL levels in both
+modes; the down mode with VIN at VDDH levels is held by the ULC benches. `input_voltage_range`
+and `output_voltage_range` are (1.08, 3.3), covering both modes. The tables are 3 slews (0.0186,
+0.3294 and 1.263 ns) by the 4 specified loads, and one transient per grid point walks the
+select table through every arc (huvox.characterise_ulc).
+
+| arc | when | starts at | ends at |
+|-----|------|-----------|---------|
+| VIN to VOUT, combinational | S1&!S0 (up), !S1&S0 (down) | VIN's 50 % | VOUT's 50 % of VDDL |
+| three_state_enable from S1 or S0 | the other select's level | the select's 50 %, VOUT held at 0 (rise) or VDDL (fall) until 0.5 ns before the select moves | VOUT's 50 % of VDDL |
+| three_state_disable from S1 or S0 | the other select's level | the select's 50 % | the mode's driver off: UPEN and DNEN within 0.3 V of VSS, UPENB within 0.3 V of VDDH |
+
+A disable's transition is the slowest 20-80 % of VDDH among those driver nodes. signoff's arcs
+check does not simulate three_state_disable, so `tests/test_characterise_ulc.py` runs one disable
+(S1 falling with S0 low, VOUT high and low) in the benches' own deck at tt and holds the table to
+it within 3 %. VIN, S1 and S0 each have one capacitance, the geometric mean of the least and
+greatest charge over swing among their changes. VOUT's capacitance is measured with both drivers
+off (14.3 fF at tt), and `tests/test_characterise_ulc_cap.py` holds it within 3 % of the wiring
+capacitors on VOUT plus the junction and overlap capacitance of its 12 drain terminals, from the
+kit's hv model cards. Leakage is given for each select state and VIN level. It lies between 0.727
+and 0.757 uW at tt in every state.
+
+Note that a disable leaves VOUT undriven and kicked by the pass switch's gate (DNEN couples
+2.75 fF to VOUT) and by VIN (5.3 fF). At 10 fF of load a down-mode disable moves VOUT by
+-0.45 V from VDDL and by -0.23 V from 0 at tt; at 200 fF by -0.08 V (each disable's `drift` in
+huvox.characterise_ulc, read from the tt runs of `make lib` for issue 17 at 0.0186 ns). A bus that a ULC leaves in block mode must be
+held by another driver or a keeper.
 
 
 The ULC of the plan (huvox architecture, section 2.1), with these rules from the second review ("huvox design review: cases of the second review"):
