@@ -12,13 +12,15 @@ read_verilog block/huvox_demo.v
 link_design huvox_demo
 
 # floorplan: the core starts on a whole row and a whole site, so the tracks below line up with
-# the template's in every row
+# the template's in every row. It is three tap pitches wide, with a tap column after the first
+# and the second.
 set site_w 0.48
 set row_h 6.30
 set core_x 4.80
 set core_y 6.30
-set sites 120
-set rows 10
+set tap_pitch 240
+set sites [expr {3 * $tap_pitch}]
+set rows 3
 set core_w [expr {$sites * $site_w}]
 set core_h [expr {$rows * $row_h}]
 initialize_floorplan -site huvox_site \
@@ -32,8 +34,11 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 
 # taps
 # tapcell lays hu_tap in a checkerboard. Each of its columns is completed in every row, because
-# the power grid's via stacks must land in hu_tap and nowhere else (review R4).
-tapcell -tapcell_master hu_tap -distance 20
+# the power grid's via stacks must land in hu_tap and nowhere else (review R4). tapcell rounds
+# its pitch down to whole hu_tap widths, and differently in edge, R0 and FS rows, so the
+# distance is given as a whole number of them to keep every row's taps in the same columns.
+# 240 sites leave 236 between two columns, room for hu_ulc_1's 231.
+tapcell -tapcell_master hu_tap -distance [expr {$tap_pitch * $site_w}]
 set block [ord::get_db_block]
 set tap [[ord::get_db] findMaster hu_tap]
 set columns {}

@@ -4,21 +4,30 @@
 // VDDL-level input port, goes up to VDDH through hu_lsup_1 and back to VDDL through hu_lsdn_1,
 // and ends at a VDDL-level output port. hu_tap is placed by tapcell, not here.
 //
-// A VDDH-level net never drives a thin-gate input (an input whose related_power_pin is VDDL)
-// or a block port; huvox.block check holds the netlist to that, from the LEF and pins.toml.
-// A ULC VOUT that is used in both modes will drive only hu_lsdn_1, a ULC's VIN or a block port,
-// and a VOUT used in one mode only that mode's domain (huvox design review, second review,
-// case 3). The check does not know the ULC's modes yet.
+// Two hu_ulc_1 share the select ports s1 and s0, the second with S1 and S0 exchanged, so one is
+// in up mode whenever the other is in down mode. ulc_0 converts the VDDL-level port ulc_in to
+// ulc_mid, which ulc_1 converts back to the port ulc_out and hu_lsdn_1 brings to the port
+// ulc_low. In block mode (s1 = s0) both VOUTs are high impedance and ulc_mid floats.
+//
+// A VDDH-level net never drives a thin-gate input (an input whose related_power_pin is VDDL).
+// Every ULC VOUT here counts as used in both modes, so it drives only hu_lsdn_1's A, a ULC's
+// VIN or a block port (huvox design review, second review, case 3). huvox.block check holds the
+// netlist to both rules, from the LEF and pins.toml.
 
-module huvox_demo (a0, a1, a2, a3, y0, y1, y2, y3);
+module huvox_demo (a0, a1, a2, a3, s1, s0, ulc_in, y0, y1, y2, y3, ulc_out, ulc_low);
   input a0;
   input a1;
   input a2;
   input a3;
+  input s1;
+  input s0;
+  input ulc_in;
   output y0;
   output y1;
   output y2;
   output y3;
+  output ulc_out;
+  output ulc_low;
   wire l0_h0;
   wire l0_l0;
   wire l0_h1;
@@ -39,6 +48,7 @@ module huvox_demo (a0, a1, a2, a3, y0, y1, y2, y3);
   wire l3_h1;
   wire l3_l1;
   wire l3_h2;
+  wire ulc_mid;
 
   hu_lsup_1 up_0_0 (.A(a0), .Y(l0_h0));
   hu_lsdn_1 down_0_0 (.A(l0_h0), .Y(l0_l0));
@@ -64,4 +74,7 @@ module huvox_demo (a0, a1, a2, a3, y0, y1, y2, y3);
   hu_lsdn_1 down_3_1 (.A(l3_h1), .Y(l3_l1));
   hu_lsup_1 up_3_2 (.A(l3_l1), .Y(l3_h2));
   hu_lsdn_1 down_3_2 (.A(l3_h2), .Y(y3));
+  hu_ulc_1 ulc_0 (.VIN(ulc_in), .S1(s1), .S0(s0), .VOUT(ulc_mid));
+  hu_ulc_1 ulc_1 (.VIN(ulc_mid), .S1(s0), .S0(s1), .VOUT(ulc_out));
+  hu_lsdn_1 ulc_down (.A(ulc_mid), .Y(ulc_low));
 endmodule

@@ -2,13 +2,18 @@
 keeps the library's supply-domain rules before OpenROAD places it.
 
     python -m huvox.block netlist --out build/views/block/huvox_demo.v
-    python -m huvox.block check block/huvox_demo.v --cells hu_tap hu_lsup_1 hu_lsdn_1
+    python -m huvox.block check block/huvox_demo.v --cells hu_tap hu_lsup_1 hu_lsdn_1 hu_ulc_1
     python -m huvox.block pdn build/block/pdn_metal2.txt --tap hu_tap
 
 A net's level is the supply its driver swings to: VDDL for a block input, else the
 related_power_pin of the driving pin in the cell's pins.toml. An input whose
-related_power_pin is VDDL has thin gates behind it, so it must never see a VDDH-level net, and
-the block's ports are all in the VDDL domain.
+related_power_pin is VDDL has thin gates behind it, so it must never see a VDDH-level net.
+
+A cell whose pins.toml has a [select] table is a ULC. Its output swings to VDDH in up mode and
+to VDDL in down mode, and the block treats it as used in both, so it may drive only receivers
+that take both levels (huvox design review, second review, case 3): a block port, the input
+that a ULC's output function names (VIN), or the VDDH-related input of a down converter
+(level_shifter_type HL, hu_lsdn_1's A).
 """
 
 import argparse
@@ -29,11 +34,15 @@ HEADER = """\
 // VDDL-level input port, goes up to VDDH through hu_lsup_1 and back to VDDL through hu_lsdn_1,
 // and ends at a VDDL-level output port. hu_tap is placed by tapcell, not here.
 //
-// A VDDH-level net never drives a thin-gate input (an input whose related_power_pin is VDDL)
-// or a block port; huvox.block check holds the netlist to that, from the LEF and pins.toml.
-// A ULC VOUT that is used in both modes will drive only hu_lsdn_1, a ULC's VIN or a block port,
-// and a VOUT used in one mode only that mode's domain (huvox design review, second review,
-// case 3). The check does not know the ULC's modes yet.
+// Two hu_ulc_1 share the select ports s1 and s0, the second with S1 and S0 exchanged, so one is
+// in up mode whenever the other is in down mode. ulc_0 converts the VDDL-level port ulc_in to
+// ulc_mid, which ulc_1 converts back to the port ulc_out and hu_lsdn_1 brings to the port
+// ulc_low. In block mode (s1 = s0) both VOUTs are high impedance and ulc_mid floats.
+//
+// A VDDH-level net never drives a thin-gate input (an input whose related_power_pin is VDDL).
+// Every ULC VOUT here counts as used in both modes, so it drives only hu_lsdn_1's A, a ULC's
+// VIN or a block port (huvox design review, second review, case 3). huvox.block check holds the
+// netlist to both rules, from the LEF and pins.toml.
 """
 
 
@@ -42,8 +51,8 @@ class BlockError(Exception):
 
 
 def netlist(lanes=LANES, pairs=PAIRS):
-    inputs = [f"a{lane}" for lane in range(lanes)]
-    outputs = [f"y{lane}" for lane in range(lanes)]
+    inputs = [f"a{lane}" for lane in range(lanes)] + ["s1", "s0", "ulc_in"]
+    outputs = [f"y{lane}" for lane in range(lanes)] + ["ulc_out", "ulc_low"]
     lines = [HEADER.format(lanes=lanes, pairs=pairs).rstrip("\n"), ""]
     lines.append(f"module {TOP} ({', '.join(inputs + outputs)});")
     lines += [f"  input {name};" for name in inputs]
@@ -61,6 +70,13 @@ def netlist(lanes=LANES, pairs=PAIRS):
             cells.append(f"  hu_lsup_1 up_{lane}_{pair} (.A({low}), .Y({high}));")
             cells.append(f"  hu_lsdn_1 down_{lane}_{pair} (.A({high}), .Y({after}));")
             low = after
+
+    # the ULC pair, in opposite modes
+    wires.append("ulc_mid")
+    cells.append("  hu_ulc_1 ulc_0 (.VIN(ulc_in), .S1(s1), .S0(s0), .VOUT(ulc_mid));")
+    cells.append("  hu_ulc_1 ulc_1 (.VIN(ulc_mid), .S1(s0), .S0(s1), .VOUT(ulc_out));")
+    cells.append("  hu_lsdn_1 ulc_down (.A(ulc_mid), .Y(ulc_low));")
+
     lines += [f"  wire {name};" for name in wires]
     lines += [""] + cells + ["endmodule", ""]
     return "\n".join(lines)
@@ -100,13 +116,45 @@ def read_lef(path):
     return macros
 
 
-def read_levels(cell, cells_dir):
+def read_pins(cell, cells_dir):
+    """(level of each pin, is a tap, the inputs that take both levels, the outputs used in both
+    modes), from the cell's pins.toml."""
     path = Path(cells_dir) / cell / "pins.toml"
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BlockError(f"cannot read {path}: {error}") from None
-    return {pin: entry.get("related_power_pin") for pin, entry in data.get("pin", {}).items()}, bool(data.get("tap"))
+
+    def fail(text):
+        raise BlockError(f"{path}: {text}")
+
+    pins = data.get("pin", {})
+    if not isinstance(pins, dict) or not all(isinstance(entry, dict) for entry in pins.values()):
+        fail("[pin] must hold one table for each pin")
+    levels = {pin: entry.get("related_power_pin") for pin, entry in pins.items()}
+    inputs = [pin for pin, entry in pins.items() if entry.get("direction") == "input"]
+    outputs = [pin for pin, entry in pins.items() if entry.get("direction") == "output"]
+
+    # a down converter's VDDH-related input reads both levels
+    shifter = data.get("level_shifter_type")
+    if shifter is not None and not isinstance(shifter, str):
+        fail(f"level_shifter_type {shifter!r} is not a string")
+    both = {pin for pin in inputs if shifter == "HL" and levels[pin] == "VDDH"}
+
+    # a ULC's outputs change level with its mode; its function input reads both levels
+    modal = set()
+    if "select" in data:
+        if not isinstance(data["select"], dict) or not data["select"]:
+            fail("[select] must be a table of select keys and modes")
+        if not outputs:
+            fail("a cell with [select] has no output pin")
+        for pin in outputs:
+            function = pins[pin].get("function")
+            if function not in inputs:
+                fail(f"{pin}'s function {function!r} is none of the input pins {', '.join(inputs) or 'none'}")
+            both.add(function)
+        modal = set(outputs)
+    return levels, bool(data.get("tap")), both, modal
 
 
 def parse(text):
@@ -156,9 +204,9 @@ def check(text, lefs, cells, cells_dir):
     macros = {}
     for path in lefs:
         macros.update(read_lef(path))
-    levels, taps = {}, set()
+    levels, taps, both, modal = {}, set(), {}, {}
     for cell in cells:
-        levels[cell], is_tap = read_levels(cell, cells_dir)
+        levels[cell], is_tap, both[cell], modal[cell] = read_pins(cell, cells_dir)
         if is_tap:
             taps.add(cell)
     findings = []
@@ -174,7 +222,10 @@ def check(text, lefs, cells, cells_dir):
 
     drivers, loads = {}, {}
     for name, direction in ports.items():
-        (drivers if direction == "input" else loads).setdefault(name, []).append((f"port {name}", "VDDL"))
+        if direction == "input":
+            drivers.setdefault(name, []).append((f"port {name}", "VDDL", False))
+        else:
+            loads.setdefault(name, []).append((f"port {name}", "VDDL", True))
     for cell, name, pins in instances:
         if cell not in macros or cell not in levels:
             findings.append(f"{name}: {cell} is not a cell of the library")
@@ -194,9 +245,9 @@ def check(text, lefs, cells, cells_dir):
                 continue
             direction = signal[pin][0]
             if direction == "OUTPUT":
-                drivers.setdefault(net, []).append((f"{name}/{pin}", level))
+                drivers.setdefault(net, []).append((f"{name}/{pin}", level, pin in modal[cell]))
             elif direction == "INPUT":
-                loads.setdefault(net, []).append((f"{name}/{pin}", level))
+                loads.setdefault(net, []).append((f"{name}/{pin}", level, pin in both[cell]))
             else:
                 findings.append(f"{name}: pin {pin} of {cell} is {direction}, which the check cannot judge")
 
@@ -205,12 +256,15 @@ def check(text, lefs, cells, cells_dir):
         if len(source) != 1:
             findings.append(f"net {net} has {len(source)} drivers")
             continue
-        driver, level = source[0]
+        driver, level, changes = source[0]
         sinks = loads.get(net, [])
         if not sinks:
             findings.append(f"net {net} drives nothing")
-        for sink, accepts in sinks:
-            if level == "VDDH" and accepts == "VDDL":
+        for sink, accepts, takes_both in sinks:
+            if changes and not takes_both:
+                findings.append(f"net {net} is driven by {driver}, a ULC output used in both modes, and "
+                                f"drives {sink}, which does not take both levels")
+            elif level == "VDDH" and accepts == "VDDL":
                 kind = "a block port" if sink.startswith("port") else "a thin-gate input"
                 findings.append(f"net {net} is VDDH-level ({driver}) and drives {kind}, {sink}")
     for net in sorted(wires - set(drivers) - set(loads)):

@@ -4,10 +4,10 @@
     python -m huvox.lef --site [--out build/views/lef/huvox_site.lef]
 
 Nets are traced through Metal1, Via1 and Metal2 (and down through Cont to GatPoly and Activ for
-the antenna figures) and named by the top cell's Metal1 labels. Every pin is all the Metal1 and
-Metal2 of its net (the VDDL and VSS rails with SHAPE ABUTMENT), and a signal port must also have
-a drawn pin shape under its label. A label that is no port must name an inner net of the
-schematic. The other nets' metal is OBS. Pins come in the schematic's port order (read from
+the antenna figures) and named by the top cell's Metal1 labels. A supply pin is all the Metal1
+and Metal2 of its net (the VDDL and VSS rails with SHAPE ABUTMENT). A signal pin is the drawn
+Metal1 pin shape under its label, and the rest of its net's metal is OBS. A label that is no
+port must name an inner net of the schematic. The other nets' metal is OBS. Pins come in the schematic's port order (read from
 netlist/CELL.spice). ANTENNAGATEAREA is the gate area (GatPoly over Activ) on the pin's net;
 ANTENNADIFFAREA the Activ outside gates on it.
 """
@@ -140,6 +140,9 @@ def abstract(name, gds, netlist_dir=None):
             if own.is_empty():
                 raise LefError(f"{gds}: the signal port {port} has no Metal1 pin shape under its label")
         shapes = {"m1": of_net(net, "m1"), "m2": of_net(net, "m2")}
+        if port not in SUPPLY_USE:
+            # the ULC's long inner wiring as pin metal took the router's pin access 15 min a cell
+            shapes = {"m1": own.merged(), "m2": db.Region()}
         gate_area = (of_net(net, "poly") & gate_region).area() / 1e6
         diff_area = of_net(net, "diff").area() / 1e6
         pins[port] = (shapes, gate_area, diff_area)

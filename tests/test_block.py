@@ -9,6 +9,7 @@ from huvox.block import BlockError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
 CELLS = ["hu_tap", "hu_lsup_1", "hu_lsdn_1"]
+ROW = CELLS + ["hu_ulc_1"]
 DEMO = ROOT / "block" / "huvox_demo.v"
 
 
@@ -27,7 +28,7 @@ def test_generated_netlist_is_committed_and_passes(tmp_path):
     out = tmp_path / "huvox_demo.v"
     assert block.main(["netlist", "--out", str(out)]) == 0
     assert out.read_text() == DEMO.read_text() == block.netlist()
-    assert findings(DEMO) == []
+    assert findings(DEMO, ROW) == []
     assert findings("one_lane.v") == []
 
 
@@ -77,6 +78,39 @@ def test_high_net_into_block_port_fails():
 
 def test_low_net_into_lsdn_passes():
     assert findings("low_to_lsdn.v") == []
+
+
+# ULC outputs, used in both modes
+
+def test_ulc_output_into_lsup_fails():
+    assert findings("ulc_to_lsup.v", ROW) == [
+        "net mid is driven by ulc/VOUT, a ULC output used in both modes, and drives up/A, which does not take both levels"]
+
+
+def test_ulc_output_into_thin_select_fails():
+    assert findings("ulc_to_select.v", ROW) == [
+        "net mid is driven by ulc/VOUT, a ULC output used in both modes, and drives next/S0, which does not take both levels"]
+
+
+@pytest.mark.parametrize("name", ["ulc_to_lsdn.v", "ulc_to_ulc.v", "ulc_to_port.v"])
+def test_ulc_output_into_a_receiver_of_both_levels_passes(name):
+    assert findings(name, ROW) == []
+
+
+@pytest.mark.parametrize("folder, reason", [
+    ("pins_syntax", "cannot read .*hu_ulc_1/pins.toml"),
+    ("pins_select", r"\[select\] must be a table"),
+    ("pins_function", "VOUT's function 'VINN' is none of the input pins"),
+    ("pins_entry", r"\[pin\] must hold one table for each pin"),
+    ("pins_shifter", "level_shifter_type 2 is not a string"),
+    ("pins_output", r"a cell with \[select\] has no output pin"),
+    ("absent", "cannot read .*hu_ulc_1/pins.toml"),
+])
+def test_unusable_ulc_pins_fail(folder, reason):
+    with pytest.raises(BlockError, match=reason):
+        block.read_pins("hu_ulc_1", CASES / folder)
+    with pytest.raises(BlockError, match=reason):
+        block.check((CASES / "ulc_to_port.v").read_text(), [ROOT / "lef" / "hu_ulc_1.lef"], ["hu_ulc_1"], CASES / folder)
 
 
 # connections and syntax
@@ -132,12 +166,13 @@ def test_unusable_listing_fails(name, reason):
 
 # exit codes
 
-CHECK = ["--cells", *CELLS]
+CHECK = ["--cells", *ROW]
 
 
 @pytest.mark.parametrize("argv, code", [
     (["check", DEMO, *CHECK], 0),
     (["check", CASES / "two_drivers.v", *CHECK], 1),
+    (["check", CASES / "ulc_to_lsup.v", *CHECK], 1),
     (["check", CASES / "wrong_module.v", *CHECK], 1),
     (["check", CASES / "absent.v", *CHECK], 1),
     (["check", DEMO, *CHECK, "--lef-dir", CASES], 1),

@@ -10,7 +10,15 @@ import pytest
 from conftest import ROOT
 
 FAULT = ROOT / "tests" / "faults" / "pdn_off_tap.patch"
-CELLS = re.search(r"^CELLS := (.*)$", (ROOT / "Makefile").read_text(), re.M)[1]
+MAKEFILE = (ROOT / "Makefile").read_text()
+
+
+def make_variable(name):
+    value = re.search(rf"^{name} := (.*)$", MAKEFILE, re.M)[1]
+    return re.sub(r"\$\((\w+)\)", lambda reference: make_variable(reference[1]), value)
+
+
+CELLS = make_variable("BLOCK_CELLS")
 
 
 def flow(folder, patch=None):

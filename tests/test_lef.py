@@ -26,18 +26,19 @@ def test_hu_tap_abstract(tmp_path):
 
 
 def test_hu_lsup_1_abstract(tmp_path):
-    """A's pin takes its Metal2 link, and the inner nets' Metal1 is OBS. The jumpers are VSS's,
-    so no Metal2 is left for OBS."""
+    """A's and Y's ports are their drawn pin shapes, so A's Metal2 link and the rest of both nets
+    are OBS. The jumpers are VSS's."""
     gds, _ = build("hu_lsup_1", out=tmp_path / "hu_lsup_1.gds")
     text = cell_lef("hu_lsup_1", gds, ROOT / "netlist")
     pins = [line.split()[1] for line in text.split("\n") if line.startswith("  PIN ")]
     assert pins == ["A", "Y", "VDDL", "VDDH", "VSS"]
     pin_a = text[text.index("PIN A"):text.index("END A")]
     pin_y = text[text.index("PIN Y"):text.index("END Y")]
-    assert "DIRECTION INPUT" in pin_a and "ANTENNAGATEAREA" in pin_a and "LAYER Metal2" in pin_a
+    assert "DIRECTION INPUT" in pin_a and "ANTENNAGATEAREA" in pin_a and "LAYER Metal2" not in pin_a
+    assert pin_a.count(" RECT ") == 1 and pin_y.count(" RECT ") == 1
     assert "DIRECTION OUTPUT" in pin_y and "ANTENNADIFFAREA" in pin_y
     obs = text[text.index("  OBS"):text.index("END hu_lsup_1")]
-    assert "LAYER Metal1" in obs and "LAYER Metal2" not in obs
+    assert "LAYER Metal1" in obs and "LAYER Metal2" in obs
     vss = text[text.index("PIN VSS"):text.index("END VSS")]
     assert vss.count("RECT") > 4 and "LAYER Metal2" in vss
 
@@ -48,6 +49,7 @@ def drawn_layers(gds, name):
     cell, layers = layout.cell(name), load_layers()
     regions = {key: db.Region(cell.begin_shapes_rec(layout.layer(*layers.get(key)))).merged()
                for key in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")}
+    regions["pin"] = db.Region(cell.begin_shapes_rec(layout.layer(*layers.get("Metal1", "pin")))).merged()
     labels = {text.string: text for text in db.Texts(cell.begin_shapes_rec(layout.layer(*layers.get("Metal1", "text")))).each()}
     return regions, labels
 
@@ -95,25 +97,27 @@ def lef_shapes(text):
     return shapes
 
 
-@pytest.mark.parametrize("name, port", [("hu_lsup_1", "A"), ("hu_lsup_1", "Y"), ("hu_lsdn_1", "A"), ("hu_lsdn_1", "Y")])
-def test_signal_pin_holds_its_net(tmp_path, name, port):
-    """The pin's PORT is all of its net's Metal1 and Metal2, and OBS touches no signal net."""
+@pytest.mark.parametrize("name, port", [("hu_lsup_1", "A"), ("hu_lsup_1", "Y"), ("hu_lsdn_1", "A"), ("hu_lsdn_1", "Y"),
+                                        ("hu_ulc_1", "VIN"), ("hu_ulc_1", "VOUT")])
+def test_signal_pin_is_its_pin_shape(tmp_path, name, port):
+    """The PORT is the drawn Metal1 pin shape under the label, on the pin's own net. The rest of
+    the net's metal is OBS, and no OBS lies over the PORT."""
     gds, _ = build(name, out=tmp_path / f"{name}.gds")
     text = cell_lef(name, gds, ROOT / "netlist")
     regions, labels = drawn_layers(gds, name)
     shapes = lef_shapes(text)
-    signals = {other: traced_net(regions, labels[other]) for other in ("A", "Y")}
-    net = signals[port]
-    assert not shapes.get(("OBS", "Metal1"), db.Region()).is_empty(), "no OBS was read for the inner nets"
+    net = traced_net(regions, labels[port])
+    label = labels[port]
+    drawn = regions["pin"].interacting(db.Region(db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)))
+    pin = shapes[(port, "Metal1")]
+    assert not drawn.is_empty() and (pin ^ drawn).is_empty()
+    assert (pin - net["Metal1"]).is_empty(), f"{port}'s PORT is off its net"
+    assert (port, "Metal2") not in shapes
     for layer in ("Metal1", "Metal2"):
-        pin = shapes.get((port, layer), db.Region())
-        left_out = net[layer] - pin
-        assert left_out.is_empty(), f"{port}'s {layer} at {left_out.bbox()} is not in its PORT"
-        stray = pin - net[layer]
-        assert stray.is_empty(), f"{port}'s PORT on {layer} at {stray.bbox()} is off its net"
-        for other, metal in signals.items():
-            touching = shapes.get(("OBS", layer), db.Region()).interacting(metal[layer])
-            assert touching.is_empty(), f"OBS on {layer} at {touching.bbox()} touches {other}'s net"
+        obs = shapes.get(("OBS", layer), db.Region())
+        left_out = net[layer] - shapes.get((port, layer), db.Region()) - obs
+        assert left_out.is_empty(), f"{port}'s {layer} at {left_out.bbox()} is neither PORT nor OBS"
+        assert (obs & shapes.get((port, layer), db.Region())).is_empty(), f"OBS over {port}'s PORT on {layer}"
 
 
 def test_site():

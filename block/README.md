@@ -10,34 +10,53 @@ through the kit's DRC and LVS.
 
 `huvox_demo.v` is written by `python -m huvox.block netlist` (`make views` copies a fresh one
 from `build/views/block/`, and signoff's `rebuilt` check compares them). It holds four lanes of
-three up and down pairs. Each lane runs from a VDDL-level input port through hu_lsup_1 (up to
-VDDH) and hu_lsdn_1 (back to VDDL) three times, to a VDDL-level output port.
+three up and down pairs and a pair of ULCs. Each lane runs from a VDDL-level input port through
+hu_lsup_1 (up to VDDH) and hu_lsdn_1 (back to VDDL) three times, to a VDDL-level output port.
+The two hu_ulc_1 share the select ports, ulc_1 with S1 and S0 exchanged, so one is in up mode
+whenever the other is in down mode.
+
+| instance | cell | VIN or A | S1, S0 | VOUT or Y |
+|----------|------|----------|--------|-----------|
+| ulc_0 | hu_ulc_1 | ulc_in | s1, s0 | ulc_mid |
+| ulc_1 | hu_ulc_1 | ulc_mid | s0, s1 | ulc_out |
+| ulc_down | hu_lsdn_1 | ulc_mid | | ulc_low |
 
 | port | direction | level |
 |------|-----------|-------|
 | a0 to a3 | input | VDDL |
+| s1, s0 | input | VDDL |
+| ulc_in | input | VDDL |
 | y0 to y3 | output | VDDL |
+| ulc_out | output | VDDL for s1 = 1, s0 = 0, VDDH for s1 = 0, s0 = 1, high impedance for s1 = s0 |
+| ulc_low | output | VDDL |
 
 `python -m huvox.block check` runs before placement. It reads each cell's pins from its LEF
 and each pin's supply from `cells/CELL/pins.toml`, and fails when a row cell of the library
 is missing from the netlist, when a net has other than one driver, or when a VDDH-level net
-drives a thin-gate input (an input related to VDDL) or a port. The ULC's rule (huvox design
-review, second review, case 3) stands in the netlist's header: a VOUT used in both modes
-drives only hu_lsdn_1, a ULC's VIN or a port.
+drives a thin-gate input (an input related to VDDL) or a port. A cell whose pins.toml has a
+`[select]` table is taken as a ULC used in both modes, so its VOUT may drive only hu_lsdn_1's
+A (the VDDH-related input of a `level_shifter_type` HL cell), a ULC's VIN (the input that VOUT's
+function names) or a port (huvox design review, second review, case 3).
+
+For s1 = s0 both ULCs are in block mode with their outputs at high impedance, so ulc_mid floats
+at hu_lsdn_1's A (and ulc_out at its port), and a design that reads such a net while the select
+is in block mode must hold it with a keeper or keep the select away from block mode.
 
 ## Floorplan and taps
 
 | item | value |
 |------|-------|
-| die | 67.20 x 75.60 um |
-| core | 57.60 x 63.00 um from (4.80, 6.30): 120 sites by 10 rows, N and FS alternating from the bottom |
+| die | 355.20 x 31.50 um |
+| core | 345.60 x 18.90 um from (4.80, 6.30): 720 sites by 3 rows, N and FS alternating from the bottom |
 | tracks | Metal1 to Metal5 at x = 0.24 + 0.48 n and y = 0.21 + 0.42 k, the template's own in every row |
-| instances | 12 hu_lsup_1, 12 hu_lsdn_1, 20 hu_tap; utilisation 0.60 without the taps |
-| tap columns | x = 24.00 and 43.20 um, one hu_tap in every row |
+| instances | 12 hu_lsup_1, 13 hu_lsdn_1, 2 hu_ulc_1, 6 hu_tap; utilisation 0.56 without the taps |
+| tap columns | x = 120.00 and 235.20 um, one hu_tap in every row |
 
-`tapcell` places hu_tap in a checkerboard (12 cells at a distance of 20 um). The flow then adds
-a hu_tap in every row of each column that tapcell started, because the power grid's via stacks
-must land in hu_tap in every row.
+`tapcell` places 5 hu_tap in a checkerboard at a distance of 240 sites (115.20 um). The
+distance is a whole number of hu_tap widths, because tapcell rounds it differently in edge, N
+and FS rows, and it leaves 236 free sites between two columns, room for hu_ulc_1's 231. The flow
+then adds a hu_tap in every row of each column that tapcell started, because the power grid's
+via stacks must land in hu_tap in every row.
 
 ## Power grid
 
@@ -66,23 +85,35 @@ seed 42. The flow stops if detailed routing leaves a violation. No hu_fill cell 
 so the gaps between cells stay empty. `block/stream.py` reads the DEF with KLayout, the kit's
 layer map and the cells' LEF, and takes each cell's layout from `build/gds/`.
 
+A signal pin's LEF port is only its drawn Metal1 pin shape, and the rest of its net is OBS.
+With hu_ulc_1's long inner wiring in its pins, the detailed router's pin access took 32 min of a
+33 min flow; with the pin shapes alone the whole flow takes 5 s.
+
 ## What the routed check found
 
-Run: `make block` and `signoff run signoff/huvox.toml --only routed` at commit edcc1a9.
+Run: `make block` and `signoff run signoff/huvox.toml --only routed` on the tree of eb38752 with
+the uncommitted changes of issue 17 (hu_ulc_1 in the block, signal pins as their pin shapes).
 
 | item | result |
 |------|--------|
-| detailed routing | 0 violations, 698 um of wire (248 um on Metal2, 450 um on Metal3) |
-| uses hu_tap, hu_lsup_1, hu_lsdn_1 | pass, as now drawn |
-| LVS | pass, 216 devices match |
-| DRC | fail: NW.b (3) and TGO.e (1), all at x = 42.72 um between y = 58.1 and 63.0 um |
-| cells not in the block | hu_ulc_1, hu_ulcx_1, hu_iso_1, hu_inv_1, hu_buf_4, hu_hvinv_1, hu_hvbuf_4, hu_tiehl, hu_fill_1, hu_fill_4 (not drawn yet) |
+| detailed routing | 0 violations, 1482 um of wire (241 um on Metal2, 1111 um on Metal3, 130 um on Metal4) |
+| uses hu_tap, hu_lsup_1, hu_lsdn_1, hu_ulc_1 | pass, as now drawn |
+| LVS | pass, 342 devices match |
+| DRC | fail: TGO.e (2) and NW.b (4), all in gaps between placed cells (table below) |
+| cells not in the block | hu_ulcx_1, hu_iso_1, hu_inv_1, hu_buf_4, hu_hvinv_1, hu_hvbuf_4, hu_tiehl, hu_fill_1, hu_fill_4 (not drawn yet) |
 
-The four DRC errors lie in the one gap of two sites that the placer left (between 42.24 and
-43.20 um in the row at y = 56.70 um, beside the second tap column). There the lv NWells and
-the ThickGateOx bands of the cells on both sides stand too near each other, which only a
-filler cell mends. The `huvox:routed` row in `signoff/pending` stays until every row cell of
-the library is in the block.
+| rule | gap (um) | cells on either side |
+|------|----------|----------------------|
+| TGO.e | x = 119.04 to 120.00 in the row at y = 6.30 | up_3_0 and the tap column at 120.00 |
+| NW.b | x = 119.04 to 120.00 at the row edge y = 12.60 | up_3_0 below, down_3_0 above |
+| NW.b | x = 118.56 to 120.00 in the row at y = 18.90 | up_0_2 and the tap column at 120.00 |
+| NW.b | x = 86.40 to 87.84 in the row at y = 6.30 | up_2_2 and down_2_2 |
+| TGO.e, NW.b | x = 191.52 to 192.48 in the row at y = 12.60 | down_1_1 and down_1_2 |
+
+At each gap the NWells of the cells around it, and in the two-site gaps also their ThickGateOx
+bands, stand too near each other, across the gap or across the corner of cells in neighbouring
+rows, which only a filler cell mends. No marker lies at a hu_ulc_1. The `huvox:routed` row in
+`signoff/pending` stays until every row cell of the library is in the block.
 
 `make block-png` draws the routed GDS with the kit's layer properties into
 `build/block/huvox_demo.png`.
