@@ -269,13 +269,23 @@ def loads(s):
     tdf = edge_delay(t, v_in, v_out, high_in / 2, high_out / 2, "fall", split, stop * ns)
     y_high, y_low = settled(waves, probes[1], split / ns), settled(waves, probes[1], stop - 0.01)
     err = level_error(y_high, y_low, high_out)
+    energy = toggle_energy(waves, s.volts, rise, fall, stop)
+    return {"td_ns": measure.worst({"rise": tdr, "fall": tdf})[1] / ns, "tdr_ns": tdr / ns, "tdf_ns": tdf / ns, "level_err_pct": err,
+            "y_high_v": y_high, "y_low_v": y_low, "e_toggle_fj": energy / 1e-15}
+
+
+def toggle_energy(waves, volts, rise, fall, stop):
+    """The energy (J) that VDDL and VDDH deliver over one input pulse (rise, fall and stop in ns),
+    leakage excluded; the one-input and the ULC loads benches share it, so their figures compare."""
+    ns = 1e-9
+    t = waves["time"]
+    split = (fall - ramp_ns() / 2 - 0.01) * ns
     energy = 0.0
     for supply, probe in (("VDDL", "i(v_vddl)"), ("VDDH", "i(v_vddh)")):
         # each half less its own standing current: the leakage of the state it ends in
-        energy -= s.volts[supply] * (measure.charge(t, waves[probe], (rise - ramp_ns()) * ns, split)
-                                     + measure.charge(t, waves[probe], split, (stop - 0.01) * ns))
-    return {"td_ns": measure.worst({"rise": tdr, "fall": tdf})[1] / ns, "tdr_ns": tdr / ns, "tdf_ns": tdf / ns, "level_err_pct": err,
-            "y_high_v": y_high, "y_low_v": y_low, "e_toggle_fj": energy / 1e-15}
+        energy -= volts[supply] * (measure.charge(t, waves[probe], (rise - ramp_ns()) * ns, split)
+                                   + measure.charge(t, waves[probe], split, (stop - 0.01) * ns))
+    return energy
 
 
 def edge_delay(t, v_in, v_out, in_level, out_level, edge, start, stop):
@@ -667,11 +677,12 @@ def ulc_loads(u):
     50 % of VDDL to VOUT's 50 % of VDDH, Td_down from 50 % of VDDH to 50 % of VDDL; td_ns is
     the worst edge of both modes, level_err_pct the worst settled level of both. Where a mode's
     output makes no edge through half its supply, no td figure is printed (its rows then have no
-    value and fail) and the levels still are, so a cell stuck at the wrong rail fails its level row."""
+    value and fail) and the levels still are, so a cell stuck at the wrong rail fails its level row.
+    e_toggle_up_fj and e_toggle_down_fj are each mode's e_toggle_fj, as the one-input loads bench's."""
     if not u.cload:
         raise BenchError("loads needs a load: SIGNOFF_CLOAD from the row's at, or --cload")
     inp = u.tables.inp
-    edges, errors, levels = {}, {}, {}
+    edges, errors, levels, energies = {}, {}, {}, {}
     for mode in ULC_MODES:
         high_in, high_out = u.levels(mode)
         schedule = start(u)
@@ -684,9 +695,10 @@ def ulc_loads(u):
         edges[mode], levels[f"y_high_{mode}_v"], levels[f"y_low_{mode}_v"] = pulse_figures(
             f"{mode} mode", waves, probes, high_in, high_out, rise, fall, stop)
         errors[mode] = level_error(levels[f"y_high_{mode}_v"], levels[f"y_low_{mode}_v"], high_out)
+        energies[f"e_toggle_{mode}_fj"] = toggle_energy(waves, u.volts, rise, fall, stop) / 1e-15
     delays = delay_figures(edges) if all(edges.values()) else {}
     return {**delays, "level_err_pct": measure.worst(errors)[1],
-            **{f"level_err_{mode}_pct": value for mode, value in errors.items()}, **levels}
+            **{f"level_err_{mode}_pct": value for mode, value in errors.items()}, **levels, **energies}
 
 
 def worse_convert(values):

@@ -1,35 +1,20 @@
 """Write reports/kit-comparison.md: huvox's converters beside the kit's own, by the same benches
 (huvox.benches), at the same corners and loads.
 
-Usage, from the repo root (make kit-comparison):
-
-    .venv/bin/python -m huvox.kitcompare [--out reports/kit-comparison.md] [--jobs N]
-
-Rows, one table for the up-converters (A in VDDL, Y in VDDH) and one for the down-converters
-(A in VDDH, Y in VDDL), as each cell's pins.toml says: hu_lsup_1 and hu_lsdn_1 from their
-extracted netlists (build/extracted/CELL.spice, what signoff judges) and from their schematic
-netlists (netlist/CELL.spice), and the kit's sg13g2_LevelUp and sg13g2_LevelDown from the kit's
-own netlist (libs.ref/sg13g2_io/spice/sg13g2_io.spi), which has no parasitics, so the schematic
-row is the like-for-like one. sg13g2_LevelDown does not simulate as the kit ships it (its XDN
-antenna diode stops ngspice; see LESS_XDN below), so its row is the kit's netlist less that one
-line, written to build/kitcompare/ at each run and named so in the report. It holds the kit's pad protection
-(sg13g2_SecondaryProtection: an rppd resistor and antenna diodes), so its benches take the kit's
-resistor and diode models at each corner (huvox.spice PASSIVE_SECTIONS) and hold the kit's
-substrate net sub!, which the file names in each subckt without a .global, at VSS; its iovss
-is wired to VSS beside vss. Area twice: the bounding box of all of each cell's shapes in its
-GDS, and its placement box (huvox's LEF SIZE, lef/CELL.lef, which must exist; the kit gives no
-LEF macro or prBoundary for its converters, so their Metal1 extent). Figures per corner: Td
-rise and fall at 45 fF (input 50 % to output 50 %, the benches' input slew), the supplies'
-energy per toggle at 45 fF, the settled power of all sources with the input low and high, the
-least input amplitude that converts, and the largest voltage across a thin device. The report
-names the command and the commit it ran at; a run on a tree with changes says so.
+hu_lsup_1 and hu_lsdn_1 run from their extracted and their schematic netlists beside the kit's
+sg13g2_LevelUp and sg13g2_LevelDown, which come from the kit's own netlist and so carry no
+parasitics. The kit has no universal level converter, so hu_ulc_1 stands in up mode beside the
+kit's up-converter and in down mode beside its down-converter. The report names the command and
+the commit it ran at, and a run on a tree with changes says so.
 """
 
 import argparse
 import concurrent.futures
 import dataclasses
+import math
 import os
 import re
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -99,7 +84,14 @@ ROWS = [
         "sections (res_typ and dio_tt at tt, res_wcs and dio_ss at ss) and sub! held at VSS", kit=True,
         extra=KIT_PASSIVE_ARGS),
 ]
+ULC_ROWS = [
+    Row("hu_ulc_1, extracted", "hu_ulc_1", "build/extracted/hu_ulc_1.spice", "hu_ulc_1", "", "build/gds/hu_ulc_1.gds",
+        "signoff extract"),
+    Row("hu_ulc_1, schematic", "hu_ulc_1", "netlist/hu_ulc_1.spice", "hu_ulc_1", "", "build/gds/hu_ulc_1.gds",
+        "netlist/hu_ulc_1.spice"),
+]
 BENCHES = [("loads", ["--cload", CLOAD]), ("static", []), ("vin", []), ("stress", [])]
+ULC_BENCHES = [("loads", ["--cload", CLOAD])]
 # Each table's direction, by the (input's, output's) supply of its cells.
 DIRECTIONS = {("VDDL", "VDDH"): ("Up-converters", "A in the VDDL domain, Y in the VDDH domain"),
               ("VDDH", "VDDL"): ("Down-converters", "A in the VDDH domain, Y in the VDDL domain")}
@@ -193,6 +185,78 @@ def table(rows, results, areas, corners, volts):
     return lines
 
 
+def figure(results, row, corner, name):
+    """One figure of a row's loads run; stops where the bench printed none or no finite one."""
+    value = results[(row.label, corner, "loads")].get(name)
+    if value is None or not math.isfinite(value):
+        raise SystemExit(f"kitcompare: the loads bench on {row.label} at {corner} printed no {name}")
+    return value
+
+
+def ulc_kits(cell, rows=ROWS):
+    """{mode: the kit rows that convert between the mode's supplies} for a ULC; stops on a mode with none."""
+    try:
+        tables = benches.ulc_tables(cell)
+    except benches.BenchError as error:
+        raise SystemExit(f"kitcompare: {cell}: {error}") from None
+    if tables is None:
+        raise SystemExit(f"kitcompare: {cell} has no [select] table in its pins.toml")
+    kits = {mode: [row for row in rows if row.kit and direction(row) == supplies]
+            for mode, supplies in tables.modes.items()}
+    for mode, found in kits.items():
+        if not found:
+            raise SystemExit(f"kitcompare: no kit cell converts from {tables.modes[mode][0]} to "
+                             f"{tables.modes[mode][1]} beside {cell}'s {mode} mode")
+    return kits
+
+
+def ulc_table(mode, ulc_rows, kit_rows, results, areas, corners):
+    """One mode's table: each ULC row's figures of that mode, then the kit rows' own."""
+    lines = ["| cell | corner | area, all shapes (um2) | area, placement (um2) | Td rise (ns) | Td fall (ns) | "
+             "energy per toggle (fJ) |", "|---|---|---|---|---|---|---|"]
+    names = [(row, (f"tdr_{mode}_ns", f"tdf_{mode}_ns", f"e_toggle_{mode}_fj")) for row in ulc_rows]
+    names += [(row, ("tdr_ns", "tdf_ns", "e_toggle_fj")) for row in kit_rows]
+    for row, (rise, fall, energy) in names:
+        size, box, how = areas[row.label]
+        for corner in corners:
+            lines.append(f"| {row.label} | {corner} | {size:.2f} | {box:.2f} ({how}) | "
+                         f"{figure(results, row, corner, rise):.3f} | {figure(results, row, corner, fall):.3f} | "
+                         f"{figure(results, row, corner, energy):.0f} |")
+    return lines
+
+
+def ulc_prose(cell, kits, corners, volts):
+    """The ULC section's text: which kit cell stands beside each mode and what the figures are."""
+    tables = benches.ulc_tables(cell)
+    selects = " ".join(tables.selects)
+    # the one-input loads bench spreads POINTS over its run: 1 ns, the input's ramp, two holds
+    step = (1.0 + benches.ramp_ns() + 2 * benches.HOLD_NS) / benches.POINTS * 1e3
+    ulc_step = 1e3 / benches.LOADS_STEPS_PER_NS
+    beside = " and ".join(f"in {mode} mode ({selects} = {tables.key(mode)}) beside {' and '.join(row.subckt for row in rows)}"
+                       for mode, rows in kits.items())
+    loads = " and ".join(f"C*{tables.modes[mode][1]}^2 in {mode} mode ("
+                      + ", ".join(f"{benches.farads(CLOAD) * supply_volts(volts[c], tables.modes[mode][1]) ** 2 / 1e-15:.0f} "
+                                  f"fJ at {c}" for c in corners) + ")" for mode in kits)
+    return ["## Universal level converter", "",
+            f"The kit has no universal level converter, so {cell} is set beside its nearest cells, one per mode: "
+            f"{beside}. The kit rows are those of the tables above, from the same run. The kit's netlists have no "
+            f"parasitics, so {cell}'s schematic rows are the like-for-like ones. The areas are those of the whole "
+            f"{cell}, which holds both converters, the select decoder and the enable shifters, beside a kit cell that "
+            "converts one way.", "",
+            f"{cell}'s figures come from the ulc_loads bench (`huvox.benches loads --cell {cell} --cload 45f`), which "
+            "pulses VIN once in each mode, each mode in a run of its own. It shares the kit rows' loads bench's input "
+            "slew, 45 fF load, thresholds and energy window (huvox.benches toggle_energy), and differs only in its "
+            f"time step ({ulc_step:.2f} ps, against {step:.2f} ps). "
+            "Td rise and fall run from VIN's 50 % of the mode's input supply to VOUT's 50 % of the mode's output "
+            "supply: VDDH in up mode and VDDL in down mode. Note that these are not the thresholds of "
+            f"{cell}'s Liberty, which times VOUT against VDDL in both modes. Energy per toggle is what VDDL and VDDH "
+            f"deliver over one rise and one fall of VIN, leakage excluded. It includes the load's {loads}. The "
+            "drivers of VIN, S1 and S0 are not counted, as in the tables above. Both converters of the cell follow "
+            "VIN in every mode and only their outputs are disabled ('hu_ulc_1 on its schematic and extracted "
+            "netlists', section 'Block states and S1 = S0 = 1'), so each mode's energy also holds the switching of "
+            "the other mode's converter.", ""]
+
+
 def prose(rows, corners, volts):
     """What one table's figures are, for its direction: the load's energy is C times the output domain's
     supply squared; the bench names are those of the specification's rows for its huvox cell."""
@@ -228,8 +292,9 @@ def prose(rows, corners, volts):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--out", default="reports/kit-comparison.md")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
+    command = shlex.join([".venv/bin/python", "-m", "huvox.kitcompare", *(sys.argv[1:] if argv is None else argv)])
     spice.pdk_root()
     volts = spice.corners()
     corners = list(volts)
@@ -238,23 +303,35 @@ def main(argv=None):
         groups.setdefault(direction(row), []).append(row)
         size, metal1 = area(row.gds, row.subckt)
         areas[row.label] = (size, *placement(row, metal1))
+    ulc = ULC_ROWS[0].cell
+    kits = ulc_kits(ulc)
+    for row in ULC_ROWS:
+        size, metal1 = area(row.gds, row.subckt)
+        areas[row.label] = (size, *placement(row, metal1))
     write_less_xdn()
     jobs = [(row, corner, bench, extra) for row in ROWS for corner in corners for bench, extra in BENCHES]
+    jobs += [(row, corner, bench, extra) for row in ULC_ROWS for corner in corners for bench, extra in ULC_BENCHES]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         results = dict(zip([(row.label, corner, bench) for row, corner, bench, _ in jobs],
                            pool.map(lambda job: run_bench(*job), jobs)))
     lines = ["<!-- reports/kit-comparison.md: generated by huvox.kitcompare (make kit-comparison); remake it so -->",
              "# Kit comparison", "",
-             f"Made by `make kit-comparison` (`.venv/bin/python -m huvox.kitcompare`) at commit {commit()}: every "
+             f"Made by `{command}` (make kit-comparison) at commit {commit()}: every "
              "figure below is from that run, with the benches of huvox.benches (loads, static, vin and stress, the "
-             "benches of the specification's lsup_* and lsdn_* rows), at the locked corners, 45 fF on the output, "
+             "benches of the specification's lsup_* and lsdn_* rows, and for hu_ulc_1 loads, that of its ulc_* "
+             "rows), at the locked corners, 45 fF on the output, "
              "the benches' input slew (0.0966 ns, 20-80 %). The 'all shapes' area is the bounding box of every "
-             "layer (in hu_lsup_1 and sg13g2_LevelUp the NWells reach past the placement box); the placement area "
+             "layer, which can reach past the placement box; the placement area "
              "is huvox's LEF SIZE, and, since the kit gives neither a LEF macro nor a prBoundary for its "
              "converters, their Metal1 extent.", ""]
     for rows in groups.values():
         lines += prose(rows, corners, volts) + table(rows, results, areas, corners, volts) + [""]
-    lines += ["Netlists: " + "; ".join(f"{row.label}: {row.source}" for row in ROWS) + "."]
+    lines += ulc_prose(ulc, kits, corners, volts)
+    for mode, rows in kits.items():
+        supplies = benches.ulc_tables(ulc).modes[mode]
+        lines += [f"### {mode.capitalize()} mode", "", f"VIN in the {supplies[0]} domain, VOUT in the {supplies[1]} domain.", ""]
+        lines += ulc_table(mode, ULC_ROWS, rows, results, areas, corners) + [""]
+    lines += ["Netlists: " + "; ".join(f"{row.label}: {row.source}" for row in ROWS + ULC_ROWS) + "."]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"kitcompare: wrote {args.out}")
     return 0

@@ -1,6 +1,7 @@
 """huvox.benches on a ULC (a cell whose pins.toml has a [select] table): the select sequences,
-the overlap and power measurements on hand-built waveforms, the delay and convert figures in both
-orders, the tables and netlists that must fail, and a down mode that never converts."""
+the overlap, power and energy measurements on hand-built waveforms, the delay and convert figures in
+both orders, a stand-in's delays and energy per toggle against a hand calculation, the tables and
+netlists that must fail, and a down mode that never converts."""
 import argparse
 import itertools
 import math
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from huvox import benches
+from huvox import benches, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -244,6 +245,59 @@ def test_mean_power_of_hand_currents():
         benches.mean_power(t, [(1.2, vddl[:-1])], 0.0, 40 * NS)
     with pytest.raises(benches.BenchError, match="no current"):
         benches.mean_power(t, [], 0.0, 40 * NS)
+
+
+def test_toggle_energy_of_hand_currents():
+    """Pulse at 10 ns, fall at 30 ns, stop at 50 ns: 10 uA for 1 ns from VDDH after each edge over a
+    standing 1 uA, and a standing 2 uA from VDDL. 20 fC at 3.3 V, the standing currents excluded."""
+    t = np.arange(0, 50001) * PS
+    after = ((t > 10.2 * NS) & (t < 11.2 * NS)) | ((t > 30.2 * NS) & (t < 31.2 * NS))
+    waves = {"time": t, "i(v_vddh)": np.where(after, -11e-6, -1e-6), "i(v_vddl)": np.full(len(t), -2e-6)}
+    got = benches.toggle_energy(waves, {"VDDL": 1.2, "VDDH": 3.3}, 10.0, 30.0, 50.0)
+    assert got == pytest.approx(3.3 * 20e-15, rel=1e-3)
+    only_vddl = {**waves, "i(v_vddh)": waves["i(v_vddl)"], "i(v_vddl)": waves["i(v_vddh)"]}
+    assert benches.toggle_energy(only_vddl, {"VDDL": 1.2, "VDDH": 3.3}, 10.0, 30.0, 50.0) == pytest.approx(1.2 * 20e-15, rel=1e-3)
+
+
+def test_toggle_energy_of_a_short_or_incomplete_run_fails():
+    t = np.arange(0, 40001) * PS
+    waves = {"time": t, "i(v_vddh)": np.zeros(len(t)), "i(v_vddl)": np.zeros(len(t))}
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        benches.toggle_energy(waves, {"VDDL": 1.2, "VDDH": 3.3}, 10.0, 30.0, 50.0)
+    del waves["i(v_vddl)"]
+    with pytest.raises(KeyError):
+        benches.toggle_energy(waves, {"VDDL": 1.2, "VDDH": 3.3}, 10.0, 30.0, 39.0)
+
+
+def test_loads_on_a_stand_in_with_hand_figures(tmp_path):
+    """model_ulc_pull: VOUT pulled up through 10 kohm and down through 20 kohm into 45 fF, to VDDH in
+    up mode and to VDDL in down mode; the supply delivers the load's C*V^2 on each pulse."""
+    found = run("loads", "--cell", "hu_ulc_1", "--corner", "tt", "--netlist", str(CASES / "pull_models.spice"),
+                "--subckt", "model_ulc_pull", "--cload", "45f", "--dir", str(tmp_path))
+    assert found.returncode == 0, found.stderr
+    values = benches.read_figures(found.stdout)
+    assert values["e_toggle_up_fj"] == pytest.approx(45e-15 * 3.3 ** 2 / 1e-15, rel=0.01)
+    assert values["e_toggle_down_fj"] == pytest.approx(45e-15 * 1.2 ** 2 / 1e-15, rel=0.01)
+    for mode in ("up", "down"):
+        assert values[f"tdr_{mode}_ns"] == pytest.approx(0.45 * math.log(2), abs=0.005)
+        assert values[f"tdf_{mode}_ns"] == pytest.approx(0.90 * math.log(2), abs=0.005)
+
+
+def test_loads_energy_against_the_power_bench(tmp_path):
+    """A second simulation on netlist/hu_ulc_1.spice at tt: the power bench's mean power at 45 fF
+    times its toggle period is one VIN rise and fall with the leakage of a period added, which is
+    under 15 fJ there (0.22 uA at most from VDDH over 20 ns), so it must exceed the loads bench's
+    energy per toggle by no more than 4 %."""
+    figures = {}
+    for bench in ("loads", "power"):
+        found = run(bench, "--cell", "hu_ulc_1", "--corner", "tt", "--netlist", str(NETLIST), "--cload", "45f",
+                    "--dir", str(tmp_path / bench))
+        assert found.returncode == 0, found.stderr
+        figures.update(benches.read_figures(found.stdout))
+    for mode in ("up", "down"):
+        period_fj = figures[f"p45_{mode}_uw"] * 1e-6 * benches.TOGGLE_PERIOD_NS * 1e-9 / 1e-15
+        assert 0 <= period_fj - figures[f"e_toggle_{mode}_fj"] <= 0.04 * figures[f"e_toggle_{mode}_fj"], mode
+    assert figures["e_toggle_up_fj"] > 1.5 * figures["e_toggle_down_fj"]  # unequal modes, so a swap would show
 
 
 # pins.toml tables
