@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from huvox import benches, characterise, liberty, measure, spice
+from huvox import benches, characterise, liberty, measure, spice, ulc_benches
 from huvox.characterise import CharacteriseError
 from huvox.liberty import Group
 
@@ -82,9 +82,9 @@ def mode_when(tables, mode):
 
 def walk(tables, start=START, sequence=SEQUENCE):
     """The changes of a sequence, each with the arc it measures; VOUT is followed as 0, L or H."""
-    high = {mode: "L" if tables.modes[mode][1] == "VDDL" else "H" for mode in benches.ULC_MODES}
+    high = {mode: "L" if tables.modes[mode][1] == "VDDL" else "H" for mode in ulc_benches.ULC_MODES}
     state = start
-    if tables.select[start[0]] not in benches.ULC_MODES:
+    if tables.select[start[0]] not in ulc_benches.ULC_MODES:
         raise CharacteriseError(f"the sequence must start in a mode that drives {tables.out}, not {start[0]}")
     vout = high[tables.select[start[0]]] if start[1] else "0"
     changes, seen = [], set()
@@ -99,15 +99,15 @@ def walk(tables, start=START, sequence=SEQUENCE):
         pin = moved[0]
         rising = new_vin > vin if pin == tables.inp else new_key[tables.selects.index(pin)] == "1"
         before_mode, after_mode = tables.select[key], tables.select[new_key]
-        vout_after = vout if after_mode == benches.BLOCK else (high[after_mode] if new_vin else "0")
+        vout_after = vout if after_mode == ulc_benches.BLOCK else (high[after_mode] if new_vin else "0")
         change = Change(at, pin, "rise" if rising else "fall", state, after, vout, vout_after)
-        if pin == tables.inp and after_mode != benches.BLOCK:
+        if pin == tables.inp and after_mode != ulc_benches.BLOCK:
             change.arc = Arc("data", pin, mode_when(tables, after_mode), "rise" if new_vin else "fall")
-        elif pin != tables.inp and before_mode == benches.BLOCK and after_mode != benches.BLOCK:
+        elif pin != tables.inp and before_mode == ulc_benches.BLOCK and after_mode != ulc_benches.BLOCK:
             # an enable is timed only from the rail Liberty starts it at: 0 for a rise, VDDL for a fall
             if (new_vin and vout == "0") or (not new_vin and vout == "L"):
                 change.arc = Arc("enable", pin, when(tables, pin, key), "rise" if new_vin else "fall")
-        elif pin != tables.inp and before_mode != benches.BLOCK and after_mode == benches.BLOCK:
+        elif pin != tables.inp and before_mode != ulc_benches.BLOCK and after_mode == ulc_benches.BLOCK:
             change.arc = Arc("disable", pin, when(tables, pin, key), "rise" if vout == "0" else "fall")
         elif pin != tables.inp:
             raise CharacteriseError(f"step {at + 1} changes {pin} from {before_mode} to {after_mode}")
@@ -123,13 +123,13 @@ def walk(tables, start=START, sequence=SEQUENCE):
 
 
 def required_arcs(tables):
-    arcs = {Arc("data", tables.inp, mode_when(tables, mode), edge) for mode in benches.ULC_MODES
+    arcs = {Arc("data", tables.inp, mode_when(tables, mode), edge) for mode in ulc_benches.ULC_MODES
             for edge in measure.EDGES}
     for pin in tables.selects:
         for key, mode in tables.select.items():
             for other, other_mode in tables.select.items():
                 moved = [name for name, a, b in zip(tables.selects, key, other) if a != b]
-                if moved != [pin] or mode != benches.BLOCK or other_mode == benches.BLOCK:
+                if moved != [pin] or mode != ulc_benches.BLOCK or other_mode == ulc_benches.BLOCK:
                     continue
                 side = when(tables, pin, key)
                 arcs |= {Arc(kind, pin, side, edge) for kind in ("enable", "disable") for edge in measure.EDGES}
@@ -222,7 +222,7 @@ def transient_deck(cell, tables, corner, netlist, step, changes):
 def conduction_end(t, waves, tables, mode, volts, t_in, end):
     """The time after t_in at which the mode's driver stops conducting."""
     driver = tables.drivers[mode]
-    spans = benches.conducts(t, volts["VDDH"], [waves[f"v(xdut.{node.lower()})"] for node in driver.high],
+    spans = ulc_benches.conducts(t, volts["VDDH"], [waves[f"v(xdut.{node.lower()})"] for node in driver.high],
                              [waves[f"v(xdut.{node.lower()})"] for node in driver.low])
     holding = [span for span in spans if span[0] <= t_in <= span[1]]
     if not holding:
@@ -261,7 +261,7 @@ def measure_change(tables, corner, step, waves, change):
     until = (step.time(change.at) + step.ramp / 2 + PULL_GAP_NS) * ns if change.pulled else end
     found = {"charge": -measure.charge(t, waves[f"i(v_{change.pin.lower()})"], begin, until)}
     arc = change.arc
-    if tables.select[change.after[0]] != benches.BLOCK:
+    if tables.select[change.after[0]] != ulc_benches.BLOCK:
         target = rail[change.vout_after]
         if abs(last - target) > characterise.SETTLED * volts["VDDH"]:
             raise measure.MeasureError(f"{tables.out} is at {last:.4g} V, not settled at {target:g} V, by {end / ns:.4g} ns")
@@ -351,7 +351,7 @@ def off_capacitance(cell, tables, corner, netlist, work):
     """VOUT's capacitance (pF) with both drivers off: the charge a source on VOUT delivers as it
     ramps from 0 to VDDL and back in each block state, over the swing; the greatest is kept."""
     volts = characterise.supplies(corner)
-    blocks = [key for key, mode in tables.select.items() if mode == benches.BLOCK]
+    blocks = [key for key, mode in tables.select.items() if mode == ulc_benches.BLOCK]
     ramp = spice.ramp_ns(SLEWS_NS[1])
     select = {pin: [(0.0, value)] for pin, value in levels(tables, volts, START).items()}
     out = [(0.0, 0.0)]
@@ -389,9 +389,9 @@ def off_capacitance(cell, tables, corner, netlist, work):
 
 
 def characterise_cell(cell, corner, netlist, work, pool):
-    tables = benches.ulc_tables(cell.name)
+    tables = ulc_benches.ulc_tables(cell.name)
     try:
-        benches.check_nodes(types.SimpleNamespace(netlist=Path(netlist), subckt=cell.name, cell=cell.name),
+        ulc_benches.check_nodes(types.SimpleNamespace(netlist=Path(netlist), subckt=cell.name, cell=cell.name),
                             driver_nodes(tables))
     except benches.BenchError as error:
         raise CharacteriseError(str(error)) from None
@@ -422,7 +422,7 @@ def sense(arc, tables):
     """An enable's sense: positive where the select pin rises into the mode."""
     if arc.kind == "data":
         return "positive_unate"
-    rises_in = any(tables.select[key] != benches.BLOCK for key in tables.select
+    rises_in = any(tables.select[key] != ulc_benches.BLOCK for key in tables.select
                    if key[tables.selects.index(arc.pin)] == "1"
                    and when(tables, arc.pin, key) == arc.when)
     enabling = rises_in if arc.kind == "enable" else not rises_in

@@ -19,7 +19,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from huvox import benches, spice
+from huvox import benches, spice, ulc_benches
 
 REPO = Path(__file__).resolve().parent.parent
 KIT_IO = Path("ihp-sg13g2/libs.ref/sg13g2_io")
@@ -196,7 +196,7 @@ def figure(results, row, corner, name):
 def ulc_kits(cell, rows=ROWS):
     """{mode: the kit rows that convert between the mode's supplies} for a ULC; stops on a mode with none."""
     try:
-        tables = benches.ulc_tables(cell)
+        tables = ulc_benches.ulc_tables(cell)
     except benches.BenchError as error:
         raise SystemExit(f"kitcompare: {cell}: {error}") from None
     if tables is None:
@@ -227,11 +227,11 @@ def ulc_table(mode, ulc_rows, kit_rows, results, areas, corners):
 
 def ulc_prose(cell, kits, corners, volts):
     """The ULC section's text: which kit cell stands beside each mode and what the figures are."""
-    tables = benches.ulc_tables(cell)
+    tables = ulc_benches.ulc_tables(cell)
     selects = " ".join(tables.selects)
     # the one-input loads bench spreads POINTS over its run: 1 ns, the input's ramp, two holds
     step = (1.0 + benches.ramp_ns() + 2 * benches.HOLD_NS) / benches.POINTS * 1e3
-    ulc_step = 1e3 / benches.LOADS_STEPS_PER_NS
+    ulc_step = 1e3 / ulc_benches.LOADS_STEPS_PER_NS
     beside = " and ".join(f"in {mode} mode ({selects} = {tables.key(mode)}) beside {' and '.join(row.subckt for row in rows)}"
                        for mode, rows in kits.items())
     loads = " and ".join(f"C*{tables.modes[mode][1]}^2 in {mode} mode ("
@@ -328,7 +328,7 @@ def main(argv=None):
         lines += prose(rows, corners, volts) + table(rows, results, areas, corners, volts) + [""]
     lines += ulc_prose(ulc, kits, corners, volts)
     for mode, rows in kits.items():
-        supplies = benches.ulc_tables(ulc).modes[mode]
+        supplies = ulc_benches.ulc_tables(ulc).modes[mode]
         lines += [f"### {mode.capitalize()} mode", "", f"VIN in the {supplies[0]} domain, VOUT in the {supplies[1]} domain.", ""]
         lines += ulc_table(mode, ULC_ROWS, rows, results, areas, corners) + [""]
     lines += ["Netlists: " + "; ".join(f"{row.label}: {row.source}" for row in ROWS + ULC_ROWS) + "."]

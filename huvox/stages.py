@@ -15,7 +15,7 @@ import re
 import sys
 from pathlib import Path
 
-from huvox import benches, measure, spice
+from huvox import benches, measure, spice, ulc_benches
 
 CELL = "hu_ulc_1"
 LOAD = "45f"
@@ -53,13 +53,13 @@ def stage_times(t, waves, volts, vin_level, start, stop):
 
 def run(u, name, netlist):
     high_in = u.levels("up")[0]
-    schedule = benches.start(u)
-    rise = benches.enter(u, schedule, u.tables.key("up")) + 1.0
+    schedule = ulc_benches.start(u)
+    rise = ulc_benches.enter(u, schedule, u.tables.key("up")) + 1.0
     fall, stop = rise + benches.HOLD_NS, rise + 2 * benches.HOLD_NS
     schedule.set(rise, {u.tables.inp: high_in})
     schedule.set(fall, {u.tables.inp: 0.0})
     probes = ["v(vin)", "v(vout)"] + [f"v(xdut.{node.lower()})" for node, _, _ in STAGES if node != "VOUT"]
-    waves = benches.ulc_run(u, name, schedule.sources(), stop, benches.LOADS_STEPS_PER_NS, probes, LOAD, netlist=netlist)
+    waves = ulc_benches.ulc_run(u, name, schedule.sources(), stop, ulc_benches.LOADS_STEPS_PER_NS, probes, LOAD, netlist=netlist)
     split = (fall - benches.ramp_ns() / 2 - 0.01) * 1e-9
     return stage_times(waves["time"], waves, u.volts, high_in / 2, split, stop * 1e-9)
 

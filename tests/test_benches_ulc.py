@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from huvox import benches, measure
+from huvox import benches, measure, ulc_benches
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -42,7 +42,7 @@ def changes(keys):
 
 @pytest.mark.parametrize("first", KEYS)
 def test_select_path_makes_every_ordered_change_once(first):
-    path = benches.select_path(KEYS, first)
+    path = ulc_benches.select_path(KEYS, first)
     steps = changes(path)
     assert path[0] == first and len(path) == 13
     assert sorted(steps) == sorted(itertools.permutations(KEYS, 2))  # all 12, each once, no self-change
@@ -55,7 +55,7 @@ def select_keys(u, vectors):
 
 def test_stress_select_runs_make_every_ordered_change_once(monkeypatch, tmp_path):
     u = ulc_setup(monkeypatch, tmp_path)
-    runs = benches.stress_runs(u)
+    runs = ulc_benches.stress_runs(u)
     for name in ("select_vin_low", "select_vin_high"):
         keys = select_keys(u, runs[name])
         steps = [step for step in changes(keys) if step[0] != step[1]]
@@ -66,7 +66,7 @@ def test_stress_select_runs_make_every_ordered_change_once(monkeypatch, tmp_path
 
 def test_down_entry_leaves_vout_at_vddh_before_each_route(monkeypatch, tmp_path):
     u = ulc_setup(monkeypatch, tmp_path)
-    vectors = benches.stress_runs(u)["down_entry"]
+    vectors = ulc_benches.stress_runs(u)["down_entry"]
     keys = select_keys(u, vectors)
     routes = []
     for k, key in enumerate(keys):
@@ -84,7 +84,7 @@ def test_down_entry_leaves_vout_at_vddh_before_each_route(monkeypatch, tmp_path)
 
 def test_ramps_bring_vddh_up_first(monkeypatch, tmp_path):
     u = ulc_setup(monkeypatch, tmp_path)
-    runs = benches.ramp_runs(u)
+    runs = ulc_benches.ramp_runs(u)
     assert sorted(runs) == ["ramp_down_up", "ramp_up_down"]
     for name, vectors in runs.items():
         assert all(value == 0.0 for value in vectors[0].values())
@@ -94,7 +94,7 @@ def test_ramps_bring_vddh_up_first(monkeypatch, tmp_path):
 
 
 def test_schedule_ramps_and_refuses_a_change_into_the_one_before():
-    schedule = benches.Schedule({"VIN": 0.0})
+    schedule = ulc_benches.Schedule({"VIN": 0.0})
     schedule.set(10.0, {"VIN": 1.2})
     half = benches.ramp_ns() / 2
     assert schedule.sources()["VIN"] == f"pwl(0.0000n 0 {10 - half:.4f}n 0 {10 + half:.4f}n 1.2)"
@@ -115,41 +115,41 @@ DOWN_ON = np.array([0.0, 0.0, 0.0, 0.6, 0.6, 0.6])  # through 0.3 V at 14.999 ns
 
 def test_no_overlap_is_zero():
     late = np.array([0.0, 0.0, 0.0, 0.0, 0.6, 0.6])  # up off from 15 ns, down on from 17.5 ns
-    assert benches.conduction_s(T, VDDH, [([UP_OFF], []), ([late], [])]) == 0.0
+    assert ulc_benches.conduction_s(T, VDDH, [([UP_OFF], []), ([late], [])]) == 0.0
 
 
 def test_overlap_of_one_picosecond():
-    got = benches.conduction_s(T, VDDH, [([UP_OFF], []), ([DOWN_ON], [])])
+    got = ulc_benches.conduction_s(T, VDDH, [([UP_OFF], []), ([DOWN_ON], [])])
     assert got == pytest.approx(1 * PS, abs=1e-18)
-    assert benches.conduction_s(T, VDDH, [([DOWN_ON], []), ([UP_OFF], [])]) == pytest.approx(got, abs=1e-21)
+    assert ulc_benches.conduction_s(T, VDDH, [([DOWN_ON], []), ([UP_OFF], [])]) == pytest.approx(got, abs=1e-21)
 
 
 def test_overlap_through_a_low_node():
     upenb = VDDH - UP_OFF  # more than 0.3 V below VDDH until 15 ns
-    got = benches.conduction_s(T, VDDH, [([np.zeros(len(T))], [upenb]), ([DOWN_ON], [])])
+    got = ulc_benches.conduction_s(T, VDDH, [([np.zeros(len(T))], [upenb]), ([DOWN_ON], [])])
     assert got == pytest.approx(1 * PS, abs=1e-18)
 
 
 @pytest.mark.parametrize("volts, on", [(0.31, True), (0.29, False), (0.30, False)])
 def test_conduction_margin(volts, on):
     node = np.full(len(T), volts)
-    high = benches.conduction_s(T, VDDH, [([node], []), ([np.full(len(T), 3.3)], [])])
-    low = benches.conduction_s(T, VDDH, [([np.zeros(len(T))], [VDDH - node]), ([np.full(len(T), 3.3)], [])])
+    high = ulc_benches.conduction_s(T, VDDH, [([node], []), ([np.full(len(T), 3.3)], [])])
+    low = ulc_benches.conduction_s(T, VDDH, [([np.zeros(len(T))], [VDDH - node]), ([np.full(len(T), 3.3)], [])])
     assert high == low == pytest.approx(30 * NS if on else 0.0, abs=1e-18)
 
 
 def test_either_driver_inside_a_window():
     drivers = [([UP_OFF], []), ([DOWN_ON], [])]
-    assert benches.conduction_s(T, VDDH, drivers, every=False) == pytest.approx(30 * NS)
-    assert benches.conduction_s(T, VDDH, drivers, every=False, window=(12 * NS, 14 * NS)) == pytest.approx(2 * NS)
-    assert benches.conduction_s(T, VDDH, [([np.zeros(len(T))], [])], every=False) == 0.0
+    assert ulc_benches.conduction_s(T, VDDH, drivers, every=False) == pytest.approx(30 * NS)
+    assert ulc_benches.conduction_s(T, VDDH, drivers, every=False, window=(12 * NS, 14 * NS)) == pytest.approx(2 * NS)
+    assert ulc_benches.conduction_s(T, VDDH, [([np.zeros(len(T))], [])], every=False) == 0.0
 
 
 def test_low_nodes_follow_the_momentary_vddh():
     ramp = np.interp(T, [0, 20 * NS], [0.0, 3.3])
-    assert benches.conduction_s(T, ramp, [([], [ramp.copy()])]) == 0.0  # a node that tracks VDDH is off
+    assert ulc_benches.conduction_s(T, ramp, [([], [ramp.copy()])]) == 0.0  # a node that tracks VDDH is off
     lagging = np.interp(T, [0, 20 * NS, 30 * NS], [0.0, 3.3 - 0.6, 3.3 - 0.6])
-    assert benches.conduction_s(T, ramp, [([], [lagging])]) == pytest.approx(20 * NS, rel=1e-9)  # over 0.3 V from 10 ns
+    assert ulc_benches.conduction_s(T, ramp, [([], [lagging])]) == pytest.approx(20 * NS, rel=1e-9)  # over 0.3 V from 10 ns
 
 
 @pytest.mark.parametrize("t, drivers, words", [
@@ -162,17 +162,17 @@ def test_low_nodes_follow_the_momentary_vddh():
 ])
 def test_garbled_waveforms_fail(t, drivers, words):
     with pytest.raises(benches.BenchError, match=words):
-        benches.conduction_s(t, VDDH[:len(t)], drivers)
+        ulc_benches.conduction_s(t, VDDH[:len(t)], drivers)
 
 
 # delays, convert figures and power
 
 def test_td_is_the_worse_mode_whichever_it_is():
     up, down = {"rise": 1.0 * NS, "fall": 2.0 * NS}, {"rise": 3.0 * NS, "fall": 0.5 * NS}
-    figures = benches.delay_figures({"up": up, "down": down})
+    figures = ulc_benches.delay_figures({"up": up, "down": down})
     assert (figures["td_ns"], figures["td_up_ns"], figures["td_down_ns"]) == pytest.approx((3.0, 2.0, 3.0))
     assert (figures["tdr_down_ns"], figures["tdf_up_ns"]) == pytest.approx((3.0, 2.0))
-    figures = benches.delay_figures({"up": down, "down": up})
+    figures = ulc_benches.delay_figures({"up": down, "down": up})
     assert (figures["td_ns"], figures["td_up_ns"], figures["td_down_ns"]) == pytest.approx((3.0, 3.0, 2.0))
 
 
@@ -192,7 +192,7 @@ def pulse_waves(out_high, delay_ns):
 def test_pulse_delays_and_levels(monkeypatch):
     monkeypatch.setattr(benches, "NOTES", [])
     waves, probes = pulse_waves(3.3, 1.5)
-    edges, high, low = benches.pulse_figures("up mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
+    edges, high, low = ulc_benches.pulse_figures("up mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
     assert edges["rise"] == pytest.approx(1.5 * NS, abs=2 * PS) and edges["fall"] == pytest.approx(1.5 * NS, abs=2 * PS)
     assert (high, low) == pytest.approx((3.3, 0.0))
     assert benches.NOTES == []
@@ -203,7 +203,7 @@ def test_an_output_stuck_at_the_wrong_rail_gives_levels_and_no_delay(monkeypatch
     never crosses half of VDDH. The levels still come out, 64 % short; the delay does not."""
     monkeypatch.setattr(benches, "NOTES", [])
     waves, probes = pulse_waves(1.2, 1.0)
-    edges, high, low = benches.pulse_figures("up mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
+    edges, high, low = ulc_benches.pulse_figures("up mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
     assert edges is None and (high, low) == pytest.approx((1.2, 0.0))
     assert benches.level_error(high, low, 3.3) == pytest.approx(63.64, abs=0.01)
     assert len(benches.NOTES) == 1 and benches.NOTES[0].startswith("up mode: no delay: the output makes no rise")
@@ -212,7 +212,7 @@ def test_an_output_stuck_at_the_wrong_rail_gives_levels_and_no_delay(monkeypatch
 def test_an_output_that_moves_before_its_input_gives_no_delay(monkeypatch):
     monkeypatch.setattr(benches, "NOTES", [])
     waves, probes = pulse_waves(3.3, -0.03)
-    edges, _, _ = benches.pulse_figures("down mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
+    edges, _, _ = ulc_benches.pulse_figures("down mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
     assert edges is None and "before the input" in benches.NOTES[0]
 
 
@@ -220,31 +220,31 @@ def test_a_pulse_with_a_missing_probe_fails(monkeypatch):
     waves, probes = pulse_waves(3.3, 1.5)
     del waves[probes[1]]
     with pytest.raises(KeyError):
-        benches.pulse_figures("up mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
+        ulc_benches.pulse_figures("up mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
 
 
 def test_min_convert_is_the_worse_mode_and_nan_when_one_never_converts():
-    assert benches.worse_convert({"up": 0.9, "down": 0.8}) == 0.9
-    assert benches.worse_convert({"up": 0.8, "down": 0.9}) == 0.9
-    assert math.isnan(benches.worse_convert({"up": 0.8, "down": math.nan}))
-    assert math.isnan(benches.worse_convert({"up": math.nan, "down": 0.8}))
+    assert ulc_benches.worse_convert({"up": 0.9, "down": 0.8}) == 0.9
+    assert ulc_benches.worse_convert({"up": 0.8, "down": 0.9}) == 0.9
+    assert math.isnan(ulc_benches.worse_convert({"up": 0.8, "down": math.nan}))
+    assert math.isnan(ulc_benches.worse_convert({"up": math.nan, "down": 0.8}))
     with pytest.raises(benches.BenchError):
-        benches.worse_convert({})
+        ulc_benches.worse_convert({})
 
 
 def test_mean_power_of_hand_currents():
     t = np.linspace(0, 40 * NS, 401)
     vddl = np.full(len(t), -1e-6)  # 1 uA drawn from VDDL throughout
     vddh = np.where((t > 10 * NS) & (t <= 20 * NS), -2e-6, 0.0)  # 2 uA from VDDH for 10 ns
-    got = benches.mean_power(t, [(1.2, vddl), (3.3, vddh)], 0.0, 40 * NS)
+    got = ulc_benches.mean_power(t, [(1.2, vddl), (3.3, vddh)], 0.0, 40 * NS)
     assert got == pytest.approx(1.2e-6 + 3.3 * 2e-6 * 10 / 40, rel=2e-3)
-    assert benches.mean_power(t, [(1.2, vddl)], 5 * NS, 7 * NS) == pytest.approx(1.2e-6)
+    assert ulc_benches.mean_power(t, [(1.2, vddl)], 5 * NS, 7 * NS) == pytest.approx(1.2e-6)
     with pytest.raises(benches.BenchError, match="outside the run"):
-        benches.mean_power(t, [(1.2, vddl)], 0.0, 40 * NS * (1 + 1e-9))
+        ulc_benches.mean_power(t, [(1.2, vddl)], 0.0, 40 * NS * (1 + 1e-9))
     with pytest.raises(benches.BenchError, match="not as long"):
-        benches.mean_power(t, [(1.2, vddl[:-1])], 0.0, 40 * NS)
+        ulc_benches.mean_power(t, [(1.2, vddl[:-1])], 0.0, 40 * NS)
     with pytest.raises(benches.BenchError, match="no current"):
-        benches.mean_power(t, [], 0.0, 40 * NS)
+        ulc_benches.mean_power(t, [], 0.0, 40 * NS)
 
 
 def test_toggle_energy_of_hand_currents():
@@ -295,7 +295,7 @@ def test_loads_energy_against_the_power_bench(tmp_path):
         assert found.returncode == 0, found.stderr
         figures.update(benches.read_figures(found.stdout))
     for mode in ("up", "down"):
-        period_fj = figures[f"p45_{mode}_uw"] * 1e-6 * benches.TOGGLE_PERIOD_NS * 1e-9 / 1e-15
+        period_fj = figures[f"p45_{mode}_uw"] * 1e-6 * ulc_benches.TOGGLE_PERIOD_NS * 1e-9 / 1e-15
         assert 0 <= period_fj - figures[f"e_toggle_{mode}_fj"] <= 0.04 * figures[f"e_toggle_{mode}_fj"], mode
     assert figures["e_toggle_up_fj"] > 1.5 * figures["e_toggle_down_fj"]  # unequal modes, so a swap would show
 
@@ -308,15 +308,15 @@ def tables_from(monkeypatch, tmp_path, text):
     if text is not None:
         (folder / "pins.toml").write_text(text)
     monkeypatch.setattr(benches, "REPO", tmp_path)
-    return benches.ulc_tables("hu_ulc_1")
+    return ulc_benches.ulc_tables("hu_ulc_1")
 
 
 def test_the_cells_tables():
-    tables = benches.ulc_tables("hu_ulc_1")
+    tables = ulc_benches.ulc_tables("hu_ulc_1")
     assert (tables.inp, tables.out, tables.selects) == ("VIN", "VOUT", ["S1", "S0"])
     assert tables.key("up") == "10" and tables.key("down") == "01" and tables.keys("block") == ["00", "11"]
-    assert tables.drivers["up"] == benches.Driver(["UPEN"], ["UPENB"], "UPN2", "UPN1")
-    assert benches.ulc_tables("hu_lsup_1") is None
+    assert tables.drivers["up"] == ulc_benches.Driver(["UPEN"], ["UPENB"], "UPN2", "UPN1")
+    assert ulc_benches.ulc_tables("hu_lsup_1") is None
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -366,14 +366,14 @@ def settled_waves(levels):
 def test_block_drive_takes_the_node_furthest_from_off(monkeypatch, tmp_path, levels, drive):
     u = ulc_setup(monkeypatch, tmp_path)
     probe = {node: f"v(xdut.{node.lower()})" for node in ("UPEN", "UPENB", "DNEN")}
-    assert benches.block_drive(u, settled_waves(levels), probe, 10.0) == pytest.approx(drive, abs=1e-9)
+    assert ulc_benches.block_drive(u, settled_waves(levels), probe, 10.0) == pytest.approx(drive, abs=1e-9)
 
 
 def test_block_drive_with_a_missing_probe_fails(monkeypatch, tmp_path):
     u = ulc_setup(monkeypatch, tmp_path)
     probe = {node: f"v(xdut.{node.lower()})" for node in ("UPEN", "UPENB", "DNEN")}
     with pytest.raises(KeyError):
-        benches.block_drive(u, settled_waves({"upen": 0.0, "upenb": 3.3}), probe, 10.0)
+        ulc_benches.block_drive(u, settled_waves({"upen": 0.0, "upenb": 3.3}), probe, 10.0)
 
 
 # netlists
@@ -391,7 +391,7 @@ def test_leaning_widens_exactly_the_latch_pmos(monkeypatch, tmp_path):
     u = ulc_setup(monkeypatch, tmp_path)
     original = NETLIST.read_text().splitlines()
     for which, names in (("on", {"XMPUB", "XMPDB"}), ("off", {"XMPUA", "XMPDA"})):
-        lines = benches.lean_netlist(u, which, tmp_path / f"{which}.spice").read_text().splitlines()
+        lines = ulc_benches.lean_netlist(u, which, tmp_path / f"{which}.spice").read_text().splitlines()
         assert lines[0].startswith("* ")
         changed = set(lines[1:]) - set(original[1:])
         assert {line.split()[0] for line in changed} == names and len(lines) == len(original)
@@ -402,7 +402,7 @@ def test_leaning_with_no_latch_device_fails(monkeypatch, tmp_path):
     u = ulc_setup(monkeypatch, tmp_path)
     u.tables.drivers["down"].latch_on = "NOSUCH"
     with pytest.raises(benches.BenchError, match="no sg13_hv_pmos .* nosuch"):
-        benches.lean_netlist(u, "on", tmp_path / "on.spice")
+        ulc_benches.lean_netlist(u, "on", tmp_path / "on.spice")
     assert not (tmp_path / "on.spice").exists()
 
 

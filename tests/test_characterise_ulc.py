@@ -4,13 +4,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from huvox import benches, liberty, measure, spice, verilog
+from huvox import benches, liberty, measure, spice, ulc_benches, verilog
 from huvox import characterise as ch
 from huvox import characterise_ulc as ulc
 from huvox.characterise import CharacteriseError
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLES = benches.ulc_tables("hu_ulc_1")
+TABLES = ulc_benches.ulc_tables("hu_ulc_1")
 CORNER = spice.Corner("tt", "tt", 1.2, 3.3, 25)
 VOLTS = ch.supplies(CORNER)
 NS = 1e-9
@@ -313,12 +313,12 @@ def test_an_enable_against_the_benches_deck(tmp_path):
     that brought this test the bench gave 1.485 ns, the table 1.502 ns, and the table's cell_fall
     1.383 ns, which a swapped edge would take."""
     u = bench_setup(tmp_path)
-    schedule = benches.start(u)
-    entered = benches.enter(u, schedule, "00")
+    schedule = ulc_benches.start(u)
+    entered = ulc_benches.enter(u, schedule, "00")
     schedule.set(entered, {"VIN": u.volts["VDDL"]})
-    at = entered + benches.SELECT_HOLD_NS
-    schedule.set(at, benches.select_levels(u, "10"))
-    waves = benches.ulc_run(u, "enable", schedule.sources(), at + 10.0, benches.STEPS_PER_NS, ["v(s1)", "v(vout)"], "45f")
+    at = entered + ulc_benches.SELECT_HOLD_NS
+    schedule.set(at, ulc_benches.select_levels(u, "10"))
+    waves = ulc_benches.ulc_run(u, "enable", schedule.sources(), at + 10.0, ulc_benches.STEPS_PER_NS, ["v(s1)", "v(vout)"], "45f")
     t, half = waves["time"], u.volts["VDDL"] / 2
     t_s1 = measure.crossing(t, waves["v(s1)"], half, "rise", (at - 1) * NS)
     bench = measure.crossing_after(t, waves["v(vout)"], half, "rise", (at - 1) * NS, t_s1, (at + 10) * NS) - t_s1
@@ -332,20 +332,20 @@ def test_an_enable_against_the_benches_deck(tmp_path):
 def test_a_disable_against_the_benches_deck(tmp_path, vin, kind):
     """signoff's arcs check does not simulate three_state_disable, so this one stands in: in the
     benches' own deck, up mode with VIN at the given level, S1 falls a select hold later, and the
-    up driver's conduction (benches.conducts on UPEN and UPENB, the ulc_modes bench's measure) must
+    up driver's conduction (ulc_benches.conducts on UPEN and UPENB, the ulc_modes bench's measure) must
     end where lib/huvox_tt.lib's three_state_disable from S1 when !S0 says, at 45 fF, taken between
     the table's slews."""
     u = bench_setup(tmp_path)
-    schedule = benches.start(u)
+    schedule = ulc_benches.start(u)
     if vin:
-        schedule.set(benches.START_NS, {"VIN": u.volts["VDDL"]})
-    at = benches.START_NS + benches.SELECT_HOLD_NS
-    schedule.set(at, benches.select_levels(u, "00"))
+        schedule.set(ulc_benches.START_NS, {"VIN": u.volts["VDDL"]})
+    at = ulc_benches.START_NS + ulc_benches.SELECT_HOLD_NS
+    schedule.set(at, ulc_benches.select_levels(u, "00"))
     probes = ["v(s1)", "v(vddh)", "v(xdut.upen)", "v(xdut.upenb)"]
-    waves = benches.ulc_run(u, f"disable_{vin}", schedule.sources(), at + 10.0, benches.STEPS_PER_NS, probes, "45f")
+    waves = ulc_benches.ulc_run(u, f"disable_{vin}", schedule.sources(), at + 10.0, ulc_benches.STEPS_PER_NS, probes, "45f")
     t = waves["time"]
     t_s1 = measure.crossing(t, waves["v(s1)"], u.volts["VDDL"] / 2, "fall", (at - 1) * NS)
-    spans = benches.conducts(t, waves["v(vddh)"], [waves["v(xdut.upen)"]], [waves["v(xdut.upenb)"]])
+    spans = ulc_benches.conducts(t, waves["v(vddh)"], [waves["v(xdut.upen)"]], [waves["v(xdut.upenb)"]])
     ends = [stop for start, stop in spans if start <= t_s1 <= stop]
     assert len(ends) == 1 and ends[0] < t[-1]
     disable = timing(committed_cell(), "three_state_disable", "S1", "!S0")

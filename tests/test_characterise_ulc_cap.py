@@ -23,7 +23,7 @@ from pathlib import Path
 
 import pytest
 
-from huvox import benches, characterise, characterise_ulc, spice
+from huvox import characterise, characterise_ulc, spice, ulc_benches
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "hu_ulc_1.spice"
@@ -212,7 +212,7 @@ def test_off_capacitance_against_the_hand_sum(tmp_path):
     corner = spice.corners()["tt"]
     hand = hand_sum(NETLIST.read_text(), "hu_ulc_1", characterise.supplies(corner), corner.vddl)
     cell = characterise.read_cell("hu_ulc_1", NETLIST, ROOT / "lef")
-    found = characterise_ulc.off_capacitance(cell, benches.ulc_tables("hu_ulc_1"), corner, NETLIST, tmp_path)
+    found = characterise_ulc.off_capacitance(cell, ulc_benches.ulc_tables("hu_ulc_1"), corner, NETLIST, tmp_path)
     tolerance = 0.03
     assert tolerance < min(0.5, 1 - corner.vddl / corner.vddh), "too loose to catch a factor of 2 or a VDDH swing"
     assert sorted(found) == ["00", "11"]

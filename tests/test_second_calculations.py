@@ -21,7 +21,7 @@ from pathlib import Path
 
 import pytest
 
-from huvox import benches, liberty
+from huvox import benches, liberty, ulc_benches
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "lib" / "huvox_tt.lib"
@@ -106,6 +106,6 @@ def test_ulc_power_difference_against_the_loads_cv2f(tmp_path):
         assert done.returncode == 0, done.stderr
         return benches.read_figures(done.stdout)["p45_up_uw"]
 
-    expected_uw = LOAD_PF * 1e-12 * VDDH ** 2 / (benches.TOGGLE_PERIOD_NS * 1e-9) / 1e-6
+    expected_uw = LOAD_PF * 1e-12 * VDDH ** 2 / (ulc_benches.TOGGLE_PERIOD_NS * 1e-9) / 1e-6
     tolerance = 0.15
     assert up_power("45f") - up_power("0") == pytest.approx(expected_uw, rel=tolerance)
