@@ -27,7 +27,7 @@ BLOCK_CELLS := $(DRAWN)
 BLOCK_NETLIST := block/huvox_demo.v
 BLOCK_GDS := build/block/6_final.gds
 
-.PHONY: all venv gds extract lib views-built views test pytest probe block block-png kit-comparison ulc-circuit ulc-stages signoff budget clean
+.PHONY: all venv gds extract lib views-built views test pytest probe block block-png kit-comparison ulc-circuit ulc-stages ranking signoff budget clean
 .DELETE_ON_ERROR:
 
 all: views-built block signoff
@@ -116,6 +116,11 @@ ulc-circuit: netlist/hu_ulc_1.spice build/extracted/hu_ulc_1.spice .venv/stamp
 # (reports/ulc-circuit.md, section "Where Td_up goes"; not part of test).
 ulc-stages: build/extracted/hu_ulc_1.spice .venv/stamp
 	$(call TIMED,ulc-stages) $(PY) -m huvox.stages --netlist build/extracted/hu_ulc_1.spice --dir build/ulc-stages --corner ss
+
+# The ULC study's per-device power ranking of hu_ulc_1 (reports/ranking.md; not part of test).
+ranking: build/extracted/hu_ulc_1.spice netlist/hu_ulc_1.spice .venv/stamp
+	$(call TIMED,ranking) $(PY) -m huvox.study.rank --netlist build/extracted/hu_ulc_1.spice --cell hu_ulc_1 --corner tt \
+		--report reports/ranking.md
 
 # huvox's converters beside the kit's, by the same benches (reports/kit-comparison.md; not part of test).
 kit-comparison: build/extracted/hu_lsup_1.spice build/extracted/hu_lsdn_1.spice build/extracted/hu_ulc_1.spice .venv/stamp

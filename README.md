@@ -21,7 +21,8 @@ kit installed, Python 3.11 as `python3.11`):
 `lef/`, `lib/` and `verilog/` when a change is meant; `make budget` prints each step's time from
 the last run. `make kit-comparison` writes `reports/kit-comparison.md`, and `make ulc-circuit`
 runs every ULC bench on hu_ulc_1's schematic and extracted netlists at tt and ss, and
-`make ulc-stages` splits its Td_up at ss into stages (`reports/ulc-circuit.md`).
+`make ulc-stages` splits its Td_up at ss into stages (`reports/ulc-circuit.md`). `make ranking`
+ranks hu_ulc_1's devices by power for the ULC study (`reports/ranking.md`).
 
 ## Models and benches
 
@@ -73,9 +74,11 @@ fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
     huvox/         stick.py, draw.py, lef.py, netlist.py (the drawn views);
                    characterise.py, characterise_ulc.py, measure.py, liberty.py, spice.py,
                    verilog.py (the models);
-                   benches.py, overvoltage.py (the benches signoff runs); kitcompare.py;
+                   benches.py, ulc_benches.py, overvoltage.py (the benches signoff runs);
+                   kitcompare.py;
                    stages.py (hu_ulc_1's Td_up by stage);
-                   block.py (the block's netlist and its domain and power-grid checks)
+                   block.py (the block's netlist and its domain and power-grid checks);
+                   study/td.py, study/rank.py (the ULC study's Td verdict and power ranking)
     cells/CELL/    schematic.py (Hdl21), layout.stick, sizes.toml, pins.toml (pins for Liberty;
                    a ULC's select, mode and driver tables for its benches)
     netlist/ lef/  generated views, each with its generator named in its first line
@@ -83,7 +86,8 @@ fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
     signoff/       huvox.toml, huvox.limits.toml (locked copy), pending
     reports/       review.md (design-review findings), ci-budget.md (measured step times),
                    kit-comparison.md (generated: huvox's converters beside the kit's),
-                   ulc-circuit.md (hu_ulc_1's bench figures on its schematic and extracted netlists)
+                   ulc-circuit.md (hu_ulc_1's bench figures on its schematic and extracted netlists),
+                   ranking.md (generated: hu_ulc_1's devices by power)
     block/         huvox_demo.v (generated), flow.tcl (OpenROAD), stream.py and png.py (KLayout)
     doc/           design_review.rst (cases of the second review)
     benches/       review/ (the design review's decks), ulc_circuit.sh (every ULC bench at tt and ss)
