@@ -4,12 +4,16 @@ Each step of `.ci/run`, measured on a clean clone with an empty HOME: `git clone
 commit into a fresh folder beside a copy of the shared folder, then
 `HOME=$(mktemp -d) CI=true bash .ci/run`, on this project's machine kind with 8 cores (a CI
 machine may have 2). The times are the ones `.ci/run` printed from `build/budget/`
-(`make budget`). The table gives the run at commit 8c39ca9 (issue 17: hu_ulc_1's models and its
-place in the block), which ended with exit 0 and `SIGNOFF OPEN` in 990 s (550 tests passed, 2
-listed as expected failures). It shared the machine with one single-core ngspice run of about a
-minute and two pytest runs of about two minutes in the working tree, so its times are high by an
-unmeasured share. hu_ulc_1 adds about 120 s to each corner's characterisation, its 12 grid
-points taking two rounds of the 8 workers (review R9). The columns after it are the runs at
+(`make budget`). The table gives the run at commit 5e66c54 (issue 23: the ULC study's ranking and
+Td verdict, and the ULC benches in a module of their own), which ended with exit 0 and
+`SIGNOFF OPEN` in 964 s (591 tests passed, 2 listed as expected failures, `faults` 7 of 7), with
+nothing else running. Issue 23's tests took 8.6 s in all on their own
+(`pytest tests/test_study_td.py tests/test_study_rank.py --durations=5`, 41 tests): the
+extracted hu_ulc_1's cross-check 6.4 s, the Td stand-in 1.4 s, the inverter stand-in 0.3 s. Its
+two faults run only those tests' pure cases. The run at 8c39ca9 (issue 17: hu_ulc_1's models and
+its place in the block) ended with exit 0 in 990 s and shared the machine with one single-core
+ngspice run and two pytest runs. hu_ulc_1 adds about 120 s to each corner's characterisation,
+its 12 grid points taking two rounds of the 8 workers (review R9). The columns after those are the runs at
 d5f5718 (issue 22: the characteriser's crossing search, 703 s, beside other runs), ca985ad (issue 16: hu_ulc_1 drawn, its six ULC benches and three
 faults under signoff, 671 s), 8505a24
 (issue 15: hu_ulc_1's schematic and the ULC benches), 3077374 (issue 9: the block
@@ -18,22 +22,22 @@ c88986d (issue 8: hu_lsdn_1 drawn,
 characterised and benched), 140ac84 (issue 4: the models of hu_lsup_1 and hu_tap) and 8c404f9
 (issue 3), for comparison.
 
-| step | measured at 8c39ca9 | at d5f5718 | at ca985ad | at 8505a24 | at 3077374 | at eb8fc91 | at c88986d | at 140ac84 | at 8c404f9 | plan's first estimate |
-|------|------|------|------|------|------|------|------|------|------|------|
-| apt (make, python3-venv, time; already installed) | 2 s | 3 s | 3 s | 2 s | 2 s | 3 s | 3 s | 2 s | 4 s | 5 min with the venvs |
-| .venv (numpy, scipy, klayout, pytest, matplotlib) | 17.9 s | 17.2 s | 17.8 s | 17.5 s | 17.7 s | 17.9 s | 19.1 s | 18.6 s | 20.5 s | (with apt) |
-| .venv-hdl21 (hdl21, ihp-hdl21, vlsir, vlsirtools) | 23.7 s | 19.8 s | 22.3 s | 20.3 s | 20.4 s | 20.6 s | 21.0 s | 21.2 s | 21.7 s | (with apt) |
-| netlists (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.8 + 0.8 + 0.8 s, and hu_ulc_1 0.9 s | 0.9 + 0.8 + 0.7 s, and hu_ulc_1 0.8 s | 0.8 + 1.1 + 0.9 s, and hu_ulc_1 1.3 s | 0.8 + 0.9 + 0.8 s, and hu_ulc_1 0.8 s | 0.9 + 0.9 + 0.9 s | 0.8 + 0.8 + 0.9 s | 0.8 + 0.8 + 1.0 s | 1.0 + 1.1 s | 0.9 + 0.8 s | 3 min with GDS, LEF, extraction |
-| GDS (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.2 + 0.2 + 0.3 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 s | 0.2 + 0.3 s | (with netlists) |
-| LEF (hu_tap, hu_lsup_1, hu_lsdn_1, huvox_site) | 0.3 + 0.4 + 0.4 + 0.2 s, and hu_ulc_1 0.3 s | 0.2 + 0.3 + 0.3 + 0.4 s, and hu_ulc_1 0.4 s | 0.2 + 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | (with netlists) |
-| extraction (`signoff extract`, hu_tap, hu_lsup_1, hu_lsdn_1) | 1.0 + 0.8 + 1.1 s, and hu_ulc_1 1.2 s | 0.9 + 1.1 + 1.3 s, and hu_ulc_1 1.1 s | 0.9 + 1.0 + 0.9 s, and hu_ulc_1 1.0 s | 0.9 + 0.8 + 0.9 s | 0.8 + 0.8 + 0.8 s | 0.8 + 0.8 + 1.0 s | 0.9 + 1.0 + 1.0 s | 0.8 + 0.8 s | (inside the design run) | (with netlists) |
-| characterisation (`huvox.characterise`: 25 grid points and a leakage run each corner for each cell with an output, 8 workers) | tt 126.6 s, ss 129.1 s (4 cells: hu_ulc_1's 12 points and its leakage and VOUT runs) | tt 9.2 s, ss 9.5 s (3 cells) | tt 8.1 s, ss 8.5 s (3 cells) | tt 7.1 s, ss 7.4 s (3 cells) | tt 7.0 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.7 s (3 cells) | tt 3.5 s, ss 3.6 s (2 cells) | not built | 12 min (13 cells x 2 corners) |
-| pytest | 192.7 s (552 tests) | 152.7 s (471 tests) | 128.1 s (458 tests) | 118.6 s (369 tests) | 46.8 s (317 tests) | 42.4 s (283 tests) | 35.5 s (226 tests) | 23.4 s (185 tests) | 14.1 s (73 tests) | 3 min |
-| template probes (`tests/cases/template/run_probe.sh`) | 18.7 s | 23.7 s | 17.2 s | 13.7 s | 13.1 s | 15.7 s | 18.5 s | 14.5 s | 15.4 s | not in the plan |
-| design run of hu_lsup_1 | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | 10.3 s | 8.4 s (with its extraction) | not in the plan |
-| `signoff run signoff/huvox.toml`, whole, with its faults (2 before issue 16) | 463.2 s (spec 211 s, faults 252 s) | 455.0 s (spec 211 s, faults 243 s) | 454.2 s (spec 200 s with the six ULC benches, faults 253 s with 5 faults) | 30.9 s | 31.0 s | 28.7 s | 30.8 s | 18.1 s | 10.6 s (1 fault) | 30 min with faults |
-| block | 4.3 s (OpenROAD, with hu_ulc_1) + 0.1 s (stream) | 1.4 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.1 s (stream) | not built yet | not built yet | not built yet | not built yet | 5 min |
-| **whole `.ci/run`** | **990 s** | **703 s** | **671 s** | **227 s** | **154 s** | **150 s** | **150 s** | **121 s** | 97 s | 60 min |
+| step | measured at 5e66c54 | at 8c39ca9 | at d5f5718 | at ca985ad | at 8505a24 | at 3077374 | at eb8fc91 | at c88986d | at 140ac84 | at 8c404f9 | plan's first estimate |
+|------|------|------|------|------|------|------|------|------|------|------|------|
+| apt (make, python3-venv, time; already installed) | 2 s | 2 s | 3 s | 3 s | 2 s | 2 s | 3 s | 3 s | 2 s | 4 s | 5 min with the venvs |
+| .venv (numpy, scipy, klayout, pytest, matplotlib) | 17.3 s | 17.9 s | 17.2 s | 17.8 s | 17.5 s | 17.7 s | 17.9 s | 19.1 s | 18.6 s | 20.5 s | (with apt) |
+| .venv-hdl21 (hdl21, ihp-hdl21, vlsir, vlsirtools) | 19.4 s | 23.7 s | 19.8 s | 22.3 s | 20.3 s | 20.4 s | 20.6 s | 21.0 s | 21.2 s | 21.7 s | (with apt) |
+| netlists (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.9 + 0.7 + 0.7 s, and hu_ulc_1 0.7 s | 0.8 + 0.8 + 0.8 s, and hu_ulc_1 0.9 s | 0.9 + 0.8 + 0.7 s, and hu_ulc_1 0.8 s | 0.8 + 1.1 + 0.9 s, and hu_ulc_1 1.3 s | 0.8 + 0.9 + 0.8 s, and hu_ulc_1 0.8 s | 0.9 + 0.9 + 0.9 s | 0.8 + 0.8 + 0.9 s | 0.8 + 0.8 + 1.0 s | 1.0 + 1.1 s | 0.9 + 0.8 s | 3 min with GDS, LEF, extraction |
+| GDS (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.3 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 s | 0.2 + 0.3 s | (with netlists) |
+| LEF (hu_tap, hu_lsup_1, hu_lsdn_1, huvox_site) | 0.2 + 0.2 + 0.2 + 0.3 s, and hu_ulc_1 0.2 s | 0.3 + 0.4 + 0.4 + 0.2 s, and hu_ulc_1 0.3 s | 0.2 + 0.3 + 0.3 + 0.4 s, and hu_ulc_1 0.4 s | 0.2 + 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | (with netlists) |
+| extraction (`signoff extract`, hu_tap, hu_lsup_1, hu_lsdn_1) | 0.9 + 0.8 + 0.8 s, and hu_ulc_1 0.9 s | 1.0 + 0.8 + 1.1 s, and hu_ulc_1 1.2 s | 0.9 + 1.1 + 1.3 s, and hu_ulc_1 1.1 s | 0.9 + 1.0 + 0.9 s, and hu_ulc_1 1.0 s | 0.9 + 0.8 + 0.9 s | 0.8 + 0.8 + 0.8 s | 0.8 + 0.8 + 1.0 s | 0.9 + 1.0 + 1.0 s | 0.8 + 0.8 s | (inside the design run) | (with netlists) |
+| characterisation (`huvox.characterise`: 25 grid points and a leakage run each corner for each cell with an output, 8 workers) | tt 133.7 s, ss 124.5 s (4 cells) | tt 126.6 s, ss 129.1 s (4 cells: hu_ulc_1's 12 points and its leakage and VOUT runs) | tt 9.2 s, ss 9.5 s (3 cells) | tt 8.1 s, ss 8.5 s (3 cells) | tt 7.1 s, ss 7.4 s (3 cells) | tt 7.0 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.7 s (3 cells) | tt 3.5 s, ss 3.6 s (2 cells) | not built | 12 min (13 cells x 2 corners) |
+| pytest | 187.0 s (593 tests) | 192.7 s (552 tests) | 152.7 s (471 tests) | 128.1 s (458 tests) | 118.6 s (369 tests) | 46.8 s (317 tests) | 42.4 s (283 tests) | 35.5 s (226 tests) | 23.4 s (185 tests) | 14.1 s (73 tests) | 3 min |
+| template probes (`tests/cases/template/run_probe.sh`) | 17.2 s | 18.7 s | 23.7 s | 17.2 s | 13.7 s | 13.1 s | 15.7 s | 18.5 s | 14.5 s | 15.4 s | not in the plan |
+| design run of hu_lsup_1 | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | 10.3 s | 8.4 s (with its extraction) | not in the plan |
+| `signoff run signoff/huvox.toml`, whole, with its faults (2 before issue 16) | 449.3 s (spec 211 s, faults 239 s with 7 faults) | 463.2 s (spec 211 s, faults 252 s) | 455.0 s (spec 211 s, faults 243 s) | 454.2 s (spec 200 s with the six ULC benches, faults 253 s with 5 faults) | 30.9 s | 31.0 s | 28.7 s | 30.8 s | 18.1 s | 10.6 s (1 fault) | 30 min with faults |
+| block | 4.2 s (OpenROAD) + 0.2 s (stream) | 4.3 s (OpenROAD, with hu_ulc_1) + 0.1 s (stream) | 1.4 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.1 s (stream) | not built yet | not built yet | not built yet | not built yet | 5 min |
+| **whole `.ci/run`** | **964 s** | **990 s** | **703 s** | **671 s** | **227 s** | **154 s** | **150 s** | **150 s** | **121 s** | 97 s | 60 min |
 
 The block step is `make block`: the netlist check, the OpenROAD flow (`block/flow.tcl`: floorplan,
 taps, power grid, placement, routing with 0 violations), the power-grid check and the KLayout
