@@ -27,7 +27,7 @@ BLOCK_CELLS := $(DRAWN)
 BLOCK_NETLIST := block/huvox_demo.v
 BLOCK_GDS := build/block/6_final.gds
 
-.PHONY: all venv gds extract lib views-built views test pytest probe block block-png kit-comparison ulc-circuit ulc-stages ranking signoff budget clean
+.PHONY: all venv gds extract lib views-built views test pytest probe block block-png kit-comparison ulc-circuit ulc-stages ranking study signoff budget clean
 .DELETE_ON_ERROR:
 
 all: views-built block signoff
@@ -121,6 +121,10 @@ ulc-stages: build/extracted/hu_ulc_1.spice .venv/stamp
 ranking: build/extracted/hu_ulc_1.spice netlist/hu_ulc_1.spice .venv/stamp
 	$(call TIMED,ranking) $(PY) -m huvox.study.rank --netlist build/extracted/hu_ulc_1.spice --cell hu_ulc_1 --corner tt \
 		--report reports/ranking.md
+
+# The ULC study's sizing of hu_ulcx_1 (cells/hu_ulcx_1/sizes.toml, reports/sizing.md; not part of test).
+study: build/extracted/hu_ulc_1.spice netlist/hu_ulc_1.spice .venv/stamp
+	$(call TIMED,study) $(PY) -m huvox.study.size --netlist build/extracted/hu_ulc_1.spice --jobs 8
 
 # huvox's converters beside the kit's, by the same benches (reports/kit-comparison.md; not part of test).
 kit-comparison: build/extracted/hu_lsup_1.spice build/extracted/hu_lsdn_1.spice build/extracted/hu_ulc_1.spice .venv/stamp

@@ -22,7 +22,8 @@ kit installed, Python 3.11 as `python3.11`):
 the last run. `make kit-comparison` writes `reports/kit-comparison.md`, and `make ulc-circuit`
 runs every ULC bench on hu_ulc_1's schematic and extracted netlists at tt and ss, and
 `make ulc-stages` splits its Td_up at ss into stages (`reports/ulc-circuit.md`). `make ranking`
-ranks hu_ulc_1's devices by power for the ULC study (`reports/ranking.md`).
+ranks hu_ulc_1's devices by power for the ULC study (`reports/ranking.md`), and `make study` sizes
+hu_ulcx_1 by conjugate gradient (`cells/hu_ulcx_1/sizes.toml`, `reports/sizing.md`).
 
 ## Models and benches
 
@@ -78,7 +79,8 @@ fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
                    kitcompare.py;
                    stages.py (hu_ulc_1's Td_up by stage);
                    block.py (the block's netlist and its domain and power-grid checks);
-                   study/td.py, study/rank.py (the ULC study's Td verdict and power ranking)
+                   study/td.py, rank.py, size.py, runs.py (the ULC study: Td verdict, power
+                   ranking, sizing and its simulations)
     cells/CELL/    schematic.py (Hdl21), layout.stick, sizes.toml, pins.toml (pins for Liberty;
                    a ULC's select, mode and driver tables for its benches)
     netlist/ lef/  generated views, each with its generator named in its first line
@@ -87,7 +89,8 @@ fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`.
     reports/       review.md (design-review findings), ci-budget.md (measured step times),
                    kit-comparison.md (generated: huvox's converters beside the kit's),
                    ulc-circuit.md (hu_ulc_1's bench figures on its schematic and extracted netlists),
-                   ranking.md (generated: hu_ulc_1's devices by power)
+                   ranking.md (generated: hu_ulc_1's devices by power),
+                   sizing.md (generated: the study's sizing of hu_ulcx_1)
     block/         huvox_demo.v (generated), flow.tcl (OpenROAD), stream.py and png.py (KLayout)
     doc/           design_review.rst (cases of the second review)
     benches/       review/ (the design review's decks), ulc_circuit.sh (every ULC bench at tt and ss)
