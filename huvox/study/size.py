@@ -342,6 +342,10 @@ class Study:
         found = Point(objective, watts, delays)
         with self.lock:
             self.cache[key] = found
+            with open(self.folder / "points.log", "a") as log:
+                log.write(f"{path.parent.name} thick={','.join(thick) or '-'} "
+                          + " ".join(f"{group}={value:.6f}" for group, value in multiples.items())
+                          + f" p_uw={watts / 1e-6:.6f} td_ns={delays['td_ns']:.6f} objective={objective:.6f}\n")
         return found
 
     def evaluate(self, x, thick):

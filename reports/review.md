@@ -23,13 +23,23 @@ review's findings S1 to S5 after them.
 | case 1 | entering down mode with VOUT at VDDH | hu_ulc_1's DRV holds only thick devices (MPD4 in an NWell at VDDL, MND4, MND5); `ulc_stress` charges 200 fF on VOUT to VDDH in up mode and enters down mode directly and through 00 and 11, each with VIN at VDDH then toggling | shown on the extracted netlist (issue 16 run below): that run's lv_max_v 1.293 V at tt and 1.187 V at ss, on the select NMOS MNDC and MNUC at a select edge, not on the down path; on the schematic netlist 1.270 and 1.151 V |
 | case 2 | VDDH up before VDDL | the detector MPK1, MPK2, MNK drives DET to VDDH while VDDL is absent, and MNKU, MNKD clamp both shifters off; `ulc_modes` and `ulc_stress` ramp VDDH over 10 us with VDDL at 0, then VDDL, then the selects in both orders, plain and with each enable latch's cross-coupled PMOS 5 % wider on either side | shown on the schematic netlist (`make ulc-circuit` at 016c22f, schematic netlist): no driver conducts while VDDL is at 0 (ramp_on_ps 0 in all 6 ramp runs at each corner), lv_max_v 1.205 V at most; the detector's current with VDDL present is 0.223 uA at tt (the stand-in drew 0.997 uA). With 10 ns ramps the enables lagged VDDH by 0.5 V below 1.3 V (a one-off probe deck, reports/ulc-circuit.md). On the extracted netlist (issue 16 run below): ramp_on_ps 0 in every ramp run at both corners, lv_max_v 1.205 V at most at tt; the detector's current 0.229 uA at tt |
 | case 3 | VOUT read by a receiver of one domain | `huvox.block check` takes a cell with a [select] table as a ULC used in both modes and lets its VOUT drive only a block port, a ULC's VIN or the VDDH-related input of an HL converter (`tests/test_block.py`: VOUT into hu_lsup_1's A and into a ULC's S0 fail; into hu_lsdn_1, a ULC's VIN and a port pass; garbled and missing pins.toml fail) | shown: huvox_demo holds two hu_ulc_1 in opposite modes, whose shared VOUT net feeds the second's VIN and hu_lsdn_1's A, and passes the check and `routed` LVS (issue 17 run below). A VOUT used in one mode only is not told apart: the check treats every ULC VOUT as used in both |
-| S1 | ranked devices moved thick fail Td at ss and save 1 % | `make ranking` (huvox.study.rank on the extracted netlist at tt, 45 fF, up, 00, down, up, 11 with VIN at 50 MHz); its tests (`tests/test_study_rank.py`: rank order both ways, the half-share threshold met, short and past, fingers gathered, a finger that fits two devices, the cross-check bound, an inverter against C V^2 f) | partly shown (issue 23 run below): on the extracted netlist MND3 and MPD3 draw 1.032 uW, 94.3 % of the thin devices' 1.094 uW, out of 29.07 uW, so the power-hungry set is the review's. The oxide of each ranked device as a design variable, sized for every combination, comes with the sizing (`brief:study:cg_sizing` pending) |
-| S2 | a tt objective sizes the up path past its ss row | `huvox.study.td` gives Td = max(Td_up, Td_down) at 45 fF from the ULC loads bench's own deck at any corner, ss by default; `tests/test_study_td.py` (either mode and either edge the larger, equal values, a missing edge, NaN, zero or negative, an unparsed file) and the td_min fault | partly shown: the verdict exists and td_min is caught by its test (faults); the objective at ss and the benches on the sized netlist come with the sizing (`brief:study:cg_sizing`) |
-| S3 | no width group can grow; the start sits on the transform's bound | the transform's tests, with the sizing | open: `brief:study:cg_sizing` pending |
-| S4 | CG returns the baseline unchanged and reports success | the Td verdict reads the loads bench's figures unrounded from the wave data, in process (`huvox.study.td.simulate`), and a 1 ps step shows in it (`tests/test_study_td.py::test_one_picosecond_shows`); CG's own failure rules come with the sizing | partly shown: unrounded figures; the rest open with `brief:study:cg_sizing` |
-| S5 | evaluations cost 30 s, not 2.3 s; the study cannot live in CI | `make ranking` is outside `make test`; CI runs the ranking only on a short stretch (one up-mode stretch of 2 VIN periods on the extracted netlist, and the inverter stand-in) | shown for the ranking: one ranking transient took 64 s on one core (issue 23 run below), the two short CI runs about 8 s together; the sizing's own time comes with it |
+| S1 | ranked devices moved thick fail Td at ss and save 1 % | `make ranking` (huvox.study.rank on the extracted netlist at tt, 45 fF, up, 00, down, up, 11 with VIN at 50 MHz); its tests (`tests/test_study_rank.py`: rank order both ways, the half-share threshold met, short and past, fingers gathered, a finger that fits two devices, the cross-check bound, an inverter against C V^2 f) | partly shown (issue 23 run below): on the extracted netlist MND3 and MPD3 draw 1.032 uW, 94.3 % of the thin devices' 1.094 uW, out of 29.07 uW, so the power-hungry set is the review's. The sizing (huvox.study.size) sizes every thin-or-thick choice over it; in the stopped `make study` run below, the start with MND3 thick gave Td_down 3.16 ns at ss, MPD3 thick 2.69 ns, both 3.05 ns, for 0.2 to 0.7 % less power, and the best point of each thick choice stayed at 2.39 ns or more. `brief:study:cg_sizing` stays pending |
+| S2 | a tt objective sizes the up path past its ss row | `huvox.study.td` gives Td = max(Td_up, Td_down) at 45 fF from the ULC loads bench's own deck at any corner, ss by default; `tests/test_study_td.py` (either mode and either edge the larger, equal values, a missing edge, NaN, zero or negative, an unparsed file) and the td_min fault | partly shown: the verdict exists and td_min is caught by its test; the study takes Td at ss and P at tt and checks every ulcx row at tt and ss before it writes sizes (`tests/test_study_runs.py`: a stand-in that misses the row writes none). In the stopped run below the best all-thin point balanced Td_up and Td_down at 2.092 ns at ss, past the row's 2.0 ns, so as far as it went the objective's minimum does not meet the row |
+| S3 | no width group can grow; the start sits on the transform's bound | the transform's tests, with the sizing | partly shown: each width is a multiple of its group's baseline mapped onto (0.5, 3), the start strictly inside (`tests/test_study_size.py`: both bounds, just past each, the round trip); finger lines scale in the simulation and sizes take nf = ceil(W / the template's finger limit). The drawn hu_ulcx_1 and its LVS come with it |
+| S4 | CG returns the baseline unchanged and reports success | the Td verdict reads the loads bench's figures unrounded from the wave data, in process (`huvox.study.td.simulate`), and a 1 ps step shows in it (`tests/test_study_td.py::test_one_picosecond_shows`); CG's own failure rules come with the sizing | partly shown: unrounded figures; CG fails on nit = 0, a non-finite figure or an end no lower than the start (`tests/test_study_size.py`). In the stopped run below CG's line searches took about 100 evaluations in each oxide choice without finishing 4 iterations; the best all-thin point sat on the kink Td_up = Td_down, where a forward difference is one-sided |
+| S5 | evaluations cost 30 s, not 2.3 s; the study cannot live in CI | `make ranking` is outside `make test`; CI runs the ranking only on a short stretch (one up-mode stretch of 2 VIN periods on the extracted netlist, and the inverter stand-in) | shown for the ranking (62 s on one core) and the sizing: one evaluation (the ranking's sequence at tt and the loads bench at ss) takes about 55 s on one core, so the stopped run below made about 400 in 70 min on 8 cores. `make study` is outside `make test`; its tests use stand-ins |
 
 ## Runs
+
+- Issue 24, `make study` at commit 1f7bbfa on 8 cores, stopped by hand after 70 min: CG had not
+  finished 4 iterations in any of the four oxide choices (about 100 evaluations each, 399 in
+  all). Figures read from its run folders by a one-off script with huvox.measure and
+  huvox.ulc_benches.pulse_figures (not committed; the study now logs every evaluation to
+  build/study/points.log). Best point of each choice (P at tt, Td at ss, objective against
+  hu_ulc_1's 29.04 uW and 2.209 ns): all thin 29.79 uW, 2.092 ns (Td_up 2.091, Td_down 2.092),
+  1.973; MPD3 thick 28.66 uW, 2.389 ns, 2.068; both thick 28.63 uW, 2.537 ns, 2.134; MND3 thick
+  29.22 uW, 2.590 ns, 2.179. The all-thin point's multiples were up_n 1.12, up_p 1.14, down_n
+  0.91 and down_p 0.92. No point met the ulcx_td45 row's 2.0 ns, so no sizes were written.
 
 - Issue 23, the ULC study's ranking and Td verdict, at commit f9a53e6. `make ranking` (62 s, one
   ngspice process on one core) on the extracted hu_ulc_1 at tt: the devices draw 29.07 uW over
