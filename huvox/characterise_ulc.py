@@ -28,7 +28,6 @@ ENERGY_TEMPLATE = "ulc_energy_3x4"
 STEPS_PER_HOLD = 1000
 PULL_S = 1e-3  # the conductance that holds an undriven VOUT at an enable's starting rail
 PULL_GAP_NS = 0.5  # VOUT floats this long before the enabling select's ramp
-VERILOG_POINT = (0.0966, 0.045)  # the other cells' specify point; the nearest slew is taken
 
 # (select key, VIN) after each change, from up mode with VIN low; every key is S1 then S0
 START = ("10", 0)
