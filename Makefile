@@ -124,7 +124,7 @@ ranking: build/extracted/hu_ulc_1.spice netlist/hu_ulc_1.spice .venv/stamp
 
 # The ULC study's sizing of hu_ulcx_1 (cells/hu_ulcx_1/sizes.toml, reports/sizing.md; not part of test).
 study: build/extracted/hu_ulc_1.spice netlist/hu_ulc_1.spice .venv/stamp
-	$(call TIMED,study) $(PY) -m huvox.study.size --netlist build/extracted/hu_ulc_1.spice --jobs 8
+	$(call TIMED,study) $(PY) -m huvox.study.size --netlist build/extracted/hu_ulc_1.spice --jobs 8 --resume
 
 # huvox's converters beside the kit's, by the same benches (reports/kit-comparison.md; not part of test).
 kit-comparison: build/extracted/hu_lsup_1.spice build/extracted/hu_lsdn_1.spice build/extracted/hu_ulc_1.spice .venv/stamp

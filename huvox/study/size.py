@@ -1,12 +1,14 @@
 """The ULC study's sizing of hu_ulcx_1 (huvox architecture, section 8.3): the oxide of each
 power-hungry device and the widths of the up and down paths, by conjugate gradient on
-P/P0 + Td/Td0.
+P/P0 + Td/Td0 and a row term that holds each mode's Td below the ulcx_td45 row.
 
-    python -m huvox.study.size [--netlist build/extracted/hu_ulc_1.spice] [--jobs 8]
+    python -m huvox.study.size [--netlist build/extracted/hu_ulc_1.spice] [--jobs 8] [--maxiter 8] [--resume]
 """
 
 import argparse
 import dataclasses
+import hashlib
+import inspect
 import itertools
 import math
 import re
@@ -291,25 +293,104 @@ def minimize(evaluate, x0, maxiter, callback=None):
 
 # the study
 
-MAXITER = 4
+MAXITER = 8  # the paper converged in 8
 STEP = 0.01  # forward difference, a share of each group's width
 P_CORNER, TD_CORNER = "tt", "ss"
 WORKERS = 8
 BASE_SIZES = REPO / "cells" / "hu_ulc_1" / "sizes.toml"
 OUT_SIZES = REPO / "cells" / "hu_ulcx_1" / "sizes.toml"
+ROW = "ulcx_td45"
+# P/P0 + Td/Td0 alone is least near hu_ulc_1's own widths, past the row (reports/sizing.md,
+# section 'The objective without the row term'), so each mode's Td is held to the row's limit
+# less MARGIN by RHO * (Td_mode / aim - 1)^2 past it. The margin is the room left for the drawn
+# cell's own wiring, which the scaled netlist does not see.
+MARGIN = 0.05
+RHO = 100.0
+RAY = (1.25, 1.5, 2.0)  # every width times these, all thin, for the report
+MODES = ("up", "down")
+
+
+def aim(table=None):
+    """The Td (ns) each mode is held to: the ulcx_td45 row's limit less MARGIN."""
+    found = [row for row in (table if table is not None else runs.rows()) if row[0] == ROW]
+    if len(found) != 1 or found[0][3] is None:
+        raise SizeError(f"the limits hold {len(found)} {ROW} rows with a max, not one")
+    return _finite(found[0][3], f"the {ROW} limit") * (1 - MARGIN)
+
+
+def row_term(td, target):
+    """RHO times the sum over both modes of (Td_mode / target - 1)^2 where Td_mode is past target."""
+    target = _finite(target, "the aim")
+    if target <= 0:
+        raise SizeError(f"the aim {target!r} ns is not positive")
+    total = 0.0
+    for mode in MODES:
+        value = _finite(td.get(f"td_{mode}_ns") if isinstance(td, dict) else None, f"Td_{mode}")
+        if value <= 0:
+            raise SizeError(f"Td_{mode} {value!r} ns is not positive")
+        total += max(0.0, value / target - 1) ** 2
+    return RHO * total
+
+
+def objective(watts, td, base, target):
+    """(P/P0 + Td/Td0 + the row term, P/P0 + Td/Td0)."""
+    watts = _finite(watts, "P")
+    delay = _finite(td.get("td_ns") if isinstance(td, dict) else None, "Td")
+    if watts <= 0 or delay <= 0:
+        raise SizeError(f"P {watts!r} W or Td {delay!r} ns is not positive")
+    plain = watts / base.power_w + delay / base.td["td_ns"]
+    return plain + row_term(td, target), plain
 
 
 @dataclasses.dataclass
 class Point:
     objective: float
+    plain: float  # P/P0 + Td/Td0
     power_w: float
     td: dict  # td.verdict's figures at TD_CORNER
+
+
+def _key(x, thick):
+    return tuple(round(float(value), 12) for value in x), tuple(thick)
+
+
+# the modules whose code makes a point's figures; a log is taken again only when they, the
+# netlists and this module's code from a variable to a netlist are unchanged
+SOURCES = [REPO / "huvox" / name for name in ("study/runs.py", "study/td.py", "study/rank.py", "ulc_benches.py",
+                                             "benches.py", "spice.py", "measure.py")]
+
+
+def digest(*paths):
+    own = "".join(inspect.getsource(code) for code in (multiple, _statements, _edit, scale, _key, Study.measure))
+    return hashlib.sha256(b"".join(Path(path).read_bytes() for path in paths) + own.encode()).hexdigest()
+
+
+def read_log(path, stamp):
+    """{(x, thick): (P in W, td figures)} from an earlier run's points.log of the same netlists;
+    another netlist's log, or a line that does not parse, fails."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0] != f"# netlists sha256 {stamp}":
+        raise SizeError(f"{path} is not a log of these netlists (its first line: {lines[0] if lines else 'none'!r})")
+    found = {}
+    for line in lines[1:]:
+        fields = dict(field.split("=", 1) for field in line.split()[1:] if "=" in field)
+        try:
+            x = [float(value) for value in fields["x"].split(",")]
+            thick = () if fields["thick"] == "-" else tuple(fields["thick"].split(","))
+            td = {name: float(fields[name]) for name in ("td_up_ns", "td_down_ns", "td_ns")}
+            watts = float(fields["p_w"])
+        except (KeyError, ValueError):
+            raise SizeError(f"{path}: unparsed line: {line!r}") from None
+        if len(x) != len(GROUPS) or not all(map(math.isfinite, [*x, watts, *td.values()])):
+            raise SizeError(f"{path}: unparsed line: {line!r}")
+        found[_key(x, thick)] = (watts, td)
+    return found
 
 
 class Study:
     """Evaluations of one extracted netlist's sizings, cached by point and oxide choice."""
 
-    def __init__(self, netlist, schematic, folder, pool):
+    def __init__(self, netlist, schematic, folder, pool, resume=False, target=None):
         self.text = Path(netlist).read_text(errors="replace")
         _, found, _ = rank.fingers(self.text, runs.CELL)
         _, devices, _ = rank.fingers(Path(schematic).read_text(errors="replace"), runs.CELL)
@@ -319,7 +400,17 @@ class Study:
         self.cache, self.count, self.lock = {}, 0, threading.Lock()
         rules = load_rules()
         self.thick_length = {"sg13_lv_nmos": rules["Gat_a3"], "sg13_lv_pmos": rules["Gat_a4"]}
+        self.target = aim() if target is None else target
         self.base = None
+        self.log = self.folder / "points.log"
+        stamp = digest(netlist, schematic, *SOURCES)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.resumed = 0
+        if resume and self.log.exists():
+            self.cache = read_log(self.log, stamp)
+            self.count = self.resumed = len(self.cache)
+        else:
+            self.log.write_text(f"# netlists sha256 {stamp}\n")
 
     def netlist(self, multiples, thick):
         with self.lock:
@@ -330,8 +421,9 @@ class Study:
         path.write_text(scale(self.text, runs.CELL, self.matched, multiples, thick, self.thick_length))
         return path
 
-    def point(self, x, thick):
-        key = (tuple(round(float(value), 12) for value in x), tuple(thick))
+    def measure(self, x, thick):
+        """(P in W at P_CORNER, td figures at TD_CORNER), simulated once per point."""
+        key = _key(x, thick)
         with self.lock:
             if key in self.cache:
                 return self.cache[key]
@@ -339,15 +431,27 @@ class Study:
         path = self.netlist(multiples, thick)
         watts = runs.power(path, P_CORNER, path.parent / "power")
         delays = runs.delay(path, TD_CORNER, path.parent / "td")
-        objective = math.nan if self.base is None else watts / self.base.power_w + delays["td_ns"] / self.base.td["td_ns"]
-        found = Point(objective, watts, delays)
         with self.lock:
-            self.cache[key] = found
-            with open(self.folder / "points.log", "a") as log:
-                log.write(f"{path.parent.name} thick={','.join(thick) or '-'} "
+            self.cache[key] = (watts, delays)
+            with open(self.log, "a") as log:
+                log.write(f"{path.parent.name} thick={','.join(thick) or '-'} x={','.join(repr(float(v)) for v in x)} "
                           + " ".join(f"{group}={value:.6f}" for group, value in multiples.items())
-                          + f" p_uw={watts / 1e-6:.6f} td_ns={delays['td_ns']:.6f} objective={objective:.6f}\n")
-        return found
+                          + f" p_w={watts!r} " + " ".join(f"{name}={delays[name]!r}" for name in ("td_up_ns", "td_down_ns", "td_ns"))
+                          + "\n")
+        return watts, delays
+
+    def begin(self):
+        """The start's figures, which P0 and Td0 are."""
+        watts, delays = self.measure(start(), ())
+        self.base = Point(math.nan, math.nan, watts, delays)
+        self.base.objective, self.base.plain = objective(watts, delays, self.base, self.target)
+        return self.base
+
+    def point(self, x, thick):
+        if self.base is None:
+            raise SizeError("the start was not measured, so there is no P0 or Td0")
+        watts, delays = self.measure(x, thick)
+        return Point(*objective(watts, delays, self.base, self.target), watts, delays)
 
     def evaluate(self, x, thick):
         """(objective, gradient): forward differences of STEP of each group's width, taken through
@@ -418,55 +522,84 @@ def conclude(outcomes, study, sizes, command):
     return chosen
 
 
-def report(path, command, elapsed, cores, study, hungry, outcomes, chosen, checks, central, forward):
+def _ns(value):
+    return f"{value:.4f}"
+
+
+def report(path, command, elapsed, cores, study, hungry, outcomes, chosen, checks, central, forward, maxiter=MAXITER,
+           ray=()):
     """reports/sizing.md."""
-    heads = ["iteration", "P at tt (uW)", "Td_up tt (ns)", "Td_down tt (ns)", "Td_up ss (ns)", "Td_down ss (ns)", "objective"]
+    base = study.base
+    heads = ["iteration", "P at tt (uW)", "Td_up tt (ns)", "Td_down tt (ns)", "Td_up ss (ns)", "Td_down ss (ns)",
+             "P/P0 + Td/Td0", "row term", "objective"]
     lines = ["<!-- reports/sizing.md: generated by huvox.study.size (make study); remake it so -->",
              "# hu_ulcx_1 sizing", "",
              f"Made by `make study` (`{command}`) at commit {kitcompare.commit()}, in {elapsed / 60:.1f} min on {cores} cores. "
              f"Each of the four widths (the up path's NMOS and PMOS, the down path's NMOS and PMOS) is a multiple of "
-             f"hu_ulc_1's, mapped from the real line onto ({LOW:g}, {HIGH:g}), and CG (scipy, maxiter {MAXITER}, gradient "
-             f"by forward differences of {100 * STEP:g} % of each width) minimises P/P0 + Td/Td0. P is the mean power over "
-             f"the ranking's sequence at {P_CORNER}, Td is max(Td_up, Td_down) at 45 fF at {TD_CORNER}, and P0 = "
-             f"{study.base.power_w / 1e-6:.4g} uW and Td0 = {study.base.td['td_ns']:.4g} ns are hu_ulc_1's own, on its "
-             f"extracted netlist. The ranking's power-hungry set is {', '.join(hungry)}; every thin-or-thick choice "
-             "over it is sized.", ""]
+             f"hu_ulc_1's, mapped from the real line onto ({LOW:g}, {HIGH:g}). CG (scipy, maxiter {maxiter}, gradient "
+             f"by forward differences of {100 * STEP:g} % of each width) minimises P/P0 + Td/Td0 + the row term. P is the "
+             f"mean power over the ranking's sequence at {P_CORNER}, Td is max(Td_up, Td_down) at 45 fF at {TD_CORNER}, "
+             f"and P0 = {base.power_w / 1e-6:.4f} uW and Td0 = {base.td['td_ns']:.4f} ns are hu_ulc_1's own, on its "
+             f"extracted netlist. The row term is {RHO:g} * sum over the two modes of (Td_mode / {study.target:.3f} ns - 1)^2 "
+             f"where Td_mode is past {study.target:.3f} ns at {TD_CORNER}: the {ROW} row's limit less {100 * MARGIN:g} %, "
+             "the room left for the drawn cell's own wiring, which the scaled netlist does not see. The ranking's "
+             f"power-hungry set is {', '.join(hungry)}; every thin-or-thick choice over it is sized.", "",
+             *([f"{study.resumed} points' figures were taken from an earlier run's points.log of the same netlists and "
+                "code (--resume), so the time above leaves out the time that simulated them.", ""] if study.resumed else []),
+             "## The objective without the row term", "",
+             "Every width times one factor, all thin, with the figures at the start:", "",
+             "| multiple | P at tt (uW) | Td_up ss (ns) | Td_down ss (ns) | P/P0 + Td/Td0 |", "|---|---|---|---|---|",
+             f"| 1 | {base.power_w / 1e-6:.4f} | {_ns(base.td['td_up_ns'])} | {_ns(base.td['td_down_ns'])} | {base.plain:.6f} |"]
+    for factor, found in ray:
+        lines.append(f"| {factor:g} | {found.power_w / 1e-6:.4f} | {_ns(found.td['td_up_ns'])} | {_ns(found.td['td_down_ns'])} | "
+                     f"{found.plain:.6f} |")
+    lower = [factor for factor, found in ray if found.plain < base.plain]
+    lines += ["", f"The {ROW} row needs Td at or below {study.target / (1 - MARGIN):g} ns at {TD_CORNER}. "
+              + (f"On this line P/P0 + Td/Td0 grows from the start's at every multiple measured, while Td falls "
+                 "towards the row: the objective alone pays more in P than it gains in Td, and leads away from the "
+                 "row, which is why the row term is there." if ray and not lower else
+                 f"On this line P/P0 + Td/Td0 is below the start's at {', '.join(f'{factor:g}' for factor in lower) or 'no multiple measured'}."), ""]
     for thick, outcome in outcomes.items():
-        label = ", ".join(thick) + " thick" if thick else "all thin"
-        lines += [f"## {label}", ""]
+        lines += [f"## {_label(thick)}", ""]
         if "error" in outcome:
             lines += [f"The sizing failed: {outcome['error']}", ""]
             continue
         result = outcome["result"]
-        lines += [f"nit {result.nit}, nfev {result.nfev}, warnflag {result.status}: {result.message}. Multiples at "
+        lines += [f"nit {result.nit}, nfev {result.nfev}, warnflag {result.status}: {str(result.message).rstrip('.')}. Multiples at "
                   "the end: " + ", ".join(f"{group} {multiple(value):.4f}" for group, value in zip(GROUPS, result.x))
                   + ".", "", "| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
-        for index, row in enumerate(outcome["iterates"]):
-            lines.append(f"| {index} | {row['power'] / 1e-6:.4f} | {row['tt']['td_up_ns']:.4f} | {row['tt']['td_down_ns']:.4f} | "
-                         f"{row['ss']['td_up_ns']:.4f} | {row['ss']['td_down_ns']:.4f} | {row['objective']:.6f} |")
+        for index, row in enumerate(outcome.get("iterates", [])):
+            lines.append(f"| {index} | {row['power'] / 1e-6:.4f} | {_ns(row['tt']['td_up_ns'])} | {_ns(row['tt']['td_down_ns'])} | "
+                         f"{_ns(row['ss']['td_up_ns'])} | {_ns(row['ss']['td_down_ns'])} | {row['plain']:.6f} | "
+                         f"{row['objective'] - row['plain']:.6f} | {row['objective']:.6f} |")
         misses = outcome.get("misses")
         lines += ["", "Rows on the sized netlist: " + ("every ulcx row is met at tt and ss." if misses == [] else
-                                                       "; ".join(misses or ["not checked"])) + "", ""]
+                                                       "; ".join(misses or ["not checked"])), ""]
     lines += ["## Choice", ""]
     if chosen is None:
         lines += ["No combination met every ulcx row at tt and ss, so no sizes were written.", ""]
     else:
-        others = [f"{', '.join(thick) or 'all thin'} ({outcome.get('result').fun:.6f}" +
-                  (f", {len(outcome['misses'])} rows missed" if outcome.get("misses") else "") + ")"
+        others = [f"{_label(thick)} ({outcome['result'].fun:.6f}" +
+                  (f"; {'; '.join(outcome['misses'])}" if outcome.get("misses") else "") + ")"
                   for thick, outcome in outcomes.items() if thick != chosen and "result" in outcome]
-        lines += [f"The chosen combination is {', '.join(chosen) + ' thick' if chosen else 'all thin'}, with the least "
-                  f"objective ({outcomes[chosen]['result'].fun:.6f}) among those that meet every row. The others: "
-                  f"{'; '.join(others) or 'none'}.", "", "| corner | bench | figures |", "|---|---|---|"]
+        others += [f"{_label(thick)} (failed: {outcome['error']})" for thick, outcome in outcomes.items() if "error" in outcome]
+        names = {row[2] for row in runs.rows()}
+        lines += [f"The chosen combination is {_label(chosen)}, with the least objective "
+                  f"({outcomes[chosen]['result'].fun:.6f}) among those that meet every row. The others: "
+                  f"{'; '.join(others) or 'none'}.", "",
+                  "The ULC benches on the sized netlist, the figures that ulcx rows bind:", "",
+                  "| corner | bench | figures |", "|---|---|---|"]
         for corner, found in checks.items():
             for (bench, cload), figures in sorted(found.items(), key=str):
-                shown = ", ".join(f"{name} {value:.4g}" for name, value in figures.items()
-                                  if name in {row[2] for row in runs.rows()})
+                shown = ", ".join(f"{name} {value:.4g}" for name, value in figures.items() if name in names)
                 lines.append(f"| {corner} | {bench}{' ' + cload if cload else ''} | {shown} |")
+        apart = abs(central - forward) / abs(central) if central else math.inf
         lines += ["", "## Second calculation", "",
-                  f"At the chosen design the gradient's first component (the up path's NMOS) is {forward:.6g} by the "
-                  f"forward difference and {central:.6g} by a central difference of half the step"
-                  + (", within 20 %." if abs(central - forward) <= 0.2 * abs(central) else
-                     f", {100 * abs(central - forward) / abs(central):.0f} % apart: the objective bends within the step.")]
+                  f"At the chosen design the objective's slope in the up path's NMOS variable is {forward:.6g} by the "
+                  f"forward difference of {100 * STEP:g} % and {central:.6g} by a central difference of half the step"
+                  + (", within 20 %." if apart <= 0.2 else
+                     f", {100 * apart:.0f} % apart: the objective bends within the step, as the row term's square does "
+                     "where a mode's Td crosses the aim, and the max of Td_up and Td_down does where they cross.")]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -481,16 +614,18 @@ def main(argv=None):
     parser.add_argument("--report", default="reports/sizing.md")
     parser.add_argument("--sizes", default=str(OUT_SIZES))
     parser.add_argument("--jobs", type=int, default=WORKERS)
+    parser.add_argument("--maxiter", type=int, default=MAXITER)
+    parser.add_argument("--resume", action="store_true", help="take the figures of points already in DIR/points.log")
     args = parser.parse_args(argv)
     command = " ".join(["python -m huvox.study.size", *(argv if argv is not None else sys.argv[1:])])
     began = time.monotonic()
-    outcomes = {}
+    outcomes, study, hungry, ray = {}, None, [], []
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            study = Study(args.netlist, args.schematic, args.dir, pool)
+            study = Study(args.netlist, args.schematic, args.dir, pool, resume=args.resume)
             ranked = pool.submit(rank.simulate, args.netlist, runs.CELL, "tt", Path(args.dir) / "rank", args.schematic)
-            study.base = study.point(start(), ())
-            study.base.objective = 2.0
+            study.begin()
+            ray = list(zip(RAY, pool.map(lambda factor: study.point(np.full(len(GROUPS), variable(factor)), ()), RAY)))
             found, matched, _, cycles, per_finger, per_source, stop = ranked.result()
             total = rank.powers(found, matched, per_finger, rank.Window("all", 0.0, stop))
             thin = {matched[finger.name] for finger in found if finger.model in THIN}
@@ -500,7 +635,7 @@ def main(argv=None):
             def size(thick):
                 iterates = [start()]
                 try:
-                    result = minimize(lambda x: study.evaluate(x, thick), start(), MAXITER,
+                    result = minimize(lambda x: study.evaluate(x, thick), start(), args.maxiter,
                                       callback=lambda xk: iterates.append(np.array(xk, float)))
                 except (SizeError, runs.RunError) as error:
                     return thick, {"error": str(error)}
@@ -516,9 +651,11 @@ def main(argv=None):
                 paths = [study.netlist({group: multiple(value) for group, value in zip(GROUPS, x)}, thick)
                          for x in outcome["points"]]
                 tt = list(pool.map(lambda path: runs.delay(path, "tt", path.parent / "td_tt"), paths))
-                outcome["iterates"] = [{"power": study.point(x, thick).power_w, "ss": study.point(x, thick).td,
-                                        "objective": study.point(x, thick).objective, "tt": delays}
-                                       for x, delays in zip(outcome["points"], tt)]
+                outcome["iterates"] = []
+                for x, delays in zip(outcome["points"], tt):
+                    found = study.point(x, thick)
+                    outcome["iterates"].append({"power": found.power_w, "ss": found.td, "plain": found.plain,
+                                                "objective": found.objective, "tt": delays})
 
             # every ulcx row, in order of objective until a combination meets them all
             passed = False
@@ -537,13 +674,13 @@ def main(argv=None):
             _, gradient = study.evaluate(best["result"].x, chosen)
             central = study.central(best["result"].x, chosen, 0)
             report(args.report, command, time.monotonic() - began, args.jobs, study, hungry, outcomes, chosen,
-                   best["checks"], central, gradient[0])
+                   best["checks"], central, gradient[0], args.maxiter, ray)
     except (SizeError, runs.RunError, rank.RankError) as error:
         print(f"size: {error}", file=sys.stderr)
-        if outcomes:
+        if outcomes and study is not None and study.base is not None:
             try:
                 report(args.report, command, time.monotonic() - began, args.jobs, study, hungry, outcomes, None, {},
-                       math.nan, math.nan)
+                       math.nan, math.nan, args.maxiter, ray)
             except Exception as late:  # the report of a failed study is a courtesy; the failure stands
                 print(f"size: no report either: {late}", file=sys.stderr)
         return 1
