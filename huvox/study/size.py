@@ -455,13 +455,14 @@ class Study:
         return Point(*objective(watts, delays, self.base, self.target), watts, delays)
 
     def evaluate(self, x, thick):
-        """(objective, gradient): forward differences of STEP of each group's width, taken through
-        the transform; the base point and the steps run side by side."""
+        """(objective, gradient): differences of STEP of each group's width, taken through the
+        transform, forward unless the step would leave (LOW, HIGH), then backward; the base point
+        and the steps run side by side."""
         x = np.asarray(x, float)
         steps = []
         for index in range(len(x)):
             moved = x.copy()
-            moved[index] = variable(multiple(x[index]) * (1 + STEP))
+            moved[index] = variable(step(multiple(x[index]), STEP))
             steps.append(moved)
         points = list(self.pool.map(lambda point: self.point(point, thick), [x, *steps]))
         base = points[0].objective
@@ -473,10 +474,21 @@ class Study:
         """One gradient component by a central difference of half the step."""
         x = np.asarray(x, float)
         up, down = x.copy(), x.copy()
-        up[index] = variable(multiple(x[index]) * (1 + STEP / 2))
-        down[index] = variable(multiple(x[index]) * (1 - STEP / 2))
+        m = multiple(x[index])
+        up[index] = variable(m * (1 + STEP / 2))
+        down[index] = variable(m * (1 - STEP / 2))
         high, low = self.pool.map(lambda point: self.point(point, thick), [up, down])
         return (high.objective - low.objective) / (up[index] - down[index])
+
+
+def step(m, share):
+    """The multiple a share of m away from m: up, unless that leaves (LOW, HIGH), then down."""
+    m = _finite(m, "the multiple")
+    if LOW < m * (1 + share) < HIGH:
+        return m * (1 + share)
+    if LOW < m * (1 - share) < HIGH:
+        return m * (1 - share)
+    raise SizeError(f"a step of {100 * share:g} % from {m!r} leaves ({LOW:g}, {HIGH:g}) either way")
 
 
 def start():
@@ -580,9 +592,18 @@ def report(path, command, elapsed, cores, study, hungry, outcomes, chosen, check
     if chosen is None:
         lines += ["No combination met every ulcx row at tt and ss, so no sizes were written.", ""]
     else:
-        others = [f"{_label(thick)} ({outcome['result'].fun:.6f}" +
-                  (f"; {'; '.join(outcome['misses'])}" if outcome.get("misses") else "") + ")"
-                  for thick, outcome in outcomes.items() if thick != chosen and "result" in outcome]
+        limit = study.target / (1 - MARGIN)
+        others = []
+        for thick, outcome in outcomes.items():
+            if thick == chosen or "result" not in outcome:
+                continue
+            text = f"{_label(thick)} (objective {outcome['result'].fun:.6f}"
+            if outcome.get("iterates"):
+                last = outcome["iterates"][-1]
+                text += (f"; at its last iterate P {last['power'] / 1e-6:.2f} uW at {P_CORNER}, Td_up "
+                         f"{_ns(last['ss']['td_up_ns'])} and Td_down {_ns(last['ss']['td_down_ns'])} ns at {TD_CORNER}"
+                         + (f", past the {ROW} row's {limit:g} ns" if last["ss"]["td_ns"] > limit else ""))
+            others.append(text + (f"; {'; '.join(outcome['misses'])}" if outcome.get("misses") else "") + ")")
         others += [f"{_label(thick)} (failed: {outcome['error']})" for thick, outcome in outcomes.items() if "error" in outcome]
         names = {row[2] for row in runs.rows()}
         lines += [f"The chosen combination is {_label(chosen)}, with the least objective "
