@@ -23,13 +23,26 @@ review's findings S1 to S5 after them.
 | case 1 | entering down mode with VOUT at VDDH | hu_ulc_1's DRV holds only thick devices (MPD4 in an NWell at VDDL, MND4, MND5); `ulc_stress` charges 200 fF on VOUT to VDDH in up mode and enters down mode directly and through 00 and 11, each with VIN at VDDH then toggling | shown on the extracted netlist (issue 16 run below): that run's lv_max_v 1.293 V at tt and 1.187 V at ss, on the select NMOS MNDC and MNUC at a select edge, not on the down path; on the schematic netlist 1.270 and 1.151 V |
 | case 2 | VDDH up before VDDL | the detector MPK1, MPK2, MNK drives DET to VDDH while VDDL is absent, and MNKU, MNKD clamp both shifters off; `ulc_modes` and `ulc_stress` ramp VDDH over 10 us with VDDL at 0, then VDDL, then the selects in both orders, plain and with each enable latch's cross-coupled PMOS 5 % wider on either side | shown on the schematic netlist (`make ulc-circuit` at 016c22f, schematic netlist): no driver conducts while VDDL is at 0 (ramp_on_ps 0 in all 6 ramp runs at each corner), lv_max_v 1.205 V at most; the detector's current with VDDL present is 0.223 uA at tt (the stand-in drew 0.997 uA). With 10 ns ramps the enables lagged VDDH by 0.5 V below 1.3 V (a one-off probe deck, reports/ulc-circuit.md). On the extracted netlist (issue 16 run below): ramp_on_ps 0 in every ramp run at both corners, lv_max_v 1.205 V at most at tt; the detector's current 0.229 uA at tt |
 | case 3 | VOUT read by a receiver of one domain | `huvox.block check` takes a cell with a [select] table as a ULC used in both modes and lets its VOUT drive only a block port, a ULC's VIN or the VDDH-related input of an HL converter (`tests/test_block.py`: VOUT into hu_lsup_1's A and into a ULC's S0 fail; into hu_lsdn_1, a ULC's VIN and a port pass; garbled and missing pins.toml fail) | shown: huvox_demo holds two hu_ulc_1 in opposite modes, whose shared VOUT net feeds the second's VIN and hu_lsdn_1's A, and passes the check and `routed` LVS (issue 17 run below). A VOUT used in one mode only is not told apart: the check treats every ULC VOUT as used in both |
-| S1 | ranked devices moved thick fail Td at ss and save 1 % | `make ranking` (huvox.study.rank on the extracted netlist at tt, 45 fF, up, 00, down, up, 11 with VIN at 50 MHz); its tests (`tests/test_study_rank.py`: rank order both ways, the half-share threshold met, short and past, fingers gathered, a finger that fits two devices, the cross-check bound, an inverter against C V^2 f) | partly shown (issue 23 run below): on the extracted netlist MND3 and MPD3 draw 1.032 uW, 94.3 % of the thin devices' 1.094 uW, out of 29.07 uW, so the power-hungry set is the review's. The sizing (huvox.study.size) sizes every thin-or-thick choice over it; in the stopped `make study` run below, the start with MND3 thick gave Td_down 3.16 ns at ss, MPD3 thick 2.69 ns, both 3.05 ns, for 0.2 to 0.7 % less power, and the best point of each thick choice stayed at 2.39 ns or more. `brief:study:cg_sizing` stays pending |
-| S2 | a tt objective sizes the up path past its ss row | `huvox.study.td` gives Td = max(Td_up, Td_down) at 45 fF from the ULC loads bench's own deck at any corner, ss by default; `tests/test_study_td.py` (either mode and either edge the larger, equal values, a missing edge, NaN, zero or negative, an unparsed file) and the td_min fault | partly shown: the verdict exists and td_min is caught by its test; the study takes Td at ss and P at tt and checks every ulcx row at tt and ss before it writes sizes (`tests/test_study_runs.py`: a stand-in that misses the row writes none). In the stopped run below the best all-thin point balanced Td_up and Td_down at 2.092 ns at ss, past the row's 2.0 ns, so as far as it went the objective's minimum does not meet the row |
-| S3 | no width group can grow; the start sits on the transform's bound | the transform's tests, with the sizing | partly shown: each width is a multiple of its group's baseline mapped onto (0.5, 3), the start strictly inside (`tests/test_study_size.py`: both bounds, just past each, the round trip); finger lines scale in the simulation and sizes take nf = ceil(W / the template's finger limit). The drawn hu_ulcx_1 and its LVS come with it |
-| S4 | CG returns the baseline unchanged and reports success | the Td verdict reads the loads bench's figures unrounded from the wave data, in process (`huvox.study.td.simulate`), and a 1 ps step shows in it (`tests/test_study_td.py::test_one_picosecond_shows`); CG's own failure rules come with the sizing | partly shown: unrounded figures; CG fails on nit = 0, a non-finite figure or an end no lower than the start (`tests/test_study_size.py`). In the stopped run below CG's line searches took about 100 evaluations in each oxide choice without finishing 4 iterations; the best all-thin point sat on the kink Td_up = Td_down, where a forward difference is one-sided |
-| S5 | evaluations cost 30 s, not 2.3 s; the study cannot live in CI | `make ranking` is outside `make test`; CI runs the ranking only on a short stretch (one up-mode stretch of 2 VIN periods on the extracted netlist, and the inverter stand-in) | shown for the ranking (62 s on one core) and the sizing: one evaluation (the ranking's sequence at tt and the loads bench at ss) takes about 55 s on one core, so the stopped run below made about 400 in 70 min on 8 cores. `make study` is outside `make test`; its tests use stand-ins |
+| S1 | ranked devices moved thick fail Td at ss and save 1 % | `make ranking` (huvox.study.rank on the extracted netlist at tt, 45 fF, up, 00, down, up, 11 with VIN at 50 MHz); its tests (`tests/test_study_rank.py`: rank order both ways, the half-share threshold met, short and past, fingers gathered, a finger that fits two devices, the cross-check bound, an inverter against C V^2 f); `make study` sizes every thin-or-thick choice over the set, and its choice is tested with unequal objectives both ways and a missed row never chosen (`tests/test_study_size.py`) | shown (issue 23 and issue 24 runs below): MND3 and MPD3 draw 1.032 uW, 94.3 % of the thin devices' 1.094 uW, out of 29.07 uW. At hu_ulc_1's widths MND3 thick puts Td_down at ss to 3.160 ns, MPD3 thick 2.691 ns and both 3.050 ns, for 0.2 to 0.7 % less power. Sized, MPD3 thick met the 1.9 ns aim only with the down path near 2.9 times its width, at 37.78 uW (objective 2.161); MND3 thick and both thick reached the down widths' bound of 3 and still gave Td_down 2.265 and 2.148 ns at ss, past the row. The study kept both thin (reports/sizing.md): on SG13G2 the ranked thick move does not pay |
+| S2 | a tt objective sizes the up path past its ss row | `huvox.study.td` gives Td = max(Td_up, Td_down) at 45 fF from the ULC loads bench's own deck, ss by default (`tests/test_study_td.py`: either mode and either edge the larger, equal values, a missing edge, NaN, zero or negative, an unparsed file; the td_min fault); the study takes Td at ss and P at tt, adds a row term that holds each mode's Td at ss to the ulcx_td45 limit less 5 % (`tests/test_study_objective.py`: zero at the aim, just past it, either mode past in both orders, a missing or garbled figure), and checks every ulcx row at tt and ss before it writes sizes (`tests/test_study_runs.py`: a stand-in that misses the row writes none) | shown (issue 24 run below): along every width times 1.25, 1.5 and 2, P/P0 + Td/Td0 alone only grows (2.0012, 2.0295, 2.1288 against 2.0) while Td falls towards the row, so without the row term the study's end would miss it, as the stopped run at 1f7bbfa did (2.092 ns). With it the all-thin sizing ends at Td_up 1.895 and Td_down 1.897 ns at ss, 1.082 and 1.171 ns at tt, and every ulcx row is met at tt and ss on the sized netlist (loads at 45 fF: 1.896 ns at ss). The design aim of 95 % of the row is this project's, not the paper's |
+| S3 | no width group can grow; the start sits on the transform's bound | the transform's tests (`tests/test_study_size.py`: both bounds, just past each, the start strictly inside, the round trip); the finger scaling and nf = ceil(W / the template's finger limit) just below, at and past a limit; the width put on the 5 nm grid (`tests/test_study_runs.py`); a difference step that would pass the upper bound goes down instead (`tests/test_study_objective.py`) | shown for the study (issue 24 run below): the all-thin widths grew to up_n 1.418, up_p 1.447 and fell to down_n 0.876, down_p 1.102 times hu_ulc_1's, so MNU1 takes 9 fingers of 0.53 um and MPU3A 2 of 0.5 um (cells/hu_ulcx_1/sizes.toml). The thick choices with MND3 pressed the down widths to the bound of 3, where the first run's 1 % step went past it and failed them; the step now goes down there. The drawn hu_ulcx_1 and its LVS come with issue 25 |
+| S4 | CG returns the baseline unchanged and reports success | the Td verdict reads the loads bench's figures unrounded, in process (`tests/test_study_td.py::test_one_picosecond_shows`); CG fails on nit = 0 (a flat stand-in), a NaN or an end no lower than the start (`tests/test_study_size.py`), the gradient is the study's own 1 % difference of each width through the transform; the report's second calculation is a central difference of half the step | shown (issue 24 run below): every choice made iterations (all thin nit 8, nfev 25, scipy's warnflag 1, maxiter reached; MPD3 thick nit 4, nfev 37, warnflag 2, precision loss in the line search; MND3 thick nit 8, nfev 15; both thick nit 8, nfev 16), and the all-thin objective fell from 5.087 (2.0 and a row term of 3.087) to 1.972. At the chosen design the slope in the up NMOS variable is 0.0619 by the forward difference and 0.0576 by the central one, 7.5 % apart |
+| S5 | evaluations cost 30 s, not 2.3 s; the study cannot live in CI | `make ranking` and `make study` are outside `make test`; CI runs the ranking only on a short stretch and the study's tests on stand-ins | shown (issue 24 run below): one point (P over the ranking's sequence at tt, 47 s, and the loads bench at ss, 25 s) takes about 72 s on one core; the study simulated 467 points in about 111 min on 8 cores over four invocations that took up each other's points log (`--resume`) |
 
 ## Runs
+
+- Issue 24, the sizing, at commits 2632d85 to a7b6602 (the last report says "with uncommitted changes": signoff/pending, edited during the run),
+  on 8 cores, in four invocations of `python -m huvox.study.size --netlist
+  build/extracted/hu_ulc_1.spice --jobs 8 --resume`, each taking the points of the ones before
+  from build/study/points.log (same netlists and code, by its digest): a trial with
+  `--maxiter 1` (18.0 min, 66 points, its report and sizes written to /tmp and not kept), a
+  first `make study` stopped by hand after about 10 min to put finger widths on the grid (40
+  more points), `make study` (67.3 min, 311 more; MND3 thick and both thick failed at the
+  multiple 3.004 of a difference step), and `make study` after the step fix (15.6 min, 50 more;
+  reports/sizing.md says 417 points came from the log). All thin is chosen: up_n 1.418, up_p
+  1.447, down_n 0.876, down_p 1.102; P 32.34 uW at tt against 29.04 (+11.4 %); Td_up 1.895
+  and Td_down 1.897 ns at ss against 2.209 and 2.027; every ulcx row met at tt and ss on the
+  sized netlist. cells/hu_ulcx_1/sizes.toml is written by the last.
 
 - Issue 24, `make study` at commit 1f7bbfa on 8 cores, stopped by hand after 70 min: CG had not
   finished 4 iterations in any of the four oxide choices (about 100 evaluations each, 399 in
