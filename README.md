@@ -23,7 +23,10 @@ the last run. `make kit-comparison` writes `reports/kit-comparison.md`, and `mak
 runs every ULC bench on hu_ulc_1's schematic and extracted netlists at tt and ss, and
 `make ulc-stages` splits its Td_up at ss into stages (`reports/ulc-circuit.md`). `make ranking`
 ranks hu_ulc_1's devices by power for the ULC study (`reports/ranking.md`), and `make study` sizes
-hu_ulcx_1 by conjugate gradient (`cells/hu_ulcx_1/sizes.toml`, `reports/sizing.md`).
+hu_ulcx_1 by conjugate gradient (`cells/hu_ulcx_1/sizes.toml`, `reports/sizing.md`). Issue 24's
+runs of it took about 110 min on 8 cores in all (huvox review table, section Runs); it takes the
+points already in `build/study/points.log` when the netlists and the code that made them are
+unchanged.
 
 ## Models and benches
 

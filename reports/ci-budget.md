@@ -10,7 +10,7 @@ Td verdict, and the ULC benches in a module of their own), which ended with exit
 nothing else running. Issue 23's tests took 8.6 s in all on their own
 (`pytest tests/test_study_td.py tests/test_study_rank.py --durations=5`, 41 tests): the
 extracted hu_ulc_1's cross-check 6.4 s, the Td stand-in 1.4 s, the inverter stand-in 0.3 s. Its
-two faults run only those tests' pure cases. A last run at 99b5664 (issue 24's sizing code and its tests, `make study` not in it) ended with exit 0 and `SIGNOFF OPEN` in 987 s: pytest 201.4 s (726 tests passed, 2 listed), characterisation 128.3 s and 124.6 s, `signoff run` 459.4 s, block 4.4 s. The run at 8c39ca9 (issue 17: hu_ulc_1's models and
+two faults run only those tests' pure cases. The run at d60d71a (issue 24 done: the sizing's row term, its run's sizes and report) ended with exit 0 and `SIGNOFF OPEN` in 946 s, with nothing else running: pytest 197.5 s (778 tests passed, 2 listed), characterisation 122.4 s and 123.0 s, `signoff run` 434.7 s (spec 204 s, faults 230 s, 7 of 7), block 4.2 s, probes 18.1 s, venvs 16.3 and 18.3 s. The study's tests took 12.9 s on their own (`pytest tests/test_study_objective.py tests/test_study_size.py tests/test_study_runs.py`, 187 tests, on a quiet machine); `make study` itself is not in CI. An earlier run at 99b5664 (issue 24's sizing code and its tests, `make study` not in it) ended with exit 0 and `SIGNOFF OPEN` in 987 s: pytest 201.4 s (726 tests passed, 2 listed), characterisation 128.3 s and 124.6 s, `signoff run` 459.4 s, block 4.4 s. The run at 8c39ca9 (issue 17: hu_ulc_1's models and
 its place in the block) ended with exit 0 in 990 s and shared the machine with one single-core
 ngspice run and two pytest runs. hu_ulc_1 adds about 120 s to each corner's characterisation,
 its 12 grid points taking two rounds of the 8 workers (review R9). The columns after those are the runs at
