@@ -294,14 +294,14 @@ def minimize(evaluate, x0, maxiter, callback=None):
 # the study
 
 MAXITER = 8  # the paper converged in 8
-STEP = 0.01  # forward difference, a share of each group's width
+STEP = 0.01  # the difference step, a share of each group's width
 P_CORNER, TD_CORNER = "tt", "ss"
 WORKERS = 8
 BASE_SIZES = REPO / "cells" / "hu_ulc_1" / "sizes.toml"
 OUT_SIZES = REPO / "cells" / "hu_ulcx_1" / "sizes.toml"
 GRID_UM = 0.005  # the kit's drawing grid
 ROW = "ulcx_td45"
-# P/P0 + Td/Td0 alone is least near hu_ulc_1's own widths, past the row (reports/sizing.md,
+# P/P0 + Td/Td0 alone is least near hu_ulc_1's own widths, past the row (hu_ulcx_1 sizing report,
 # section 'The objective without the row term'), so each mode's Td is held to the row's limit
 # less MARGIN by RHO * (Td_mode / aim - 1)^2 past it. The margin is the room left for the drawn
 # cell's own wiring, which the scaled netlist does not see.
@@ -550,7 +550,7 @@ def report(path, command, elapsed, cores, study, hungry, outcomes, chosen, check
              f"Made by `make study` (`{command}`) at commit {kitcompare.commit()}, in {elapsed / 60:.1f} min on {cores} cores. "
              f"Each of the four widths (the up path's NMOS and PMOS, the down path's NMOS and PMOS) is a multiple of "
              f"hu_ulc_1's, mapped from the real line onto ({LOW:g}, {HIGH:g}). CG (scipy, maxiter {maxiter}, gradient "
-             f"by forward differences of {100 * STEP:g} % of each width) minimises P/P0 + Td/Td0 + the row term. P is the "
+             f"by differences of {100 * STEP:g} % of each width, forward except within {100 * STEP:g} % of the upper bound) minimises P/P0 + Td/Td0 + the row term. P is the "
              f"mean power over the ranking's sequence at {P_CORNER}, Td is max(Td_up, Td_down) at 45 fF at {TD_CORNER}, "
              f"and P0 = {base.power_w / 1e-6:.4f} uW and Td0 = {base.td['td_ns']:.4f} ns are hu_ulc_1's own, on its "
              f"extracted netlist. The row term is {RHO:g} * sum over the two modes of (Td_mode / {study.target:.3f} ns - 1)^2 "
