@@ -105,7 +105,7 @@ def test_a_missing_or_garbled_power_or_td_fails_the_objective(watts, figures):
 
 @pytest.fixture
 def stand_in_runs(monkeypatch):
-    """runs.power and runs.delay replaced by figures that grow with the up path's NMOS width."""
+    """runs.power and runs.delay replaced by figures that change with each call, so a new simulation shows."""
     calls = []
 
     def power(path, corner, folder):
