@@ -38,8 +38,10 @@ review's findings S1 to S5 after them.
   `--maxiter 1` (18.0 min, 66 points, its report and sizes written to /tmp and not kept), a
   first `make study` stopped by hand after about 10 min to put finger widths on the grid (40
   more points), `make study` (67.3 min, 311 more; MND3 thick and both thick failed at the
-  multiple 3.004 of a difference step), and `make study` after the step fix (15.6 min, 50 more;
-  reports/sizing.md says 417 points came from the log). All thin is chosen: up_n 1.418, up_p
+  multiple 3.004 of a difference step), and `make study` after the step fix (15.6 min, 50 more).
+  The report was remade once more at 9801580 after the review's wording fixes, with every point
+  from the log (8.2 min: the ranking, Td at tt of each iterate and the ulcx benches; its figures
+  as before). All thin is chosen: up_n 1.418, up_p
   1.447, down_n 0.876, down_p 1.102; P 32.34 uW at tt against 29.04 (+11.4 %); Td_up 1.895
   and Td_down 1.897 ns at ss against 2.209 and 2.027; every ulcx row met at tt and ss on the
   sized netlist. cells/hu_ulcx_1/sizes.toml is written by the last.
