@@ -15,7 +15,9 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 BUILT_NETLISTS := $(DRAWN:%=build/views/netlist/%.spice)
 BUILT_LEFS := $(DRAWN:%=build/views/lef/%.lef) build/views/lef/huvox_site.lef
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
-CORNERS := tt ss
+# The corners are the specification's [[corner]] entries, in its order.
+CORNERS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/huvox.limits.toml', 'rb'))['corner']))")
+$(if $(CORNERS),,$(error no [[corner]] read from signoff/huvox.limits.toml))
 BUILT_LIBS := $(CORNERS:%=build/views/lib/huvox_%.lib)
 BUILT_VERILOG := $(CELLS:%=build/views/verilog/%.v)
 CHARACTERISER := huvox/characterise.py huvox/characterise_ulc.py huvox/benches.py huvox/measure.py huvox/liberty.py huvox/spice.py $(CELLS:%=cells/%/pins.toml)
@@ -106,7 +108,7 @@ test: views-built pytest probe block signoff
 probe: .venv/stamp .venv-hdl21/stamp
 	$(call TIMED,probe) bash tests/cases/template/run_probe.sh
 
-# Every ULC bench on the schematic and on the extracted netlist at tt and ss (reports/ulc-circuit.md;
+# Every ULC bench on the schematic and on the extracted netlist at every corner (reports/ulc-circuit.md;
 # not part of test, where signoff runs the same benches on the extracted netlist).
 ulc-circuit: netlist/hu_ulc_1.spice build/extracted/hu_ulc_1.spice .venv/stamp
 	$(call TIMED,ulc-circuit) bash -c 'benches/ulc_circuit.sh netlist/hu_ulc_1.spice build/ulc-circuit/schematic \

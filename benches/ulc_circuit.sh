@@ -7,9 +7,13 @@ cell=${3:-hu_ulc_1}
 jobs=${JOBS:-$(nproc)}
 mkdir -p "$out"
 
+# the specification's corners, in its order
+corners=$(.venv/bin/python -c "from huvox import spice; print(' '.join(spice.corners()))") || exit 1
+[ -n "$corners" ] || { echo "ulc_circuit.sh: no corner in the specification" >&2; exit 1; }
+
 # one line per job: corner bench load
 list() {
-    for corner in tt ss; do
+    for corner in $corners; do
         for load in 10f 45f 90f 200f; do echo "$corner loads $load"; done
         for bench in vin static stress modes; do echo "$corner $bench -"; done
         echo "$corner power 45f"

@@ -8,7 +8,7 @@ finds only by its transient fallback, unless the bench names the node that float
 The static bench is the exception to the last rule. A floating gate is judged there by the
 current it draws, so it measures from the fallback's start and prints op_fallback = 1. A cell
 whose pins.toml has a [select] table takes the benches of huvox.ulc_benches under the same
-command.
+command; those give the ULC's latches a `.nodeset`, for the reason huvox.ulc_benches gives.
 
 Under signoff the netlist, header, run folder, supplies and load come from its SIGNOFF_*
 environment. Outside it, --corner, --netlist, --dir and --cload give them, and --subckt and
@@ -169,9 +169,10 @@ def setup(args):
         volts = {"VDDL": float(os.environ["SIGNOFF_VDD"]), "VDDH": float(os.environ["SIGNOFF_VDDH"]), "VSS": 0.0}
         cload = os.environ.get("SIGNOFF_CLOAD", args.cload or "")
     else:
-        corners = spice.corners()
+        limits = getattr(args, "limits", None) or spice.LIMITS
+        corners = spice.corners(limits)
         if args.corner not in corners:
-            raise BenchError(f"no corner {args.corner!r}; there are {', '.join(corners)}")
+            raise BenchError(f"no corner {args.corner!r} in {limits}; there are {', '.join(corners)}")
         corner = corners[args.corner]
         lines = spice.model_lines(corner)
         if args.passive_models:
@@ -428,6 +429,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCH_NAMES))
     parser.add_argument("--cell", required=True)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--limits", help="the limits file whose [[corner]] --corner names (default: the specification's)")
     parser.add_argument("--netlist")
     parser.add_argument("--dir")
     parser.add_argument("--cload")

@@ -203,12 +203,22 @@ def probes(cell, tables):
             + [f"v(xdut.{node.lower()})" for node in driver_nodes(tables)])
 
 
+def start_state(tables, corner, state=START):
+    """The latch nodes' levels at `state` (select key, VIN), {xdut.NODE: (volts, within)}: the
+    .nodeset of every deck here and the state its operating point must hold (huvox.ulc_benches
+    says why)."""
+    volts = characterise.supplies(corner)
+    return {f"xdut.{node.lower()}": level
+            for node, level in ulc_benches.latch_levels(tables, volts, volts, *state).items()}
+
+
 def transient_deck(cell, tables, corner, netlist, step, changes):
     drives = {pin: pwl(line) for pin, line in source_points(tables, characterise.supplies(corner), step, changes).items()}
     stop = step.stop(len(changes))
     dt = step.hold / STEPS_PER_HOLD
     lines = characterise.deck_head(cell, corner, netlist, f"{cell.name} at {corner.name}, slew {step.slew} ns, "
                                                           f"load {step.load} pF")
+    lines.append(spice.nodeset_line(start_state(tables, corner, changes[0].before)))
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {text}" for pin, text in drives.items()]
     out = tables.out.lower()
     lines += [f"b_pull {out} 0 i = v(pull0) * v({out}) + v(pull1) * (v({out}) - {characterise.supplies(corner)['VDDL']:g})"]
@@ -297,7 +307,8 @@ def run_point(cell, tables, corner, netlist, work, index):
     step = plan(SLEWS_NS[i], LOADS_PF[j])
     changes = walk(tables)
     folder = Path(work) / cell.name / f"s{i}l{j}"
-    spice.run(transient_deck(cell, tables, corner, netlist, step, changes), folder, "tran", outputs=["wave.txt"])
+    spice.run(transient_deck(cell, tables, corner, netlist, step, changes), folder, "tran", outputs=["wave.txt"],
+              state=start_state(tables, corner, changes[0].before))
     waves = measure.read_wrdata(folder / "wave.txt", probes(cell, tables))
     figures = []
     for change in changes:
@@ -329,11 +340,12 @@ def leakage(cell, tables, corner, netlist, work):
     pins = [tables.inp, *tables.selects]
     names = [f"i(v_{pin.lower()})" for pin in pins] + ["i(v_vddl)", "i(v_vddh)"]
     lines = characterise.deck_head(cell, corner, netlist, f"{cell.name} at {corner.name}, leakage")
+    lines.append(spice.nodeset_line(start_state(tables, corner, order[0])))
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {pwl(line)}" for pin, line in points.items()]
     lines += [".control", "set wr_singlescale", f"tran {dt:.6g}n {stop:.6g}n 0 {dt:.6g}n",
               f"wrdata leakage.txt {' '.join(names)}", "quit", ".endc", ".end"]
     folder = Path(work) / cell.name / "leakage"
-    spice.run("\n".join(lines) + "\n", folder, "leakage", outputs=["leakage.txt"])
+    spice.run("\n".join(lines) + "\n", folder, "leakage", outputs=["leakage.txt"], state=start_state(tables, corner, order[0]))
     waves = measure.read_wrdata(folder / "leakage.txt", names)
     t = waves["time"]
     found = {}
@@ -370,12 +382,13 @@ def off_capacitance(cell, tables, corner, netlist, work):
         now += 2 * CAP_HOLD_NS
     dt = now / CAP_STEPS
     lines = characterise.deck_head(cell, corner, netlist, f"{cell.name} at {corner.name}, {tables.out} off")
+    lines.append(spice.nodeset_line(start_state(tables, corner)))
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {pwl(line)}" for pin, line in select.items()]
     lines += [f"v_{tables.out.lower()} {tables.out.lower()} 0 {pwl(out)}", ".control", "set wr_singlescale",
               f"tran {dt:.6g}n {now:.6g}n 0 {dt:.6g}n", f"wrdata off.txt i(v_{tables.out.lower()})", "quit", ".endc",
               ".end"]
     folder = Path(work) / cell.name / "off"
-    spice.run("\n".join(lines) + "\n", folder, "off", outputs=["off.txt"])
+    spice.run("\n".join(lines) + "\n", folder, "off", outputs=["off.txt"], state=start_state(tables, corner))
     name = f"i(v_{tables.out.lower()})"
     waves = measure.read_wrdata(folder / "off.txt", [name])
     t = waves["time"]

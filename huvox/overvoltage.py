@@ -20,10 +20,13 @@ Runs: one ngspice transient in --workdir.  The deck instantiates the cell as `xd
 order of its .subckt ports, holds each supply at its DC value, and drives each input with a
 PWL through the vectors: each vector is held for --hold-ns, and the step into it is a
 straight ramp of --slew-ps that starts at the beginning of its hold.  The first vector is
-held from the operating point at t = 0.  The transient's step is stop / --points, with the
-same maximum step.  Every node that a thin device touches is saved and written with wrdata;
-the file holds every time point that ngspice computed (none more than one step apart), so
-a peak that falls between the points of a fixed grid is not smoothed away.
+held from the operating point at t = 0; each --nodeset gives a latch node the level that the
+first vector sets, as ngspice's first guess, and the run fails unless the operating point
+holds it within --nodeset-within (huvox.spice.run's state; huvox.ulc_benches says why).  The
+transient's step is stop / --points, with the same maximum step.  Every node that a thin
+device touches is saved and written with wrdata; the file holds every time point that ngspice
+computed (none more than one step apart), so a peak that falls between the points of a fixed
+grid is not smoothed away.
 
 Prints, on stdout:
 
@@ -360,8 +363,14 @@ def saved_nodes(subckt):
     return {n: f"v({n})" if n in subckt.ports or n in subckt.globals else f"v(xdut.{n})" for n in nodes}
 
 
-def deck(subckt, netlist, header, supplies, states, hold, slew, points, loads, out):
-    """The ngspice deck of one run; .option seed=1 unless the header sets a seed."""
+def node_vector(subckt, node):
+    """ngspice's name of a node of the cell: a port or .global node by its own, an internal node as xdut.NODE."""
+    return node if node in subckt.ports or node in subckt.globals else f"xdut.{node}"
+
+
+def deck(subckt, netlist, header, supplies, states, hold, slew, points, loads, out, state=None):
+    """The ngspice deck of one run; .option seed=1 unless the header sets a seed; `state`
+    ({ngspice node: (volts, within)}) becomes a .nodeset."""
     stop = len(states) * hold
     step = stop / points
     vectors = " ".join(saved_nodes(subckt).values())
@@ -372,7 +381,9 @@ def deck(subckt, netlist, header, supplies, states, hold, slew, points, loads, o
     lines += [f"v_{pin} {pin} 0 dc {volts:.6g}" for pin, volts in supplies.items()]
     lines += [f"v_{pin} {pin} 0 pwl({pwl([s[pin] for s in states], hold, slew)})" for pin in states[0]]
     lines += [f"c_{pin} {pin} 0 {cap}" for pin, cap in loads.items()]
-    lines += [f"xdut {' '.join(subckt.ports)} {subckt.name}", ".control", f"save {vectors}",
+    lines += [f"xdut {' '.join(subckt.ports)} {subckt.name}"]
+    lines += [spice.nodeset_line(state)] if state else []
+    lines += [".control", f"save {vectors}",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {out} {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -394,12 +405,13 @@ def read_wrdata(path, vectors, stop, points):
     return t, data
 
 
-def run_ngspice(workdir, deck_text, out):
+def run_ngspice(workdir, deck_text, out, state=None):
     """Run one deck in `workdir` by huvox.spice.run (the kit's .spiceinit, one thread,
-    PDK=ihp-sg13g2), which removes `out` first and fails if the run does not write it again;
-    returns the log, or raises RunError with ngspice's complaint."""
+    PDK=ihp-sg13g2), which removes `out` first and fails if the run does not write it again, or
+    if the operating point does not hold `state`; returns the log, or raises RunError with
+    ngspice's complaint."""
     try:
-        return spice.run(deck_text, workdir, "overvoltage", outputs=[out])
+        return spice.run(deck_text, workdir, "overvoltage", outputs=[out], state=state)
     except spice.SpiceError as error:
         raise RunError(f"ngspice failed: {error}") from None
 
@@ -436,6 +448,9 @@ def main(argv=None):
     p.add_argument("--points", type=int, default=4000, help="transient steps over the whole run")
     p.add_argument("--limit", type=float, default=LIMIT_V)
     p.add_argument("--workdir", required=True, type=Path)
+    p.add_argument("--nodeset", action="append", help="NODE=VOLTS, a latch node's level at the first vector")
+    p.add_argument("--nodeset-within", type=float, help="VOLTS: how far the operating point may put a --nodeset node "
+                   "from its level; needed with --nodeset")
     p.error = lambda message: (print(f"overvoltage: {message}", file=sys.stderr), sys.exit(2))
     a = p.parse_args(argv)
     try:
@@ -463,6 +478,21 @@ def main(argv=None):
         if not (0 < slew < (1 - SETTLED_SHARE) * hold) or a.points < 10:
             raise ValueError("need 0 < slew < 90 % of the hold, and at least 10 points")
         states = parse_vectors(a.vectors, inputs, levels)
+        guesses = _assignments(a.nodeset, "--nodeset")
+        if guesses and not (a.nodeset_within and a.nodeset_within > 0):
+            raise ValueError("--nodeset needs --nodeset-within, a positive number of volts")
+        nodes_of = {n for d in subckt.devices for n in (d.d, d.g, d.s, d.b)}
+        state = {}
+        for node, volts in guesses.items():
+            if node not in nodes_of:
+                raise ValueError(f"--nodeset {node}: {a.cell} has no node {node}")
+            try:
+                level = float(volts)
+            except ValueError:
+                level = math.nan
+            if not math.isfinite(level):
+                raise ValueError(f"--nodeset {node}={volts}: not a number of volts")
+            state[node_vector(subckt, node)] = (level, a.nodeset_within)
     except (ValueError, OSError) as e:
         print(f"overvoltage: {e}", file=sys.stderr)
         return 2
@@ -474,9 +504,9 @@ def main(argv=None):
     out = "overvoltage.data"
     try:
         text = deck(subckt, a.netlist.resolve(), a.header.resolve(), supplies, states, hold, slew,
-                    a.points, loads, out)
+                    a.points, loads, out, state)
         started = time.monotonic()
-        run_ngspice(a.workdir, text, out)
+        run_ngspice(a.workdir, text, out, state)
         t, data = read_wrdata(a.workdir / out, [v.lower() for v in nodes.values()],
                               len(states) * hold, a.points)
         volts = {n: data[v.lower()] for n, v in nodes.items()}

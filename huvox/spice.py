@@ -55,11 +55,22 @@ def pdk_root():
 
 
 def model_lines(corner):
-    """The kit's MOS model sections at the corner's process, its temperature and a fixed seed."""
+    """The kit's MOS model sections at the corner's process, its temperature and a fixed seed;
+    raises SpiceError, naming the process and the corner, where a model file has no section
+    for that process."""
     models = pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
-    return [f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-            f".lib {models}/cornerMOShv.lib mos_{corner.process}",
-            ".option seed=1", f".temp {corner.temp:g}"]
+    lines = []
+    for name in ("cornerMOSlv.lib", "cornerMOShv.lib"):
+        path = models / name
+        if not path.is_file():
+            raise SpiceError(f"no model file {path}")
+        text = path.read_text(errors="replace")
+        if not re.search(rf"(?im)^\s*\.lib\s+mos_{re.escape(corner.process)}\s*$", text):
+            sections = re.findall(r"(?im)^\s*\.lib\s+mos_([a-z]+)\s*$", text)
+            raise SpiceError(f"the corner {corner.name}'s process {corner.process!r} has no section in {path}; "
+                             f"its processes are {', '.join(sections)}")
+        lines.append(f".lib {path} mos_{corner.process}")
+    return lines + [".option seed=1", f".temp {corner.temp:g}"]
 
 
 # The kit's resistor and diode sections that stand for each corner's process. Neither file names
@@ -74,7 +85,8 @@ def model_lines(corner):
 #   -3 sigma = ss), so tt takes dio_tt and ss dio_ss. Each section includes the same diodes.lib
 #   and sg13g2_esd.lib (dantenna and dpantenna have no corner); only the Schottky diode's
 #   parameters differ between them.
-# The ss corner's 125 C comes from model_lines' .temp, which the resistors' and diodes'
+# The table is keyed by process, so ss_m40 (process ss at -40 C) takes ss's sections; each
+# corner's temperature comes from model_lines' .temp, which the resistors' and diodes'
 # temperature models follow.
 PASSIVE_SECTIONS = {"tt": (("cornerRES.lib", "res_typ"), ("cornerDIO.lib", "dio_tt")),
                     "ss": (("cornerRES.lib", "res_wcs"), ("cornerDIO.lib", "dio_ss"))}
@@ -155,12 +167,67 @@ def judge(stdout, stderr, deck, log, floats=None):
                 raise SpiceError(f"ngspice on {deck}: {match.group(0).strip()}; see {log}")
 
 
-def run(deck_text, folder, stem, outputs=(), floats=None):
+INITIAL = "Initial Transient Solution"
+SOLUTION_ROW = re.compile(r"^(\S+)\s+(\S+)$")
+
+
+def nodeset_line(state):
+    """A .nodeset line that gives each node of `state` ({node: (volts, within)}) its level as
+    ngspice's first guess; ngspice lets go of it before its last solve."""
+    if not state:
+        raise SpiceError("a .nodeset needs at least one node")
+    return ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, (volts, _) in state.items())
+
+
+def initial_solution(text):
+    """{node: volts} of the 'Initial Transient Solution' table in an ngspice log, node names in
+    lower case; raises SpiceError where the log has no such table or a row cannot be read."""
+    head, found, rest = text.partition(INITIAL)
+    if not found:
+        raise SpiceError(f"the log has no '{INITIAL}' table")
+    lines = rest.splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines) if line.split()[:2] == ["Node", "Voltage"])
+    except StopIteration:
+        raise SpiceError(f"the log's '{INITIAL}' table has no Node and Voltage columns") from None
+    values = {}
+    for line in lines[start + 2:]:
+        if not line.strip():
+            break
+        row = SOLUTION_ROW.match(line.strip())
+        try:
+            values[row[1].lower()] = float(row[2])
+        except (TypeError, ValueError):
+            raise SpiceError(f"the log's '{INITIAL}' table has the row {line.strip()!r}, which is not a node "
+                             "and a number") from None
+    if not values:
+        raise SpiceError(f"the log's '{INITIAL}' table is empty")
+    return values
+
+
+def check_state(text, state, deck, log):
+    """Raise SpiceError unless every node of `state` ({node: (volts, within)}) lies within its
+    `within` of its level at the operating point that the log's initial solution gives."""
+    try:
+        found = initial_solution(text)
+    except SpiceError as error:
+        raise SpiceError(f"ngspice on {deck}: {error}, so the operating point's state cannot be read; see {log}") from None
+    for node, (volts, within) in state.items():
+        if node.lower() not in found:
+            raise SpiceError(f"ngspice on {deck}: the initial solution has no node {node}; see {log}")
+        if not abs(found[node.lower()] - volts) <= within:
+            raise SpiceError(f"ngspice on {deck}: the operating point puts {node} at {found[node.lower()]:.4g} V, not "
+                             f"within {within:.4g} V of the {volts:.4g} V that the inputs set; see {log}")
+
+
+def run(deck_text, folder, stem, outputs=(), floats=None, state=None):
     """Write folder/stem.cir, run ngspice -b on it there, and return the log's text.
 
     `outputs` are the files the deck writes: each is removed before the run and must exist after
     it, so a run never hands back an earlier run's file. `floats` names the nodes that may float
-    by design, each with its reason (see judge)."""
+    by design, each with its reason (see judge). `state` ({node: (volts, within)}) is the level
+    that the inputs set on each latch node, which the deck gives as a .nodeset (nodeset_line);
+    the run fails unless its operating point holds it (check_state)."""
     folder = prepare(folder)
     deck, log = folder / f"{stem}.cir", folder / f"{stem}.log"
     for name in outputs:
@@ -178,6 +245,8 @@ def run(deck_text, folder, stem, outputs=(), floats=None):
     if done.returncode:
         raise SpiceError(f"ngspice exited {done.returncode} on {deck}; see {log}")
     judge(done.stdout, done.stderr, deck, log, floats)
+    if state:
+        check_state(text, state, deck, log)
     missing = [name for name in outputs if not (folder / name).is_file()]
     if missing:
         raise SpiceError(f"ngspice wrote no {', '.join(missing)} on {deck}; see {log}")

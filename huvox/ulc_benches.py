@@ -3,9 +3,16 @@ table. A ULC takes the benches of the one-input cells' names, and also modes and
 only a ULC has. They drive VIN and the select pins, take each mode's supplies from the [mode]
 tables and each output driver's enable and latch nodes from the [driver] tables. Every ULC run
 starts in up mode with VIN low, because VOUT has no DC path in a block state and ngspice finds no
-operating point there. A figure that a bench cannot decide, such as min_convert_v when a sweep's
-top step does not convert, is printed as nan, and the bench then exits non-zero with one line on
-stderr. `python -m huvox.benches` runs them.
+operating point there. Every run also gives the latch nodes of the enable shifters and the
+converters (pins.toml's [driver] and [converter] tables) the state that the select inputs and
+VIN set at time 0, as a `.nodeset`: at ss_m40 (-40 C) these cross-coupled pairs pass so little
+current that ngspice's DC stepping can end without an answer, and the transient fallback that
+ngspice would then take is refused. The nodeset is only a first guess: the run fails unless the
+operating point holds that state, and a floating gate still fails.
+
+A figure that a bench cannot decide, such as min_convert_v when a sweep's top step does not
+convert, is printed as nan, and the bench then exits non-zero with one line on stderr.
+`python -m huvox.benches` runs them.
 """
 
 import dataclasses
@@ -68,6 +75,7 @@ class Ulc:
     select: dict  # select key -> mode or block
     modes: dict  # mode -> (input supply, output supply)
     drivers: dict  # mode -> Driver
+    converters: dict  # mode -> (node at VIN's level, node at its inverse)
 
     def keys(self, mode):
         return [key for key, name in self.select.items() if name == mode]
@@ -142,11 +150,12 @@ def ulc_tables(cell):
 
     mode_tables = table(entries.get("mode"), "[mode]")
     driver_tables = table(entries.get("driver"), "[driver]")
-    for name, given in (("mode", mode_tables), ("driver", driver_tables)):
+    converter_tables = table(entries.get("converter"), "[converter]")
+    for name, given in (("mode", mode_tables), ("driver", driver_tables), ("converter", converter_tables)):
         extra = sorted(set(given) - set(ULC_MODES))
         if extra:
             fail(f"[{name}.{extra[0]}] is none of {', '.join(ULC_MODES)}")
-    modes, drivers = {}, {}
+    modes, drivers, converters = {}, {}, {}
     for mode in ULC_MODES:
         entry = table(mode_tables.get(mode), f"[mode.{mode}]")
         pair = (entry.get("input_supply"), entry.get("output_supply"))
@@ -162,7 +171,15 @@ def ulc_tables(cell):
         if not high and not low:
             fail(f"[driver.{mode}] names no node in high or low")
         drivers[mode] = Driver(high, low, *latches)
-    return Ulc(inp, out, selects, supply, dict(select), modes, drivers)
+        entry = table(converter_tables.get(mode), f"[converter.{mode}]")
+        extra = sorted(set(entry) - {"follows", "inverts"})
+        if extra:
+            fail(f"[converter.{mode}] has the key {extra[0]}, which is neither follows nor inverts")
+        pair = (entry.get("follows"), entry.get("inverts"))
+        if not all(isinstance(node, str) and NODE_NAME.fullmatch(node) for node in pair):
+            fail(f"[converter.{mode}] needs node names follows and inverts")
+        converters[mode] = pair
+    return Ulc(inp, out, selects, supply, dict(select), modes, drivers, converters)
 
 
 class Schedule:
@@ -217,13 +234,69 @@ def select_path(keys, first):
     return path[::-1]
 
 
+# latch nodes at the operating point
+LATCH_SHARE = 0.1  # a latch node holds its state within this share of its supply at the corner
+PWL_START = re.compile(r"(?i)^\s*pwl\(\s*0+(?:\.0*)?n?\s+([-+0-9.eE]+)[\s)]")
+
+
+def latch_levels(tables, at_zero, volts, key, vin):
+    """{node: (level, within)} that the select `key` and VIN (0 or 1) set on the latch nodes,
+    with the supplies at `at_zero` ({VDDL, VDDH}): each enable shifter's latch_on node at VDDH and
+    its latch_off node at 0 while its mode is selected, the other way round otherwise (a block
+    key selects neither); each converter's `follows` node at its mode's output supply times VIN
+    and its `inverts` node at the opposite. `within` is LATCH_SHARE of the node's supply in
+    `volts`, the corner's."""
+    if tables.select.get(key) is None or vin not in (0, 1):
+        raise BenchError(f"no latch state for the select key {key!r} and VIN {vin!r}")
+    levels = {}
+    for mode, driver in tables.drivers.items():
+        on, top = tables.select[key] == mode, at_zero["VDDH"]
+        within = LATCH_SHARE * volts["VDDH"]
+        levels[driver.latch_on] = (top if on else 0.0, within)
+        levels[driver.latch_off] = (0.0 if on else top, within)
+    for mode, (follows, inverts) in tables.converters.items():
+        supply = tables.modes[mode][1]
+        top, within = at_zero[supply], LATCH_SHARE * volts[supply]
+        levels[follows] = (top * vin, within)
+        levels[inverts] = (top * (1 - vin), within)
+    return levels
+
+
+def first_state(u, first):
+    """{node: (level, within)} of the latches with the driven pins at `first` ({pin: volts};
+    VDDL and VDDH at the corner's unless it drives them); a pin at more than half its supply at
+    the corner is a 1."""
+    levels = {**u.volts, **first}
+    t = u.tables
+    key = "".join("1" if levels[pin] > u.volts[t.supply[pin]] / 2 else "0" for pin in t.selects)
+    vin = int(levels[t.inp] > u.volts[t.supply[t.inp]] / 2)
+    return latch_levels(t, {name: levels[name] for name in ("VDDL", "VDDH")}, u.volts, key, vin)
+
+
+def run_state(u, sources):
+    """The state of huvox.spice.run for a run whose driven pins have `sources` (pwl text each):
+    {xdut.NODE: (level, within)}. A run of another subckt than the cell's own (--subckt, a
+    stand-in) has none, since pins.toml's nodes are the cell's."""
+    if u.subckt.lower() != u.cell.lower():
+        return {}
+    first = {}
+    for pin, text in sources.items():
+        found = PWL_START.match(text)
+        if not found:
+            raise BenchError(f"{pin}'s source {text[:40]!r} does not start with a pwl point at time 0")
+        first[pin] = float(found[1])
+    return {f"xdut.{node.lower()}": level for node, level in first_state(u, first).items()}
+
+
 def ulc_deck(u, title, sources, load, lines_after, netlist=None):
     """The cell with VDDL, VDDH and VSS on DC sources unless `sources` drives them, every
-    driven pin on a source of its own, VOUT loaded."""
+    driven pin on a source of its own, VOUT loaded, and the latch nodes' .nodeset (run_state)."""
     node = {port.lower(): mine.lower() for mine, theirs in u.ports.items() for port in theirs}
     volts = {name: value for name, value in u.volts.items() if name not in sources}
     lines = spice.dut_lines(f"{title}: huvox.benches", u.header, netlist or u.netlist, volts,
                             [node.get(port.lower(), f"nc_{port.lower()}") for port in u.order], u.subckt)
+    state = run_state(u, sources)
+    lines += [spice.nodeset_line(state)] if state else []
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {text}" for pin, text in sources.items()]
     lines.append(f"c_load {u.tables.out.lower()} 0 {load}")
     return "\n".join(lines + [".control", "set wr_singlescale", *lines_after, "quit", ".endc", ".end"]) + "\n"
@@ -240,7 +313,7 @@ def ulc_run(u, stem, sources, stop_ns, steps_per_ns, probes, load, floats=None, 
     folder = u.folder / stem
     text = ulc_deck(u, f"{u.cell} {stem}", sources, load, [f"tran {step:.6g}n {stop_ns:.6g}n 0 {step:.6g}n",
                                                             f"wrdata {out} {' '.join(probes)}"], netlist)
-    log = spice.run(text, folder, stem, outputs=[out], floats=floats)
+    log = spice.run(text, folder, stem, outputs=[out], floats=floats, state=run_state(u, sources))
     if spice.fell_back(log):
         benches.FELL_BACK.append(f"{stem}: " + ", ".join(f"{node} ({floats.get(node) or floats[spice.ANY_NODE]})"
                                                  for node in sorted(spice.singular_nodes(log))))
@@ -501,12 +574,16 @@ def overvoltage_run(u, name, vectors, hold_ns, slew_ps, header, netlist=None):
     given = [",".join(f"{port}={state[pin]:g}v" for pin in pins for port in u.ports[pin]) for state in vectors]
     # every input takes a level, since the check's default is a VDDL supply that may be driven here
     levels = [f"{port}={max(state[pin] for state in vectors):g}" for pin in pins for port in u.ports[pin]]
+    # the latches' state at the first vector (within the tighter supply's share), on the cell's own subckt
+    guesses = first_state(u, vectors[0]) if u.subckt.lower() == u.cell.lower() else {}
     args = [sys.executable, "-m", "huvox.overvoltage", "--netlist", str(netlist or u.netlist), "--cell", u.subckt,
             "--header", str(header), "--inputs", *inputs, "--vectors", *given,
             *(item for level in levels for item in ("--level", level)),
             *(item for supply, volts in u.volts.items() if supply not in pins for port in u.ports[supply]
               for item in ("--supply", f"{port}={volts:g}")),
             "--load", f"{u.ports[u.tables.out][0]}={STRESS_LOAD}", "--hold-ns", f"{hold_ns:g}", "--slew-ps", f"{slew_ps:g}",
+            *(item for node, (level, _) in guesses.items() for item in ("--nodeset", f"{node}={level:g}")),
+            *(("--nodeset-within", f"{LATCH_SHARE * min(u.volts['VDDL'], u.volts['VDDH']):g}") if guesses else ()),
             "--points", str(STRESS_STEPS_PER_VECTOR * len(vectors)), "--workdir", str(u.folder / "stress" / name)]
     done = subprocess.run(args, cwd=REPO, capture_output=True, text=True, env=spice.environment())
     if done.returncode:

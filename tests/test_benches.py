@@ -202,16 +202,18 @@ def test_passive_sections_per_corner():
 
 
 def fake_kit(tmp_path, files):
+    """A kit folder whose MOS model files hold a mos_tt section each, with `files` beside them."""
     models = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     models.mkdir(parents=True)
-    for name, text in files.items():
+    mos = {name: ".LIB mos_tt\n.ENDL mos_tt\n" for name in ("cornerMOSlv.lib", "cornerMOShv.lib")}
+    for name, text in (mos | files).items():
         (models / name).write_text(text)
     return {**benches.outside_signoff(), "PDK_ROOT": str(tmp_path / "kit")}
 
 
 @pytest.mark.parametrize("files, words", [
-    ({"cornerDIO.lib": ".LIB dio_tt\n.ENDL dio_tt\n"}, "no model file"),
-    ({"cornerRES.lib": ".LIB res_typ\n.ENDL res_typ\n"}, "no model file"),
+    ({"cornerDIO.lib": ".LIB dio_tt\n.ENDL dio_tt\n"}, "cornerRES.lib"),
+    ({"cornerRES.lib": ".LIB res_typ\n.ENDL res_typ\n"}, "cornerDIO.lib"),
     ({"cornerRES.lib": ".LIB res_bcs\n.ENDL res_bcs\n", "cornerDIO.lib": ".LIB dio_tt\n.ENDL dio_tt\n"},
      "has no section res_typ"),
 ])

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from huvox import benches, measure, ulc_benches
+from huvox import benches, measure, overvoltage, ulc_benches
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -316,6 +316,7 @@ def test_the_cells_tables():
     assert (tables.inp, tables.out, tables.selects) == ("VIN", "VOUT", ["S1", "S0"])
     assert tables.key("up") == "10" and tables.key("down") == "01" and tables.keys("block") == ["00", "11"]
     assert tables.drivers["up"] == ulc_benches.Driver(["UPEN"], ["UPENB"], "UPN2", "UPN1")
+    assert tables.converters == {"up": ("U2", "U1"), "down": ("D2", "D1")}
     assert ulc_benches.ulc_tables("hu_lsup_1") is None
 
 
@@ -335,6 +336,11 @@ def test_the_cells_tables():
     ("[driver.down]", "[driver.sideways]", "[driver.sideways] is none of"),
     ('function = "VIN"', 'function = "VDDL"', "function 'VDDL' is none of the input pins"),
     ('[select]', '[select\n', "pins.toml"),
+    ("[converter.down]", "[converter.sideways]", "[converter.sideways] is none of"),
+    ('follows = "U2"\n', "", "[converter.up] needs"),
+    ('inverts = "D1"', 'inverts = "D 1"', "[converter.down] needs"),
+    ('inverts = "D1"', 'inverts = "D1"\nfollow = "D2"', "has the key follow"),
+    ("[converter.up]", "[convertor.up]", "no table [converter.up]"),
 ])
 def test_garbled_tables_fail(monkeypatch, tmp_path, old, new, words):
     assert old in PINS
@@ -414,3 +420,56 @@ def test_a_down_mode_that_never_converts_fails(tmp_path):
     assert math.isnan(values["min_convert_v"]) and math.isnan(values["min_convert_down_v"])
     assert values["min_convert_up_v"] == pytest.approx(0.9)
     assert found.stderr.count("\n") == 1 and "down mode the top step (3.3 V) does not convert" in found.stderr
+
+
+# the latches' state at the operating point (huvox design review, corner review, C4)
+
+VOLTS = {"VDDL": 1.08, "VDDH": 3.0, "VSS": 0.0}
+
+
+@pytest.mark.parametrize("key, vin, upn2, dnn2, u2, d2", [
+    ("10", 0, 3.0, 0.0, 0.0, 0.0), ("01", 0, 0.0, 3.0, 0.0, 0.0), ("10", 1, 3.0, 0.0, 3.0, 1.08),
+    ("01", 1, 0.0, 3.0, 3.0, 1.08), ("00", 0, 0.0, 0.0, 0.0, 0.0), ("11", 1, 0.0, 0.0, 3.0, 1.08)])
+def test_latch_levels_follow_the_select_key_and_vin(key, vin, upn2, dnn2, u2, d2):
+    tables = ulc_benches.ulc_tables("hu_ulc_1")
+    found = ulc_benches.latch_levels(tables, VOLTS, VOLTS, key, vin)
+    levels = {node: level for node, (level, _) in found.items()}
+    assert levels == {"UPN2": upn2, "UPN1": 3.0 - upn2, "DNN2": dnn2, "DNN1": 3.0 - dnn2,
+                      "U2": u2, "U1": 3.0 - u2, "D2": d2, "D1": 1.08 - d2}
+    assert {node: round(within, 6) for node, (_, within) in found.items()} == {
+        **{node: 0.3 for node in ("UPN2", "UPN1", "DNN2", "DNN1", "U2", "U1")}, "D2": 0.108, "D1": 0.108}
+
+
+@pytest.mark.parametrize("key, vin", [("1x", 0), ("10", 2), ("", 0)])
+def test_latch_levels_of_no_state_fail(key, vin):
+    with pytest.raises(benches.BenchError, match="no latch state"):
+        ulc_benches.latch_levels(ulc_benches.ulc_tables("hu_ulc_1"), VOLTS, VOLTS, key, vin)
+
+
+def test_run_state_reads_time_zero_from_the_sources(monkeypatch, tmp_path):
+    u = ulc_setup(monkeypatch, tmp_path)
+    schedule = ulc_benches.start(u)
+    schedule.set(ulc_benches.START_NS, ulc_benches.select_levels(u, "01"))
+    state = ulc_benches.run_state(u, schedule.sources())  # up mode at time 0, whatever comes later
+    assert state["xdut.upn2"][0] == 3.3 and state["xdut.dnn2"][0] == 0.0 and state["xdut.u1"][0] == 3.3
+    down = ulc_benches.Schedule({"VIN": 3.3, "S1": 0.0, "S0": 1.2}).sources()
+    state = ulc_benches.run_state(u, down)
+    assert state["xdut.upn2"][0] == 0.0 and state["xdut.dnn2"][0] == 3.3 and state["xdut.u2"][0] == 3.3
+    assert state["xdut.d2"][0] == 1.2
+
+
+def test_run_state_with_the_supplies_at_zero_puts_every_latch_node_at_zero(monkeypatch, tmp_path):
+    u = ulc_setup(monkeypatch, tmp_path)
+    vectors = ulc_benches.ramp_runs(u)["ramp_up_down"]
+    sources = {pin: f"pwl({overvoltage.pwl([state[pin] for state in vectors], 1e-5, 1e-6)})" for pin in vectors[0]}
+    state = ulc_benches.run_state(u, sources)
+    assert {level for level, _ in state.values()} == {0.0}
+    assert {round(within, 6) for _, within in state.values()} == {0.33, 0.12}  # the corner's supplies, not time 0's
+
+
+@pytest.mark.parametrize("text", ["dc 0", "pwl(1n 0 2n 1)", "pwl(0n x)", "sin(0 1 1e6)"])
+def test_a_source_that_gives_no_level_at_time_zero_fails(monkeypatch, tmp_path, text):
+    u = ulc_setup(monkeypatch, tmp_path)
+    sources = ulc_benches.start(u).sources() | {"VIN": text}
+    with pytest.raises(benches.BenchError, match="does not start with a pwl point at time 0"):
+        ulc_benches.run_state(u, sources)

@@ -380,6 +380,30 @@ def test_bad_arguments_fail(header, tmp_path, extra):
     assert done.returncode == 2 and done.stdout == "" and done.stderr.startswith("overvoltage: ")
 
 
+@pytest.mark.parametrize("extra, words", [
+    (("--nodeset", "mid=1.2"), "--nodeset needs --nodeset-within"),
+    (("--nodeset", "mid=1.2", "--nodeset-within", "0"), "--nodeset needs --nodeset-within"),
+    (("--nodeset", "nowhere=1.2", "--nodeset-within", "0.1"), "tbuf has no node nowhere"),
+    (("--nodeset", "mid=high", "--nodeset-within", "0.1"), "not a number of volts"),
+    (("--nodeset", "mid=nan", "--nodeset-within", "0.1"), "not a number of volts"),
+    (("--nodeset", "mid", "--nodeset-within", "0.1"), "is not PIN=VALUE"),
+])
+def test_bad_nodesets_fail(header, tmp_path, extra, words):
+    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w", *extra)
+    assert done.returncode == 2 and done.stdout == "" and words in done.stderr
+
+
+def test_a_nodeset_goes_into_the_deck_and_its_state_is_checked(header, tmp_path):
+    need_ngspice()
+    # A = 0 at the first vector: Mid sits at VDDL
+    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w", "--nodeset", "mid=1.2", "--nodeset-within", "0.12")
+    assert done.returncode == 0, done.stderr
+    assert ".nodeset v(xdut.mid)=1.2" in (tmp_path / "w" / "overvoltage.cir").read_text()
+    # a guess the circuit does not hold is corrected by the solve, and the state check then fails
+    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "v", "--nodeset", "mid=0", "--nodeset-within", "0.12")
+    assert done.returncode == 1 and done.stdout == "" and "puts xdut.mid at 1.2 V, not within 0.12 V of the 0 V" in done.stderr
+
+
 @pytest.fixture
 def kit_header(tmp_path):
     """A tt header for the kit's IO netlists: the MOS, resistor and diode sections and the kit's

@@ -79,3 +79,80 @@ def test_an_output_is_removed_before_the_run_and_must_be_written_again(tmp_path,
     with pytest.raises(spice.SpiceError, match="wrote no wave.txt"):
         spice.run("* stand-in\n.end\n", tmp_path, "tran", outputs=["wave.txt"])
     assert not (tmp_path / "wave.txt").exists()
+
+
+# corners by process, and the operating point's state (huvox design review, corner review, C4)
+
+CORNERS = Path(__file__).resolve().parent / "cases" / "corners" / "renamed.toml"
+
+
+def test_a_corner_takes_its_models_by_process_whatever_its_name():
+    chill = spice.corners(CORNERS)["chill"]
+    lines = spice.model_lines(chill)
+    assert [line.split()[-1] for line in lines[:2]] == ["mos_ss", "mos_ss"] and lines[-1] == ".temp -40"
+    assert spice.passive_model_lines(chill)[0].endswith("res_wcs")
+
+
+def test_a_process_the_kit_has_not_fails_with_its_name():
+    stray = spice.corners(CORNERS)["stray"]
+    with pytest.raises(spice.SpiceError, match="corner stray's process 'nokit' has no section"):
+        spice.model_lines(stray)
+    with pytest.raises(spice.SpiceError, match="process 'nokit'"):
+        spice.passive_model_lines(stray)
+
+
+SOLVED = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vddh                                         3
+xdut.upn2                                 2.71
+xdut.upn1                          8.58071e-10
+v_vddh#branch                     -3.04494e-08
+
+ Reference value :  0.00000e+00
+"""
+
+
+def check(text, state):
+    spice.check_state(text, state, Path("t.cir"), Path("t.log"))
+
+
+def test_initial_solution_reads_every_row():
+    assert spice.initial_solution(SOLVED) == {"vddh": 3.0, "xdut.upn2": 2.71, "xdut.upn1": 8.58071e-10,
+                                              "v_vddh#branch": -3.04494e-08}
+
+
+@pytest.mark.parametrize("level, within, holds", [
+    (3.0, 0.3, True), (3.0, 0.2901, True), (3.0, 0.2899, False), (2.42, 0.3, True), (2.40, 0.3, False), (0.0, 0.3, False)])
+def test_a_latch_node_holds_its_state_within_its_margin(level, within, holds):
+    state = {"xdut.upn2": (level, within), "xdut.upn1": (0.0, within)}
+    if holds:
+        check(SOLVED, state)
+    else:
+        with pytest.raises(spice.SpiceError, match="puts xdut.upn2 at 2.71 V, not within"):
+            check(SOLVED, state)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no 'Initial Transient Solution' table"),
+    (SOLVED.replace("Node ", "Nodes "), "no Node and Voltage columns"),
+    (SOLVED.replace("2.71", "2.7x1"), "not a node and a number"),
+    (SOLVED.replace("xdut.upn1                          8.58071e-10", "xdut.upn1 8.5 extra"), "not a node and a number"),
+    (SOLVED.split("vddh   ")[0], "table is empty"),
+])
+def test_a_missing_or_garbled_solution_fails(text, words):
+    with pytest.raises(spice.SpiceError, match=words):
+        check(text, {"xdut.upn2": (3.0, 0.3)})
+
+
+def test_a_node_missing_from_the_solution_fails():
+    with pytest.raises(spice.SpiceError, match="no node xdut.dnn2"):
+        check(SOLVED, {"xdut.upn2": (3.0, 0.3), "xdut.dnn2": (0.0, 0.3)})
+
+
+def test_nodeset_line():
+    assert spice.nodeset_line({"xdut.upn2": (3.0, 0.3), "xdut.d1": (1.08, 0.1)}) == ".nodeset v(xdut.upn2)=3 v(xdut.d1)=1.08"
+    with pytest.raises(spice.SpiceError):
+        spice.nodeset_line({})

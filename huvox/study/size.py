@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, special
 
-from huvox import kitcompare
+from huvox import kitcompare, spice
 from huvox.overvoltage import THIN
 from huvox.study import rank, runs
 from tech.rules import RuleError, load_rules
@@ -688,7 +688,7 @@ def main(argv=None):
                     continue
                 final = {group: multiple(value) for group, value in zip(GROUPS, outcome["result"].x)}
                 outcome["netlist"] = study.netlist(final, thick)
-                outcome["checks"], outcome["misses"] = runs.check(outcome["netlist"], ["tt", "ss"],
+                outcome["checks"], outcome["misses"] = runs.check(outcome["netlist"], list(spice.corners()),
                                                                   outcome["netlist"].parent / "benches", pool)
                 passed = not outcome["misses"]
             chosen = conclude(outcomes, study, args.sizes, command)

@@ -1,0 +1,87 @@
+"""The slow corner cold, ss_m40 (huvox design review, corner review, C1 and C4), in ngspice: a
+corner takes its models by process whatever its name; on hu_ulc_1's extraction the operating
+point needs the latches' nodeset, a nodeset that sets the opposite state is corrected by the
+solve, and a floating gate still fails with the nodeset in place."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from huvox import benches, spice, ulc_benches
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted" / "hu_ulc_1.spice"
+CORNERS = ROOT / "tests" / "cases" / "corners" / "renamed.toml"
+FLOATING = ROOT / "tests" / "cases" / "benches" / "hu_ulc_1_floating_gate.spice"
+
+
+def run(*args):
+    return subprocess.run([sys.executable, "-m", "huvox.benches", *args], cwd=ROOT, capture_output=True, text=True,
+                          env=benches.outside_signoff(), timeout=900)
+
+
+def test_a_corner_with_a_new_name_and_a_known_process_runs(tmp_path):
+    found = run("loads", "--cell", "hu_lsup_1", "--corner", "chill", "--limits", str(CORNERS), "--cload", "45f",
+                "--netlist", str(ROOT / "netlist" / "hu_lsup_1.spice"), "--dir", str(tmp_path))
+    assert found.returncode == 0, found.stderr
+    assert re.search(r"(?m)^td_ns = \d", found.stdout)
+    deck = (tmp_path / "loads.cir").read_text()
+    assert "mos_ss" in deck and ".temp -40" in deck
+
+
+def test_a_corner_with_an_unknown_process_fails_with_its_name(tmp_path):
+    found = run("loads", "--cell", "hu_lsup_1", "--corner", "stray", "--limits", str(CORNERS), "--cload", "45f",
+                "--netlist", str(ROOT / "netlist" / "hu_lsup_1.spice"), "--dir", str(tmp_path))
+    assert found.returncode == 1 and "corner stray's process 'nokit' has no section" in found.stderr
+    assert "td_ns" not in found.stdout
+
+
+def up_mode_deck(tmp_path):
+    """A 2 ns run of hu_ulc_1's extraction at ss_m40 from up mode with VIN low, and its state."""
+    import argparse
+
+    args = argparse.Namespace(bench="loads", cell="hu_ulc_1", corner="ss_m40", netlist=str(EXTRACTED), dir=str(tmp_path),
+                              cload="45f", subckt=None, ports=None, passive_models=False, substrate=None)
+    u = benches.setup(args)
+    sources = ulc_benches.start(u).sources()
+    deck = ulc_benches.ulc_deck(u, "cold start", sources, "45f", ["tran 0.01n 2n 0 0.01n", "wrdata w.txt v(vout)"])
+    return u, deck, ulc_benches.run_state(u, sources)
+
+
+@pytest.mark.skipif(not EXTRACTED.is_file(), reason="needs build/extracted/hu_ulc_1.spice (make extract)")
+def test_without_the_nodeset_the_cold_operating_point_is_only_the_fallback(tmp_path):
+    _, deck, state = up_mode_deck(tmp_path)
+    assert deck.count(".nodeset ") == 1
+    with pytest.raises(spice.SpiceError, match="only by its transient fallback"):
+        spice.run(re.sub(r"(?m)^\.nodeset .*\n", "", deck), tmp_path / "none", "t", outputs=["w.txt"], state=state)
+
+
+@pytest.mark.skipif(not EXTRACTED.is_file(), reason="needs build/extracted/hu_ulc_1.spice (make extract)")
+def test_the_nodeset_gives_the_state_the_inputs_set(tmp_path):
+    _, deck, state = up_mode_deck(tmp_path)
+    solved = spice.initial_solution(spice.run(deck, tmp_path / "right", "t", outputs=["w.txt"], state=state))
+    assert solved["xdut.upn2"] > 2.9 and solved["xdut.dnn1"] > 2.9 and solved["xdut.u1"] > 2.9 and solved["xdut.d1"] > 1.0
+
+
+@pytest.mark.skipif(not EXTRACTED.is_file(), reason="needs build/extracted/hu_ulc_1.spice (make extract)")
+def test_a_nodeset_of_the_opposite_state_is_corrected_by_the_solve(tmp_path):
+    u, deck, state = up_mode_deck(tmp_path)
+    supply = {"xdut.d1": u.volts["VDDL"], "xdut.d2": u.volts["VDDL"]}
+    opposite = {node: (supply.get(node, u.volts["VDDH"]) - level, within) for node, (level, within) in state.items()}
+    assert all(abs(opposite[node][0] - state[node][0]) > 1.0 for node in state)
+    wrong = re.sub(r"(?m)^\.nodeset .*$", spice.nodeset_line(opposite), deck)
+    solved = spice.initial_solution(spice.run(wrong, tmp_path / "wrong", "t", outputs=["w.txt"], state=state))
+    assert solved["xdut.upn2"] > 2.9 and solved["xdut.upn1"] < 0.1 and solved["xdut.d1"] > 1.0
+    # the same guess, taken as the state to hold, fails: the run never reports the guess as the answer
+    with pytest.raises(spice.SpiceError, match="the operating point puts"):
+        spice.run(wrong, tmp_path / "taken", "t", outputs=["w.txt"], state=opposite)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_m40"])
+def test_a_floating_gate_still_fails_with_the_nodeset(tmp_path, corner):
+    found = run("loads", "--cell", "hu_ulc_1", "--corner", corner, "--cload", "45f", "--netlist", str(FLOATING),
+                "--dir", str(tmp_path))
+    assert found.returncode == 1 and "only by its transient fallback" in found.stderr and "xmpd2" in found.stderr
+    assert "td_ns" not in found.stdout

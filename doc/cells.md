@@ -4,6 +4,26 @@ What each cell is and the rules that its design must keep, beyond the plan's cel
 (huvox architecture, section 2). A rule written here for a cell that is not built yet stands in
 the reason of the cell's row in `signoff/pending` until a bench shows it kept.
 
+## Corners
+
+Every cell is benched, characterised and signed off at the specification's three corners
+(huvox architecture, section 1), each with its own Liberty file:
+
+| corner | process | VDDL | VDDH | temperature | Liberty |
+|--------|---------|------|------|-------------|---------|
+| tt | tt | 1.20 V | 3.30 V | 25 °C | lib/huvox_tt.lib |
+| ss | ss | 1.08 V | 3.00 V | 125 °C | lib/huvox_ss.lib |
+| ss_m40 | ss | 1.08 V | 3.00 V | −40 °C | lib/huvox_ss_m40.lib |
+
+ss_m40 is the slow corner cold: a thick device driven at VDDL levels has the least overdrive
+there, so the ULC's down path is slower at −40 °C than at 125 °C. The models, benches and
+characteriser take each corner's process, supplies and temperature from the specification's
+`[[corner]]` entries, and the kit's model sections by process, so ss_m40 takes the same
+sections as ss. At ss_m40 the ULC's enable shifters and converters can leave ngspice's DC
+stepping without an operating point, so every ULC run gives their latch nodes the state that
+the select inputs and VIN set as a `.nodeset`, and fails unless the operating point holds
+that state (huvox.ulc_benches says why).
+
 ## hu_tap (built)
 
 The block's tap cell, 4 sites (1.92 um) wide. It carries the template's ties: ntap1 strips
