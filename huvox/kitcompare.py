@@ -275,7 +275,7 @@ def prose(rows, corners, volts):
                 "signs off." if kits else "")
     if any(row.netlist == LESS_XDN for row in rows):
         kit_note += (" sg13g2_LevelDown as the kit ships it does not simulate (ngspice stops at XDN, the dantenna "
-                     "diode from core to iovss in its secondary protection, in every bench at both corners; IHP-Open-PDK "
+                     "diode from core to iovss in its secondary protection, in every bench at tt and ss, the run of issue 8; IHP-Open-PDK "
                      "issue 921 reports the same with a darea instance), so its row is the kit's netlist less that one "
                      "diode: its A-high leakage lacks the diode's own current, about 0.46 nA at 3.3 V and 25 C. Its "
                      "areas include that secondary protection (a resistor and two diodes for a pad), which hu_lsdn_1 "
