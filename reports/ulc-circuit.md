@@ -28,6 +28,11 @@ device's oxide and the terminals that decide it. The layout is 231 sites, 110.88
 - `signoff run signoff/huvox.toml --only spec` at f0ed7c1 printed the same extracted figures
   for every row (ulc_td45 2.20896 ns at ss, ulc_stress 1.3036 V at tt).
 - Where Td_up goes: `make ulc-stages` (`python -m huvox.stages`) on the same extracted netlist.
+- ss_m40: `make ulc-circuit` at d979436, now at every corner of the specification, on the
+  schematic netlist and on the extraction of the same layout (dae35b6). Its tt and ss figures
+  equal the tables below. Every ULC run there gives the latch nodes their state as a
+  `.nodeset`; without it the extraction has no DC operating point at ss_m40 (section
+  "ss_m40").
 
 Td_up is measured from VIN's 50 % of VDDL to VOUT's 50 % of VDDH, and Td_down from VIN's
 50 % of VDDH to VOUT's 50 % of VDDL. td_ns is the larger of the two. Power is what VDDL and
@@ -76,6 +81,44 @@ ulc_td45 is the one row that the extracted netlist misses: 2.209 ns at ss agains
 10 % over. It stays on the pending list with these figures; the ULC study sizes the cell
 against it at ss. Extraction adds 0.41 ns to Td_up at ss and 0.13 ns to Td_down, so Td_up,
 which had the margin on the schematic, is now the worse edge.
+
+### ss_m40 (VDDL 1.08 V, VDDH 3.0 V, −40 °C)
+
+| row | figure | limit | schematic | extracted | met (extracted) |
+|-----|--------|-------|-----------|-----------|-----------------|
+| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00047 / 0.00049 / 0.00054 / 0.0052 % | 0.00023 / 0.00024 / 0.00026 / 0.0081 % | yes |
+| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 2.431 ns (Td_up 1.683, Td_down 2.431) | 2.625 ns (Td_up 2.065, Td_down 2.625) | **no** |
+| ulc_td45_stretch | the same | ≤ 0.5 ns | 2.431 ns | 2.625 ns | no (stretch) |
+| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.00038 % | 0.0019 % | yes |
+| ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 1.0 V (up 1.0, down 0.9) | 1.0 V (up 1.0, down 0.9) | yes, at the limit |
+| ulc_vin_convert_stretch | the same | ≤ 0.6 V | 1.0 V | 1.0 V | no (stretch) |
+| ulc_static | static iddq_ua | ≤ 1 µA | 0.033 µA | 0.037 µA | yes |
+| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.176 V (MPS1, Vds) | 1.181 V (MNDC, Vgs) | yes |
+| ulc_overlap | modes overlap_ps | ≤ 0 ps | 6.46 µs | 6.90 µs | **no** |
+| ulc_power45 | power p45_uw at 45 fF | printed | 42.9 µW (up 42.9, down 20.3, block 16.9) | 52.3 µW (up 52.3, down 25.7, block 20.8) | printed |
+
+Td at the other loads, schematic / extracted: 1.940 / 2.139 ns at 10 fF, 3.046 / 3.237 ns
+at 90 fF, 4.533 / 4.699 ns at 200 fF.
+
+At ss_m40 the down path is the slow one. Td_down rising is 2.625 ns on the extraction
+against 2.027 ns at ss, and Td_up falling 2.065 ns against 2.209 ns. MPD2 and MPD4, thick
+PMOS sourced from VDDL, have 1.08 V of gate drive and a threshold that rises as they cool.
+The stage split of the down path comes with the issue that re-lays the cell.
+
+ulc_overlap is missed at ss_m40, all of it `ramp_on`: 1.15 µs in each of the six VDDH-first
+ramp runs, with 0 ps in the select walks and no time with both drivers on. While VDDH ramps
+from about 0.7 to 0.9 V with VDDL at 0, UPENB lags VDDH by up to 0.43 V, past the benches'
+0.3 V conduction margin, so the up driver counts as conducting. No device is on there. A
+thick PMOS at ss and −40 °C passes 2.7 pA per µm of width with 0.4 V of gate drive (an
+operating-point sweep of sg13_hv_pmos, W/L 1/0.45 µm, Vds 0.77 V, outside the benches), and
+in a probe of the same run VOUT stayed under 40 mV on its 45 fF. At tt and ss the enable
+latches resolve before the lag reaches 0.3 V, and at −40 °C they resolve only near 1 V,
+since every thick device is further below its threshold. The detector's DET reaches MNKU's
+threshold at about 1.7 V and clamps the up shifter at 1.77 V. In one-off probe decks on
+copies of the extraction (not kept), 5 fF from UPENB to VDDH with 5 fF from UPEN to VSS
+brought the largest lag to 0.23 V, and 10 fF each to 0.16 V. The row stays missed here; it
+needs either such coupling drawn into the cell or a conduction measure that holds at the
+cold corner, which the specification's owners decide.
 
 ## Where Td_up goes
 
