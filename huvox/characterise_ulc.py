@@ -204,12 +204,11 @@ def probes(cell, tables):
 
 
 def start_state(tables, corner, state=START):
-    """The latch nodes' levels at `state` (select key, VIN), {xdut.NODE: (volts, within)}: the
-    .nodeset of every deck here and the state its operating point must hold (huvox.ulc_benches
-    says why)."""
+    """The latch nodes' guesses at `state` (select key, VIN), {xdut.NODE: huvox.spice.Latch}: the
+    .nodeset of every deck here (huvox.ulc_benches says why)."""
     volts = characterise.supplies(corner)
-    return {f"xdut.{node.lower()}": level
-            for node, level in ulc_benches.latch_levels(tables, volts, volts, *state).items()}
+    return {f"xdut.{node.lower()}": latch
+            for node, latch in ulc_benches.latch_levels(tables, volts, volts, *state).items()}
 
 
 def transient_deck(cell, tables, corner, netlist, step, changes):

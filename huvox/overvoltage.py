@@ -21,8 +21,9 @@ order of its .subckt ports, holds each supply at its DC value, and drives each i
 PWL through the vectors: each vector is held for --hold-ns, and the step into it is a
 straight ramp of --slew-ps that starts at the beginning of its hold.  The first vector is
 held from the operating point at t = 0; each --nodeset gives a latch node the level that the
-first vector sets, as ngspice's first guess, and the run fails unless the operating point
-holds it within --nodeset-within (huvox.spice.run's state; huvox.ulc_benches says why).  The
+first vector sets, as ngspice's first guess, and its opposite level, and the run fails unless
+the operating points from both guesses agree within --nodeset-within (huvox.spice.run's state;
+huvox.ulc_benches says why).  The
 transient's step is stop / --points, with the same maximum step.  Every node that a thin
 device touches is saved and written with wrdata; the file holds every time point that ngspice
 computed (none more than one step apart), so a peak that falls between the points of a fixed
@@ -370,7 +371,7 @@ def node_vector(subckt, node):
 
 def deck(subckt, netlist, header, supplies, states, hold, slew, points, loads, out, state=None):
     """The ngspice deck of one run; .option seed=1 unless the header sets a seed; `state`
-    ({ngspice node: (volts, within)}) becomes a .nodeset."""
+    ({ngspice node: huvox.spice.Latch}) becomes a .nodeset."""
     stop = len(states) * hold
     step = stop / points
     vectors = " ".join(saved_nodes(subckt).values())
@@ -448,9 +449,10 @@ def main(argv=None):
     p.add_argument("--points", type=int, default=4000, help="transient steps over the whole run")
     p.add_argument("--limit", type=float, default=LIMIT_V)
     p.add_argument("--workdir", required=True, type=Path)
-    p.add_argument("--nodeset", action="append", help="NODE=VOLTS, a latch node's level at the first vector")
-    p.add_argument("--nodeset-within", type=float, help="VOLTS: how far the operating point may put a --nodeset node "
-                   "from its level; needed with --nodeset")
+    p.add_argument("--nodeset", action="append",
+                   help="NODE=LEVEL/OTHER, a latch node's level at the first vector and its opposite level")
+    p.add_argument("--nodeset-within", type=float, help="VOLTS: how far apart the operating points from both "
+                   "guesses may put a --nodeset node; needed with --nodeset")
     p.error = lambda message: (print(f"overvoltage: {message}", file=sys.stderr), sys.exit(2))
     a = p.parse_args(argv)
     try:
@@ -487,12 +489,12 @@ def main(argv=None):
             if node not in nodes_of:
                 raise ValueError(f"--nodeset {node}: {a.cell} has no node {node}")
             try:
-                level = float(volts)
+                level, other = (float(word) for word in volts.split("/"))
             except ValueError:
-                level = math.nan
-            if not math.isfinite(level):
-                raise ValueError(f"--nodeset {node}={volts}: not a number of volts")
-            state[node_vector(subckt, node)] = (level, a.nodeset_within)
+                level = other = math.nan
+            if not (math.isfinite(level) and math.isfinite(other)):
+                raise ValueError(f"--nodeset {node}={volts}: not two numbers of volts, LEVEL/OTHER")
+            state[node_vector(subckt, node)] = spice.Latch(level, other, a.nodeset_within)
     except (ValueError, OSError) as e:
         print(f"overvoltage: {e}", file=sys.stderr)
         return 2

@@ -169,14 +169,28 @@ def judge(stdout, stderr, deck, log, floats=None):
 
 INITIAL = "Initial Transient Solution"
 SOLUTION_ROW = re.compile(r"^(\S+)\s+(\S+)$")
+PRINTED = re.compile(r"(?im)^v\((\S+)\)\s*=\s*(\S+)\s*$")
+NODESET = re.compile(r"(?m)^\.nodeset .*$")
+CONTROL = re.compile(r"(?ms)^\.control\b.*?^\.endc\b")
 
 
-def nodeset_line(state):
-    """A .nodeset line that gives each node of `state` ({node: (volts, within)}) its level as
-    ngspice's first guess; ngspice lets go of it before its last solve."""
+@dataclasses.dataclass(frozen=True)
+class Latch:
+    """A latch node's first guess (the level its inputs set), its opposite guess, and how far
+    apart two operating points may put it and still be one."""
+
+    level: float
+    other: float
+    within: float
+
+
+def nodeset_line(state, other=False):
+    """A .nodeset line that gives each node of `state` ({node: Latch}) its level, or its
+    opposite level, as ngspice's first guess; ngspice lets go of it before its last solve."""
     if not state:
         raise SpiceError("a .nodeset needs at least one node")
-    return ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, (volts, _) in state.items())
+    return ".nodeset " + " ".join(f"v({node})={latch.other if other else latch.level:.6g}"
+                                  for node, latch in state.items())
 
 
 def initial_solution(text):
@@ -205,19 +219,61 @@ def initial_solution(text):
     return values
 
 
-def check_state(text, state, deck, log):
-    """Raise SpiceError unless every node of `state` ({node: (volts, within)}) lies within its
-    `within` of its level at the operating point that the log's initial solution gives."""
+def printed_voltages(text, nodes):
+    """{node: volts} of the `print v(node)` lines of an ngspice log; raises SpiceError for a
+    node it does not print or a value that is not a number."""
+    found = {}
+    for node, value in PRINTED.findall(text):
+        try:
+            found[node.lower()] = float(value)
+        except ValueError:
+            raise SpiceError(f"ngspice printed v({node}) = {value!r}, which is not a number") from None
+    missing = [node for node in nodes if node.lower() not in found]
+    if missing:
+        raise SpiceError(f"ngspice printed no v({missing[0]})")
+    return {node: found[node.lower()] for node in nodes}
+
+
+def opposite_deck(deck_text, state):
+    """The operating point of the deck from the opposite guess: its .nodeset line turned over and
+    its control block an op that prints the latch nodes."""
+    if len(NODESET.findall(deck_text)) != 1 or len(CONTROL.findall(deck_text)) != 1:
+        raise SpiceError("a deck with a latch state needs one .nodeset line and one .control block")
+    text = NODESET.sub(lambda _: nodeset_line(state, other=True), deck_text)
+    probes = " ".join(f"v({node})" for node in state)
+    return CONTROL.sub(lambda _: f".control\nop\nprint {probes}\nquit\n.endc", text)
+
+
+def compare_solutions(first, second, state, deck, log):
+    """Raise SpiceError unless the operating points from both guesses put every latch node
+    within its `within` of each other."""
+    for node, latch in state.items():
+        if not abs(first[node.lower()] - second[node.lower()]) <= latch.within:
+            raise SpiceError(f"ngspice on {deck}: the operating point depends on the .nodeset: {node} is at "
+                             f"{first[node.lower()]:.4g} V from the guess of {latch.level:.4g} V and at "
+                             f"{second[node.lower()]:.4g} V from the guess of {latch.other:.4g} V, so the latch is "
+                             f"left undecided; see {log}")
+
+
+def check_state(text, state, deck, log, folder, stem, floats=None):
+    """Solve the deck's operating point again from the opposite guess (opposite_deck), in
+    folder/stem_opposite.cir, and raise SpiceError unless both solutions agree on every latch
+    node of `state` ({node: Latch}). The answer is then the circuit's own, whatever state it is."""
     try:
-        found = initial_solution(text)
+        first = initial_solution(text)
     except SpiceError as error:
         raise SpiceError(f"ngspice on {deck}: {error}, so the operating point's state cannot be read; see {log}") from None
-    for node, (volts, within) in state.items():
-        if node.lower() not in found:
-            raise SpiceError(f"ngspice on {deck}: the initial solution has no node {node}; see {log}")
-        if not abs(found[node.lower()] - volts) <= within:
-            raise SpiceError(f"ngspice on {deck}: the operating point puts {node} at {found[node.lower()]:.4g} V, not "
-                             f"within {within:.4g} V of the {volts:.4g} V that the inputs set; see {log}")
+    missing = [node for node in state if node.lower() not in first]
+    if missing:
+        raise SpiceError(f"ngspice on {deck}: the initial solution has no node {missing[0]}; see {log}")
+    if all(latch.level == latch.other for latch in state.values()):
+        return
+    other = run(opposite_deck(deck.read_text(), state), folder, f"{stem}_opposite", floats=floats)
+    try:
+        second = printed_voltages(other, list(state))
+    except SpiceError as error:
+        raise SpiceError(f"ngspice on {folder / (stem + '_opposite.cir')}: {error}") from None
+    compare_solutions(first, second, state, deck, folder / f"{stem}_opposite.log")
 
 
 def run(deck_text, folder, stem, outputs=(), floats=None, state=None):
@@ -225,9 +281,9 @@ def run(deck_text, folder, stem, outputs=(), floats=None, state=None):
 
     `outputs` are the files the deck writes: each is removed before the run and must exist after
     it, so a run never hands back an earlier run's file. `floats` names the nodes that may float
-    by design, each with its reason (see judge). `state` ({node: (volts, within)}) is the level
-    that the inputs set on each latch node, which the deck gives as a .nodeset (nodeset_line);
-    the run fails unless its operating point holds it (check_state)."""
+    by design, each with its reason (see judge). `state` ({node: Latch}) holds the latch nodes
+    that the deck's .nodeset guesses (nodeset_line); the run fails unless the operating point
+    from the opposite guess is the same (check_state)."""
     folder = prepare(folder)
     deck, log = folder / f"{stem}.cir", folder / f"{stem}.log"
     for name in outputs:
@@ -246,7 +302,7 @@ def run(deck_text, folder, stem, outputs=(), floats=None, state=None):
         raise SpiceError(f"ngspice exited {done.returncode} on {deck}; see {log}")
     judge(done.stdout, done.stderr, deck, log, floats)
     if state:
-        check_state(text, state, deck, log)
+        check_state(text, state, deck, log, folder, stem, floats)
     missing = [name for name in outputs if not (folder / name).is_file()]
     if missing:
         raise SpiceError(f"ngspice wrote no {', '.join(missing)} on {deck}; see {log}")

@@ -7,8 +7,11 @@ operating point there. Every run also gives the latch nodes of the enable shifte
 converters (pins.toml's [driver] and [converter] tables) the state that the select inputs and
 VIN set at time 0, as a `.nodeset`: at ss_m40 (-40 C) these cross-coupled pairs pass so little
 current that ngspice's DC stepping can end without an answer, and the transient fallback that
-ngspice would then take is refused. The nodeset is only a first guess: the run fails unless the
-operating point holds that state, and a floating gate still fails.
+ngspice would then take is refused. The nodeset is only a first guess. Each run solves its
+operating point again from the opposite guess and fails unless both solutions agree, so a latch
+that the inputs leave undecided is never reported in the state that the guess chose. A cell
+whose inputs set another state than pins.toml says (the fault s0_s1_swap) is solved into that
+state, and its figures show it. A floating gate still fails.
 
 A figure that a bench cannot decide, such as min_convert_v when a sweep's top step does not
 convert, is printed as nan, and the bench then exits non-zero with one line on stderr.
@@ -240,30 +243,28 @@ PWL_START = re.compile(r"(?i)^\s*pwl\(\s*0+(?:\.0*)?n?\s+([-+0-9.eE]+)[\s)]")
 
 
 def latch_levels(tables, at_zero, volts, key, vin):
-    """{node: (level, within)} that the select `key` and VIN (0 or 1) set on the latch nodes,
-    with the supplies at `at_zero` ({VDDL, VDDH}): each enable shifter's latch_on node at VDDH and
-    its latch_off node at 0 while its mode is selected, the other way round otherwise (a block
-    key selects neither); each converter's `follows` node at its mode's output supply times VIN
-    and its `inverts` node at the opposite. `within` is LATCH_SHARE of the node's supply in
-    `volts`, the corner's."""
+    """{node: huvox.spice.Latch} of the latch nodes, whose first guess is the level that the
+    select `key` and VIN (0 or 1) set with the supplies at `at_zero` ({VDDL, VDDH}): each enable
+    shifter's latch_on node at VDDH and its latch_off node at 0 while its mode is selected, the
+    other way round otherwise (a block key selects neither); each converter's `follows` node at
+    its mode's output supply times VIN and its `inverts` node at the opposite. The other guess
+    is the opposite level; `within` is LATCH_SHARE of the node's supply in `volts`, the corner's."""
     if tables.select.get(key) is None or vin not in (0, 1):
         raise BenchError(f"no latch state for the select key {key!r} and VIN {vin!r}")
-    levels = {}
+    pairs = []
     for mode, driver in tables.drivers.items():
-        on, top = tables.select[key] == mode, at_zero["VDDH"]
-        within = LATCH_SHARE * volts["VDDH"]
-        levels[driver.latch_on] = (top if on else 0.0, within)
-        levels[driver.latch_off] = (0.0 if on else top, within)
+        on = tables.select[key] == mode
+        pairs += [(driver.latch_on, "VDDH", on), (driver.latch_off, "VDDH", not on)]
     for mode, (follows, inverts) in tables.converters.items():
         supply = tables.modes[mode][1]
-        top, within = at_zero[supply], LATCH_SHARE * volts[supply]
-        levels[follows] = (top * vin, within)
-        levels[inverts] = (top * (1 - vin), within)
-    return levels
+        pairs += [(follows, supply, bool(vin)), (inverts, supply, not vin)]
+    return {node: spice.Latch(at_zero[supply] if high else 0.0, 0.0 if high else at_zero[supply],
+                              LATCH_SHARE * volts[supply])
+            for node, supply, high in pairs}
 
 
 def first_state(u, first):
-    """{node: (level, within)} of the latches with the driven pins at `first` ({pin: volts};
+    """{node: huvox.spice.Latch} of the latches with the driven pins at `first` ({pin: volts};
     VDDL and VDDH at the corner's unless it drives them); a pin at more than half its supply at
     the corner is a 1."""
     levels = {**u.volts, **first}
@@ -275,7 +276,7 @@ def first_state(u, first):
 
 def run_state(u, sources):
     """The state of huvox.spice.run for a run whose driven pins have `sources` (pwl text each):
-    {xdut.NODE: (level, within)}. A run of another subckt than the cell's own (--subckt, a
+    {xdut.NODE: huvox.spice.Latch}. A run of another subckt than the cell's own (--subckt, a
     stand-in) has none, since pins.toml's nodes are the cell's."""
     if u.subckt.lower() != u.cell.lower():
         return {}
@@ -574,7 +575,7 @@ def overvoltage_run(u, name, vectors, hold_ns, slew_ps, header, netlist=None):
     given = [",".join(f"{port}={state[pin]:g}v" for pin in pins for port in u.ports[pin]) for state in vectors]
     # every input takes a level, since the check's default is a VDDL supply that may be driven here
     levels = [f"{port}={max(state[pin] for state in vectors):g}" for pin in pins for port in u.ports[pin]]
-    # the latches' state at the first vector (within the tighter supply's share), on the cell's own subckt
+    # the latches' guesses at the first vector (within the tighter supply's share), on the cell's own subckt
     guesses = first_state(u, vectors[0]) if u.subckt.lower() == u.cell.lower() else {}
     args = [sys.executable, "-m", "huvox.overvoltage", "--netlist", str(netlist or u.netlist), "--cell", u.subckt,
             "--header", str(header), "--inputs", *inputs, "--vectors", *given,
@@ -582,7 +583,7 @@ def overvoltage_run(u, name, vectors, hold_ns, slew_ps, header, netlist=None):
             *(item for supply, volts in u.volts.items() if supply not in pins for port in u.ports[supply]
               for item in ("--supply", f"{port}={volts:g}")),
             "--load", f"{u.ports[u.tables.out][0]}={STRESS_LOAD}", "--hold-ns", f"{hold_ns:g}", "--slew-ps", f"{slew_ps:g}",
-            *(item for node, (level, _) in guesses.items() for item in ("--nodeset", f"{node}={level:g}")),
+            *(item for node, latch in guesses.items() for item in ("--nodeset", f"{node}={latch.level:g}/{latch.other:g}")),
             *(("--nodeset-within", f"{LATCH_SHARE * min(u.volts['VDDL'], u.volts['VDDH']):g}") if guesses else ()),
             "--points", str(STRESS_STEPS_PER_VECTOR * len(vectors)), "--workdir", str(u.folder / "stress" / name)]
     done = subprocess.run(args, cwd=REPO, capture_output=True, text=True, env=spice.environment())

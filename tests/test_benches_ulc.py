@@ -433,10 +433,12 @@ VOLTS = {"VDDL": 1.08, "VDDH": 3.0, "VSS": 0.0}
 def test_latch_levels_follow_the_select_key_and_vin(key, vin, upn2, dnn2, u2, d2):
     tables = ulc_benches.ulc_tables("hu_ulc_1")
     found = ulc_benches.latch_levels(tables, VOLTS, VOLTS, key, vin)
-    levels = {node: level for node, (level, _) in found.items()}
+    levels = {node: latch.level for node, latch in found.items()}
     assert levels == {"UPN2": upn2, "UPN1": 3.0 - upn2, "DNN2": dnn2, "DNN1": 3.0 - dnn2,
                       "U2": u2, "U1": 3.0 - u2, "D2": d2, "D1": 1.08 - d2}
-    assert {node: round(within, 6) for node, (_, within) in found.items()} == {
+    supply = {node: 1.08 if node.startswith("D") and node[1].isdigit() else 3.0 for node in found}
+    assert {node: latch.other for node, latch in found.items()} == {node: supply[node] - level for node, level in levels.items()}
+    assert {node: round(latch.within, 6) for node, latch in found.items()} == {
         **{node: 0.3 for node in ("UPN2", "UPN1", "DNN2", "DNN1", "U2", "U1")}, "D2": 0.108, "D1": 0.108}
 
 
@@ -451,11 +453,11 @@ def test_run_state_reads_time_zero_from_the_sources(monkeypatch, tmp_path):
     schedule = ulc_benches.start(u)
     schedule.set(ulc_benches.START_NS, ulc_benches.select_levels(u, "01"))
     state = ulc_benches.run_state(u, schedule.sources())  # up mode at time 0, whatever comes later
-    assert state["xdut.upn2"][0] == 3.3 and state["xdut.dnn2"][0] == 0.0 and state["xdut.u1"][0] == 3.3
+    assert state["xdut.upn2"].level == 3.3 and state["xdut.dnn2"].level == 0.0 and state["xdut.u1"].level == 3.3
     down = ulc_benches.Schedule({"VIN": 3.3, "S1": 0.0, "S0": 1.2}).sources()
     state = ulc_benches.run_state(u, down)
-    assert state["xdut.upn2"][0] == 0.0 and state["xdut.dnn2"][0] == 3.3 and state["xdut.u2"][0] == 3.3
-    assert state["xdut.d2"][0] == 1.2
+    assert state["xdut.upn2"].level == 0.0 and state["xdut.dnn2"].level == 3.3 and state["xdut.u2"].level == 3.3
+    assert state["xdut.d2"].level == 1.2 and state["xdut.d2"].other == 0.0
 
 
 def test_run_state_with_the_supplies_at_zero_puts_every_latch_node_at_zero(monkeypatch, tmp_path):
@@ -463,8 +465,8 @@ def test_run_state_with_the_supplies_at_zero_puts_every_latch_node_at_zero(monke
     vectors = ulc_benches.ramp_runs(u)["ramp_up_down"]
     sources = {pin: f"pwl({overvoltage.pwl([state[pin] for state in vectors], 1e-5, 1e-6)})" for pin in vectors[0]}
     state = ulc_benches.run_state(u, sources)
-    assert {level for level, _ in state.values()} == {0.0}
-    assert {round(within, 6) for _, within in state.values()} == {0.33, 0.12}  # the corner's supplies, not time 0's
+    assert {latch.level for latch in state.values()} == {latch.other for latch in state.values()} == {0.0}
+    assert {round(latch.within, 6) for latch in state.values()} == {0.33, 0.12}  # the corner's supplies, not time 0's
 
 
 @pytest.mark.parametrize("text", ["dc 0", "pwl(1n 0 2n 1)", "pwl(0n x)", "sin(0 1 1e6)"])

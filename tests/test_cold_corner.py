@@ -13,7 +13,8 @@ from huvox import benches, spice, ulc_benches
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "hu_ulc_1.spice"
-CORNERS = ROOT / "tests" / "cases" / "corners" / "renamed.toml"
+CASES_CORNERS = ROOT / "tests" / "cases" / "corners"
+CORNERS = CASES_CORNERS / "renamed.toml"
 FLOATING = ROOT / "tests" / "cases" / "benches" / "hu_ulc_1_floating_gate.spice"
 
 
@@ -63,20 +64,31 @@ def test_the_nodeset_gives_the_state_the_inputs_set(tmp_path):
     _, deck, state = up_mode_deck(tmp_path)
     solved = spice.initial_solution(spice.run(deck, tmp_path / "right", "t", outputs=["w.txt"], state=state))
     assert solved["xdut.upn2"] > 2.9 and solved["xdut.dnn1"] > 2.9 and solved["xdut.u1"] > 2.9 and solved["xdut.d1"] > 1.0
+    assert (tmp_path / "right" / "t_opposite.log").is_file()  # solved again from the opposite guess
 
 
 @pytest.mark.skipif(not EXTRACTED.is_file(), reason="needs build/extracted/hu_ulc_1.spice (make extract)")
 def test_a_nodeset_of_the_opposite_state_is_corrected_by_the_solve(tmp_path):
-    u, deck, state = up_mode_deck(tmp_path)
-    supply = {"xdut.d1": u.volts["VDDL"], "xdut.d2": u.volts["VDDL"]}
-    opposite = {node: (supply.get(node, u.volts["VDDH"]) - level, within) for node, (level, within) in state.items()}
-    assert all(abs(opposite[node][0] - state[node][0]) > 1.0 for node in state)
+    _, deck, state = up_mode_deck(tmp_path)
+    opposite = {node: spice.Latch(latch.other, latch.level, latch.within) for node, latch in state.items()}
+    assert all(abs(latch.level - latch.other) > 1.0 for latch in state.values())
     wrong = re.sub(r"(?m)^\.nodeset .*$", spice.nodeset_line(opposite), deck)
-    solved = spice.initial_solution(spice.run(wrong, tmp_path / "wrong", "t", outputs=["w.txt"], state=state))
+    solved = spice.initial_solution(spice.run(wrong, tmp_path / "wrong", "t", outputs=["w.txt"], state=opposite))
     assert solved["xdut.upn2"] > 2.9 and solved["xdut.upn1"] < 0.1 and solved["xdut.d1"] > 1.0
-    # the same guess, taken as the state to hold, fails: the run never reports the guess as the answer
-    with pytest.raises(spice.SpiceError, match="the operating point puts"):
-        spice.run(wrong, tmp_path / "taken", "t", outputs=["w.txt"], state=opposite)
+
+
+def test_a_latch_that_the_inputs_leave_undecided_fails(tmp_path):
+    """Two inverters in a ring hold either state: each guess is its own operating point, and the
+    run says so rather than report the first."""
+    state = {"q": spice.Latch(1.08, 0.0, 0.108), "qb": spice.Latch(0.0, 1.08, 0.108)}
+    corner = spice.corners()["ss_m40"]
+    deck = "\n".join(spice.dut_lines("ring", "\n".join(spice.model_lines(corner)), CASES_CORNERS / "latch.spice",
+                                      {"vdd": 1.08, "vss": 0.0}, ["q", "qb", "vdd", "vss"], "latch")
+                      + [spice.nodeset_line(state), ".control", "tran 0.01n 1n", "wrdata w.txt v(q)", "quit", ".endc",
+                         ".end"]) + "\n"
+    with pytest.raises(spice.SpiceError, match="depends on the .nodeset: q is at 1.08 V from the guess of 1.08 V "
+                                               "and at [0-9.e-]+ V from the guess of 0 V"):
+        spice.run(deck, tmp_path, "ring", outputs=["w.txt"], state=state)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_m40"])

@@ -381,11 +381,12 @@ def test_bad_arguments_fail(header, tmp_path, extra):
 
 
 @pytest.mark.parametrize("extra, words", [
-    (("--nodeset", "mid=1.2"), "--nodeset needs --nodeset-within"),
-    (("--nodeset", "mid=1.2", "--nodeset-within", "0"), "--nodeset needs --nodeset-within"),
-    (("--nodeset", "nowhere=1.2", "--nodeset-within", "0.1"), "tbuf has no node nowhere"),
-    (("--nodeset", "mid=high", "--nodeset-within", "0.1"), "not a number of volts"),
-    (("--nodeset", "mid=nan", "--nodeset-within", "0.1"), "not a number of volts"),
+    (("--nodeset", "mid=1.2/0"), "--nodeset needs --nodeset-within"),
+    (("--nodeset", "mid=1.2/0", "--nodeset-within", "0"), "--nodeset needs --nodeset-within"),
+    (("--nodeset", "nowhere=1.2/0", "--nodeset-within", "0.1"), "tbuf has no node nowhere"),
+    (("--nodeset", "mid=high/0", "--nodeset-within", "0.1"), "not two numbers of volts"),
+    (("--nodeset", "mid=1.2", "--nodeset-within", "0.1"), "not two numbers of volts"),
+    (("--nodeset", "mid=nan/0", "--nodeset-within", "0.1"), "not two numbers of volts"),
     (("--nodeset", "mid", "--nodeset-within", "0.1"), "is not PIN=VALUE"),
 ])
 def test_bad_nodesets_fail(header, tmp_path, extra, words):
@@ -393,15 +394,15 @@ def test_bad_nodesets_fail(header, tmp_path, extra, words):
     assert done.returncode == 2 and done.stdout == "" and words in done.stderr
 
 
-def test_a_nodeset_goes_into_the_deck_and_its_state_is_checked(header, tmp_path):
+@pytest.mark.parametrize("guess", ["1.2/0", "0/1.2"])
+def test_a_nodeset_goes_into_the_deck_and_both_guesses_solve_alike(header, tmp_path, guess):
     need_ngspice()
-    # A = 0 at the first vector: Mid sits at VDDL
-    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w", "--nodeset", "mid=1.2", "--nodeset-within", "0.12")
+    # A = 0 at the first vector: Mid sits at VDDL whichever the guess
+    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "w", "--nodeset", f"mid={guess}", "--nodeset-within", "0.12")
     assert done.returncode == 0, done.stderr
-    assert ".nodeset v(xdut.mid)=1.2" in (tmp_path / "w" / "overvoltage.cir").read_text()
-    # a guess the circuit does not hold is corrected by the solve, and the state check then fails
-    done = run(CASES / "tbuf.spice", "tbuf", header, tmp_path / "v", "--nodeset", "mid=0", "--nodeset-within", "0.12")
-    assert done.returncode == 1 and done.stdout == "" and "puts xdut.mid at 1.2 V, not within 0.12 V of the 0 V" in done.stderr
+    first, other = guess.split("/")
+    assert f".nodeset v(xdut.mid)={first}" in (tmp_path / "w" / "overvoltage.cir").read_text()
+    assert f".nodeset v(xdut.mid)={other}" in (tmp_path / "w" / "overvoltage_opposite.cir").read_text()
 
 
 @pytest.fixture

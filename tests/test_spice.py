@@ -115,24 +115,12 @@ v_vddh#branch                     -3.04494e-08
 """
 
 
-def check(text, state):
-    spice.check_state(text, state, Path("t.cir"), Path("t.log"))
+L = spice.Latch
 
 
 def test_initial_solution_reads_every_row():
     assert spice.initial_solution(SOLVED) == {"vddh": 3.0, "xdut.upn2": 2.71, "xdut.upn1": 8.58071e-10,
                                               "v_vddh#branch": -3.04494e-08}
-
-
-@pytest.mark.parametrize("level, within, holds", [
-    (3.0, 0.3, True), (3.0, 0.2901, True), (3.0, 0.2899, False), (2.42, 0.3, True), (2.40, 0.3, False), (0.0, 0.3, False)])
-def test_a_latch_node_holds_its_state_within_its_margin(level, within, holds):
-    state = {"xdut.upn2": (level, within), "xdut.upn1": (0.0, within)}
-    if holds:
-        check(SOLVED, state)
-    else:
-        with pytest.raises(spice.SpiceError, match="puts xdut.upn2 at 2.71 V, not within"):
-            check(SOLVED, state)
 
 
 @pytest.mark.parametrize("text, words", [
@@ -144,15 +132,73 @@ def test_a_latch_node_holds_its_state_within_its_margin(level, within, holds):
 ])
 def test_a_missing_or_garbled_solution_fails(text, words):
     with pytest.raises(spice.SpiceError, match=words):
-        check(text, {"xdut.upn2": (3.0, 0.3)})
+        spice.initial_solution(text)
 
 
-def test_a_node_missing_from_the_solution_fails():
-    with pytest.raises(spice.SpiceError, match="no node xdut.dnn2"):
-        check(SOLVED, {"xdut.upn2": (3.0, 0.3), "xdut.dnn2": (0.0, 0.3)})
+@pytest.mark.parametrize("second, within, agree", [
+    (2.71, 0.0, True), (3.0, 0.2901, True), (3.0, 0.2899, False), (2.42, 0.2901, True), (0.0, 0.3, False)])
+def test_two_solutions_agree_within_the_margin(second, within, agree):
+    state = {"xdut.upn2": L(3.0, 0.0, within), "xdut.upn1": L(0.0, 3.0, within)}
+    first = spice.initial_solution(SOLVED)
+    other = {"xdut.upn2": second, "xdut.upn1": first["xdut.upn1"]}
+    if agree:
+        spice.compare_solutions(first, other, state, Path("t.cir"), Path("t.log"))
+    else:
+        with pytest.raises(spice.SpiceError, match="depends on the .nodeset: xdut.upn2 is at 2.71 V from the guess of 3 V"):
+            spice.compare_solutions(first, other, state, Path("t.cir"), Path("t.log"))
+        # the same pair the other way round
+        with pytest.raises(spice.SpiceError, match="depends on the .nodeset"):
+            spice.compare_solutions(other, first, state, Path("t.cir"), Path("t.log"))
+
+
+def test_printed_voltages():
+    text = "v(xdut.upn2) = 3.000000e+00\nV(xdut.d1) = 1.08e+00\n"
+    assert spice.printed_voltages(text, ["xdut.upn2", "xdut.d1"]) == {"xdut.upn2": 3.0, "xdut.d1": 1.08}
+    with pytest.raises(spice.SpiceError, match="printed no v\\(xdut.dnn2\\)"):
+        spice.printed_voltages(text, ["xdut.dnn2"])
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        spice.printed_voltages("v(xdut.upn2) = high\n", ["xdut.upn2"])
+
+
+DECK = """* a deck
+xdut a b latch
+.nodeset v(xdut.q)=1.2 v(xdut.qb)=0
+.control
+tran 1n 10n
+wrdata w.txt v(a)
+.endc
+.end
+"""
+
+
+def test_opposite_deck_turns_the_guess_over_and_takes_the_operating_point():
+    state = {"xdut.q": L(1.2, 0.0, 0.12), "xdut.qb": L(0.0, 1.2, 0.12)}
+    text = spice.opposite_deck(DECK, state)
+    assert ".nodeset v(xdut.q)=0 v(xdut.qb)=1.2" in text and "tran" not in text
+    assert ".control\nop\nprint v(xdut.q) v(xdut.qb)\nquit\n.endc" in text
+
+
+@pytest.mark.parametrize("deck", [DECK.replace(".nodeset", "* nodeset"), DECK.replace(".control", "* control"),
+                                  DECK + ".nodeset v(xdut.q)=0\n"])
+def test_a_deck_without_one_nodeset_and_one_control_block_fails(deck):
+    with pytest.raises(spice.SpiceError, match="one .nodeset line and one .control block"):
+        spice.opposite_deck(deck, {"xdut.q": L(1.2, 0.0, 0.12)})
 
 
 def test_nodeset_line():
-    assert spice.nodeset_line({"xdut.upn2": (3.0, 0.3), "xdut.d1": (1.08, 0.1)}) == ".nodeset v(xdut.upn2)=3 v(xdut.d1)=1.08"
+    state = {"xdut.upn2": L(3.0, 0.0, 0.3), "xdut.d1": L(1.08, 0.0, 0.1)}
+    assert spice.nodeset_line(state) == ".nodeset v(xdut.upn2)=3 v(xdut.d1)=1.08"
+    assert spice.nodeset_line(state, other=True) == ".nodeset v(xdut.upn2)=0 v(xdut.d1)=0"
     with pytest.raises(spice.SpiceError):
         spice.nodeset_line({})
+
+
+def test_a_node_missing_from_the_solution_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no node xdut.dnn2"):
+        spice.check_state(SOLVED, {"xdut.dnn2": L(0.0, 3.0, 0.3)}, tmp_path / "t.cir", tmp_path / "t.log", tmp_path, "t")
+
+
+def test_a_guess_with_no_other_level_needs_no_second_solve(tmp_path):
+    # the supplies at 0 at time 0: both guesses are 0, and no second deck is written
+    spice.check_state(SOLVED, {"xdut.upn2": L(0.0, 0.0, 0.3)}, tmp_path / "t.cir", tmp_path / "t.log", tmp_path, "t")
+    assert not list(tmp_path.iterdir())
