@@ -238,7 +238,7 @@ def select_path(keys, first):
 
 
 # latch nodes at the operating point
-LATCH_SHARE = 0.1  # a latch node holds its state within this share of its supply at the corner
+LATCH_SHARE = 0.1  # two operating points agree on a latch node within this share of its supply
 PWL_START = re.compile(r"(?i)^\s*pwl\(\s*0+(?:\.0*)?n?\s+([-+0-9.eE]+)[\s)]")
 
 

@@ -1,7 +1,8 @@
 """The slow corner cold, ss_m40 (huvox design review, corner review, C1 and C4), in ngspice: a
 corner takes its models by process whatever its name; on hu_ulc_1's extraction the operating
 point needs the latches' nodeset, a nodeset that sets the opposite state is corrected by the
-solve, and a floating gate still fails with the nodeset in place."""
+solve, a latch that holds either state fails, and a floating gate still fails with the nodeset
+in place."""
 import re
 import subprocess
 import sys

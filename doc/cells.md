@@ -21,8 +21,8 @@ characteriser take each corner's process, supplies and temperature from the spec
 `[[corner]]` entries, and the kit's model sections by process, so ss_m40 takes the same
 sections as ss. At ss_m40 the ULC's enable shifters and converters can leave ngspice's DC
 stepping without an operating point, so every ULC run gives their latch nodes the state that
-the select inputs and VIN set as a `.nodeset`, and fails unless the operating point holds
-that state (huvox.ulc_benches says why).
+the select inputs and VIN set as a `.nodeset`, solves again from the opposite guess, and fails
+unless both operating points agree (huvox.ulc_benches says why).
 
 ## hu_tap (built)
 

@@ -22,22 +22,33 @@ c88986d (issue 8: hu_lsdn_1 drawn,
 characterised and benched), 140ac84 (issue 4: the models of hu_lsup_1 and hu_tap) and 8c404f9
 (issue 3), for comparison.
 
-| step | measured at 5e66c54 | at 8c39ca9 | at d5f5718 | at ca985ad | at 8505a24 | at 3077374 | at eb8fc91 | at c88986d | at 140ac84 | at 8c404f9 | plan's first estimate |
-|------|------|------|------|------|------|------|------|------|------|------|------|
-| apt (make, python3-venv, time; already installed) | 2 s | 2 s | 3 s | 3 s | 2 s | 2 s | 3 s | 3 s | 2 s | 4 s | 5 min with the venvs |
-| .venv (numpy, scipy, klayout, pytest, matplotlib) | 17.3 s | 17.9 s | 17.2 s | 17.8 s | 17.5 s | 17.7 s | 17.9 s | 19.1 s | 18.6 s | 20.5 s | (with apt) |
-| .venv-hdl21 (hdl21, ihp-hdl21, vlsir, vlsirtools) | 19.4 s | 23.7 s | 19.8 s | 22.3 s | 20.3 s | 20.4 s | 20.6 s | 21.0 s | 21.2 s | 21.7 s | (with apt) |
-| netlists (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.9 + 0.7 + 0.7 s, and hu_ulc_1 0.7 s | 0.8 + 0.8 + 0.8 s, and hu_ulc_1 0.9 s | 0.9 + 0.8 + 0.7 s, and hu_ulc_1 0.8 s | 0.8 + 1.1 + 0.9 s, and hu_ulc_1 1.3 s | 0.8 + 0.9 + 0.8 s, and hu_ulc_1 0.8 s | 0.9 + 0.9 + 0.9 s | 0.8 + 0.8 + 0.9 s | 0.8 + 0.8 + 1.0 s | 1.0 + 1.1 s | 0.9 + 0.8 s | 3 min with GDS, LEF, extraction |
-| GDS (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.3 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 s | 0.2 + 0.3 s | (with netlists) |
-| LEF (hu_tap, hu_lsup_1, hu_lsdn_1, huvox_site) | 0.2 + 0.2 + 0.2 + 0.3 s, and hu_ulc_1 0.2 s | 0.3 + 0.4 + 0.4 + 0.2 s, and hu_ulc_1 0.3 s | 0.2 + 0.3 + 0.3 + 0.4 s, and hu_ulc_1 0.4 s | 0.2 + 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | (with netlists) |
-| extraction (`signoff extract`, hu_tap, hu_lsup_1, hu_lsdn_1) | 0.9 + 0.8 + 0.8 s, and hu_ulc_1 0.9 s | 1.0 + 0.8 + 1.1 s, and hu_ulc_1 1.2 s | 0.9 + 1.1 + 1.3 s, and hu_ulc_1 1.1 s | 0.9 + 1.0 + 0.9 s, and hu_ulc_1 1.0 s | 0.9 + 0.8 + 0.9 s | 0.8 + 0.8 + 0.8 s | 0.8 + 0.8 + 1.0 s | 0.9 + 1.0 + 1.0 s | 0.8 + 0.8 s | (inside the design run) | (with netlists) |
-| characterisation (`huvox.characterise`: 25 grid points and a leakage run each corner for each cell with an output, 8 workers) | tt 133.7 s, ss 124.5 s (4 cells) | tt 126.6 s, ss 129.1 s (4 cells: hu_ulc_1's 12 points and its leakage and VOUT runs) | tt 9.2 s, ss 9.5 s (3 cells) | tt 8.1 s, ss 8.5 s (3 cells) | tt 7.1 s, ss 7.4 s (3 cells) | tt 7.0 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.7 s (3 cells) | tt 3.5 s, ss 3.6 s (2 cells) | not built | 12 min (13 cells x 2 corners) |
-| pytest | 187.0 s (593 tests) | 192.7 s (552 tests) | 152.7 s (471 tests) | 128.1 s (458 tests) | 118.6 s (369 tests) | 46.8 s (317 tests) | 42.4 s (283 tests) | 35.5 s (226 tests) | 23.4 s (185 tests) | 14.1 s (73 tests) | 3 min |
-| template probes (`tests/cases/template/run_probe.sh`) | 17.2 s | 18.7 s | 23.7 s | 17.2 s | 13.7 s | 13.1 s | 15.7 s | 18.5 s | 14.5 s | 15.4 s | not in the plan |
-| design run of hu_lsup_1 | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | 10.3 s | 8.4 s (with its extraction) | not in the plan |
-| `signoff run signoff/huvox.toml`, whole, with its faults (2 before issue 16) | 449.3 s (spec 211 s, faults 239 s with 7 faults) | 463.2 s (spec 211 s, faults 252 s) | 455.0 s (spec 211 s, faults 243 s) | 454.2 s (spec 200 s with the six ULC benches, faults 253 s with 5 faults) | 30.9 s | 31.0 s | 28.7 s | 30.8 s | 18.1 s | 10.6 s (1 fault) | 30 min with faults |
-| block | 4.2 s (OpenROAD) + 0.2 s (stream) | 4.3 s (OpenROAD, with hu_ulc_1) + 0.1 s (stream) | 1.4 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.1 s (stream) | not built yet | not built yet | not built yet | not built yet | 5 min |
-| **whole `.ci/run`** | **964 s** | **990 s** | **703 s** | **671 s** | **227 s** | **154 s** | **150 s** | **150 s** | **121 s** | 97 s | 60 min |
+The first column is the run at c99e812 (issue 30: the third corner, ss_m40, and the latches'
+nodeset), on the same machine kind with nothing else running. It ran to its end in 2815 s and
+failed: `signoff run` ended in SIGNOFF FAIL because `spec:ulc_overlap` is missed at ss_m40 and
+the lock does not list it (faults 7 of 7, 836 tests passed, 2 listed). The third corner adds a
+characterisation run and a third pass of every bench, and each ULC run now adds an operating
+point from the opposite guess (about 1.3 s on one core). The machine ran slower that day: the
+venvs, which do the same work in every run, took 29.8 s and 42.7 s against 16.3 s and 18.3 s
+at d60d71a, and the template probes 36.2 s against 18.1 s. An earlier run at ef7a8d8 (2553 s,
+characterisation 251.6, 240.3 and 220.9 s, pytest 392.9 s) failed also on the fault
+s0_s1_swap, which the first form of the latch check turned into a bench error.
+
+| step | measured at c99e812 | at 5e66c54 | at 8c39ca9 | at d5f5718 | at ca985ad | at 8505a24 | at 3077374 | at eb8fc91 | at c88986d | at 140ac84 | at 8c404f9 | plan's first estimate |
+|------|------|------|------|------|------|------|------|------|------|------|------| | ------
+| apt (make, python3-venv, time; already installed) | 4 s | 2 s | 2 s | 3 s | 3 s | 2 s | 2 s | 3 s | 3 s | 2 s | 4 s | 5 min with the venvs |
+| .venv (numpy, scipy, klayout, pytest, matplotlib) | 29.8 s | 17.3 s | 17.9 s | 17.2 s | 17.8 s | 17.5 s | 17.7 s | 17.9 s | 19.1 s | 18.6 s | 20.5 s | (with apt) |
+| .venv-hdl21 (hdl21, ihp-hdl21, vlsir, vlsirtools) | 42.7 s | 19.4 s | 23.7 s | 19.8 s | 22.3 s | 20.3 s | 20.4 s | 20.6 s | 21.0 s | 21.2 s | 21.7 s | (with apt) |
+| netlists (hu_tap, hu_lsup_1, hu_lsdn_1) | 3.3 + 2.1 + 2.0 s, and hu_ulc_1 1.5 s | 0.9 + 0.7 + 0.7 s, and hu_ulc_1 0.7 s | 0.8 + 0.8 + 0.8 s, and hu_ulc_1 0.9 s | 0.9 + 0.8 + 0.7 s, and hu_ulc_1 0.8 s | 0.8 + 1.1 + 0.9 s, and hu_ulc_1 1.3 s | 0.8 + 0.9 + 0.8 s, and hu_ulc_1 0.8 s | 0.9 + 0.9 + 0.9 s | 0.8 + 0.8 + 0.9 s | 0.8 + 0.8 + 1.0 s | 1.0 + 1.1 s | 0.9 + 0.8 s | 3 min with GDS, LEF, extraction |
+| GDS (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.4 + 0.3 + 0.3 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.3 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 s | 0.2 + 0.3 s | (with netlists) |
+| LEF (hu_tap, hu_lsup_1, hu_lsdn_1, huvox_site) | 1.0 + 0.6 + 0.5 + 0.6 s, and hu_ulc_1 0.6 s | 0.2 + 0.2 + 0.2 + 0.3 s, and hu_ulc_1 0.2 s | 0.3 + 0.4 + 0.4 + 0.2 s, and hu_ulc_1 0.3 s | 0.2 + 0.3 + 0.3 + 0.4 s, and hu_ulc_1 0.4 s | 0.2 + 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | (with netlists) |
+| extraction (`signoff extract`, hu_tap, hu_lsup_1, hu_lsdn_1) | 1.6 + 1.8 + 2.7 s, and hu_ulc_1 2.1 s | 0.9 + 0.8 + 0.8 s, and hu_ulc_1 0.9 s | 1.0 + 0.8 + 1.1 s, and hu_ulc_1 1.2 s | 0.9 + 1.1 + 1.3 s, and hu_ulc_1 1.1 s | 0.9 + 1.0 + 0.9 s, and hu_ulc_1 1.0 s | 0.9 + 0.8 + 0.9 s | 0.8 + 0.8 + 0.8 s | 0.8 + 0.8 + 1.0 s | 0.9 + 1.0 + 1.0 s | 0.8 + 0.8 s | (inside the design run) | (with netlists) |
+| characterisation (`huvox.characterise`: 25 grid points and a leakage run each corner for each cell with an output, 8 workers) | tt 357.2 s, ss 321.1 s, ss_m40 320.0 s (4 cells) | tt 133.7 s, ss 124.5 s (4 cells) | tt 126.6 s, ss 129.1 s (4 cells: hu_ulc_1's 12 points and its leakage and VOUT runs) | tt 9.2 s, ss 9.5 s (3 cells) | tt 8.1 s, ss 8.5 s (3 cells) | tt 7.1 s, ss 7.4 s (3 cells) | tt 7.0 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.7 s (3 cells) | tt 3.5 s, ss 3.6 s (2 cells) | not built | 12 min (13 cells x 2 corners) |
+| pytest | 386.0 s (836 tests, 2 listed) | 187.0 s (593 tests) | 192.7 s (552 tests) | 152.7 s (471 tests) | 128.1 s (458 tests) | 118.6 s (369 tests) | 46.8 s (317 tests) | 42.4 s (283 tests) | 35.5 s (226 tests) | 23.4 s (185 tests) | 14.1 s (73 tests) | 3 min |
+| template probes (`tests/cases/template/run_probe.sh`) | 36.2 s | 17.2 s | 18.7 s | 23.7 s | 17.2 s | 13.7 s | 13.1 s | 15.7 s | 18.5 s | 14.5 s | 15.4 s | not in the plan |
+| design run of hu_lsup_1 | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | 10.3 s | 8.4 s (with its extraction) | not in the plan |
+| `signoff run signoff/huvox.toml`, whole, with its faults (2 before issue 16) | 1286.3 s (spec 565 s, faults 721 s with 7 faults), SIGNOFF FAIL on ulc_overlap at ss_m40 | 449.3 s (spec 211 s, faults 239 s with 7 faults) | 463.2 s (spec 211 s, faults 252 s) | 455.0 s (spec 211 s, faults 243 s) | 454.2 s (spec 200 s with the six ULC benches, faults 253 s with 5 faults) | 30.9 s | 31.0 s | 28.7 s | 30.8 s | 18.1 s | 10.6 s (1 fault) | 30 min with faults |
+| block | 8.3 s (OpenROAD) + 0.2 s (stream) | 4.2 s (OpenROAD) + 0.2 s (stream) | 4.3 s (OpenROAD, with hu_ulc_1) + 0.1 s (stream) | 1.4 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.1 s (stream) | not built yet | not built yet | not built yet | not built yet | 5 min |
+| **whole `.ci/run`** | **2815 s**, exit 2 | **964 s** | **990 s** | **703 s** | **671 s** | **227 s** | **154 s** | **150 s** | **150 s** | **121 s** | 97 s | 60 min |
 
 The block step is `make block`: the netlist check, the OpenROAD flow (`block/flow.tcl`: floorplan,
 taps, power grid, placement, routing with 0 violations), the power-grid check and the KLayout
