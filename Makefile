@@ -15,7 +15,7 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 BUILT_NETLISTS := $(DRAWN:%=build/views/netlist/%.spice)
 BUILT_LEFS := $(DRAWN:%=build/views/lef/%.lef) build/views/lef/huvox_site.lef
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
-# The corners are the specification's [[corner]] entries, in its order.
+# the specification's corners, in its order
 CORNERS := $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('signoff/huvox.limits.toml', 'rb'))['corner']))")
 $(if $(CORNERS),,$(error no [[corner]] read from signoff/huvox.limits.toml))
 BUILT_LIBS := $(CORNERS:%=build/views/lib/huvox_%.lib)

@@ -204,8 +204,8 @@ def probes(cell, tables):
 
 
 def start_state(tables, corner, state=START):
-    """The latch nodes' guesses at `state` (select key, VIN), {xdut.NODE: huvox.spice.Latch}: the
-    .nodeset of every deck here (huvox.ulc_benches says why)."""
+    """The latch nodes' guesses at `state` (select key, VIN), {xdut.NODE: huvox.spice.Latch}, for
+    every run here (huvox.ulc_benches says why)."""
     volts = characterise.supplies(corner)
     return {f"xdut.{node.lower()}": latch
             for node, latch in ulc_benches.latch_levels(tables, volts, volts, *state).items()}
@@ -217,7 +217,6 @@ def transient_deck(cell, tables, corner, netlist, step, changes):
     dt = step.hold / STEPS_PER_HOLD
     lines = characterise.deck_head(cell, corner, netlist, f"{cell.name} at {corner.name}, slew {step.slew} ns, "
                                                           f"load {step.load} pF")
-    lines.append(spice.nodeset_line(start_state(tables, corner, changes[0].before)))
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {text}" for pin, text in drives.items()]
     out = tables.out.lower()
     lines += [f"b_pull {out} 0 i = v(pull0) * v({out}) + v(pull1) * (v({out}) - {characterise.supplies(corner)['VDDL']:g})"]
@@ -339,7 +338,6 @@ def leakage(cell, tables, corner, netlist, work):
     pins = [tables.inp, *tables.selects]
     names = [f"i(v_{pin.lower()})" for pin in pins] + ["i(v_vddl)", "i(v_vddh)"]
     lines = characterise.deck_head(cell, corner, netlist, f"{cell.name} at {corner.name}, leakage")
-    lines.append(spice.nodeset_line(start_state(tables, corner, order[0])))
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {pwl(line)}" for pin, line in points.items()]
     lines += [".control", "set wr_singlescale", f"tran {dt:.6g}n {stop:.6g}n 0 {dt:.6g}n",
               f"wrdata leakage.txt {' '.join(names)}", "quit", ".endc", ".end"]
@@ -381,7 +379,6 @@ def off_capacitance(cell, tables, corner, netlist, work):
         now += 2 * CAP_HOLD_NS
     dt = now / CAP_STEPS
     lines = characterise.deck_head(cell, corner, netlist, f"{cell.name} at {corner.name}, {tables.out} off")
-    lines.append(spice.nodeset_line(start_state(tables, corner)))
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {pwl(line)}" for pin, line in select.items()]
     lines += [f"v_{tables.out.lower()} {tables.out.lower()} 0 {pwl(out)}", ".control", "set wr_singlescale",
               f"tran {dt:.6g}n {now:.6g}n 0 {dt:.6g}n", f"wrdata off.txt i(v_{tables.out.lower()})", "quit", ".endc",

@@ -23,11 +23,10 @@ straight ramp of --slew-ps that starts at the beginning of its hold.  The first 
 held from the operating point at t = 0; each --nodeset gives a latch node the level that the
 first vector sets, as ngspice's first guess, and its opposite level, and the run fails unless
 the operating points from both guesses agree within --nodeset-within (huvox.spice.run's state;
-huvox.ulc_benches says why).  The
-transient's step is stop / --points, with the same maximum step.  Every node that a thin
-device touches is saved and written with wrdata; the file holds every time point that ngspice
-computed (none more than one step apart), so a peak that falls between the points of a fixed
-grid is not smoothed away.
+huvox.ulc_benches says why).  The transient's step is stop / --points, with the same maximum
+step.  Every node that a thin device touches is saved and written with wrdata; the file holds
+every time point that ngspice computed (none more than one step apart), so a peak that falls
+between the points of a fixed grid is not smoothed away.
 
 Prints, on stdout:
 
@@ -369,9 +368,8 @@ def node_vector(subckt, node):
     return node if node in subckt.ports or node in subckt.globals else f"xdut.{node}"
 
 
-def deck(subckt, netlist, header, supplies, states, hold, slew, points, loads, out, state=None):
-    """The ngspice deck of one run; .option seed=1 unless the header sets a seed; `state`
-    ({ngspice node: huvox.spice.Latch}) becomes a .nodeset."""
+def deck(subckt, netlist, header, supplies, states, hold, slew, points, loads, out):
+    """The ngspice deck of one run; .option seed=1 unless the header sets a seed."""
     stop = len(states) * hold
     step = stop / points
     vectors = " ".join(saved_nodes(subckt).values())
@@ -382,9 +380,7 @@ def deck(subckt, netlist, header, supplies, states, hold, slew, points, loads, o
     lines += [f"v_{pin} {pin} 0 dc {volts:.6g}" for pin, volts in supplies.items()]
     lines += [f"v_{pin} {pin} 0 pwl({pwl([s[pin] for s in states], hold, slew)})" for pin in states[0]]
     lines += [f"c_{pin} {pin} 0 {cap}" for pin, cap in loads.items()]
-    lines += [f"xdut {' '.join(subckt.ports)} {subckt.name}"]
-    lines += [spice.nodeset_line(state)] if state else []
-    lines += [".control", f"save {vectors}",
+    lines += [f"xdut {' '.join(subckt.ports)} {subckt.name}", ".control", f"save {vectors}",
               f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {out} {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -409,8 +405,8 @@ def read_wrdata(path, vectors, stop, points):
 def run_ngspice(workdir, deck_text, out, state=None):
     """Run one deck in `workdir` by huvox.spice.run (the kit's .spiceinit, one thread,
     PDK=ihp-sg13g2), which removes `out` first and fails if the run does not write it again, or
-    if the operating point does not hold `state`; returns the log, or raises RunError with
-    ngspice's complaint."""
+    if the operating points from both guesses of `state` differ; returns the log, or raises
+    RunError with ngspice's complaint."""
     try:
         return spice.run(deck_text, workdir, "overvoltage", outputs=[out], state=state)
     except spice.SpiceError as error:
@@ -506,7 +502,7 @@ def main(argv=None):
     out = "overvoltage.data"
     try:
         text = deck(subckt, a.netlist.resolve(), a.header.resolve(), supplies, states, hold, slew,
-                    a.points, loads, out, state)
+                    a.points, loads, out)
         started = time.monotonic()
         run_ngspice(a.workdir, text, out, state)
         t, data = read_wrdata(a.workdir / out, [v.lower() for v in nodes.values()],

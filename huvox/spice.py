@@ -196,7 +196,7 @@ def nodeset_line(state, other=False):
 def initial_solution(text):
     """{node: volts} of the 'Initial Transient Solution' table in an ngspice log, node names in
     lower case; raises SpiceError where the log has no such table or a row cannot be read."""
-    head, found, rest = text.partition(INITIAL)
+    _, found, rest = text.partition(INITIAL)
     if not found:
         raise SpiceError(f"the log has no '{INITIAL}' table")
     lines = rest.splitlines()
@@ -232,6 +232,13 @@ def printed_voltages(text, nodes):
     if missing:
         raise SpiceError(f"ngspice printed no v({missing[0]})")
     return {node: found[node.lower()] for node in nodes}
+
+
+def with_nodeset(deck_text, state):
+    """The deck with the .nodeset line of `state` put in before its control block."""
+    if NODESET.search(deck_text) or len(CONTROL.findall(deck_text)) != 1:
+        raise SpiceError("a deck run with a latch state gives no .nodeset of its own and has one .control block")
+    return CONTROL.sub(lambda found: nodeset_line(state) + "\n" + found.group(0), deck_text)
 
 
 def opposite_deck(deck_text, state):
@@ -281,9 +288,11 @@ def run(deck_text, folder, stem, outputs=(), floats=None, state=None):
 
     `outputs` are the files the deck writes: each is removed before the run and must exist after
     it, so a run never hands back an earlier run's file. `floats` names the nodes that may float
-    by design, each with its reason (see judge). `state` ({node: Latch}) holds the latch nodes
-    that the deck's .nodeset guesses (nodeset_line); the run fails unless the operating point
-    from the opposite guess is the same (check_state)."""
+    by design, each with its reason (see judge). `state` ({node: Latch}) holds the latch nodes,
+    whose .nodeset the run puts in the deck (with_nodeset); the run fails unless the operating
+    point from the opposite guess is the same (check_state)."""
+    if state:
+        deck_text = with_nodeset(deck_text, state)
     folder = prepare(folder)
     deck, log = folder / f"{stem}.cir", folder / f"{stem}.log"
     for name in outputs:

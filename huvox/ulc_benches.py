@@ -266,7 +266,10 @@ def latch_levels(tables, at_zero, volts, key, vin):
 def first_state(u, first):
     """{node: huvox.spice.Latch} of the latches with the driven pins at `first` ({pin: volts};
     VDDL and VDDH at the corner's unless it drives them); a pin at more than half its supply at
-    the corner is a 1."""
+    the corner is a 1. A run of another subckt than the cell's own (--subckt, a stand-in) has
+    none, since pins.toml's nodes are the cell's."""
+    if u.subckt.lower() != u.cell.lower():
+        return {}
     levels = {**u.volts, **first}
     t = u.tables
     key = "".join("1" if levels[pin] > u.volts[t.supply[pin]] / 2 else "0" for pin in t.selects)
@@ -276,10 +279,7 @@ def first_state(u, first):
 
 def run_state(u, sources):
     """The state of huvox.spice.run for a run whose driven pins have `sources` (pwl text each):
-    {xdut.NODE: huvox.spice.Latch}. A run of another subckt than the cell's own (--subckt, a
-    stand-in) has none, since pins.toml's nodes are the cell's."""
-    if u.subckt.lower() != u.cell.lower():
-        return {}
+    {xdut.NODE: huvox.spice.Latch}."""
     first = {}
     for pin, text in sources.items():
         found = PWL_START.match(text)
@@ -291,13 +291,11 @@ def run_state(u, sources):
 
 def ulc_deck(u, title, sources, load, lines_after, netlist=None):
     """The cell with VDDL, VDDH and VSS on DC sources unless `sources` drives them, every
-    driven pin on a source of its own, VOUT loaded, and the latch nodes' .nodeset (run_state)."""
+    driven pin on a source of its own, VOUT loaded."""
     node = {port.lower(): mine.lower() for mine, theirs in u.ports.items() for port in theirs}
     volts = {name: value for name, value in u.volts.items() if name not in sources}
     lines = spice.dut_lines(f"{title}: huvox.benches", u.header, netlist or u.netlist, volts,
                             [node.get(port.lower(), f"nc_{port.lower()}") for port in u.order], u.subckt)
-    state = run_state(u, sources)
-    lines += [spice.nodeset_line(state)] if state else []
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {text}" for pin, text in sources.items()]
     lines.append(f"c_load {u.tables.out.lower()} 0 {load}")
     return "\n".join(lines + [".control", "set wr_singlescale", *lines_after, "quit", ".endc", ".end"]) + "\n"
@@ -575,8 +573,8 @@ def overvoltage_run(u, name, vectors, hold_ns, slew_ps, header, netlist=None):
     given = [",".join(f"{port}={state[pin]:g}v" for pin in pins for port in u.ports[pin]) for state in vectors]
     # every input takes a level, since the check's default is a VDDL supply that may be driven here
     levels = [f"{port}={max(state[pin] for state in vectors):g}" for pin in pins for port in u.ports[pin]]
-    # the latches' guesses at the first vector (within the tighter supply's share), on the cell's own subckt
-    guesses = first_state(u, vectors[0]) if u.subckt.lower() == u.cell.lower() else {}
+    # latch guesses at the first vector, within the tighter supply's share
+    guesses = first_state(u, vectors[0])
     args = [sys.executable, "-m", "huvox.overvoltage", "--netlist", str(netlist or u.netlist), "--cell", u.subckt,
             "--header", str(header), "--inputs", *inputs, "--vectors", *given,
             *(item for level in levels for item in ("--level", level)),

@@ -422,7 +422,7 @@ def test_a_down_mode_that_never_converts_fails(tmp_path):
     assert found.stderr.count("\n") == 1 and "down mode the top step (3.3 V) does not convert" in found.stderr
 
 
-# the latches' state at the operating point (huvox design review, corner review, C4)
+# latch guesses
 
 VOLTS = {"VDDL": 1.08, "VDDH": 3.0, "VSS": 0.0}
 

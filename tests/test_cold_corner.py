@@ -16,7 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "hu_ulc_1.spice"
 CASES_CORNERS = ROOT / "tests" / "cases" / "corners"
 CORNERS = CASES_CORNERS / "renamed.toml"
-FLOATING = ROOT / "tests" / "cases" / "benches" / "hu_ulc_1_floating_gate.spice"
 
 
 def run(*args):
@@ -55,9 +54,9 @@ def up_mode_deck(tmp_path):
 @pytest.mark.skipif(not EXTRACTED.is_file(), reason="needs build/extracted/hu_ulc_1.spice (make extract)")
 def test_without_the_nodeset_the_cold_operating_point_is_only_the_fallback(tmp_path):
     _, deck, state = up_mode_deck(tmp_path)
-    assert deck.count(".nodeset ") == 1
+    assert ".nodeset" not in deck and state
     with pytest.raises(spice.SpiceError, match="only by its transient fallback"):
-        spice.run(re.sub(r"(?m)^\.nodeset .*\n", "", deck), tmp_path / "none", "t", outputs=["w.txt"], state=state)
+        spice.run(deck, tmp_path / "none", "t", outputs=["w.txt"])
 
 
 @pytest.mark.skipif(not EXTRACTED.is_file(), reason="needs build/extracted/hu_ulc_1.spice (make extract)")
@@ -65,7 +64,8 @@ def test_the_nodeset_gives_the_state_the_inputs_set(tmp_path):
     _, deck, state = up_mode_deck(tmp_path)
     solved = spice.initial_solution(spice.run(deck, tmp_path / "right", "t", outputs=["w.txt"], state=state))
     assert solved["xdut.upn2"] > 2.9 and solved["xdut.dnn1"] > 2.9 and solved["xdut.u1"] > 2.9 and solved["xdut.d1"] > 1.0
-    assert (tmp_path / "right" / "t_opposite.log").is_file()  # solved again from the opposite guess
+    assert ".nodeset v(xdut.upn2)=3 " in (tmp_path / "right" / "t.cir").read_text()
+    assert ".nodeset v(xdut.upn2)=0 " in (tmp_path / "right" / "t_opposite.cir").read_text()
 
 
 @pytest.mark.skipif(not EXTRACTED.is_file(), reason="needs build/extracted/hu_ulc_1.spice (make extract)")
@@ -73,8 +73,7 @@ def test_a_nodeset_of_the_opposite_state_is_corrected_by_the_solve(tmp_path):
     _, deck, state = up_mode_deck(tmp_path)
     opposite = {node: spice.Latch(latch.other, latch.level, latch.within) for node, latch in state.items()}
     assert all(abs(latch.level - latch.other) > 1.0 for latch in state.values())
-    wrong = re.sub(r"(?m)^\.nodeset .*$", spice.nodeset_line(opposite), deck)
-    solved = spice.initial_solution(spice.run(wrong, tmp_path / "wrong", "t", outputs=["w.txt"], state=opposite))
+    solved = spice.initial_solution(spice.run(deck, tmp_path / "wrong", "t", outputs=["w.txt"], state=opposite))
     assert solved["xdut.upn2"] > 2.9 and solved["xdut.upn1"] < 0.1 and solved["xdut.d1"] > 1.0
 
 
@@ -85,7 +84,7 @@ def test_a_latch_that_the_inputs_leave_undecided_fails(tmp_path):
     corner = spice.corners()["ss_m40"]
     deck = "\n".join(spice.dut_lines("ring", "\n".join(spice.model_lines(corner)), CASES_CORNERS / "latch.spice",
                                       {"vdd": 1.08, "vss": 0.0}, ["q", "qb", "vdd", "vss"], "latch")
-                      + [spice.nodeset_line(state), ".control", "tran 0.01n 1n", "wrdata w.txt v(q)", "quit", ".endc",
+                      + [".control", "tran 0.01n 1n", "wrdata w.txt v(q)", "quit", ".endc",
                          ".end"]) + "\n"
     with pytest.raises(spice.SpiceError, match="depends on the .nodeset: q is at 1.08 V from the guess of 1.08 V "
                                                "and at [0-9.e-]+ V from the guess of 0 V"):
@@ -94,7 +93,12 @@ def test_a_latch_that_the_inputs_leave_undecided_fails(tmp_path):
 
 @pytest.mark.parametrize("corner", ["tt", "ss_m40"])
 def test_a_floating_gate_still_fails_with_the_nodeset(tmp_path, corner):
-    found = run("loads", "--cell", "hu_ulc_1", "--corner", corner, "--cload", "45f", "--netlist", str(FLOATING),
-                "--dir", str(tmp_path))
+    """hu_ulc_1's schematic netlist with MPD2's gate moved from D1 onto a net that nothing else touches."""
+    text = (ROOT / "netlist" / "hu_ulc_1.spice").read_text()
+    assert text.count("XMPD2 D2 D1 VDDL VDDL ") == 1
+    floating = tmp_path / "hu_ulc_1_floating_gate.spice"
+    floating.write_text(text.replace("XMPD2 D2 D1 VDDL VDDL ", "XMPD2 D2 DFL VDDL VDDL "))
+    found = run("loads", "--cell", "hu_ulc_1", "--corner", corner, "--cload", "45f", "--netlist", str(floating),
+                "--dir", str(tmp_path / "run"))
     assert found.returncode == 1 and "only by its transient fallback" in found.stderr and "xmpd2" in found.stderr
     assert "td_ns" not in found.stdout

@@ -81,7 +81,7 @@ def test_an_output_is_removed_before_the_run_and_must_be_written_again(tmp_path,
     assert not (tmp_path / "wave.txt").exists()
 
 
-# corners by process, and the operating point's state (huvox design review, corner review, C4)
+# corners by process, and the latch guesses
 
 CORNERS = Path(__file__).resolve().parent / "cases" / "corners" / "renamed.toml"
 
@@ -169,6 +169,18 @@ wrdata w.txt v(a)
 .endc
 .end
 """
+
+
+def test_the_run_puts_the_nodeset_before_the_control_block():
+    deck = DECK.replace(".nodeset v(xdut.q)=1.2 v(xdut.qb)=0\n", "")
+    text = spice.with_nodeset(deck, {"xdut.q": L(1.2, 0.0, 0.12), "xdut.qb": L(0.0, 1.2, 0.12)})
+    assert text == DECK
+
+
+@pytest.mark.parametrize("deck", [DECK, DECK.replace(".control", "* control")])
+def test_a_deck_that_gives_its_own_nodeset_or_no_control_block_fails(deck):
+    with pytest.raises(spice.SpiceError, match="gives no .nodeset of its own and has one .control block"):
+        spice.with_nodeset(deck, {"xdut.q": L(1.2, 0.0, 0.12)})
 
 
 def test_opposite_deck_turns_the_guess_over_and_takes_the_operating_point():

@@ -214,8 +214,6 @@ def deck(u, subckt_text, found, probes, sources, windows, stop):
     lines = spice.dut_lines(f"{u.cell} power ranking: huvox.study.rank", u.header, path, volts, nodes,
                             f"{u.subckt}_ammeters")
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {text}" for pin, text in sources.items()]
-    state = ulc_benches.run_state(u, sources)
-    lines += [spice.nodeset_line(state)] if state else []
     lines += [f"c_load {u.tables.out.lower()} 0 {LOAD}", ".control",
               f"tran {1 / STEPS_PER_NS:.6g}n {stop:.6g}n 0 {1 / STEPS_PER_NS:.6g}n"]
     for index, finger in enumerate(found):
