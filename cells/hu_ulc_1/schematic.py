@@ -20,7 +20,14 @@ NAND3 or NOR3 decoder at VDDL was tried first: its stack nodes, kicked by the st
 inverter that sensed a VDDH enable at VDDL undershot to -0.25 V.
 
 While VDDL is absent, DET turns on MNKU and MNKD, so both shifters settle disabled whatever
-their latches prefer. MPK1, a diode, keeps MPK2's gate drive, and with it the detector's
+their latches prefer. DET rises only once VDDH passes two thick thresholds, and below about 0.9 V
+at ss_m40 no thick device conducts, so the up enables float there. MPUE and MPUF, two thick PMOS
+in the VDDH NWell, hold UPENB and UPN1 to VDDH by their gate capacitance, which keeps the up
+driver off and leans the up latch to its disabled state until DET takes over. Their source and
+drain sit at VSS, so no channel forms under the gate while it is low: with both at VDDH, the
+inverted channel's capacitance slowed UPENB's rise out of up mode enough that the down driver
+turned on 53 to 89 ps before the up driver was off by the benches' margin (tt, schematic
+netlist). MPK1, a diode, keeps MPK2's gate drive, and with it the detector's
 current from VDDH, small while VDDL is present.
 
 Oxides, by the oxide rule (huvox architecture, section 1: thin only where no pair of terminals
@@ -34,6 +41,7 @@ is ever more than 1.32 V apart, transients included):
 | MNUB, MNDB | thick | gate DNENB or UPENB at VDDH |
 | MNUD, MNUE, MNDD, MNDE | thick | drain UPN2 or DNN2 swings to VDDH with the gate at a VDDL level (g-d) |
 | MNUF, MNDF, MPUA-MPUD, MPDA-MPDD, MNUG, MNUH, MNDG, MNDH | thick | shifter and enable inverters at VDDH |
+| MPUE, MPUF | thick | gate UPENB or UPN1 at VDDH with source and drain at VSS |
 | MPK1, MPK2, MNK, MNKU, MNKD | thick | VDDH-level nodes; MPK2 and MNK have their gates at VDDL with drain DET at VDDH |
 | MPU0, MNU0, MPD0, MND0, MNU1, MND1 | thick | gate VIN reaches VDDH in down mode (g-s with the source at VDDL or VSS) |
 | MNU2, MPU1, MPU2, MPU3A/B, MPU4A/B, MNU3A/B, MNU4A/B | thick | up path at VDDH |
@@ -105,6 +113,10 @@ class hu_ulc_1:
     MNUG = thick_n("MNUG")(d=UPEN, g=UPN1, s=VSS, b=VSS)
     MPUD = thick_p("MPUD")(d=UPENB, g=UPEN, s=VDDH, b=VDDH)
     MNUH = thick_n("MNUH")(d=UPENB, g=UPEN, s=VSS, b=VSS)
+    # power-up holds: gate capacitance from UPENB and UPN1 to the VDDH NWell; source and drain at
+    # VSS, so that no channel forms and the holds add little load when the enables switch
+    MPUE = thick_p("MPUE")(d=VSS, g=UPENB, s=VSS, b=VDDH)
+    MPUF = thick_p("MPUF")(d=VSS, g=UPN1, s=VSS, b=VDDH)
 
     # down enable shifter: set only for S1 = 0, S0 = 1 with the up enables seen off
     MNDB = thick_n("MNDB")(d=DNN1, g=UPENB, s=DNX1, b=VSS)
