@@ -114,10 +114,10 @@ ulc-circuit: netlist/hu_ulc_1.spice build/extracted/hu_ulc_1.spice .venv/stamp
 	$(call TIMED,ulc-circuit) bash -c 'benches/ulc_circuit.sh netlist/hu_ulc_1.spice build/ulc-circuit/schematic \
 		&& benches/ulc_circuit.sh build/extracted/hu_ulc_1.spice build/ulc-circuit/extracted'
 
-# Td_up stage by stage at ss on the extracted netlist, with and without its wiring capacitance
-# (reports/ulc-circuit.md, section "Where Td_up goes"; not part of test).
+# Td_up and Td_down stage by stage at ss and ss_m40 on the extracted netlist, with and without its wiring capacitance
+# (reports/ulc-circuit.md, section "Where Td goes"; not part of test).
 ulc-stages: build/extracted/hu_ulc_1.spice .venv/stamp
-	$(call TIMED,ulc-stages) $(PY) -m huvox.stages --netlist build/extracted/hu_ulc_1.spice --dir build/ulc-stages --corner ss
+	$(call TIMED,ulc-stages) $(PY) -m huvox.stages --netlist build/extracted/hu_ulc_1.spice --dir build/ulc-stages --corner ss ss_m40 --jobs 2
 
 # The ULC study's per-device power ranking of hu_ulc_1 (reports/ranking.md; not part of test).
 ranking: build/extracted/hu_ulc_1.spice netlist/hu_ulc_1.spice .venv/stamp

@@ -20,8 +20,8 @@ kit installed, Python 3.11 as `python3.11`):
 `make views` copies freshly built views from `build/views/` over the committed `netlist/`,
 `lef/`, `lib/` and `verilog/` when a change is meant; `make budget` prints each step's time from
 the last run. `make kit-comparison` writes `reports/kit-comparison.md`, and `make ulc-circuit`
-runs every ULC bench on hu_ulc_1's schematic and extracted netlists at tt and ss, and
-`make ulc-stages` splits its Td_up at ss into stages (`reports/ulc-circuit.md`). `make ranking`
+runs every ULC bench on hu_ulc_1's schematic and extracted netlists at every corner, and
+`make ulc-stages` splits its Td_up and Td_down at ss and ss_m40 into stages (`reports/ulc-circuit.md`). `make ranking`
 ranks hu_ulc_1's devices by power for the ULC study (`reports/ranking.md`), and `make study` sizes
 hu_ulcx_1 by conjugate gradient (`cells/hu_ulcx_1/sizes.toml`, `reports/sizing.md`). Issue 24's
 runs of it took about 110 min on 8 cores in all (huvox review table, section Runs); it takes the

@@ -46,15 +46,15 @@ is in block mode must hold it with a keeper or keep the select away from block m
 
 | item | value |
 |------|-------|
-| die | 355.20 x 31.50 um |
-| core | 345.60 x 18.90 um from (4.80, 6.30): 720 sites by 3 rows, N and FS alternating from the bottom |
+| die | 378.24 x 31.50 um |
+| core | 368.64 x 18.90 um from (4.80, 6.30): 768 sites by 3 rows, N and FS alternating from the bottom |
 | tracks | Metal1 to Metal5 at x = 0.24 + 0.48 n and y = 0.21 + 0.42 k, the template's own in every row |
-| instances | 12 hu_lsup_1, 13 hu_lsdn_1, 2 hu_ulc_1, 6 hu_tap; utilisation 0.56 without the taps |
-| tap columns | x = 120.00 and 235.20 um, one hu_tap in every row |
+| instances | 12 hu_lsup_1, 13 hu_lsdn_1, 2 hu_ulc_1, 6 hu_tap; utilisation 0.54 without the taps |
+| tap columns | x = 127.68 and 250.56 um, one hu_tap in every row |
 
-`tapcell` places 5 hu_tap in a checkerboard at a distance of 240 sites (115.20 um). The
+`tapcell` places 5 hu_tap in a checkerboard at a distance of 256 sites (122.88 um). The
 distance is a whole number of hu_tap widths, because tapcell rounds it differently in edge, N
-and FS rows, and it leaves 236 free sites between two columns, room for hu_ulc_1's 231. The flow
+and FS rows, and it leaves 252 free sites between two columns, room for hu_ulc_1's 251. The flow
 then adds a hu_tap in every row of each column that tapcell started, because the power grid's
 via stacks must land in hu_tap in every row.
 
@@ -91,29 +91,28 @@ With hu_ulc_1's long inner wiring in its pins, the detailed router's pin access 
 
 ## What the routed check found
 
-Run: `make block` and `signoff run signoff/huvox.toml --only routed` on the tree of eb38752 with
-the uncommitted changes of issue 17 (hu_ulc_1 in the block, signal pins as their pin shapes).
+Run: `make views`, `make block` and `signoff run signoff/huvox.toml --only routed -v` on the tree
+of b202291 (hu_ulc_1 with its power-up holds, 251 sites, and a tap pitch of 256 sites).
 
 | item | result |
 |------|--------|
-| detailed routing | 0 violations, 1482 um of wire (241 um on Metal2, 1111 um on Metal3, 130 um on Metal4) |
+| detailed routing | 0 violations, 2212 um of wire (232 um on Metal2, 1855 um on Metal3, 124 um on Metal4) |
 | uses hu_tap, hu_lsup_1, hu_lsdn_1, hu_ulc_1 | pass, as now drawn |
-| LVS | pass, 342 devices match |
-| DRC | fail: TGO.e (2) and NW.b (4), all in gaps between placed cells (table below) |
+| LVS | pass, 346 devices match |
+| DRC | fail: NW.b (3), all in gaps between placed cells (table below) |
 | cells not in the block | hu_ulcx_1, hu_iso_1, hu_inv_1, hu_buf_4, hu_hvinv_1, hu_hvbuf_4, hu_tiehl, hu_fill_1, hu_fill_4 (not drawn yet) |
 
 | rule | gap (um) | cells on either side |
 |------|----------|----------------------|
-| TGO.e | x = 119.04 to 120.00 in the row at y = 6.30 | up_3_0 and the tap column at 120.00 |
-| NW.b | x = 119.04 to 120.00 at the row edge y = 12.60 | up_3_0 below, down_3_0 above |
-| NW.b | x = 118.56 to 120.00 in the row at y = 18.90 | up_0_2 and the tap column at 120.00 |
-| NW.b | x = 86.40 to 87.84 in the row at y = 6.30 | up_2_2 and down_2_2 |
-| TGO.e, NW.b | x = 191.52 to 192.48 in the row at y = 12.60 | down_1_1 and down_1_2 |
+| NW.b | x = 159.84 to 161.28 at the row edge y = 18.90 | up_3_2 above, down_2_2 below |
+| NW.b | x = 168.00 to 169.44 in the row at y = 6.30 | down_0_1 and down_3_2 |
+| NW.b | x = 200.64 to 202.08 in the row at y = 6.30 | up_1_0 and up_1_1 |
 
-At each gap the NWells of the cells around it, and in the two-site gaps also their ThickGateOx
-bands, stand too near each other, across the gap or across the corner of cells in neighbouring
-rows, which only a filler cell mends. No marker lies at a hu_ulc_1. The `huvox:routed` row in
-`signoff/pending` stays until every row cell of the library is in the block.
+At each gap the NWells of the cells around it stand too near each other, across the gap or
+across the corner of cells in neighbouring rows, which only a filler cell mends. No marker lies
+at a hu_ulc_1. On the tree of eb38752 (hu_ulc_1 at 231 sites, tap pitch 240) the same check
+found TGO.e (2) and NW.b (4), likewise in gaps, with 342 devices matched. The `huvox:routed`
+row in `signoff/pending` stays until every row cell of the library is in the block.
 
 `make block-png` draws the routed GDS with the kit's layer properties into
 `build/block/huvox_demo.png`.

@@ -119,7 +119,9 @@ A detector at VDDH clamps both shifters off while VDDL is absent. The down path 
 thick driver at VDDL and a thick NMOS pass switch, so no PMOS joins VOUT to VDDL. The up
 driver's three-state inverter is drawn as two series pairs a side (MPU3A-MPU4A, MPU3B-MPU4B,
 MNU3A-MNU4A, MNU3B-MNU4B), each joined on an uncontacted diffusion, and the schematic says the
-same. 231 sites (110.88 um), 698.5 um^2, 2 inner ptap1 columns. Its figures on the schematic
+same. Two thick PMOS, MPUE and MPUF, hold UPENB and UPN1 towards VDDH by their gate
+capacitance while VDDH ramps with VDDL at 0. 251 sites (120.48 um), 759.0 um^2, 3 inner ptap1
+columns. Its figures on the schematic
 and the extracted netlist are in `reports/ulc-circuit.md`.
 
 Rules of its layout, found while drawing it (the tech README, section "What hu_ulc_1 showed"):
@@ -138,8 +140,8 @@ Rules of its layout, found while drawing it (the tech README, section "What hu_u
 |-----|--------|-----------------------------|
 | S1 | track 9, over MNDE's gates | 19 and 20 |
 | S0 | track 9, over MNUE's gates | 29 and 30 |
-| VIN | track 6, beside MNU1 | 127, 128 and 129 |
-| VOUT | track 6, over the pass switch | 168 to 171 |
+| VIN | track 6, beside MNU1 | 147, 148 and 149 |
+| VOUT | track 6, over the pass switch | 188 to 191 |
 
 | pin | direction | domain |
 |-----|-----------|--------|

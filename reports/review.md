@@ -8,7 +8,7 @@ review's findings S1 to S5 after them, and the corner review's C1 to C4 last.
 
 | id | finding | test or run that shows it | state |
 |----|---------|---------------------------|-------|
-| R1 | down-path PMOS between VOUT and VDDL | hu_ulc_1 reaches VOUT in down mode only through the thick NMOS pass switch MND5 (gate DNEN at VDDH); its schematic holds no PMOS with a terminal on VOUT other than the up path's MPU4 at VDDH. `ulc_levels` and `ulc_td45` measure both modes: `loads` at 10, 45, 90 and 200 fF. The second review's case 1 ran the plan's pass-switch path: a thick pull-up in the VDDH NWell never brought VOUT back up, one in an NWell at VDDL did | shown on the extracted netlist (issue 16 run below): both modes' levels within 0.161 % of their rail at every load and corner (ulc_levels met); Td_down at 45 fF 1.242 ns at tt and 2.027 ns at ss. ulc_td45 is missed at ss by Td_up, 2.209 ns against 2.0 (listed in `signoff/pending`; reports/ulc-circuit.md, "Where Td_up goes") |
+| R1 | down-path PMOS between VOUT and VDDL | hu_ulc_1 reaches VOUT in down mode only through the thick NMOS pass switch MND5 (gate DNEN at VDDH); its schematic holds no PMOS with a terminal on VOUT other than the up path's MPU4 at VDDH. `ulc_levels` and `ulc_td45` measure both modes: `loads` at 10, 45, 90 and 200 fF. The second review's case 1 ran the plan's pass-switch path: a thick pull-up in the VDDH NWell never brought VOUT back up, one in an NWell at VDDL did | shown on the extracted netlist (issue 16 run below): both modes' levels within 0.161 % of their rail at every load and corner (ulc_levels met); Td_down at 45 fF 1.242 ns at tt and 2.027 ns at ss. ulc_td45 is missed at ss by Td_up, 2.209 ns against 2.0 (listed in `signoff/pending`; reports/ulc-circuit.md, "Where Td goes") |
 | R2 | both drivers on during a select change | hu_ulc_1's enable shifters are set only while the other driver's inverted enable is high (break-before-make). `ulc_modes` measures the time both drivers conduct (an enable node 0.3 V past its off level) over the 12 ordered select changes with VIN low and at VDDH, and adds any conduction during the VDDH-first ramps; `ulc_stress` runs the same changes with 200 fF on VOUT. The overlap measure's tests (`tests/test_benches_ulc.py`: no overlap, exactly 1 ps, the drivers swapped, 0.29 and 0.31 V) | shown on the extracted netlist (issue 16 run below): overlap_ps 0 at tt and ss; lv_max_v 1.304 V at tt (MNDC, Vgs, at a select edge), 1.206 V at ss. The first layout arrangement read 3.1 us at tt, all of it the up driver conducting in the VDDH-first ramps with VDDL at 0, from UPENB's coupling to DNEN; the drawn arrangement moves UPENB away (reports/ulc-circuit.md, layout findings) |
 | R3 | planted faults aimed at checks that cannot see them | `faults` check: s0_s1_swap against `spec:ulc_levels`, cut_cross_coupled against `spec:lsup_static`, one entry per target; cut_cross_coupled_layout (layout only) against `lvs` | shown (issue 16 run below, `faults` 5 of 5): s0_s1_swap (S1 and S0 exchanged in the schematic, its netlist and the stick; `lvs` still matches) caught by `spec:ulc_levels`, 175 % at tt and 177.8 % at ss against 10 %: the "up" key now selects down mode, whose VOUT ends at VDDL (64 % short of VDDH), and the "down" key up mode, whose VOUT reaches VDDH (175 % past VDDL), the worse of the two. For this the ULC loads bench prints the levels and no delay where an output makes no edge through half its supply (`tests/test_benches_ulc.py::test_an_output_stuck_at_the_wrong_rail_gives_levels_and_no_delay`); before, it stopped with no figure and the fault read as not caught (the whole run at f0ed7c1). cut_cross_coupled_layout caught by `lvs`; cut_cross_coupled (both views: MP2's gate on a net of its own, NG; `lvs` still matches) caught by `spec:lsup_static`, 2.55 uA at tt against 1 uA (4.03 uA before the drawer's narrower gate extensions of issue 16), while the output still swings. The static bench runs a transient through A low, high, low, so a floating gate keeps what the edges left on it; ngspice finds the operating point only by its transient fallback there, and the static bench measures from that start, printing `op_fallback = 1` and the node. The loads, vin and stress benches refuse such a start unless the bench names the node as floating by design (`tests/test_benches.py::test_floating_gate_fails_loads_vin_and_stress`) |
 | R4 | block PDN on Metal2 shorts the cells' VSS jumpers | hu_tap keeps Metal2 tracks 1 to 3 free of metal (its only Metal2 is the VSS jumper on track 0): `tests/test_draw.py::test_hu_tap_carries_the_template` counts one Metal2 shape. In huvox_demo the straps are on Metal4 over the hu_tap columns, tapcell's checkerboard is completed to a hu_tap in every row of each column, and the Via1 to Via3 stacks land on hu_tap's tracks 1 to 3; `huvox.block pdn` fails the build if any of the grid's Metal2 overlaps another cell (`tests/test_block.py`, 1 nm over fails, an edge that only touches passes); `tests/test_block_flow.py` runs the flow with the straps one hu_tap width off (`tests/faults/pdn_off_tap.patch`) and the check fails. A one-off run of that moved grid through `routed` (not in CI) still matched in LVS and added four M2.b errors beside the taps, so with these cells the hazard shows as Metal2 spacing rather than a short | shown on huvox_demo with hu_ulc_1 (issue 17 run below): the grid's Metal2 lies only in hu_tap, 0 routing violations, `routed` LVS 342 devices match, `routed` DRC holds no Metal2 error (its 6 errors are TGO.e and NW.b at gaps between cells, which need the filler cells). The block is three tap pitches of 240 sites wide, so a hu_ulc_1 (231 sites) fits between two hu_tap columns, and the Metal4 straps over those columns never cross it |

@@ -181,7 +181,8 @@ settled these points:
   fingers in one row, and a gate column holds one gate net and one length, so each PMOS with no
   NMOS of its gate below it (the latches, the detector's 5 um MPK2, the down converter, six of
   MPD4's twelve fingers) takes its own columns, and each change between thin and thick devices
-  costs about 0.7 um of empty columns.
+  costs about 0.7 um of empty columns. The power-up holds MPUE and MPUF, added for the
+  VDDH-first ramps at ss_m40, and the tap column beside them brought it to 251 sites (120.48 um).
 
 ## In a placed block
 
