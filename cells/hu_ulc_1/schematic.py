@@ -10,7 +10,8 @@ converted down (S1 = 0, S0 = 1) or high impedance (S1 = S0).
     up path:   VIN, VINU (thick inverter at VDDL) -> CCLC MNU1/MNU2/MPU1/MPU2 -> U1 ->
                three-state inverter MPU3A/B-MPU4A/B / MNU4A/B-MNU3A/B (enables UPENB, UPEN) -> VOUT
     down path: VIN, VIND (thick inverter at VDDL) -> MND1/MND2 with MPD1/MPD2 at VDDL -> D2 ->
-               thin inverter -> DNB -> thick driver MPD4/MND4 at VDDL -> DRV -> pass switch MND5 (gate DNEN) -> VOUT
+               thin inverter -> DNB -> thick driver MPD4/MND4 at VDDL -> DRV -> pass switch MND5 (gate DNEN) -> VOUT;
+               MND6 (gate VIN) lifts DRV from VDDL as VIN rises
 
 The select decode sits in the enable shifters' pull-down networks. A shifter is set only while
 the other driver's inverted enable is high, which it reaches only after that driver's own
@@ -48,6 +49,7 @@ is ever more than 1.32 V apart, transients included):
 | MND2, MPD1, MPD2 | thick | as hu_lsdn_1's MN2, MP1, MP2: VIND and D1 swing beyond the rails when VIN switches |
 | MPD3, MND3 | thin | gate D2, as hu_lsdn_1's MP3 and MN3; drain DNB and sources within VSS to VDDL |
 | MPD4, MND4 | thick | drain DRV is taken to VDDH when the pass switch turns on with VOUT left at VDDH (second review, case 1); MPD4 sits in an NWell at VDDL |
+| MND6 | thick | gate VIN reaches VDDH in down mode (g-s, g-d); source DRV is taken to VDDH as MPD4's drain is (second review, case 1) |
 | MND5 | thick | gate DNEN at VDDH, drain VOUT at VDDH in up mode |
 
 No PMOS joins VOUT to VDDL (design review, R1). The stress bench (ulc_stress) measures each thin
@@ -168,4 +170,6 @@ class hu_ulc_1:
     MND3 = thin_n("MND3")(d=DNB, g=D2, s=VSS, b=VSS)
     MPD4 = thick_p("MPD4")(d=DRV, g=DNB, s=VDDL, b=VDDL)
     MND4 = thick_n("MND4")(d=DRV, g=DNB, s=VSS, b=VSS)
+    # VDDH-level gate drive on DRV's rise in down mode, where MPD4 has only VDDL's
+    MND6 = thick_n("MND6")(d=VDDL, g=VIN, s=DRV, b=VSS)
     MND5 = thick_n("MND5")(d=VOUT, g=DNEN, s=DRV, b=VSS)
