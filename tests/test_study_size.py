@@ -16,10 +16,10 @@ EXTRACTED = ROOT / "build" / "extracted" / "hu_ulc_1.spice"
 MATCHED = {
     "X0": "MPD0", "X1": "MPD0", "X2": "MND0", "X3": "MND1", "X4": "MND2", "X5": "MPD1", "X6": "MPD2",
     "X7": "MPD3", "X8": "MND3", "X9": "MPD4", "X10": "MPD4", "X11": "MND4", "X13": "MND4",
-    "X12": "MND5", "X14": "MND5", "X15": "MPS1", "X16": "MNS1",
+    "X12": "MND5", "X14": "MND5", "X15": "MPS1", "X16": "MNS1", "X18": "MND6",
 }
 FIGURE = re.compile(r"(?<![^\s+])(w|ad|as|pd|ps|l)=(\S+)")
-SUFFIX = {"": 1.0, "u": 1e-6, "p": 1e-12, "f": 1e-15}
+SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "p": 1e-12, "f": 1e-15}
 
 
 def value(text):
@@ -44,7 +44,7 @@ def test_the_groups_hold_the_paths_devices_only():
     _, devices, _ = rank.fingers((ROOT / "netlist" / "hu_ulc_1.spice").read_text(), "hu_ulc_1")
     paths = {device.name.lstrip("X") for device in devices if re.fullmatch(r"XM[NP][UD]\d\w*", device.name)}
     grouped = [name for group in size.GROUPS.values() for name in group]
-    assert len(grouped) == len(set(grouped)) == 25 and set(grouped) == paths
+    assert len(grouped) == len(set(grouped)) == 26 and set(grouped) == paths
     kinds = {device.name.lstrip("X"): device.model for device in devices}
     for group, members in size.GROUPS.items():
         assert {kinds[name][-4:] for name in members} == {group[-1] + "mos"}
@@ -102,7 +102,7 @@ def test_every_finger_of_a_group_scales_and_nothing_else_moves():
     assert "X2 vind VIN VSS VSS sg13_hv_nmos ad=8.55e-14 pd=1.02u" in text
     assert "+ ad=0.1596p pd=1.41u as=0.1596p ps=1.41u w=3.36u l=0.45u pre_layout=0" in text
     changed = [line for line, was in zip(text.splitlines(), before.splitlines()) if line != was]
-    assert len(text.splitlines()) == len(before.splitlines()) and len(changed) == 15
+    assert len(text.splitlines()) == len(before.splitlines()) and len(changed) == 16
 
 
 def test_only_the_named_group_moves():
@@ -202,7 +202,7 @@ def test_the_extracted_up_nmos_width_scales_by_its_multiple(extracted):
     m = 1.7
     old, new = statements(text, "hu_ulc_1"), statements(size.scale(text, "hu_ulc_1", matched, {"up_n": m}), "hu_ulc_1")
     group = [name for name in old if matched[name] in size.GROUPS["up_n"]]
-    assert len(group) == 17
+    assert len(group) == 18
     assert sum(new[name][1]["w"] for name in group) == pytest.approx(m * sum(old[name][1]["w"] for name in group), rel=1e-12)
     assert all(new[name] == old[name] for name in old if name not in group)
     lines = text.splitlines()

@@ -31,7 +31,7 @@ REPO = Path(__file__).resolve().parents[2]
 GROUPS = {
     "up_n": ("MNU0", "MNU1", "MNU2", "MNU3A", "MNU3B", "MNU4A", "MNU4B"),
     "up_p": ("MPU0", "MPU1", "MPU2", "MPU3A", "MPU3B", "MPU4A", "MPU4B"),
-    "down_n": ("MND0", "MND1", "MND2", "MND3", "MND4", "MND5"),
+    "down_n": ("MND0", "MND1", "MND2", "MND3", "MND4", "MND5", "MND6"),
     "down_p": ("MPD0", "MPD1", "MPD2", "MPD3", "MPD4"),
 }
 LOW, HIGH = 0.5, 3.0

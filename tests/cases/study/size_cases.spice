@@ -1,7 +1,7 @@
 * Stand-ins for huvox.study.size (tests/test_study_size.py).
 *
 * down_fingers: hu_ulc_1's down path (groups down_n and down_p) and a thin select inverter, as
-* an extraction writes them. MPD4, MND4 and MND5 have two fingers each, X12 carries its
+* an extraction writes them. MPD4, MND4 and MND5 have two fingers each, MND6 one, X12 carries its
 * parameters on a continuation line, and X2's ad has no unit suffix.
 .subckt down_fingers VIN S1 VOUT DNEN VDDL VSS
 X0 vind VIN VDDL VDDL sg13_hv_pmos ad=0.1534p pd=1.7u as=0.1534p ps=1.7u w=0.59u l=0.45u pre_layout=0
@@ -21,6 +21,8 @@ X13 VSS dnb drv VSS sg13_hv_nmos ad=0.1064p pd=0.94u as=0.1904p ps=1.8u w=1.68u 
 X12 VOUT DNEN drv VSS sg13_hv_nmos
 + ad=0.1064p pd=0.94u as=0.1064p ps=0.94u w=2.24u l=0.45u pre_layout=0
 X14 drv DNEN VOUT VSS sg13_hv_nmos ad=0.1064p pd=0.94u as=0.1064p ps=0.94u w=2.24u l=0.45u pre_layout=0
+* the follower from VDDL
+X18 VDDL VIN drv VSS sg13_hv_nmos ad=0.1064p pd=0.94u as=0.1064p ps=0.94u w=1.12u l=0.45u pre_layout=0
 X15 s1b S1 VDDL VDDL sg13_lv_pmos ad=0.1p pd=0.9u as=0.1p ps=0.9u w=0.5u l=0.13u pre_layout=0
 X16 s1b S1 VSS VSS sg13_lv_nmos ad=0.1p pd=0.9u as=0.1p ps=0.9u w=0.5u l=0.13u pre_layout=0
 Cw0 VOUT VSS 2.5e-15

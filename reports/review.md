@@ -28,10 +28,19 @@ review's findings S1 to S5 after them, and the corner review's C1 to C4 last.
 | S3 | no width group can grow; the start sits on the transform's bound | the transform's tests (`tests/test_study_size.py`: both bounds, just past each, the start strictly inside, the round trip); the finger scaling and nf = ceil(W / the template's finger limit) just below, at and past a limit; the width put on the 5 nm grid (`tests/test_study_runs.py`); a difference step that would pass the upper bound goes down instead (`tests/test_study_objective.py`) | shown for the study (issue 24 run below): the all-thin widths grew to up_n 1.418, up_p 1.447 and fell to down_n 0.876, down_p 1.102 times hu_ulc_1's, so MNU1 takes 9 fingers of 0.53 um and MPU3A 2 of 0.5 um (cells/hu_ulcx_1/sizes.toml). The thick choices with MND3 pressed the down widths to the bound of 3, where the first run's 1 % step went past it and failed them; the step now goes down there. The drawn hu_ulcx_1 and its LVS come with issue 25 |
 | S4 | CG returns the baseline unchanged and reports success | the Td verdict reads the loads bench's figures unrounded, in process (`tests/test_study_td.py::test_one_picosecond_shows`); CG fails on nit = 0 (a flat stand-in), a NaN or an end no lower than the start (`tests/test_study_size.py`), the gradient is the study's own 1 % difference of each width through the transform; the report's second calculation is a central difference of half the step | shown (issue 24 run below): every choice made iterations (all thin nit 8, nfev 25, scipy's warnflag 1, maxiter reached; MPD3 thick nit 4, nfev 37, warnflag 2, precision loss in the line search; MND3 thick nit 8, nfev 15; both thick nit 8, nfev 16), and the all-thin objective fell from 5.087 (2.0 and a row term of 3.087) to 1.972. At the chosen design the slope in the up NMOS variable is 0.0619 by the forward difference and 0.0576 by the central one, 7.5 % apart |
 | S5 | evaluations cost 30 s, not 2.3 s; the study cannot live in CI | `make ranking` and `make study` are outside `make test`; CI runs the ranking only on a short stretch and the study's tests on stand-ins | shown (issue 24 run below): one point (P over the ranking's sequence at tt, 47 s, and the loads bench at ss, 25 s) takes about 72 s on one core; the study simulated 467 points in about 111 min on 8 cores over four invocations that took up each other's points log (`--resume`) |
-| C1 | the slowest corner, ss at −40 °C, was not specified | the specification's third corner ss_m40 (ss models, 1.08 V and 3.0 V, −40 °C); the benches, the characteriser, the kit comparison and the study take every corner from it and the kit's sections by process (`tests/test_spice.py`, `tests/test_cold_corner.py`: a corner of a new name and a known process runs, the process nokit fails with its name); `signoff run` measures every row at ss_m40 and lib/huvox_ss_m40.lib is checked by liberty, logic and arcs | shown in part (issue 30 runs below): every lsup and lsdn row met at ss_m40 (lsdn_td45 1.383 ns, lsup_vin_convert 1.0 V at its limit); hu_tap, hu_lsup_1, hu_lsdn_1 and hu_ulc_1 pass liberty, logic and arcs at ss_m40; ulc_td45 missed at ss_m40 (2.625 ns, Td_down) and at ss (2.209 ns), listed; ulc_overlap missed at ss_m40 (6.90 µs of ramp_on, the enables' lag while VDDH ramps with VDDL at 0), not on the lock's list, so the issue is blocked; the down path's stage split at ss_m40 comes with the re-layout |
+| C1 | the slowest corner, ss at −40 °C, was not specified | the specification's third corner ss_m40 (ss models, 1.08 V and 3.0 V, −40 °C); the benches, the characteriser, the kit comparison and the study take every corner from it and the kit's sections by process (`tests/test_spice.py`, `tests/test_cold_corner.py`: a corner of a new name and a known process runs, the process nokit fails with its name); `signoff run` measures every row at ss_m40 and lib/huvox_ss_m40.lib is checked by liberty, logic and arcs | shown in part (issue 30 runs below): every lsup and lsdn row met at ss_m40 (lsdn_td45 1.383 ns, lsup_vin_convert 1.0 V at its limit); hu_tap, hu_lsup_1, hu_lsdn_1 and hu_ulc_1 pass liberty, logic and arcs at ss_m40; ulc_td45 missed at ss_m40 (2.625 ns, Td_down) and at ss (2.209 ns), listed; ulc_overlap, missed at ss_m40 on the layout of dae35b6 (6.90 µs of ramp_on, the enables' lag while VDDH ramps with VDDL at 0), is 0 at every corner since the power-up holds MPUE and MPUF (`make ulc-circuit` at b202291: UPENB's largest lag 0.253 V at ss_m40 on the extraction, against the benches' 0.3 V; reports/ulc-circuit.md, "The up enables while VDDH ramps"); the down path's stage split at ss_m40 is `make ulc-stages` at b202291 (DRV's rise through MPD4 takes 1.27 ns of Td_down's 2.63 ns; "Where Td goes") |
+| C2 | the baseline was sized without its wiring | `make ulc-stages` times every stage of both paths at ss and ss_m40 on the extraction, with all wiring and with each critical net's wiring dropped, and `python -m huvox.stages --net-caps` sums each net's extracted capacitance (tests/test_stages.py: stages out of order on both paths, a missing probe, a hand-summed netlist in tests/cases/stages, a garbled value and an unknown net fail) | open: at b202291 the extraction gives Td at 45 fF 2.208 ns at ss (Td_up; 1.521 ns with no wiring) and 2.625 ns at ss_m40 (Td_down; 2.060 ns with no wiring), so the down path misses the row at ss_m40 even without wiring; critical nets U1 4.01 fF, U2 2.24, VINU 2.34, VIND 1.95, D1 3.12, D2 1.91, DNB 6.30, DRV 3.38 (reports/ulc-circuit.md, "Where Td goes"); the re-layout and sizing of issue 31 are not done, and ulc_td45 stays listed |
 | C4 | bistable cells without an operating point at the cold corner | every ULC run (benches, characteriser, stress, ranking) gives the enable shifters' and converters' latch nodes the state that the selects and VIN set at time 0 as a `.nodeset`, solves the operating point again from the opposite guess, and fails unless both solutions agree within 10 % of each node's supply; the transient fallback is still refused. Tests: `tests/test_cold_corner.py` (without the nodeset the extraction's operating point at ss_m40 is the fallback and fails; with it the inputs' state is found from either guess, so a nodeset of the opposite state is corrected by the solve; a ring of two inverters, which holds either state, fails; a floating gate in hu_ulc_1 (MPD2's gate cut from D1 in a copy of its schematic netlist) fails at tt and ss_m40), `tests/test_spice.py` (two solutions just inside and past the margin in both orders, a missing or garbled solution table, a missing node, the opposite deck), `tests/test_benches_ulc.py` (the guesses for each select key and VIN, both modes), `tests/test_overvoltage.py` (the stress check's --nodeset). A first form held the operating point to the inputs' state; under it the fault s0_s1_swap, whose cell is in down mode under the up selects, stopped the loads bench with no figure, and the faults check counted it not caught (clean-clone run at ef7a8d8) | shown (issue 30 runs below): every ULC bench ran at ss_m40 with op_fallback 0; the tt and ss figures are those of the runs before the nodeset (ulc_td45 2.20896 ns at ss, ulc_stress 1.3036 V at tt); s0_s1_swap gives level_err_pct 175 % at tt on a copy with the patch (one loads run by hand) |
 
 ## Runs
+
+- Issue 31, first part (the power-up holds). `make ulc-circuit` at b202291 on the schematic
+  and the extraction at tt, ss and ss_m40 (35 jobs, every one exit 0): ulc_overlap 0 at every
+  corner on both netlists, and Td at 45 fF and stress within 1 ps and 1 mV of the run at
+  d979436. `make ulc-stages` (Td_up and Td_down by stage at ss and ss_m40, and each critical
+  net's capacitance with `--net-caps`) on the same extraction, 196 s. `make lib`, `make views`,
+  `make block` and `signoff run ... --only routed -v` on that tree: 0 routing violations, LVS 346
+  devices, DRC NW.b (3) in gaps between cells. `make kit-comparison` on that tree.
 
 - Issue 30, the slow corner cold. `signoff run signoff/huvox.toml --only spec` on the tree of
   6960a7f with the nodeset of 96d6f40 (668 s, 8 cores): the figures at tt and ss equal those
