@@ -37,7 +37,7 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 # the power grid's via stacks must land in hu_tap and nowhere else (review R4). tapcell rounds
 # its pitch down to whole hu_tap widths, and differently in edge, R0 and FS rows, so the
 # distance is given as a whole number of them to keep every row's taps in the same columns.
-# 256 sites leave 252 between two columns, room for hu_ulc_1's 251.
+# 256 sites leave 252 between two columns, room for hu_ulc_1's 249.
 tapcell -tapcell_master hu_tap -distance [expr {$tap_pitch * $site_w}]
 set block [ord::get_db_block]
 set tap [[ord::get_db] findMaster hu_tap]

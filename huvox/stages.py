@@ -39,6 +39,7 @@ GROUND = ("vss", "0", "gnd")
 Stage = collections.namedtuple("Stage", "node supply edge after")
 
 # each path by mode and VIN's edge; a node with two inputs follows the one that turns its driver on
+# first, so DRV's rise follows VIN through MND6, ahead of DNB's fall through MPD4
 PATHS = {
     ("up", "rise"): (Stage("VINU", "VDDL", "fall", "VIN"), Stage("U1", "VDDH", "fall", "VIN"),
                      Stage("U2", "VDDH", "rise", "U1"), Stage("VOUT", "VDDH", "rise", "U1")),
@@ -46,7 +47,7 @@ PATHS = {
                      Stage("U1", "VDDH", "rise", "U2"), Stage("VOUT", "VDDH", "fall", "U1")),
     ("down", "rise"): (Stage("VIND", "VDDL", "fall", "VIN"), Stage("D1", "VDDL", "fall", "VIN"),
                        Stage("D2", "VDDL", "rise", "D1"), Stage("DNB", "VDDL", "fall", "D2"),
-                       Stage("DRV", "VDDL", "rise", "DNB"), Stage("VOUT", "VDDL", "rise", "DRV")),
+                       Stage("DRV", "VDDL", "rise", "VIN"), Stage("VOUT", "VDDL", "rise", "DRV")),
     ("down", "fall"): (Stage("VIND", "VDDL", "rise", "VIN"), Stage("D2", "VDDL", "fall", "VIND"),
                        Stage("D1", "VDDL", "rise", "D2"), Stage("DNB", "VDDL", "rise", "D2"),
                        Stage("DRV", "VDDL", "fall", "DNB"), Stage("VOUT", "VDDL", "fall", "DRV")),

@@ -69,6 +69,12 @@ def test_paths_end_at_vout_and_follow_nodes_before_them():
             seen.add(stage.node)
 
 
+def test_drv_may_rise_before_dnb_falls():
+    """MND6 lifts DRV from VIN before the converter's DNB falls."""
+    times = times_of("down", "rise", [10.2, 10.05, 10.7, 11.1, 10.3, 10.35])
+    assert (times["DRV"] / NS, times["VOUT"] / NS) == pytest.approx((0.3, 0.35), abs=2e-3)
+
+
 def test_a_node_on_vin_may_switch_before_vin_reaches_half():
     """D1 through half VDDL 20 ps before VIN through half VDDH: a negative figure, as the run gave at ss_m40."""
     times = times_of("down", "rise", [10.2, 9.98, 10.7, 11.1, 12.0, 12.05])

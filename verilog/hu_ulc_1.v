@@ -16,17 +16,17 @@ module hu_ulc_1 (VIN, S1, S0, VOUT
   bufif0 (VOUT, VIN, ~(S1 ^ S0));
   specify
     // VIN to VOUT when !S1&S0: cell_rise and cell_fall at input slew 0.0186 ns, load 0.045 pF
-    if (~S1&S0) (VIN => VOUT) = (1.8589, 0.8037);
+    if (~S1&S0) (VIN => VOUT) = (1.9947, 0.7726);
     // VIN to VOUT when S1&!S0: cell_rise and cell_fall at input slew 0.0186 ns, load 0.045 pF
-    if (S1&~S0) (VIN => VOUT) = (0.4364, 1.4595);
+    if (S1&~S0) (VIN => VOUT) = (0.4407, 1.2521);
     // S0 to VOUT when !S1: enable and disable at input slew 0.0186 ns, load 0.045 pF
-    if (~S1) (S0 => VOUT) = (0.9781, 1.0862, 2.2197, 0.9781, 2.1725, 1.0862);
+    if (~S1) (S0 => VOUT) = (1.0915, 1.1095, 2.3369, 1.0915, 2.2904, 1.1095);
     // S0 to VOUT when S1: enable and disable at input slew 0.0186 ns, load 0.045 pF
-    if (S1) (S0 => VOUT) = (1.5547, 1.4441, 2.3637, 1.5547, 2.3771, 1.4441);
+    if (S1) (S0 => VOUT) = (1.8595, 1.6542, 2.8186, 1.8595, 2.8313, 1.6542);
     // S1 to VOUT when !S0: enable and disable at input slew 0.0186 ns, load 0.045 pF
-    if (~S0) (S1 => VOUT) = (1.4646, 1.3453, 2.3493, 1.4646, 2.3518, 1.3453);
+    if (~S0) (S1 => VOUT) = (1.7668, 1.5527, 2.8026, 1.7668, 2.8039, 1.5527);
     // S1 to VOUT when S0: enable and disable at input slew 0.0186 ns, load 0.045 pF
-    if (S0) (S1 => VOUT) = (1.0644, 1.1726, 2.3207, 1.0644, 2.2734, 1.1726);
+    if (S0) (S1 => VOUT) = (1.1778, 1.1960, 2.4390, 1.1778, 2.3924, 1.1960);
   endspecify
 endmodule
 `endcelldefine

@@ -54,7 +54,7 @@ is in block mode must hold it with a keeper or keep the select away from block m
 
 `tapcell` places 5 hu_tap in a checkerboard at a distance of 256 sites (122.88 um). The
 distance is a whole number of hu_tap widths, because tapcell rounds it differently in edge, N
-and FS rows, and it leaves 252 free sites between two columns, room for hu_ulc_1's 251. The flow
+and FS rows, and it leaves 252 free sites between two columns, room for hu_ulc_1's 249. The flow
 then adds a hu_tap in every row of each column that tapcell started, because the power grid's
 via stacks must land in hu_tap in every row.
 
@@ -92,26 +92,26 @@ With hu_ulc_1's long inner wiring in its pins, the detailed router's pin access 
 ## What the routed check found
 
 Run: `make views`, `make block` and `signoff run signoff/huvox.toml --only routed -v` on the tree
-of b202291 (hu_ulc_1 with its power-up holds, 251 sites, and a tap pitch of 256 sites).
+of d62a0b9 with its views rebuilt (hu_ulc_1 with MND6 and its power-up holds, 249 sites, and a
+tap pitch of 256 sites).
 
 | item | result |
 |------|--------|
-| detailed routing | 0 violations, 2212 um of wire (232 um on Metal2, 1855 um on Metal3, 124 um on Metal4) |
+| detailed routing | 0 violations, 1426 um of wire (234 um on Metal2, 1059 um on Metal3, 131 um on Metal4) |
 | uses hu_tap, hu_lsup_1, hu_lsdn_1, hu_ulc_1 | pass, as now drawn |
-| LVS | pass, 346 devices match |
-| DRC | fail: NW.b (3), all in gaps between placed cells (table below) |
+| LVS | pass, 348 devices match |
+| DRC | fail: TGO.e (2) and NW.b (2), all in gaps between placed cells (table below) |
 | cells not in the block | hu_ulcx_1, hu_iso_1, hu_inv_1, hu_buf_4, hu_hvinv_1, hu_hvbuf_4, hu_tiehl, hu_fill_1, hu_fill_4 (not drawn yet) |
 
 | rule | gap (um) | cells on either side |
 |------|----------|----------------------|
-| NW.b | x = 159.84 to 161.28 at the row edge y = 18.90 | up_3_2 above, down_2_2 below |
-| NW.b | x = 168.00 to 169.44 in the row at y = 6.30 | down_0_1 and down_3_2 |
-| NW.b | x = 200.64 to 202.08 in the row at y = 6.30 | up_1_0 and up_1_1 |
+| TGO.e, NW.b | x = 84.00 to 84.96 in the row at y = 12.60 | down_2_0 and down_2_1 |
+| TGO.e, NW.b | x = 152.16 to 153.12 in the row at y = 18.90 | up_0_1 and up_3_2 |
 
-At each gap the NWells of the cells around it stand too near each other, across the gap or
-across the corner of cells in neighbouring rows, which only a filler cell mends. No marker lies
-at a hu_ulc_1. On the tree of eb38752 (hu_ulc_1 at 231 sites, tap pitch 240) the same check
-found TGO.e (2) and NW.b (4), likewise in gaps, with 342 devices matched. The `huvox:routed`
+At each gap the NWells and ThickGateOx bands of the cells on either side stand too near each
+other across the two-site gap, which only a filler cell mends. No marker lies at a hu_ulc_1.
+On the tree of eb38752 (hu_ulc_1 at 231 sites, tap pitch 240) the same check found TGO.e (2)
+and NW.b (4), likewise in gaps, with 342 devices matched. The `huvox:routed`
 row in `signoff/pending` stays until every row cell of the library is in the block.
 
 `make block-png` draws the routed GDS with the kit's layer properties into

@@ -116,12 +116,15 @@ hu_ulc_1 is drawn, extracted and characterised (`cells/hu_ulc_1/schematic.py`, w
 gives each device's oxide, and `layout.stick`); hu_ulcx_1 is not built. The select decode sits in the two enable shifters' thick pull-down
 networks, so a driver's enable is set only while the other driver's inverted enable is high.
 A detector at VDDH clamps both shifters off while VDDL is absent. The down path ends in a
-thick driver at VDDL and a thick NMOS pass switch, so no PMOS joins VOUT to VDDL. The up
+thick driver at VDDL and a thick NMOS pass switch, so no PMOS joins VOUT to VDDL. MND6, a
+thick NMOS from VDDL gated by VIN, lifts the driver's output as soon as VIN rises to VDDH
+levels in down mode, where the driver's PMOS has only VDDL's gate drive. The up
 driver's three-state inverter is drawn as two series pairs a side (MPU3A-MPU4A, MPU3B-MPU4B,
 MNU3A-MNU4A, MNU3B-MNU4B), each joined on an uncontacted diffusion, and the schematic says the
 same. Two thick PMOS, MPUE and MPUF, hold UPENB and UPN1 towards VDDH by their gate
-capacitance while VDDH ramps with VDDL at 0. 251 sites (120.48 um), 759.0 um^2, 3 inner ptap1
-columns. Its figures on the schematic
+capacitance while VDDH ramps with VDDL at 0. 249 sites (119.52 um), 753.0 um^2, 3 inner ptap1
+columns; the cell was to keep within 231 sites (`reports/ulc-circuit.md`, section "Area"). Its
+figures on the schematic
 and the extracted netlist are in `reports/ulc-circuit.md`.
 
 Rules of its layout, found while drawing it (the tech README, section "What hu_ulc_1 showed"):
@@ -140,8 +143,8 @@ Rules of its layout, found while drawing it (the tech README, section "What hu_u
 |-----|--------|-----------------------------|
 | S1 | track 9, over MNDE's gates | 19 and 20 |
 | S0 | track 9, over MNUE's gates | 29 and 30 |
-| VIN | track 6, beside MNU1 | 147, 148 and 149 |
-| VOUT | track 6, over the pass switch | 188 to 191 |
+| VIN | track 6, beside MNU1 | 147, 148, 150 and 151 |
+| VOUT | track 6, over the pass switch | 193 to 196 |
 
 | pin | direction | domain |
 |-----|-----------|--------|
@@ -153,7 +156,10 @@ Its models: Liberty `is_level_shifter : true`, `level_shifter_type : HL_LH`, and
 `function : "VIN"` and `three_state : "!(S1 ^ S0)"`. Liberty gives VOUT one related supply,
 VDDL, so every VOUT delay runs to 50 % of VDDL and every transition is 20-80 % of VDDL, in up
 mode too, where the benches time Td_up to 50 % of VDDH. VIN is timed at VDDL levels in both
-modes; the down mode with VIN at VDDH levels is held by the ULC benches. `input_voltage_range`
+modes; the down mode with VIN at VDDH levels is held by the ULC benches. With VIN at VDDL
+levels MND6 has little gate drive, so the down-mode rise in the tables is slower than the
+benches' Td_down (1.99 ns at tt at the least slew and 45 fF, against 0.19 ns with VIN at
+VDDH levels on the extraction). `input_voltage_range`
 and `output_voltage_range` are (1.08, 3.3), covering both modes. The tables are 3 slews (0.0186,
 0.3294 and 1.263 ns) by the 4 specified loads, and one transient per grid point walks the
 select table through every arc (huvox.characterise_ulc).

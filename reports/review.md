@@ -8,8 +8,8 @@ review's findings S1 to S5 after them, and the corner review's C1 to C4 last.
 
 | id | finding | test or run that shows it | state |
 |----|---------|---------------------------|-------|
-| R1 | down-path PMOS between VOUT and VDDL | hu_ulc_1 reaches VOUT in down mode only through the thick NMOS pass switch MND5 (gate DNEN at VDDH); its schematic holds no PMOS with a terminal on VOUT other than the up path's MPU4 at VDDH. `ulc_levels` and `ulc_td45` measure both modes: `loads` at 10, 45, 90 and 200 fF. The second review's case 1 ran the plan's pass-switch path: a thick pull-up in the VDDH NWell never brought VOUT back up, one in an NWell at VDDL did | shown on the extracted netlist (issue 16 run below): both modes' levels within 0.161 % of their rail at every load and corner (ulc_levels met); Td_down at 45 fF 1.242 ns at tt and 2.027 ns at ss. ulc_td45 is missed at ss by Td_up, 2.209 ns against 2.0 (listed in `signoff/pending`; reports/ulc-circuit.md, "Where Td goes") |
-| R2 | both drivers on during a select change | hu_ulc_1's enable shifters are set only while the other driver's inverted enable is high (break-before-make). `ulc_modes` measures the time both drivers conduct (an enable node 0.3 V past its off level) over the 12 ordered select changes with VIN low and at VDDH, and adds any conduction during the VDDH-first ramps; `ulc_stress` runs the same changes with 200 fF on VOUT. The overlap measure's tests (`tests/test_benches_ulc.py`: no overlap, exactly 1 ps, the drivers swapped, 0.29 and 0.31 V) | shown on the extracted netlist (issue 16 run below): overlap_ps 0 at tt and ss; lv_max_v 1.304 V at tt (MNDC, Vgs, at a select edge), 1.206 V at ss. The first layout arrangement read 3.1 us at tt, all of it the up driver conducting in the VDDH-first ramps with VDDL at 0, from UPENB's coupling to DNEN; the drawn arrangement moves UPENB away (reports/ulc-circuit.md, layout findings) |
+| R1 | down-path PMOS between VOUT and VDDL | hu_ulc_1 reaches VOUT in down mode only through the thick NMOS pass switch MND5 (gate DNEN at VDDH); its schematic holds no PMOS with a terminal on VOUT other than the up path's MPU4 at VDDH. `ulc_levels` and `ulc_td45` measure both modes: `loads` at 10, 45, 90 and 200 fF. The second review's case 1 ran the plan's pass-switch path: a thick pull-up in the VDDH NWell never brought VOUT back up, one in an NWell at VDDL did | shown on the extracted netlist (issue 31 run below): both modes' levels within 0.17 % of their rail at every load and corner (ulc_levels met); MND6, added to the down path, is a thick NMOS, so no PMOS joins VOUT to VDDL still; Td_down at 45 fF 0.862 ns at tt, 1.700 ns at ss and 1.590 ns at ss_m40, and ulc_td45 is met at every corner (1.774 ns at ss, Td_up) |
+| R2 | both drivers on during a select change | hu_ulc_1's enable shifters are set only while the other driver's inverted enable is high (break-before-make). `ulc_modes` measures the time both drivers conduct (an enable node 0.3 V past its off level) over the 12 ordered select changes with VIN low and at VDDH, and adds any conduction during the VDDH-first ramps; `ulc_stress` runs the same changes with 200 fF on VOUT. The overlap measure's tests (`tests/test_benches_ulc.py`: no overlap, exactly 1 ps, the drivers swapped, 0.29 and 0.31 V) | shown on the extracted netlist (issue 31 run below): overlap_ps 0 at tt, ss and ss_m40; lv_max_v 1.3035 V at tt (MNDC, Vgs, at a select edge), 1.206 V at ss, 1.181 V at ss_m40. The first layout arrangement read 3.1 us at tt, all of it the up driver conducting in the VDDH-first ramps with VDDL at 0, from UPENB's coupling to DNEN; the drawn arrangement moves UPENB away (reports/ulc-circuit.md, layout findings) |
 | R3 | planted faults aimed at checks that cannot see them | `faults` check: s0_s1_swap against `spec:ulc_levels`, cut_cross_coupled against `spec:lsup_static`, one entry per target; cut_cross_coupled_layout (layout only) against `lvs` | shown (issue 16 run below, `faults` 5 of 5): s0_s1_swap (S1 and S0 exchanged in the schematic, its netlist and the stick; `lvs` still matches) caught by `spec:ulc_levels`, 175 % at tt and 177.8 % at ss against 10 %: the "up" key now selects down mode, whose VOUT ends at VDDL (64 % short of VDDH), and the "down" key up mode, whose VOUT reaches VDDH (175 % past VDDL), the worse of the two. For this the ULC loads bench prints the levels and no delay where an output makes no edge through half its supply (`tests/test_benches_ulc.py::test_an_output_stuck_at_the_wrong_rail_gives_levels_and_no_delay`); before, it stopped with no figure and the fault read as not caught (the whole run at f0ed7c1). cut_cross_coupled_layout caught by `lvs`; cut_cross_coupled (both views: MP2's gate on a net of its own, NG; `lvs` still matches) caught by `spec:lsup_static`, 2.55 uA at tt against 1 uA (4.03 uA before the drawer's narrower gate extensions of issue 16), while the output still swings. The static bench runs a transient through A low, high, low, so a floating gate keeps what the edges left on it; ngspice finds the operating point only by its transient fallback there, and the static bench measures from that start, printing `op_fallback = 1` and the node. The loads, vin and stress benches refuse such a start unless the bench names the node as floating by design (`tests/test_benches.py::test_floating_gate_fails_loads_vin_and_stress`) |
 | R4 | block PDN on Metal2 shorts the cells' VSS jumpers | hu_tap keeps Metal2 tracks 1 to 3 free of metal (its only Metal2 is the VSS jumper on track 0): `tests/test_draw.py::test_hu_tap_carries_the_template` counts one Metal2 shape. In huvox_demo the straps are on Metal4 over the hu_tap columns, tapcell's checkerboard is completed to a hu_tap in every row of each column, and the Via1 to Via3 stacks land on hu_tap's tracks 1 to 3; `huvox.block pdn` fails the build if any of the grid's Metal2 overlaps another cell (`tests/test_block.py`, 1 nm over fails, an edge that only touches passes); `tests/test_block_flow.py` runs the flow with the straps one hu_tap width off (`tests/faults/pdn_off_tap.patch`) and the check fails. A one-off run of that moved grid through `routed` (not in CI) still matched in LVS and added four M2.b errors beside the taps, so with these cells the hazard shows as Metal2 spacing rather than a short | shown on huvox_demo with hu_ulc_1 (issue 17 run below): the grid's Metal2 lies only in hu_tap, 0 routing violations, `routed` LVS 342 devices match, `routed` DRC holds no Metal2 error (its 6 errors are TGO.e and NW.b at gaps between cells, which need the filler cells). The block is three tap pitches of 240 sites wide, so a hu_ulc_1 (231 sites) fits between two hu_tap columns, and the Metal4 straps over those columns never cross it |
 | R5 | device-power cross-check off by C V^2 f | the ranking's cross-check test (comes with the study) | open: `brief:study:ranking` pending |
@@ -28,11 +28,23 @@ review's findings S1 to S5 after them, and the corner review's C1 to C4 last.
 | S3 | no width group can grow; the start sits on the transform's bound | the transform's tests (`tests/test_study_size.py`: both bounds, just past each, the start strictly inside, the round trip); the finger scaling and nf = ceil(W / the template's finger limit) just below, at and past a limit; the width put on the 5 nm grid (`tests/test_study_runs.py`); a difference step that would pass the upper bound goes down instead (`tests/test_study_objective.py`) | shown for the study (issue 24 run below): the all-thin widths grew to up_n 1.418, up_p 1.447 and fell to down_n 0.876, down_p 1.102 times hu_ulc_1's, so MNU1 takes 9 fingers of 0.53 um and MPU3A 2 of 0.5 um (cells/hu_ulcx_1/sizes.toml). The thick choices with MND3 pressed the down widths to the bound of 3, where the first run's 1 % step went past it and failed them; the step now goes down there. The drawn hu_ulcx_1 and its LVS come with issue 25 |
 | S4 | CG returns the baseline unchanged and reports success | the Td verdict reads the loads bench's figures unrounded, in process (`tests/test_study_td.py::test_one_picosecond_shows`); CG fails on nit = 0 (a flat stand-in), a NaN or an end no lower than the start (`tests/test_study_size.py`), the gradient is the study's own 1 % difference of each width through the transform; the report's second calculation is a central difference of half the step | shown (issue 24 run below): every choice made iterations (all thin nit 8, nfev 25, scipy's warnflag 1, maxiter reached; MPD3 thick nit 4, nfev 37, warnflag 2, precision loss in the line search; MND3 thick nit 8, nfev 15; both thick nit 8, nfev 16), and the all-thin objective fell from 5.087 (2.0 and a row term of 3.087) to 1.972. At the chosen design the slope in the up NMOS variable is 0.0619 by the forward difference and 0.0576 by the central one, 7.5 % apart |
 | S5 | evaluations cost 30 s, not 2.3 s; the study cannot live in CI | `make ranking` and `make study` are outside `make test`; CI runs the ranking only on a short stretch and the study's tests on stand-ins | shown (issue 24 run below): one point (P over the ranking's sequence at tt, 47 s, and the loads bench at ss, 25 s) takes about 72 s on one core; the study simulated 467 points in about 111 min on 8 cores over four invocations that took up each other's points log (`--resume`) |
-| C1 | the slowest corner, ss at −40 °C, was not specified | the specification's third corner ss_m40 (ss models, 1.08 V and 3.0 V, −40 °C); the benches, the characteriser, the kit comparison and the study take every corner from it and the kit's sections by process (`tests/test_spice.py`, `tests/test_cold_corner.py`: a corner of a new name and a known process runs, the process nokit fails with its name); `signoff run` measures every row at ss_m40 and lib/huvox_ss_m40.lib is checked by liberty, logic and arcs | shown in part (issue 30 runs below): every lsup and lsdn row met at ss_m40 (lsdn_td45 1.383 ns, lsup_vin_convert 1.0 V at its limit); hu_tap, hu_lsup_1, hu_lsdn_1 and hu_ulc_1 pass liberty, logic and arcs at ss_m40; ulc_td45 missed at ss_m40 (2.625 ns, Td_down) and at ss (2.209 ns), listed; ulc_overlap, missed at ss_m40 on the layout of dae35b6 (6.90 µs of ramp_on, the enables' lag while VDDH ramps with VDDL at 0), is 0 at every corner since the power-up holds MPUE and MPUF (`make ulc-circuit` at b202291: UPENB's largest lag 0.253 V at ss_m40 on the extraction, against the benches' 0.3 V; reports/ulc-circuit.md, "The up enables while VDDH ramps"); the down path's stage split at ss_m40 is `make ulc-stages` at b202291 (DRV's rise through MPD4 takes 1.27 ns of Td_down's 2.63 ns; "Where Td goes") |
-| C2 | the baseline was sized without its wiring | `make ulc-stages` times every stage of both paths at ss and ss_m40 on the extraction, with all wiring and with each critical net's wiring dropped, and `python -m huvox.stages --net-caps` sums each net's extracted capacitance (tests/test_stages.py: stages out of order on both paths, a missing probe, a hand-summed netlist in tests/cases/stages, a garbled value and an unknown net fail) | open: at b202291 the extraction gives Td at 45 fF 2.208 ns at ss (Td_up; 1.521 ns with no wiring) and 2.625 ns at ss_m40 (Td_down; 2.060 ns with no wiring), so the down path misses the row at ss_m40 even without wiring; critical nets U1 4.01 fF, U2 2.24, VINU 2.34, VIND 1.95, D1 3.12, D2 1.91, DNB 6.30, DRV 3.38 (reports/ulc-circuit.md, "Where Td goes"); the re-layout and sizing of issue 31 are not done, and ulc_td45 stays listed |
+| C1 | the slowest corner, ss at −40 °C, was not specified | the specification's third corner ss_m40 (ss models, 1.08 V and 3.0 V, −40 °C); the benches, the characteriser, the kit comparison and the study take every corner from it and the kit's sections by process (`tests/test_spice.py`, `tests/test_cold_corner.py`: a corner of a new name and a known process runs, the process nokit fails with its name); `signoff run` measures every row at ss_m40 and lib/huvox_ss_m40.lib is checked by liberty, logic and arcs | shown in part (issue 30 runs below): every lsup and lsdn row met at ss_m40 (lsdn_td45 1.383 ns, lsup_vin_convert 1.0 V at its limit); hu_tap, hu_lsup_1, hu_lsdn_1 and hu_ulc_1 pass liberty, logic and arcs at ss_m40; ulc_td45, missed at ss_m40 (2.625 ns, Td_down) and at ss (2.209 ns), is met since issue 31 (1.618 and 1.774 ns at d62a0b9); ulc_overlap, missed at ss_m40 on the layout of dae35b6 (6.90 µs of ramp_on, the enables' lag while VDDH ramps with VDDL at 0), is 0 at every corner since the power-up holds MPUE and MPUF (`make ulc-circuit` at b202291: UPENB's largest lag 0.253 V at ss_m40 on the extraction, against the benches' 0.3 V; reports/ulc-circuit.md, "The up enables while VDDH ramps"); the down path's stage split at ss_m40 is `make ulc-stages` at b202291 and d62a0b9 (DRV's rise through MPD4 took 1.27 ns of Td_down's 2.63 ns; with MND6 DRV rises 0.13 ns after VIN; "Where Td goes") |
+| C2 | the baseline was sized without its wiring | `make ulc-stages` times every stage of both paths at ss and ss_m40 on the extraction, with all wiring and with each critical net's wiring dropped, and `python -m huvox.stages --net-caps` sums each net's extracted capacitance (tests/test_stages.py: stages out of order on both paths, DRV rising ahead of DNB through MND6, a missing probe, a hand-summed netlist in tests/cases/stages, a garbled value and an unknown net fail). The cell was re-sized on its own extraction at both slow corners rather than re-laid: MND6 for the down path, and MPU2, MPU1, a seventh MNU1 finger and a fourth MPU0 finger for the up path | shown in part (issue 31 run below): ulc_td45 met at every corner on the extraction of d62a0b9, 1.050 ns at tt, 1.774 ns at ss and 1.618 ns at ss_m40, within the study's 1.9 ns; each critical net's capacitance before and after is in reports/ulc-circuit.md, "Where Td goes" (U1 4.01 to 4.28 fF, DNB 6.30 to 4.45 fF, DRV 3.38 to 2.88 fF). Open: the floorplan was not re-ordered, and the cell is 249 sites against the 231 it was to keep to ("Area") |
 | C4 | bistable cells without an operating point at the cold corner | every ULC run (benches, characteriser, stress, ranking) gives the enable shifters' and converters' latch nodes the state that the selects and VIN set at time 0 as a `.nodeset`, solves the operating point again from the opposite guess, and fails unless both solutions agree within 10 % of each node's supply; the transient fallback is still refused. Tests: `tests/test_cold_corner.py` (without the nodeset the extraction's operating point at ss_m40 is the fallback and fails; with it the inputs' state is found from either guess, so a nodeset of the opposite state is corrected by the solve; a ring of two inverters, which holds either state, fails; a floating gate in hu_ulc_1 (MPD2's gate cut from D1 in a copy of its schematic netlist) fails at tt and ss_m40), `tests/test_spice.py` (two solutions just inside and past the margin in both orders, a missing or garbled solution table, a missing node, the opposite deck), `tests/test_benches_ulc.py` (the guesses for each select key and VIN, both modes), `tests/test_overvoltage.py` (the stress check's --nodeset). A first form held the operating point to the inputs' state; under it the fault s0_s1_swap, whose cell is in down mode under the up selects, stopped the loads bench with no figure, and the faults check counted it not caught (clean-clone run at ef7a8d8) | shown (issue 30 runs below): every ULC bench ran at ss_m40 with op_fallback 0; the tt and ss figures are those of the runs before the nodeset (ulc_td45 2.20896 ns at ss, ulc_stress 1.3036 V at tt); s0_s1_swap gives level_err_pct 175 % at tt on a copy with the patch (one loads run by hand) |
 
 ## Runs
+
+- Issue 31, the down driver and the up path's sizes. MND6 (two fingers) and MPD4 at six fingers
+  on the schematic (`python -m huvox.benches` on edited copies of the schematic netlist), read by
+  a reviewer before it was drawn (reports/ulc-circuit.md, "Review of the down-driver change");
+  the up path's sizes on edited copies of the extraction of 4ccacc7 ("The up path"). Drawn at
+  d62a0b9 (249 sites): `signoff run ... --only drc,lvs,abutment,lef -v` passed hu_ulc_1 (61
+  devices). `make ulc-circuit` at d62a0b9, 54 jobs, each exit 0: every ulc row met at tt, ss and
+  ss_m40 on the extraction (ulc_td45 1.050, 1.774 and 1.618 ns; ulc_stress 1.3035 V at tt;
+  ulc_overlap 0). `make ulc-stages` on the same extraction (172 s). `make lib`, `make views`
+  (twice, since the Verilog rule reads the committed Liberty), `make block` and `signoff run
+  ... --only routed -v`: 0 routing violations, LVS 348 devices, DRC TGO.e (2) and NW.b (2) in
+  gaps between cells. `make kit-comparison` on that tree.
 
 - Issue 31, first part (the power-up holds). `make ulc-circuit` at b202291 on the schematic
   and the extraction at tt, ss and ss_m40 (35 jobs, every one exit 0): ulc_overlap 0 at every

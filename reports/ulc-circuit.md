@@ -7,14 +7,17 @@ other driver's inverted enable), so an enable rises only after the other driver'
 enable is high. A detector (DET) clamps both shifters off while VDDL is absent. The up path
 is a CCLC followed by a three-state inverter at VDDH, whose four devices are each drawn as
 two in series (MPU3A/B, MPU4A/B, MNU3A/B, MNU4A/B) so that the row's height holds them. The
-down path is hu_lsdn_1's differential converter, a thin inverter, a thick driver at VDDL
-(its PMOS in an NWell at VDDL) and a thick NMOS pass switch onto VOUT. No PMOS joins VOUT to
-VDDL. Two thick PMOS, MPUE and MPUF, hold UPENB and UPN1 towards VDDH by their gate
-capacitance while VDDH ramps before VDDL (section "The up enables while VDDH ramps").
+down path is a differential converter (hu_lsdn_1's), a thin inverter, a thick driver at VDDL
+(its PMOS in an NWell at VDDL) and a thick NMOS pass switch onto VOUT. MND6, a thick NMOS
+from VDDL with its gate on VIN, takes DRV's rise when VIN swings to VDDH, and the converter
+sets the falling edge and the held levels. No PMOS joins VOUT to VDDL. Two thick PMOS, MPUE
+and MPUF, hold UPENB and UPN1 towards VDDH by their gate capacitance while VDDH ramps before
+VDDL (section "The up enables while VDDH ramps").
 
-The cell holds 60 devices: 8 thin and 52 thick. Its schematic's docstring gives each
-device's oxide and the terminals that decide it. The layout is 251 sites, 120.48 × 6.30 µm
-(759.02 µm²); doc/cells.md gives its arrangement and pins.
+The cell holds 61 devices: 8 thin and 53 thick. Its schematic's docstring gives each
+device's oxide and the terminals that decide it. The layout is 249 sites, 119.52 × 6.30 µm
+(752.98 µm²), 18 sites over the 231 that the cell was to keep to (section "Area");
+doc/cells.md gives its arrangement and pins.
 
 ## What was run
 
@@ -27,16 +30,11 @@ wiring capacitance). Every ULC run gives the latch nodes their state as a `.node
 solves the operating point again from the opposite guess; without it the extraction has no
 DC operating point at ss_m40.
 
-The tables below are its run at b202291, the cell with MPUE and MPUF (section "The up
-enables while VDDH ramps"). Its Td at 45 fF and stress figures are those of the run at
-d979436 on the layout of dae35b6, before the holds, to within 1 ps and 1 mV at every corner,
-and ulc_overlap at ss_m40 went from 6.90 µs to 0. Where Td goes (below) is
-`make ulc-stages` on the same extraction.
-
-Td_up is measured from VIN's 50 % of VDDL to VOUT's 50 % of VDDH, and Td_down from VIN's
-50 % of VDDH to VOUT's 50 % of VDDL. td_ns is the larger of the two. Power is what VDDL and
-VDDH deliver while VIN is a 50 MHz square wave (period 20 ns), leakage and the load's
-C·V²·f included.
+The tables below are its run at d62a0b9 (54 jobs, each exit 0), the cell with MND6 and the
+up path's new sizes. Td_up is measured from VIN's 50 % of VDDL to VOUT's 50 % of VDDH, and
+Td_down from VIN's 50 % of VDDH to VOUT's 50 % of VDDL. td_ns is the larger of the two.
+Power is what VDDL and VDDH deliver while VIN is a 50 MHz square wave (period 20 ns),
+leakage and the load's C·V²·f included.
 
 ## Figures against the specification
 
@@ -44,65 +42,118 @@ C·V²·f included.
 
 | row | figure | limit | schematic | extracted | met (extracted) |
 |-----|--------|-------|-----------|-----------|-----------------|
-| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00041 / 0.00043 / 0.00047 / 0.00103 % | 0.00020 / 0.00021 / 0.00023 / 0.00111 % | yes |
-| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 1.175 ns (Td_up 1.041, Td_down 1.175) | 1.253 ns (Td_up 1.253, Td_down 1.242) | yes |
-| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.175 ns | 1.253 ns | no (stretch) |
-| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.00054 % | 0.0017 % | yes |
+| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00041 / 0.00043 / 0.00047 / 0.00103 % | 0.00020 / 0.00021 / 0.00023 / 0.00114 % | yes |
+| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 0.877 ns (Td_up 0.877, Td_down 0.784) | 1.050 ns (Td_up 1.050, Td_down 0.862) | yes |
+| ulc_td45_stretch | the same | ≤ 0.5 ns | 0.877 ns | 1.050 ns | no (stretch) |
+| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.288 % | 0.288 % | yes |
 | ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 0.9 V (up 0.9, down 0.8) | 0.9 V (up 0.9, down 0.8) | yes |
 | ulc_vin_convert_stretch | the same | ≤ 0.6 V | 0.9 V | 0.9 V | no (stretch) |
 | ulc_static | static iddq_ua | ≤ 1 µA | 0.223 µA | 0.229 µA | yes |
 | ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.284 V (MPS0, Vds) | 1.3035 V (MNDC, Vgs) | yes |
 | ulc_overlap | modes overlap_ps | ≤ 0 ps | 0 ps | 0 ps | yes |
-| ulc_power45 | power p45_uw at 45 fF | printed | 51.7 µW (up 51.7, down 23.9, block 19.6) | 61.6 µW (up 61.6, down 29.7, block 23.7) | printed |
+| ulc_power45 | power p45_uw at 45 fF | printed | 54.3 µW (up 54.3, down 27.9, block 24.2) | 64.8 µW (up 64.8, down 32.8, block 28.4) | printed |
 
-Td at the other loads, schematic / extracted: 0.952 / 1.086 ns at 10 fF, 1.450 / 1.508 ns
-at 90 fF, 2.473 / 2.571 ns at 200 fF.
+Td at the other loads, schematic / extracted: 0.708 / 0.888 ns at 10 fF, 1.289 / 1.402 ns
+at 90 fF, 2.478 / 2.580 ns at 200 fF.
 
 ### ss (VDDL 1.08 V, VDDH 3.0 V, 125 °C)
 
 | row | figure | limit | schematic | extracted | met (extracted) |
 |-----|--------|-------|-----------|-----------|-----------------|
-| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00106 / 0.00117 / 0.00134 / 0.111 % | 0.00052 / 0.00057 / 0.00070 / 0.161 % | yes |
-| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 1.896 ns (Td_up 1.804, Td_down 1.896) | 2.208 ns (Td_up 2.208, Td_down 2.027) | **no** |
-| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.896 ns | 2.208 ns | no (stretch) |
-| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.0197 % | 0.0186 % | yes |
+| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00107 / 0.00117 / 0.00135 / 0.112 % | 0.00052 / 0.00057 / 0.00071 / 0.167 % | yes |
+| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 1.554 ns (Td_up 1.457, Td_down 1.554) | 1.774 ns (Td_up 1.774, Td_down 1.700) | yes |
+| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.554 ns | 1.774 ns | no (stretch) |
+| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.469 % | 0.469 % | yes |
 | ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 0.9 V (up 0.9, down 0.8) | 0.9 V (up 0.9, down 0.8) | yes |
 | ulc_vin_convert_stretch | the same | ≤ 0.6 V | 0.9 V | 0.9 V | no (stretch) |
 | ulc_static | static iddq_ua | ≤ 1 µA | 0.131 µA | 0.139 µA | yes |
 | ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.170 V (MPS0, Vds) | 1.206 V (MNDC, Vgs) | yes |
 | ulc_overlap | modes overlap_ps | ≤ 0 ps | 0 ps | 0 ps | yes |
-| ulc_power45 | power p45_uw at 45 fF | printed | 43.0 µW (up 43.0, down 19.9, block 16.5) | 51.8 µW (up 51.8, down 25.2, block 20.3) | printed |
+| ulc_power45 | power p45_uw at 45 fF | printed | 44.7 µW (up 44.7, down 21.4, block 18.3) | 54.0 µW (up 54.0, down 25.9, block 22.2) | printed |
 
-Td at the other loads, schematic / extracted: 1.536 / 1.946 ns at 10 fF, 2.355 / 2.518 ns
-at 90 fF, 4.071 / 4.266 ns at 200 fF.
-
-ulc_td45 is the one row that the extracted netlist misses at ss: 2.208 ns against 2.0 ns,
-10 % over. It stays on the pending list with these figures; the ULC study sizes the cell
-against it at ss. Extraction adds 0.41 ns to Td_up at ss and 0.13 ns to Td_down, so Td_up,
-which had the margin on the schematic, is now the worse edge.
+Td at the other loads, schematic / extracted: 1.258 / 1.521 ns at 10 fF, 2.183 / 2.409 ns
+at 90 fF, 4.104 / 4.311 ns at 200 fF.
 
 ### ss_m40 (VDDL 1.08 V, VDDH 3.0 V, −40 °C)
 
 | row | figure | limit | schematic | extracted | met (extracted) |
 |-----|--------|-------|-----------|-----------|-----------------|
-| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00047 / 0.00049 / 0.00054 / 0.0052 % | 0.00023 / 0.00024 / 0.00026 / 0.0081 % | yes |
-| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 2.431 ns (Td_up 1.683, Td_down 2.431) | 2.625 ns (Td_up 2.065, Td_down 2.625) | **no** |
-| ulc_td45_stretch | the same | ≤ 0.5 ns | 2.431 ns | 2.625 ns | no (stretch) |
-| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.00038 % | 0.0019 % | yes |
+| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00045 / 0.00049 / 0.00054 / 0.0053 % | 0.00022 / 0.00024 / 0.00026 / 0.0084 % | yes |
+| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 1.420 ns (Td_up 1.325, Td_down 1.420) | 1.618 ns (Td_up 1.618, Td_down 1.590) | yes |
+| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.420 ns | 1.618 ns | no (stretch) |
+| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.378 % | 0.378 % | yes |
 | ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 1.0 V (up 1.0, down 0.9) | 1.0 V (up 1.0, down 0.9) | yes, at the limit |
 | ulc_vin_convert_stretch | the same | ≤ 0.6 V | 1.0 V | 1.0 V | no (stretch) |
 | ulc_static | static iddq_ua | ≤ 1 µA | 0.033 µA | 0.037 µA | yes |
 | ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.176 V (MPS0, Vds) | 1.181 V (MNDC, Vgs) | yes |
 | ulc_overlap | modes overlap_ps | ≤ 0 ps | 0 ps | 0 ps | yes |
-| ulc_power45 | power p45_uw at 45 fF | printed | 42.9 µW (up 42.9, down 20.3, block 16.9) | 52.3 µW (up 52.3, down 25.7, block 20.8) | printed |
+| ulc_power45 | power p45_uw at 45 fF | printed | 44.1 µW (up 44.1, down 23.2, block 20.1) | 53.7 µW (up 53.7, down 27.5, block 23.8) | printed |
 
-Td at the other loads, schematic / extracted: 1.940 / 2.139 ns at 10 fF, 3.046 / 3.237 ns
-at 90 fF, 4.533 / 4.699 ns at 200 fF.
+Td at the other loads, schematic / extracted: 1.200 / 1.444 ns at 10 fF, 1.692 / 1.839 ns
+at 90 fF, 3.037 / 3.200 ns at 200 fF.
 
-At ss_m40 the down path is the slow one. Td_down rising is 2.625 ns on the extraction
-against 2.027 ns at ss, and Td_up falling 2.065 ns against 2.209 ns. MPD2 and MPD4, thick
-PMOS sourced from VDDL, have 1.08 V of gate drive and a threshold that rises as they cool.
-The stage split of the down path comes with the issue that re-lays the cell.
+Every row is met on the extracted netlist at every corner. The worst Td at 45 fF is Td_up
+falling at ss (1.774 ns), 0.126 ns inside the 1.9 ns that the ULC study keeps as its room.
+vin level_err_pct rose from below 0.002 % to 0.29 to 0.47 %, all of it at VIN steps too
+small to convert in down mode (0.7 V), where MND6 lifts VOUT a few mV against MND4.
+
+## How the row was met
+
+Before this change, the extraction gave Td at 45 fF of 2.208 ns at ss (Td_up, VIN falling)
+and 2.625 ns at ss_m40 (Td_down, VIN rising), against the 2.0 ns row. `make ulc-stages`
+(section "Where Td goes") named the stages: DRV's rise through MPD4 (1.27 ns at ss_m40), and
+on the up path U2's fall under MNU2 and U1's rise through MPU1 (0.60 and 0.66 ns at ss).
+
+### The down path
+
+MPD4, a thick PMOS sourced from VDDL, has 1.08 V of gate drive at the slow corners and loses
+most of it when cold, and widening it loads DNB. MND6 is a thick NMOS from VDDL whose gate is
+VIN itself, which swings to VDDH in down mode. It lifts DRV as soon as VIN rises, with
+gate drive that is still 1.9 V with DRV at VDDL at the slow corners, and the converter, the thin inverter and MPD4 finish the
+level and hold it. MPD4 is cut to its six fingers over MND4, which also unloads DNB. Td_down
+at 45 fF on the schematic netlist, `python -m huvox.benches loads` on edited copies of it:
+
+| MND6 fingers | MPD4 fingers | Td_down at ss | Td_down at ss_m40 |
+|--------------|--------------|---------------|-------------------|
+| none | 12 | 1.896 ns | 2.431 ns |
+| 2 | 12 | 1.630 ns | 1.472 ns |
+| 4 | 12 | 1.633 ns | 1.475 ns |
+| 2 | 6 | 1.554 ns | 1.420 ns |
+| 4 | 6 | 1.555 ns | 1.421 ns |
+| 2 | 4 | 1.525 ns | 1.400 ns |
+
+With MND6 the rising edge takes 0.17 to 0.28 ns at the slow corners, so Td_down is the
+falling edge, which runs through the converter and MND4 as before. MND6's own width hardly
+matters. MPD4 at four fingers stopped the stress bench at tt (ngspice found no time step in
+the VDDH-first ramp while the down latch flipped), and six fingers ran, so the cell has two
+MND6 fingers and six MPD4 fingers. A thick NMOS pull-down gated by VIND, tried for the falling
+edge, made it slower (1.437 against 1.400 ns at ss_m40, two fingers beside four of MPD4).
+
+### The up path
+
+The up path's sizes were moved on copies of the extraction of 4ccacc7 (the cell with MND6),
+one device at a time, with the loads bench at 45 fF. Td_up rising / falling, in ns:
+
+| change from the extraction of 4ccacc7 | ss | ss_m40 |
+|----------------------------------------|----|--------|
+| none | 1.593 / 2.208 | 1.217 / 2.065 |
+| MPU2 0.45/1.0 µm (was 0.45/0.6) | 1.628 / 2.101 | 1.249 / 1.940 |
+| MPU1 0.69/0.6 µm (was 0.45/0.6) | 1.809 / 2.016 | 1.418 / 1.941 |
+| both | 1.921 / 1.912 | 1.543 / 1.824 |
+| both, and a seventh MNU1 finger | 1.697 / 1.927 | 1.311 / 1.836 |
+| both, and a fourth MPU0 finger | 1.920 / 1.751 | 1.536 / 1.609 |
+| both, and both fingers | 1.698 / 1.766 | 1.310 / 1.621 |
+| MPU1 0.45/0.45, MPU2 0.45/1.08 and both fingers | 1.622 / 1.776 | 1.228 / 1.626 |
+| MPU1 0.45/0.45, MPU2 0.45/1.23 and both fingers | 1.635 / 1.773 | 1.239 / 1.617 |
+
+A longer MPU2 lets MNU2, with its VDDL-level gate drive, pull U2 down sooner, and a stronger
+MPU1 raises U1 sooner, but it then holds U1 up against MNU1 on the rising edge; the seventh
+MNU1 finger wins that back. The fourth MPU0 finger raises VINU sooner. MPU1 and MPU2 share
+one Activ in the hv band, so they must have one width: MPU1 became 0.45/0.45 µm and MPU2
+0.45/1.17 µm, the length that keeps the columns east of it on their Metal2 tracks. None of
+these moved min_convert_v at ss_m40 (1.0 V up, 0.9 V down). The edited copies carry no
+wiring of the new fingers; the drawn cell's extraction gives 1.644 / 1.774 ns at ss and
+1.245 / 1.618 ns at ss_m40.
 
 ## The up enables while VDDH ramps
 
@@ -123,13 +174,14 @@ up mode, and in a schematic run of the modes bench at tt the down driver turned 
 
 The modes bench writes VDDH, UPEN, UPENB and DNEN in each ramp run. Their largest excursion
 while VDDH ramps with VDDL at 0 (12 to 24 µs of each run, read from the wrdata files of
-`make ulc-circuit` at b202291), the same in all six ramp runs to within 2 mV:
+`make ulc-circuit` at d62a0b9), the same in all six ramp runs to within 2 mV, and within 15 mV
+of the run at b202291, the first with the holds:
 
 | netlist | corner | UPENB below VDDH | at VDDH | UPEN | DNEN |
 |---------|--------|------------------|---------|------|------|
-| extracted | tt | 0.173 V | 0.54 V | 0.199 V | 0.175 V |
-| extracted | ss | 0.115 V | 0.40 V | 0.199 V | 0.147 V |
-| extracted | ss_m40 | 0.253 V | 0.74 V | 0.243 V | 0.221 V |
+| extracted | tt | 0.173 V | 0.54 V | 0.202 V | 0.178 V |
+| extracted | ss | 0.115 V | 0.40 V | 0.213 V | 0.147 V |
+| extracted | ss_m40 | 0.253 V | 0.74 V | 0.242 V | 0.223 V |
 | schematic | ss_m40 | 0.172 V | 0.78 V | 0.197 V | 0.136 V |
 
 Every enable stays inside the benches' 0.3 V, and ulc_overlap is 0 at every corner. The
@@ -143,88 +195,124 @@ against the hold.
 runs at 45 fF on the extracted netlist and times each stage of both of VIN's edges, from VIN's
 50 % to the node's 50 % of its own supply. It repeats each run with every wiring capacitor
 dropped (the junctions stay in the devices' ad, as, pd and ps) and with one critical net's
-wiring dropped at a time. Its VOUT figures equal the loads bench's Td of each edge exactly. The
-figures below are its run at b202291 at ss and ss_m40 (196 s, two jobs), in ns, with each
-stage's own share in brackets.
+wiring dropped at a time. Its VOUT figures equal the loads bench's Td of each edge exactly.
+The figures below are its runs at ss and ss_m40, in ns from VIN's crossing: before, on the
+extraction of b202291 (196 s, two jobs), and after, on that of d62a0b9 (172 s).
 
-The slow edge of the up path is VIN falling (VINU rises through MPU0, U2 falls through MNU2, U1
-rises through MPU1):
+Up path, VIN falling (VINU rises through MPU0, U2 falls through MNU2, U1 rises through MPU1,
+VOUT falls through the driver's NMOS pairs):
 
 | corner, netlist | VINU | U2 | U1 | VOUT |
 |-----------------|------|----|----|------|
-| ss, as extracted | 0.374 (+0.374) | 0.979 (+0.605) | 1.636 (+0.657) | 2.208 (+0.572) |
-| ss, no wiring | 0.267 (+0.267) | 0.667 (+0.400) | 1.074 (+0.407) | 1.521 (+0.447) |
-| ss_m40, as extracted | 0.471 (+0.471) | 1.185 (+0.714) | 1.682 (+0.497) | 2.065 (+0.383) |
-| ss_m40, no wiring | 0.326 (+0.326) | 0.800 (+0.474) | 1.106 (+0.306) | 1.405 (+0.299) |
+| ss, before | 0.374 | 0.979 | 1.636 | 2.208 |
+| ss, after | 0.307 | 0.721 | 1.216 | 1.774 |
+| ss, after, no wiring | 0.221 | 0.487 | 0.804 | 1.241 |
+| ss_m40, before | 0.471 | 1.185 | 1.682 | 2.065 |
+| ss_m40, after | 0.385 | 0.856 | 1.239 | 1.618 |
+| ss_m40, after, no wiring | 0.268 | 0.573 | 0.818 | 1.114 |
 
-The slow edge of the down path is VIN rising (D1 falls through MND1, D2 rises through MPD2, DNB
-falls through MND3, DRV rises through MPD4, VOUT follows through MND5):
+Down path, VIN rising. Before, DRV rose only after the converter (D1, D2) and DNB had switched,
+through MPD4. After, MND6 lifts DRV straight from VIN, and the converter follows:
 
 | corner, netlist | D1 | D2 | DNB | DRV | VOUT |
 |-----------------|----|----|-----|-----|------|
-| ss, as extracted | 0.024 | 0.734 (+0.709) | 1.070 (+0.337) | 1.987 (+0.917) | 2.027 (+0.040) |
-| ss, no wiring | 0.002 | 0.578 (+0.576) | 0.831 (+0.253) | 1.575 (+0.744) | 1.608 (+0.033) |
-| ss_m40, as extracted | 0.012 | 0.878 (+0.866) | 1.338 (+0.460) | 2.604 (+1.265) | 2.625 (+0.022) |
-| ss_m40, no wiring | −0.006 | 0.678 (+0.684) | 1.020 (+0.343) | 2.042 (+1.022) | 2.060 (+0.018) |
+| ss, before | 0.024 | 0.734 | 1.070 | 1.987 | 2.027 |
+| ss, after | 0.024 | 0.734 | 1.039 | 0.191 | 0.233 |
+| ss_m40, before | 0.012 | 0.878 | 1.338 | 2.604 | 2.625 |
+| ss_m40, after | 0.012 | 0.879 | 1.306 | 0.130 | 0.152 |
 
-D1 crosses within a few ps of VIN, since MND1's gate is VIN itself. DNB to DRV is the slowest
-stage of the down path at both corners: MPD4, a thick PMOS sourced from VDDL, has 1.08 V of
-gate drive, and it loses most of it when cold. Even with no wiring, Td_down at ss_m40 is
-2.06 ns, so the down path cannot meet the row by floorplan alone. The other edges are faster:
-Td_up rising 1.593 ns at ss and 1.217 ns at ss_m40, Td_down falling 1.798 ns and 1.655 ns.
+Down path, VIN falling (VIND rises through MPD0, D2 falls through MND2, DNB rises through
+MPD3, DRV falls through MND4), now the slow edge of Td_down:
 
-Td of the slow edge with one net's wiring dropped, and that net's extracted capacitance
-(`python -m huvox.stages --netlist build/extracted/hu_ulc_1.spice --net-caps NET ...`, the sum of
-the extraction's capacitors on the net, to VSS and to other nets):
+| corner, netlist | VIND | D2 | DNB | DRV | VOUT |
+|-----------------|------|----|-----|-----|------|
+| ss, before | 0.443 | 0.875 | 1.051 | 1.753 | 1.798 |
+| ss, after | 0.442 | 0.876 | 1.023 | 1.655 | 1.700 |
+| ss, after, no wiring | 0.313 | 0.642 | 0.763 | 1.311 | 1.347 |
+| ss_m40, before | 0.525 | 0.944 | 1.104 | 1.631 | 1.655 |
+| ss_m40, after | 0.525 | 0.944 | 1.086 | 1.567 | 1.590 |
+| ss_m40, after, no wiring | 0.352 | 0.655 | 0.773 | 1.187 | 1.206 |
 
-| net | Td, ss | Td, ss_m40 | capacitance | to VSS | to other nets |
-|-----|--------|------------|-------------|--------|---------------|
-| as extracted | 2.208 (up) | 2.625 (down) | | | |
-| VINU | 1.919 | 1.687 (up) | 2.34 fF | 1.01 fF | 1.33 fF |
-| U2 | 1.974 | 1.831 (up) | 2.24 fF | 0.65 fF | 1.58 fF |
-| U1 | 1.946 | 1.876 (up) | 4.01 fF | 1.41 fF | 2.60 fF |
-| VIND | 1.977 (down) | 2.571 | 1.95 fF | 0.72 fF | 1.23 fF |
-| D1 | 2.006 (down) | 2.592 | 3.12 fF | 0.95 fF | 2.17 fF |
-| D2 | 1.811 (down) | 2.329 | 1.91 fF | 0.50 fF | 1.41 fF |
-| DNB | 1.912 (down) | 2.482 | 6.30 fF | 2.54 fF | 3.75 fF |
-| DRV | 1.973 (down) | 2.554 | 3.38 fF | 0.69 fF | 2.69 fF |
-| VOUT | | | 11.79 fF | 0.77 fF | 11.02 fF |
+Td of the slow edge of each path with one net's wiring dropped, after, and each critical net's
+extracted capacitance before and after (`python -m huvox.stages --netlist
+build/extracted/hu_ulc_1.spice --net-caps NET ...`, the sum of the extraction's capacitors with
+a terminal on the net):
 
-A figure marked (up) or (down) is that path's own slow edge, at a corner where the other path
-is the slower one, because each net is dropped only in its own path's run. VINU,
-driven by the thick inverter MPU0/MNU0 at VDDL, is the most sensitive node of the up path
-(0.29 ns at ss for 2.3 fF), and D2 of the down path (0.30 ns at ss_m40 for 1.9 fF). U1 joins
-the CCLC (MNU1, MPU1, MPU2's gate) to the gates of the three-state driver's four series
-pairs. VOUT carries the up driver's drains, the down path's pass switch and the pin.
+| net | Td_up falling, ss / ss_m40 | Td_down falling, ss / ss_m40 | before | after | after, to VSS | after, to other nets |
+|-----|----------------------------|------------------------------|--------|-------|---------------|----------------------|
+| none dropped | 1.774 / 1.618 | 1.700 / 1.590 | | | | |
+| VINU | 1.569 / 1.347 | | 2.34 fF | 2.46 fF | 1.02 fF | 1.44 fF |
+| U2 | 1.606 / 1.454 | | 2.24 fF | 2.29 fF | 0.67 fF | 1.63 fF |
+| U1 | 1.584 / 1.482 | | 4.01 fF | 4.28 fF | 1.53 fF | 2.74 fF |
+| VIND | | 1.488 / 1.307 | 1.95 fF | 1.96 fF | 0.73 fF | 1.23 fF |
+| D1 | | 1.692 / 1.571 | 3.12 fF | 3.12 fF | 0.97 fF | 2.15 fF |
+| D2 | | 1.599 / 1.493 | 1.91 fF | 1.91 fF | 0.51 fF | 1.40 fF |
+| DNB | | 1.644 / 1.549 | 6.30 fF | 4.45 fF | 1.56 fF | 2.89 fF |
+| DRV | | 1.668 / 1.567 | 3.38 fF | 2.88 fF | 0.56 fF | 2.32 fF |
+| VOUT | | | 11.79 fF | 12.51 fF | 0.81 fF | 11.70 fF |
 
-On the layout of dae35b6, `make ulc-stages` at ss gave the same up-path figures to within
-1 ps, and a deck written apart from the benches (its own sources, supplies and `meas`
-statements; a shell script at ca985ad, since replaced by huvox.stages) gave every up-path
-time to the picosecond. Tried then on copies of the extracted netlist, none kept: a wider MPU1
-(the CCLC's PMOS on U1) met Td but raised min_convert_v in up mode to 1.0 V; a third NMOS
-stack on U2 gave 2.109 ns; two more fingers on MNU2 gave 2.26 ns.
+The floorplan was not re-ordered, so the up path's nets kept their length; they gained a
+little capacitance from the new fingers. DNB and DRV lost MPD4's six solo fingers and their
+wiring. The wiring still costs about 0.5 ns of each slow edge. VINU, driven by the thick
+inverter MPU0/MNU0 at VDDL, and VIND, driven by MPD0/MND0, remain the most sensitive nodes (0.2
+to 0.3 ns each for about 2 fF).
+
+## Area
+
+The cell was to keep within 231 sites and aim for 200. It is 249 sites: MPUE and MPUF with
+their tap column took 20 sites, MND6 in place of six MPD4 fingers gave back 7, and the up
+path's two new fingers and MPU2's length took 5. The floorplan was not re-ordered. The layout
+holds 7.4 µm of empty spacer columns, most of them pairs (0.36 µm) that keep two Activ runs of
+one band apart, and two long gates: MPUE (5.34 µm, a hold needs about 3.7 µm² of thick gate
+under the VDDH NWell, and the hv band is 0.69 µm high) and the detector's MPK2 (5.0 µm). What
+would bring it under 231: merging neighbouring runs that share a supply diffusion, which saves a
+spacer pair and a diffusion (about 0.7 µm) at each join, and placing MPUE's gate in the hv band
+under MNDB's columns, whose gate is also UPENB, with longer fingers. Neither was drawn, so the
+width row stays listed.
+
+## Review of the down-driver change
+
+Before MND6 was drawn, a reviewer read the change on the schematic netlist against the design
+review (R1 to R12, S1 to S5, C1 to C4) and the second review's three cases, and ran the
+benches and decks of its own (cases 1 and 2 at tt, crowbar charge, VIN at VDDL levels). Its
+findings and what became of them:
+
+| finding | figure | state |
+|---------|--------|-------|
+| MND6 and MND4 conduct together on every VIN rise, until DNB falls, in every mode | 91 fC a rising edge in down mode at tt (own deck); p45 at tt rose from 51.7 to 54.3 µW in up mode, 23.9 to 27.9 µW in down mode and 19.6 to 24.2 µW in block mode (schematic, power bench) | kept, and given here: ulc_power45 is printed, not bound. A series NMOS gated by VIND under MND4 cut it, but brought Td_down falling at ss_m40 to 2.397 ns |
+| with VIN at VDDL levels in down mode, MND6 hardly conducts and MPD4 has half its width | rise 1.804 to 1.900 ns at tt (reviewer's deck); 1.99 ns in the Liberty tables at tt | given in doc/cells.md beside the Liberty note; no row binds VIN at VDDL levels in down mode |
+| the four-finger MPD4 failure was ngspice's, in a stress ramp while the down latch flipped, not a static state | gear integration ran the same deck; five and seven fingers ran | the sizes note says so; the stress decks run without gear, as before |
+| vin level_err_pct rose at the 0.7 V step, which does not convert | 0.288 % at tt, 0.469 % at ss (was below 0.002 %) | kept; the row's limit is 10 % |
+| this report's description of the down path | | rewritten above |
+
+The reviewer found case 1 (entry into down mode with VOUT at VDDH) unchanged in charge into
+VDDL (447 fC), MND6's terminals within the thick oxide's range (|Vgb| 3.30 V at most), case 2
+(VDDH first) with DRV under 38 mV and no back-drive of a floating VDDL, iddq, overlap and
+stress as before, and R1 held (no PMOS added). It did not check the extraction, ss and ss_m40
+for cases 1 and 2, or the characteriser.
 
 ## Block states and S1 = S0 = 1
 
 In both block states (00 and 11), with VIN settled low and high at either supply, the
 static bench reads every enable node within 2.5 µV of its off level (block_drive_v, extracted:
-1.02 µV at tt, 2.48 µV at ss, 0.69 µV at ss_m40), against the 0.3 V at which the modes bench counts a driver as
+1.02 µV at tt, 2.51 µV at ss, 0.70 µV at ss_m40), against the 0.3 V at which the modes bench counts a driver as
 conducting. The current in 11 is the same as in 00, which is the detector's. The modes
 bench's select walk enters 11 from every other state and leaves it to every other state,
 with VIN low and at VDDH, and both drivers never conduct at once. VOUT is left floating in
 11, as in 00.
 
-Block mode still draws power while VIN toggles (23.7 µW at tt, extracted), because both
-converters follow VIN in every mode and only their outputs are disabled.
+Block mode still draws power while VIN toggles (28.4 µW at tt, extracted), because both
+converters follow VIN in every mode and only their outputs are disabled, and MND6 conducts
+against MND4 on each rising edge of VIN.
 
 ## Stress, by run
 
 | run (200 fF on VOUT) | tt schematic | tt extracted | ss schematic | ss extracted | ss_m40 schematic | ss_m40 extracted |
 |----------------------|--------------|--------------|--------------|--------------|------------------|------------------|
-| every mode held, VIN low and high | 1.269 V | 1.304 V | 1.151 V | 1.206 V | 1.148 V | 1.181 V |
+| every mode held, VIN low and high | 1.269 V | 1.304 V | 1.151 V | 1.205 V | 1.148 V | 1.181 V |
 | the 12 ordered select changes, VIN low | 1.284 V | 1.304 V | 1.170 V | 1.206 V | 1.176 V | 1.181 V |
 | the 12 ordered select changes, VIN at VDDH | 1.284 V | 1.304 V | 1.170 V | 1.206 V | 1.176 V | 1.181 V |
-| down mode entered with VOUT at VDDH, directly and through 00 and 11 (second review, case 1) | 1.270 V | 1.293 V | 1.151 V | 1.187 V | 1.148 V | 1.169 V |
+| down mode entered with VOUT at VDDH, directly and through 00 and 11 (second review, case 1) | 1.269 V | 1.293 V | 1.151 V | 1.187 V | 1.148 V | 1.169 V |
 | VDDH ramped first (10 µs), then VDDL, selects up then down and down then up, plain and leaning | 1.205 V at most | 1.206 V at most | 1.084 V at most | 1.084 V at most | 1.087 V at most | 1.087 V at most |
 
 On the extracted netlist the worst device is MNDC (the down shifter's thin select NMOS, gate
@@ -242,6 +330,12 @@ V at tt, 1.080 V at ss).
   corners.
 - The first arrangement gave U1 10.25 fF and DRV 11 fF of wiring, and Td_up 2.458 ns at
   ss; the arrangement of dae35b6 gives U1 4.0 fF, DRV 3.4 fF and 2.209 ns.
+- Magic gives MPUE, whose source and drain are both VSS, as=62.2 µm² and ps=352 µm: the area
+  and perimeter of VSS's diffusion that no other device took. In the simulation that is a p+
+  junction from VSS to the VDDH NWell, a capacitance and leakage between two ideal supplies,
+  which no bench figure reads; the static bench's iddq moved by less than 0.01 µA.
+- MND6 takes MPD4's six solo columns: its VDDL diffusion in the p band reaches VDDL on a Metal2
+  link from the top edge, and its gates join VIN's Metal1 on track 3.
 
 ## Second calculation of p45
 

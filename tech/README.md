@@ -182,7 +182,14 @@ settled these points:
   NMOS of its gate below it (the latches, the detector's 5 um MPK2, the down converter, six of
   MPD4's twelve fingers) takes its own columns, and each change between thin and thick devices
   costs about 0.7 um of empty columns. The power-up holds MPUE and MPUF, added for the
-  VDDH-first ramps at ss_m40, and the tap column beside them brought it to 251 sites (120.48 um).
+  VDDH-first ramps at ss_m40, and the tap column beside them brought it to 251 sites (120.48 um),
+  and MND6 with the up path's new fingers, less six MPD4 fingers, to 249 (119.52 um).
+- Columns are packed, but the stick's Metal2 tracks are numbered. A column inserted or dropped
+  in hu_ulc_1 moves every column east of it by its own width (0.83 um for a thick finger and its
+  diffusion), while the tracks move by whole sites. Where a Metal2 link lands on a column's
+  contact, 0.08 um of drift left a Metal1 notch (M1.a), and a wire from a contact to a track that
+  shrank to 0.13 um fell under M1.d. Edits are sized, with a spacer column or a gate length, so
+  that the columns east of them move by whole sites.
 
 ## In a placed block
 
