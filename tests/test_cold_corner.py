@@ -52,10 +52,12 @@ def up_mode_deck(tmp_path):
 
 
 @pytest.mark.skipif(not EXTRACTED.is_file(), reason="needs build/extracted/hu_ulc_1.spice (make extract)")
-def test_without_the_nodeset_the_cold_operating_point_is_only_the_fallback(tmp_path):
+def test_without_the_nodeset_the_cold_operating_point_fails(tmp_path):
+    """The extraction of dae35b6 reached its operating point only by the transient fallback; that
+    of d62a0b9 fails dynamic gmin stepping before true gmin stepping ends. Either stops the run."""
     _, deck, state = up_mode_deck(tmp_path)
     assert ".nodeset" not in deck and state
-    with pytest.raises(spice.SpiceError, match="only by its transient fallback"):
+    with pytest.raises(spice.SpiceError, match="only by its transient fallback|gmin stepping failed"):
         spice.run(deck, tmp_path / "none", "t", outputs=["w.txt"])
 
 
