@@ -117,7 +117,7 @@ def test_variants_drop_each_net_of_the_mode_own_path():
     assert stages.variants("down")["no_wiring"] == ""
 
 
-def test_net_caps_by_hand():
+def test_net_caps_against_their_sums_written_out():
     """u1: 1.5 + 0.25 fF to VSS and node 0, 2 + 1 + 3.5 fF to VDDH, VOUT and drv; Cw4 has both
     ends on u1 and counts nowhere. drv: 0.4 fF to VSS, 3.5 fF to u1. idle and dnb have none.
     The other subckt's 1 pF is not the cell's."""

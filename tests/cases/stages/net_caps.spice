@@ -1,4 +1,4 @@
-* capacitors on u1 and drv, summed by hand in tests/test_stages.py
+* capacitors on u1 and drv, whose sums tests/test_stages.py writes out term by term
 .subckt other a u1
 C1 a u1 1p
 .ends

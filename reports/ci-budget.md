@@ -22,7 +22,14 @@ c88986d (issue 8: hu_lsdn_1 drawn,
 characterised and benched), 140ac84 (issue 4: the models of hu_lsup_1 and hu_tap) and 8c404f9
 (issue 3), for comparison.
 
-The first column is the run at c99e812 (issue 30: the third corner, ss_m40, and the latches'
+The first column is the run at 97bb506 (issue 31: hu_ulc_1 with its power-up holds, MND6 and
+the up path's new sizes), on the same machine kind with one short pytest run (0.3 s) beside it
+at its start. It ended with exit 0 and `SIGNOFF OPEN` in 1397 s: every hu_ulc_1 check and every ulc
+row passed at tt, ss and ss_m40, faults 7 of 7, 872 tests passed and 2 listed. Its `spec` took
+286 s and `faults` 374 s, against 565 and 721 s at c99e812, which ran on a slower day (the
+venvs 29.8 and 42.7 s there, 17.1 and 20.0 s here).
+
+The second column is the run at c99e812 (issue 30: the third corner, ss_m40, and the latches'
 nodeset), on the same machine kind with nothing else running. It ran to its end in 2815 s and
 failed: `signoff run` ended in SIGNOFF FAIL because `spec:ulc_overlap` is missed at ss_m40 and
 the lock does not list it (faults 7 of 7, 836 tests passed, 2 listed). The third corner adds a
@@ -33,22 +40,22 @@ at d60d71a, and the template probes 36.2 s against 18.1 s. An earlier run at ef7
 characterisation 251.6, 240.3 and 220.9 s, pytest 392.9 s) failed also on the fault
 s0_s1_swap, which the first form of the latch check turned into a bench error.
 
-| step | measured at c99e812 | at 5e66c54 | at 8c39ca9 | at d5f5718 | at ca985ad | at 8505a24 | at 3077374 | at eb8fc91 | at c88986d | at 140ac84 | at 8c404f9 | plan's first estimate |
-|------|------|------|------|------|------|------|------|------|------|------|------| | ------
-| apt (make, python3-venv, time; already installed) | 4 s | 2 s | 2 s | 3 s | 3 s | 2 s | 2 s | 3 s | 3 s | 2 s | 4 s | 5 min with the venvs |
-| .venv (numpy, scipy, klayout, pytest, matplotlib) | 29.8 s | 17.3 s | 17.9 s | 17.2 s | 17.8 s | 17.5 s | 17.7 s | 17.9 s | 19.1 s | 18.6 s | 20.5 s | (with apt) |
-| .venv-hdl21 (hdl21, ihp-hdl21, vlsir, vlsirtools) | 42.7 s | 19.4 s | 23.7 s | 19.8 s | 22.3 s | 20.3 s | 20.4 s | 20.6 s | 21.0 s | 21.2 s | 21.7 s | (with apt) |
-| netlists (hu_tap, hu_lsup_1, hu_lsdn_1) | 3.3 + 2.1 + 2.0 s, and hu_ulc_1 1.5 s | 0.9 + 0.7 + 0.7 s, and hu_ulc_1 0.7 s | 0.8 + 0.8 + 0.8 s, and hu_ulc_1 0.9 s | 0.9 + 0.8 + 0.7 s, and hu_ulc_1 0.8 s | 0.8 + 1.1 + 0.9 s, and hu_ulc_1 1.3 s | 0.8 + 0.9 + 0.8 s, and hu_ulc_1 0.8 s | 0.9 + 0.9 + 0.9 s | 0.8 + 0.8 + 0.9 s | 0.8 + 0.8 + 1.0 s | 1.0 + 1.1 s | 0.9 + 0.8 s | 3 min with GDS, LEF, extraction |
-| GDS (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.4 + 0.3 + 0.3 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.3 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 s | 0.2 + 0.3 s | (with netlists) |
-| LEF (hu_tap, hu_lsup_1, hu_lsdn_1, huvox_site) | 1.0 + 0.6 + 0.5 + 0.6 s, and hu_ulc_1 0.6 s | 0.2 + 0.2 + 0.2 + 0.3 s, and hu_ulc_1 0.2 s | 0.3 + 0.4 + 0.4 + 0.2 s, and hu_ulc_1 0.3 s | 0.2 + 0.3 + 0.3 + 0.4 s, and hu_ulc_1 0.4 s | 0.2 + 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | (with netlists) |
-| extraction (`signoff extract`, hu_tap, hu_lsup_1, hu_lsdn_1) | 1.6 + 1.8 + 2.7 s, and hu_ulc_1 2.1 s | 0.9 + 0.8 + 0.8 s, and hu_ulc_1 0.9 s | 1.0 + 0.8 + 1.1 s, and hu_ulc_1 1.2 s | 0.9 + 1.1 + 1.3 s, and hu_ulc_1 1.1 s | 0.9 + 1.0 + 0.9 s, and hu_ulc_1 1.0 s | 0.9 + 0.8 + 0.9 s | 0.8 + 0.8 + 0.8 s | 0.8 + 0.8 + 1.0 s | 0.9 + 1.0 + 1.0 s | 0.8 + 0.8 s | (inside the design run) | (with netlists) |
-| characterisation (`huvox.characterise`: 25 grid points and a leakage run each corner for each cell with an output, 8 workers) | tt 357.2 s, ss 321.1 s, ss_m40 320.0 s (4 cells) | tt 133.7 s, ss 124.5 s (4 cells) | tt 126.6 s, ss 129.1 s (4 cells: hu_ulc_1's 12 points and its leakage and VOUT runs) | tt 9.2 s, ss 9.5 s (3 cells) | tt 8.1 s, ss 8.5 s (3 cells) | tt 7.1 s, ss 7.4 s (3 cells) | tt 7.0 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.7 s (3 cells) | tt 3.5 s, ss 3.6 s (2 cells) | not built | 12 min (13 cells x 2 corners) |
-| pytest | 386.0 s (836 tests, 2 listed) | 187.0 s (593 tests) | 192.7 s (552 tests) | 152.7 s (471 tests) | 128.1 s (458 tests) | 118.6 s (369 tests) | 46.8 s (317 tests) | 42.4 s (283 tests) | 35.5 s (226 tests) | 23.4 s (185 tests) | 14.1 s (73 tests) | 3 min |
-| template probes (`tests/cases/template/run_probe.sh`) | 36.2 s | 17.2 s | 18.7 s | 23.7 s | 17.2 s | 13.7 s | 13.1 s | 15.7 s | 18.5 s | 14.5 s | 15.4 s | not in the plan |
-| design run of hu_lsup_1 | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | 10.3 s | 8.4 s (with its extraction) | not in the plan |
-| `signoff run signoff/huvox.toml`, whole, with its faults (2 before issue 16) | 1286.3 s (spec 565 s, faults 721 s with 7 faults), SIGNOFF FAIL on ulc_overlap at ss_m40 | 449.3 s (spec 211 s, faults 239 s with 7 faults) | 463.2 s (spec 211 s, faults 252 s) | 455.0 s (spec 211 s, faults 243 s) | 454.2 s (spec 200 s with the six ULC benches, faults 253 s with 5 faults) | 30.9 s | 31.0 s | 28.7 s | 30.8 s | 18.1 s | 10.6 s (1 fault) | 30 min with faults |
-| block | 8.3 s (OpenROAD) + 0.2 s (stream) | 4.2 s (OpenROAD) + 0.2 s (stream) | 4.3 s (OpenROAD, with hu_ulc_1) + 0.1 s (stream) | 1.4 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.1 s (stream) | not built yet | not built yet | not built yet | not built yet | 5 min |
-| **whole `.ci/run`** | **2815 s**, exit 2 | **964 s** | **990 s** | **703 s** | **671 s** | **227 s** | **154 s** | **150 s** | **150 s** | **121 s** | 97 s | 60 min |
+| step | measured at 97bb506 | measured at c99e812 | at 5e66c54 | at 8c39ca9 | at d5f5718 | at ca985ad | at 8505a24 | at 3077374 | at eb8fc91 | at c88986d | at 140ac84 | at 8c404f9 | plan's first estimate |
+|------| ------ |------|------|------|------|------|------|------|------|------|------|------| | ------
+| apt (make, python3-venv, time; already installed) | 1 s | 4 s | 2 s | 2 s | 3 s | 3 s | 2 s | 2 s | 3 s | 3 s | 2 s | 4 s | 5 min with the venvs |
+| .venv (numpy, scipy, klayout, pytest, matplotlib) | 17.1 s | 29.8 s | 17.3 s | 17.9 s | 17.2 s | 17.8 s | 17.5 s | 17.7 s | 17.9 s | 19.1 s | 18.6 s | 20.5 s | (with apt) |
+| .venv-hdl21 (hdl21, ihp-hdl21, vlsir, vlsirtools) | 20.0 s | 42.7 s | 19.4 s | 23.7 s | 19.8 s | 22.3 s | 20.3 s | 20.4 s | 20.6 s | 21.0 s | 21.2 s | 21.7 s | (with apt) |
+| netlists (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.8 + 0.8 + 0.7 s, and hu_ulc_1 0.9 s | 3.3 + 2.1 + 2.0 s, and hu_ulc_1 1.5 s | 0.9 + 0.7 + 0.7 s, and hu_ulc_1 0.7 s | 0.8 + 0.8 + 0.8 s, and hu_ulc_1 0.9 s | 0.9 + 0.8 + 0.7 s, and hu_ulc_1 0.8 s | 0.8 + 1.1 + 0.9 s, and hu_ulc_1 1.3 s | 0.8 + 0.9 + 0.8 s, and hu_ulc_1 0.8 s | 0.9 + 0.9 + 0.9 s | 0.8 + 0.8 + 0.9 s | 0.8 + 0.8 + 1.0 s | 1.0 + 1.1 s | 0.9 + 0.8 s | 3 min with GDS, LEF, extraction |
+| GDS (hu_tap, hu_lsup_1, hu_lsdn_1) | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.4 + 0.3 + 0.3 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.3 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.3 s | 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 s | 0.2 + 0.3 s | (with netlists) |
+| LEF (hu_tap, hu_lsup_1, hu_lsdn_1, huvox_site) | 0.3 + 0.2 + 0.3 + 0.2 s, and hu_ulc_1 0.3 s | 1.0 + 0.6 + 0.5 + 0.6 s, and hu_ulc_1 0.6 s | 0.2 + 0.2 + 0.2 + 0.3 s, and hu_ulc_1 0.2 s | 0.3 + 0.4 + 0.4 + 0.2 s, and hu_ulc_1 0.3 s | 0.2 + 0.3 + 0.3 + 0.4 s, and hu_ulc_1 0.4 s | 0.2 + 0.2 + 0.2 + 0.2 s, and hu_ulc_1 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | 0.2 + 0.2 + 0.2 s | (with netlists) |
+| extraction (`signoff extract`, hu_tap, hu_lsup_1, hu_lsdn_1) | 0.8 + 0.8 + 0.8 s, and hu_ulc_1 1.0 s | 1.6 + 1.8 + 2.7 s, and hu_ulc_1 2.1 s | 0.9 + 0.8 + 0.8 s, and hu_ulc_1 0.9 s | 1.0 + 0.8 + 1.1 s, and hu_ulc_1 1.2 s | 0.9 + 1.1 + 1.3 s, and hu_ulc_1 1.1 s | 0.9 + 1.0 + 0.9 s, and hu_ulc_1 1.0 s | 0.9 + 0.8 + 0.9 s | 0.8 + 0.8 + 0.8 s | 0.8 + 0.8 + 1.0 s | 0.9 + 1.0 + 1.0 s | 0.8 + 0.8 s | (inside the design run) | (with netlists) |
+| characterisation (`huvox.characterise`: 25 grid points and a leakage run each corner for each cell with an output, 8 workers) | tt 129.1 s, ss 134.6 s, ss_m40 132.1 s (4 cells) | tt 357.2 s, ss 321.1 s, ss_m40 320.0 s (4 cells) | tt 133.7 s, ss 124.5 s (4 cells) | tt 126.6 s, ss 129.1 s (4 cells: hu_ulc_1's 12 points and its leakage and VOUT runs) | tt 9.2 s, ss 9.5 s (3 cells) | tt 8.1 s, ss 8.5 s (3 cells) | tt 7.1 s, ss 7.4 s (3 cells) | tt 7.0 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.2 s (3 cells) | tt 7.1 s, ss 7.7 s (3 cells) | tt 3.5 s, ss 3.6 s (2 cells) | not built | 12 min (13 cells x 2 corners) |
+| pytest | 269.9 s (872 tests, 2 listed) | 386.0 s (836 tests, 2 listed) | 187.0 s (593 tests) | 192.7 s (552 tests) | 152.7 s (471 tests) | 128.1 s (458 tests) | 118.6 s (369 tests) | 46.8 s (317 tests) | 42.4 s (283 tests) | 35.5 s (226 tests) | 23.4 s (185 tests) | 14.1 s (73 tests) | 3 min |
+| template probes (`tests/cases/template/run_probe.sh`) | 16.6 s | 36.2 s | 17.2 s | 18.7 s | 23.7 s | 17.2 s | 13.7 s | 13.1 s | 15.7 s | 18.5 s | 14.5 s | 15.4 s | not in the plan |
+| design run of hu_lsup_1 | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | not in `make test` | 10.3 s | 8.4 s (with its extraction) | not in the plan |
+| `signoff run signoff/huvox.toml`, whole, with its faults (2 before issue 16) | 660.9 s (spec 286 s, faults 374 s with 7 faults), SIGNOFF OPEN | 1286.3 s (spec 565 s, faults 721 s with 7 faults), SIGNOFF FAIL on ulc_overlap at ss_m40 | 449.3 s (spec 211 s, faults 239 s with 7 faults) | 463.2 s (spec 211 s, faults 252 s) | 455.0 s (spec 211 s, faults 243 s) | 454.2 s (spec 200 s with the six ULC benches, faults 253 s with 5 faults) | 30.9 s | 31.0 s | 28.7 s | 30.8 s | 18.1 s | 10.6 s (1 fault) | 30 min with faults |
+| block | 5.4 s (OpenROAD) + 0.2 s (stream) | 8.3 s (OpenROAD) + 0.2 s (stream) | 4.2 s (OpenROAD) + 0.2 s (stream) | 4.3 s (OpenROAD, with hu_ulc_1) + 0.1 s (stream) | 1.4 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.2 s (stream) | 1.3 s (OpenROAD) + 0.1 s (stream) | not built yet | not built yet | not built yet | not built yet | 5 min |
+| **whole `.ci/run`** | **1397 s**, exit 0 | **2815 s**, exit 2 | **964 s** | **990 s** | **703 s** | **671 s** | **227 s** | **154 s** | **150 s** | **150 s** | **121 s** | 97 s | 60 min |
 
 The block step is `make block`: the netlist check, the OpenROAD flow (`block/flow.tcl`: floorplan,
 taps, power grid, placement, routing with 0 violations), the power-grid check and the KLayout
@@ -123,4 +130,7 @@ spec as its clean reference, one bench at a time. While working, run the whole c
 benches/ulc_circuit.sh (the script of `make ulc-circuit`) ran the 18 ULC bench jobs on the
 extracted netlist of dae35b6's layout with six jobs at once on 8 cores: loads 33 to 51 s a job,
 vin 96 and 132 s, static 38 and 64 s, stress 189 and 184 s, modes 245 and 227 s, power 44 and 76
-s (tt and ss). `make ulc-stages` took 42.7 s (three transients in series on one core).
+s (tt and ss). `make ulc-stages` took 42.7 s (three transients in series on one core); at
+d62a0b9, with both paths and both edges at ss and ss_m40 (24 transients, two jobs), 171.7 s.
+`make ulc-circuit` at d62a0b9 ran its 54 jobs (27 a netlist, three corners) one a core on 8
+cores in 514 s; neither is part of CI.

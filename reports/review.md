@@ -44,7 +44,9 @@ review's findings S1 to S5 after them, and the corner review's C1 to C4 last.
   ulc_overlap 0). `make ulc-stages` on the same extraction (172 s). `make lib`, `make views`
   (twice, since the Verilog rule reads the committed Liberty), `make block` and `signoff run
   ... --only routed -v`: 0 routing violations, LVS 348 devices, DRC TGO.e (2) and NW.b (2) in
-  gaps between cells. `make kit-comparison` on that tree.
+  gaps between cells. `make kit-comparison` on that tree. Clean-clone `.ci/run` at 97bb506
+  (1397 s): exit 0, `SIGNOFF OPEN`, every hu_ulc_1 check and every ulc row passed at the three
+  corners, faults 7 of 7.
 
 - Issue 31, first part (the power-up holds). `make ulc-circuit` at b202291 on the schematic
   and the extraction at tt, ss and ss_m40 (35 jobs, every one exit 0): ulc_overlap 0 at every
