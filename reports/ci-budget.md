@@ -27,7 +27,9 @@ the up path's new sizes), on the same machine kind with one short pytest run (0.
 at its start. It ended with exit 0 and `SIGNOFF OPEN` in 1397 s: every hu_ulc_1 check and every ulc
 row passed at tt, ss and ss_m40, faults 7 of 7, 872 tests passed and 2 listed. Its `spec` took
 286 s and `faults` 374 s, against 565 and 721 s at c99e812, which ran on a slower day (the
-venvs 29.8 and 42.7 s there, 17.1 and 20.0 s here).
+venvs 29.8 and 42.7 s there, 17.1 and 20.0 s here). The run at ffe6b57, which adds only this
+report's column, two review lines and a test's new name, ended the same way in 1408 s (spec
+288 s, faults 363 s, 7 of 7).
 
 The second column is the run at c99e812 (issue 30: the third corner, ss_m40, and the latches'
 nodeset), on the same machine kind with nothing else running. It ran to its end in 2815 s and
