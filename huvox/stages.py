@@ -1,24 +1,11 @@
 """Where hu_ulc_1's Td_up and Td_down go, stage by stage, with and without the extracted wiring capacitance.
 
-    python -m huvox.stages --netlist build/extracted/hu_ulc_1.spice --dir build/ulc-stages [--corner ss ss_m40] [--jobs 2]
-    python -m huvox.stages --netlist build/extracted/hu_ulc_1.spice --net-caps U1 U2 VOUT
-
-Each run is the loads bench's own run of one mode at 45 fF, and both of VIN's edges are measured
-in it. A figure runs from VIN's 50 % of the mode's input supply to the node's 50 % of its own
-supply, so the VOUT figure of an edge is the loads bench's Td of that edge. Every node of the down
-path is in the VDDL domain.
-
-Each mode is run on the netlist as given, on a copy with every capacitor element dropped (the
-junctions stay in the devices' ad, as, pd and ps) and on one copy for each net of its own path
-with only that net's capacitors dropped: VINU, U2 and U1 in up mode, VIND, D1, D2, DNB and DRV in
-down mode. That makes 12 runs a corner. The other path's nets are left alone because they carry
-no edge in that mode. A line is named CORNER_MODE_EDGE_VARIANT_NODE_ns, where EDGE is VIN's
-(ss_up_fall_as_extracted_vout_ns, ss_m40_down_rise_no_drv_wiring_drv_ns).
-
-With --net-caps, the capacitor elements of the subckt with a terminal on each named net are summed,
-in total, to VSS and to other nets. A capacitor with both terminals on the net holds no charge and
-is left out. A net of the subckt with no capacitor gives 0. A name that is no net of the subckt
-fails, and so does a capacitor that is not written as `Cname node node value`.
+Each run is the loads bench's own run of one mode at 45 fF, and a figure runs from VIN's 50 % to
+the node's 50 % of its own supply, so the VOUT figure of an edge is the loads bench's Td of that
+edge. Each mode is run as extracted, with every capacitor element dropped (the junctions stay in
+the devices' ad, as, pd and ps), and with the capacitors of one net of its own path dropped at a
+time. --net-caps sums a net's capacitor elements instead; a capacitor with both terminals on the
+net holds no charge and is left out.
 """
 
 import argparse
@@ -29,6 +16,7 @@ import sys
 from pathlib import Path
 
 from huvox import benches, measure, overvoltage, spice, ulc_benches
+from huvox.netlist import SPICE_SUFFIX
 
 CELL = "hu_ulc_1"
 LOAD = "45f"
@@ -54,7 +42,6 @@ PATHS = {
 }
 NETS = {"up": ("VINU", "U2", "U1"), "down": ("VIND", "D1", "D2", "DNB", "DRV")}
 VALUE = re.compile(r"(?i)([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?f?")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 def variants(mode):
@@ -166,7 +153,7 @@ def capacitance(word):
     found = VALUE.fullmatch(word)
     if not found:
         raise benches.BenchError(f"cannot read the capacitance {word!r}")
-    return float(found[1]) * SCALE[(found[2] or "").lower()]
+    return float(found[1]) * 10.0 ** SPICE_SUFFIX.get((found[2] or "").lower(), 0)
 
 
 def net_caps(text, nets, subckt=CELL):

@@ -115,8 +115,7 @@ class hu_ulc_1:
     MNUG = thick_n("MNUG")(d=UPEN, g=UPN1, s=VSS, b=VSS)
     MPUD = thick_p("MPUD")(d=UPENB, g=UPEN, s=VDDH, b=VDDH)
     MNUH = thick_n("MNUH")(d=UPENB, g=UPEN, s=VSS, b=VSS)
-    # power-up holds: gate capacitance from UPENB and UPN1 to the VDDH NWell; source and drain at
-    # VSS, so that no channel forms and the holds add little load when the enables switch
+    # power-up holds
     MPUE = thick_p("MPUE")(d=VSS, g=UPENB, s=VSS, b=VDDH)
     MPUF = thick_p("MPUF")(d=VSS, g=UPN1, s=VSS, b=VDDH)
 
@@ -170,6 +169,6 @@ class hu_ulc_1:
     MND3 = thin_n("MND3")(d=DNB, g=D2, s=VSS, b=VSS)
     MPD4 = thick_p("MPD4")(d=DRV, g=DNB, s=VDDL, b=VDDL)
     MND4 = thick_n("MND4")(d=DRV, g=DNB, s=VSS, b=VSS)
-    # VDDH-level gate drive on DRV's rise in down mode, where MPD4 has only VDDL's
+    # DRV's pull-up from VIN
     MND6 = thick_n("MND6")(d=VDDL, g=VIN, s=DRV, b=VSS)
     MND5 = thick_n("MND5")(d=VOUT, g=DNEN, s=DRV, b=VSS)
