@@ -110,9 +110,9 @@ probe: .venv/stamp .venv-hdl21/stamp
 
 # Every ULC bench on the schematic and on the extracted netlist at every corner (reports/ulc-circuit.md;
 # not part of test, where signoff runs the same benches on the extracted netlist).
-ulc-circuit: netlist/hu_ulc_1.spice build/extracted/hu_ulc_1.spice .venv/stamp
-	$(call TIMED,ulc-circuit) bash -c 'benches/ulc_circuit.sh netlist/hu_ulc_1.spice build/ulc-circuit/schematic \
-		&& benches/ulc_circuit.sh build/extracted/hu_ulc_1.spice build/ulc-circuit/extracted'
+ulc-circuit: netlist/hu_ulc_1.spice build/extracted/hu_ulc_1.spice build/extracted/hu_lsup_1.spice .venv/stamp
+	$(call TIMED,ulc-circuit) bash -c 'benches/ulc_circuit.sh netlist/hu_ulc_1.spice build/ulc-circuit/schematic hu_ulc_1 netlist/hu_lsup_1.spice \
+		&& benches/ulc_circuit.sh build/extracted/hu_ulc_1.spice build/ulc-circuit/extracted hu_ulc_1 build/extracted/hu_lsup_1.spice'
 
 # Td_up and Td_down stage by stage at ss and ss_m40 on the extracted netlist, with and without its wiring capacitance
 # (reports/ulc-circuit.md, section "Where Td goes"; not part of test).
@@ -125,7 +125,7 @@ ranking: build/extracted/hu_ulc_1.spice netlist/hu_ulc_1.spice .venv/stamp
 		--report reports/ranking.md
 
 # The ULC study's sizing of hu_ulcx_1 (cells/hu_ulcx_1/sizes.toml, reports/sizing.md; not part of test).
-study: build/extracted/hu_ulc_1.spice netlist/hu_ulc_1.spice .venv/stamp
+study: build/extracted/hu_ulc_1.spice build/extracted/hu_lsup_1.spice netlist/hu_ulc_1.spice .venv/stamp
 	$(call TIMED,study) $(PY) -m huvox.study.size --netlist build/extracted/hu_ulc_1.spice --jobs 8 --resume
 
 # huvox's converters beside the kit's, by the same benches (reports/kit-comparison.md; not part of test).

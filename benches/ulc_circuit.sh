@@ -1,9 +1,11 @@
 #!/usr/bin/env bash
-# usage: benches/ulc_circuit.sh NETLIST OUTDIR [CELL]
+# usage: benches/ulc_circuit.sh NETLIST OUTDIR [CELL [DRIVER_NETLIST]]
+# DRIVER_NETLIST holds hu_lsup_1, which drives VIN in the loads bench (default: its extraction)
 set -u -o pipefail
 netlist=$(realpath "$1")
 out=$2
 cell=${3:-hu_ulc_1}
+drivers=$(realpath "${4:-build/extracted/hu_lsup_1.spice}")
 jobs=${JOBS:-$(nproc)}
 mkdir -p "$out"
 
@@ -25,13 +27,13 @@ run() {
     [ "$load" != - ] && { name="${name}_$load"; args=(--cload "$load"); }
     local start=$SECONDS
     .venv/bin/python -m huvox.benches "$bench" --cell "$cell" --corner "$corner" --netlist "$netlist" \
-        --dir "$out/$name" "${args[@]}" > "$out/$name.txt" 2> "$out/$name.err"
+        --dir "$out/$name" --driver-netlist "$drivers" "${args[@]}" > "$out/$name.txt" 2> "$out/$name.err"
     local code=$?
     echo "# exit $code, $((SECONDS - start)) s" >> "$out/$name.txt"
     return $code
 }
 export -f run
-export netlist out cell
+export netlist out cell drivers
 
 list | xargs -P "$jobs" -L 1 bash -c 'run "$0" "$1" "$2"'
 status=$?

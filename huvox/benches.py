@@ -12,7 +12,8 @@ command; those give the ULC's latches a `.nodeset`, for the reason huvox.ulc_ben
 
 Under signoff the netlist, header, run folder, supplies and load come from its SIGNOFF_*
 environment. Outside it, --corner, --netlist, --dir and --cload give them, and --subckt and
---ports run the same bench on another cell (the kit comparison).
+--ports run the same bench on another cell (the kit comparison). A ULC's loads bench also drives
+VIN through hu_lsup_1, which signoff's netlist holds and --driver-netlist gives outside it.
 """
 
 import argparse
@@ -192,7 +193,10 @@ def setup(args):
         raise BenchError(f"{netlist} has no .subckt {subckt}")
     if tables is not None:
         ports = port_map(args.ports, [tables.inp, *tables.selects, tables.out, *SUPPLIES], order, subckt)
-        return ulc_benches.UlcSetup(args.cell, subckt, ports, order, volts, header, netlist, folder, cload, tables)
+        given = getattr(args, "driver_netlist", None)
+        drivers = Path(given) if given else None if under else Path(f"build/extracted/{ulc_benches.UP_CONVERTER_CELL}.spice")
+        return ulc_benches.UlcSetup(args.cell, subckt, ports, order, volts, header, netlist, folder, cload, tables,
+                                    getattr(args, "drive", None) or "all", drivers)
     ports = port_map(args.ports, [inp, out, *SUPPLIES], order, subckt)
     return Setup(args.cell, subckt, ports, order, inp, out, in_supply, out_supply, volts, header, netlist, folder,
                  cload)
@@ -439,6 +443,10 @@ def main(argv=None):
     parser.add_argument("--passive-models", action="store_true",
                         help="add the kit's resistor and diode sections at the corner to the header (outside signoff)")
     parser.add_argument("--substrate", help="a node to make .global and hold at VSS (outside signoff), e.g. sub!")
+    parser.add_argument("--drive", choices=["all", "ramp"], default="all",
+                        help="a ULC's loads bench: VIN from a straight ramp and the library's cells (all), or the ramp alone")
+    parser.add_argument("--driver-netlist", help="a ULC's loads bench: the netlist that holds hu_lsup_1 where --netlist "
+                                                 "has none (default outside signoff: build/extracted/hu_lsup_1.spice)")
     args = parser.parse_args(argv)
     try:
         bench_setup = setup(args)

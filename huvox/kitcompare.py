@@ -91,7 +91,7 @@ ULC_ROWS = [
         "netlist/hu_ulc_1.spice"),
 ]
 BENCHES = [("loads", ["--cload", CLOAD]), ("static", []), ("vin", []), ("stress", [])]
-ULC_BENCHES = [("loads", ["--cload", CLOAD])]
+ULC_BENCHES = [("loads", ["--cload", CLOAD, "--drive", "ramp"])]  # the kit rows' ramp
 # Each table's direction, by the (input's, output's) supply of its cells.
 DIRECTIONS = {("VDDL", "VDDH"): ("Up-converters", "A in the VDDL domain, Y in the VDDH domain"),
               ("VDDH", "VDDL"): ("Down-converters", "A in the VDDH domain, Y in the VDDL domain")}

@@ -13,6 +13,11 @@ that the inputs leave undecided is never reported in the state that the guess ch
 whose inputs set another state than pins.toml says (the fault s0_s1_swap) is solved into that
 state, and its figures show it. A floating gate still fails.
 
+The loads bench drives VIN in each mode from a straight ramp and also through the library's own
+cells (DRIVES): the cell itself in the other mode, whose VOUT swings to this mode's input supply,
+and the up-converter where the input is at VDDH levels. A real edge ends in a slow tail that a
+ramp cuts off, and a gate that conducts only near 0 V waits for that tail.
+
 A figure that a bench cannot decide, such as min_convert_v when a sweep's top step does not
 convert, is printed as nan, and the bench then exits non-zero with one line on stderr.
 `python -m huvox.benches` runs them.
@@ -58,6 +63,12 @@ TOGGLE_PERIOD_NS = 20.0  # VIN's square wave in the power bench, 50 MHz
 POWER_SETTLE_PERIODS = 1
 POWER_PERIODS = 3
 NODE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+# VIN's drives in the loads bench: the straight ramp, the cell itself in the other mode, and the
+# library's up-converter (its A from the ramp at VDDL levels) where the mode's input is at VDDH
+RAMP, OTHER_MODE, UP_CONVERTER = "ramp", "ulc", "lsup"
+UP_CONVERTER_CELL = "hu_lsup_1"
+DRIVES = {RAMP: "a straight ramp", OTHER_MODE: "the cell in the other mode", UP_CONVERTER: UP_CONVERTER_CELL}
+DRIVER_PREFIX = "drv_"  # the driver's input nodes
 
 
 
@@ -99,6 +110,8 @@ class UlcSetup:
     folder: Path
     cload: str
     tables: Ulc
+    drive: str = "all"  # the loads bench's drives of VIN: "all" of DRIVES, or RAMP alone
+    driver_netlist: Path = None  # a netlist holding UP_CONVERTER_CELL where `netlist` has none
 
     def levels(self, mode):
         """(input's high, output's high) of a mode, in volts."""
@@ -289,14 +302,15 @@ def run_state(u, sources):
     return {f"xdut.{node.lower()}": level for node, level in first_state(u, first).items()}
 
 
-def ulc_deck(u, title, sources, load, lines_after, netlist=None):
+def ulc_deck(u, title, sources, load, lines_after, netlist=None, extra=()):
     """The cell with VDDL, VDDH and VSS on DC sources unless `sources` drives them, every
-    driven pin on a source of its own, VOUT loaded."""
+    driven pin on a source of its own, VOUT loaded; `extra` lines (a driver) after the sources."""
     node = {port.lower(): mine.lower() for mine, theirs in u.ports.items() for port in theirs}
     volts = {name: value for name, value in u.volts.items() if name not in sources}
     lines = spice.dut_lines(f"{title}: huvox.benches", u.header, netlist or u.netlist, volts,
                             [node.get(port.lower(), f"nc_{port.lower()}") for port in u.order], u.subckt)
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {text}" for pin, text in sources.items()]
+    lines += list(extra)
     lines.append(f"c_load {u.tables.out.lower()} 0 {load}")
     return "\n".join(lines + [".control", "set wr_singlescale", *lines_after, "quit", ".endc", ".end"]) + "\n"
 
@@ -305,14 +319,20 @@ def ulc_probes(u):
     return [f"v({u.tables.inp.lower()})", f"v({u.tables.out.lower()})", "i(v_vddl)", "i(v_vddh)"]
 
 
-def ulc_run(u, stem, sources, stop_ns, steps_per_ns, probes, load, floats=None, netlist=None):
-    """One transient in a folder of its own, u.folder/stem."""
+def ulc_run(u, stem, sources, stop_ns, steps_per_ns, probes, load, floats=None, netlist=None, drive=None):
+    """One transient in a folder of its own, u.folder/stem. With a `drive` (a Drive), VIN's
+    source gives way to the driver, which takes its own sources and latch state."""
     step = 1.0 / steps_per_ns
     out = f"{stem}.txt"
     folder = u.folder / stem
+    state = run_state(u, sources)
+    extra = ()
+    if drive is not None:
+        sources = {**{pin: text for pin, text in sources.items() if pin != u.tables.inp}, **drive.sources}
+        state, extra = {**state, **drive.state}, drive.lines
     text = ulc_deck(u, f"{u.cell} {stem}", sources, load, [f"tran {step:.6g}n {stop_ns:.6g}n 0 {step:.6g}n",
-                                                            f"wrdata {out} {' '.join(probes)}"], netlist)
-    log = spice.run(text, folder, stem, outputs=[out], floats=floats, state=run_state(u, sources))
+                                                            f"wrdata {out} {' '.join(probes)}"], netlist, extra)
+    log = spice.run(text, folder, stem, outputs=[out], floats=floats, state=state)
     if spice.fell_back(log):
         benches.FELL_BACK.append(f"{stem}: " + ", ".join(f"{node} ({floats.get(node) or floats[spice.ANY_NODE]})"
                                                  for node in sorted(spice.singular_nodes(log))))
@@ -335,13 +355,102 @@ def check_nodes(u, names):
 
 
 def delay_figures(edges):
-    """td_ns, each mode's worse edge and every edge, from {mode: {"rise": s, "fall": s}}."""
-    worse = {mode: measure.worst(pair)[1] for mode, pair in edges.items()}
+    """td_ns, each mode's worst edge over its drives, and every edge, from {mode: {drive: {"rise": s,
+    "fall": s}}}; the ramp's edges are tdr_MODE_ns and tdf_MODE_ns, another drive's tdr_MODE_DRIVE_ns."""
+    worse = {mode: measure.worst({(drive, edge): value for drive, pair in drives.items()
+                                  for edge, value in pair.items()})[1] for mode, drives in edges.items()}
     figures = {"td_ns": measure.worst(worse)[1] / 1e-9}
     figures.update({f"td_{mode}_ns": value / 1e-9 for mode, value in worse.items()})
-    for mode, pair in edges.items():
-        figures.update({f"td{edge[0]}_{mode}_ns": pair[edge] / 1e-9 for edge in ("rise", "fall")})
+    for mode, drives in edges.items():
+        for drive, pair in drives.items():
+            tail = "" if drive == RAMP else f"_{drive}"
+            figures.update({f"td{edge[0]}_{mode}{tail}_ns": pair[edge] / 1e-9 for edge in ("rise", "fall")})
     return figures
+
+
+@dataclasses.dataclass
+class Drive:
+    lines: list  # the driver's instance, after an .include of its netlist where the deck's has none
+    sources: dict  # {node: pwl text} of the driver's inputs
+    state: dict  # {xdrv.NODE: huvox.spice.Latch} of the driver's latches
+
+
+def drives(u, mode):
+    """The drives of VIN in `mode`: the ramp; the cell in the other mode where that mode's output
+    swings to this mode's input supply; UP_CONVERTER where this mode's input is at VDDH levels."""
+    if u.drive == RAMP:
+        return [RAMP]
+    if u.drive != "all":
+        raise BenchError(f"the loads bench's drive is all or {RAMP}, not {u.drive!r}")
+    found = [RAMP]
+    other = next(name for name in ULC_MODES if name != mode)
+    if u.tables.modes[other][1] == u.tables.modes[mode][0]:
+        found.append(OTHER_MODE)
+    if u.tables.modes[mode][0] == "VDDH":
+        found.append(UP_CONVERTER)
+    return found
+
+
+def pulse(node, level, rise, fall):
+    """{node: pwl text} of one pulse to `level`, its edges centred on rise and fall (ns)."""
+    schedule = Schedule({node: 0.0})
+    schedule.set(rise, {node: level})
+    schedule.set(fall, {node: 0.0})
+    return schedule.sources()
+
+
+def driver(u, mode, drive, rise, fall, netlist=None):
+    """The Drive of VIN in `mode` by `drive` (OTHER_MODE or UP_CONVERTER), its input pulsed at its
+    own level with edges centred on rise and fall (ns); the driver is xdrv."""
+    t = u.tables
+    vin = t.inp.lower()
+    if drive == OTHER_MODE:
+        other = next(name for name in ULC_MODES if name != mode)
+        key = t.key(other)
+        pins = {t.inp: DRIVER_PREFIX + vin, t.out: vin,
+                **{pin: DRIVER_PREFIX + pin.lower() for pin in t.selects}}
+        sources = pulse(DRIVER_PREFIX + vin, u.levels(other)[0], rise, fall)
+        sources.update({DRIVER_PREFIX + pin.lower(): f"dc {volts:g}" for pin, volts in select_levels(u, key).items()})
+        node = {port.lower(): pins.get(mine, mine.lower()) for mine, theirs in u.ports.items() for port in theirs}
+        nodes = [node.get(port.lower(), f"nc_drv_{port.lower()}") for port in u.order]
+        state = {}
+        if u.subckt.lower() == u.cell.lower():
+            at_zero = {name: u.volts[name] for name in ("VDDL", "VDDH")}
+            state = {f"xdrv.{name.lower()}": level for name, level in latch_levels(t, at_zero, u.volts, key, 0).items()}
+        return Drive([f"xdrv {' '.join(nodes)} {u.subckt}"], sources, state)
+    if drive != UP_CONVERTER:
+        raise BenchError(f"no driver {drive!r}; the drivers are {OTHER_MODE} and {UP_CONVERTER}")
+    cell = UP_CONVERTER_CELL
+    inp, out, in_supply, out_supply = benches.signal_pins(cell)
+    if out_supply != t.modes[mode][0]:
+        raise BenchError(f"{cell}'s {out} swings to {out_supply}, not to {mode} mode's input supply {t.modes[mode][0]}")
+    lines, order = [], spice.subckt_ports(Path(netlist or u.netlist).read_text(errors="replace"), cell)
+    if order is None:
+        if u.driver_netlist is None or not Path(u.driver_netlist).is_file():
+            raise BenchError(f"{netlist or u.netlist} has no .subckt {cell}, and no netlist holding it was given "
+                             f"({u.driver_netlist or 'none'})")
+        order = spice.subckt_ports(Path(u.driver_netlist).read_text(errors="replace"), cell)
+        if order is None:
+            raise BenchError(f"neither {netlist or u.netlist} nor {u.driver_netlist} has a .subckt {cell}")
+        lines.append(f'.include "{Path(u.driver_netlist).resolve()}"')
+    ports = benches.port_map(None, [inp, out, *benches.SUPPLIES], order, cell)
+    pins = {inp: DRIVER_PREFIX + inp.lower(), out: vin}
+    node = {port.lower(): pins.get(mine, mine.lower()) for mine, theirs in ports.items() for port in theirs}
+    lines.append(f"xdrv {' '.join(node.get(port.lower(), f'nc_drv_{port.lower()}') for port in order)} {cell}")
+    return Drive(lines, pulse(DRIVER_PREFIX + inp.lower(), u.volts[in_supply], rise, fall), {})
+
+
+def vin_slews(name, waves, probe, high_in, fall, stop):
+    """VIN's 20-80 % times {"rise": s, "fall": s} of one pulse (fall and stop in ns), of a swing from
+    0 to high_in."""
+    ns = 1e-9
+    split = (fall - ramp_ns() / 2 - 0.01) * ns
+    low, high = (share / 100 * high_in for share in (spice.SLEW_LOW_PCT, spice.SLEW_HIGH_PCT))
+    try:
+        return {"rise": measure.slew(waves["time"], waves[probe], low, high, "rise", 0.0, split),
+                "fall": measure.slew(waves["time"], waves[probe], low, high, "fall", split, stop * ns)}
+    except measure.MeasureError as error:
+        raise BenchError(f"{name}: VIN's edge: {error}") from None
 
 
 def pulse_figures(name, waves, probes, high_in, high_out, rise, fall, stop):
@@ -361,32 +470,42 @@ def pulse_figures(name, waves, probes, high_in, high_out, rise, fall, stop):
 
 
 def ulc_loads(u):
-    """A pulse of VIN at the load in up and in down mode, one run each. Td_up runs from VIN's
-    50 % of VDDL to VOUT's 50 % of VDDH, Td_down from 50 % of VDDH to 50 % of VDDL; td_ns is
-    the worst edge of both modes, level_err_pct the worst settled level of both. Where a mode's
-    output makes no edge through half its supply, no td figure is printed (its rows then have no
-    value and fail) and the levels still are, so a cell stuck at the wrong rail fails its level row.
-    e_toggle_up_fj and e_toggle_down_fj are each mode's e_toggle_fj, as the one-input loads bench's."""
+    """A pulse of VIN at the load in up and in down mode, one run for each of the mode's drives.
+    Td_up runs from VIN's 50 % of VDDL to VOUT's 50 % of VDDH, Td_down from 50 % of VDDH to 50 %
+    of VDDL; td_ns is the worst edge of both modes and every drive, vin_slew*_MODE_DRIVE_ns VIN's
+    20-80 % edge in each run. level_err_pct is the worst settled level of both modes on the ramp.
+    Where a mode's output makes no edge through half its supply, no td figure is printed (its rows
+    then have no value and fail) and the levels still are, so a cell stuck at the wrong rail fails
+    its level row. e_toggle_up_fj and e_toggle_down_fj are each mode's e_toggle_fj on the ramp, as
+    the one-input loads bench's."""
     if not u.cload:
         raise BenchError("loads needs a load: SIGNOFF_CLOAD from the row's at, or --cload")
     inp = u.tables.inp
-    edges, errors, levels, energies = {}, {}, {}, {}
+    edges, slews, errors, levels, energies = {}, {}, {}, {}, {}
     for mode in ULC_MODES:
         high_in, high_out = u.levels(mode)
-        schedule = start(u)
-        rise = enter(u, schedule, u.tables.key(mode)) + 1.0
-        fall, stop = rise + HOLD_NS, rise + 2 * HOLD_NS
-        schedule.set(rise, {inp: high_in})
-        schedule.set(fall, {inp: 0.0})
-        probes = ulc_probes(u)
-        waves = ulc_run(u, f"loads_{mode}", schedule.sources(), stop, LOADS_STEPS_PER_NS, probes, u.cload)
-        edges[mode], levels[f"y_high_{mode}_v"], levels[f"y_low_{mode}_v"] = pulse_figures(
-            f"{mode} mode", waves, probes, high_in, high_out, rise, fall, stop)
-        errors[mode] = level_error(levels[f"y_high_{mode}_v"], levels[f"y_low_{mode}_v"], high_out)
-        energies[f"e_toggle_{mode}_fj"] = toggle_energy(waves, u.volts, rise, fall, stop) / 1e-15
-    delays = delay_figures(edges) if all(edges.values()) else {}
+        edges[mode] = {}
+        for drive in drives(u, mode):
+            schedule = start(u)
+            rise = enter(u, schedule, u.tables.key(mode)) + 1.0
+            fall, stop = rise + HOLD_NS, rise + 2 * HOLD_NS
+            schedule.set(rise, {inp: high_in})
+            schedule.set(fall, {inp: 0.0})
+            probes = ulc_probes(u)
+            ramp = drive == RAMP
+            name = f"{mode} mode" + ("" if ramp else f", VIN from {DRIVES[drive]}")
+            waves = ulc_run(u, f"loads_{mode}" + ("" if ramp else f"_{drive}"), schedule.sources(), stop,
+                            LOADS_STEPS_PER_NS, probes, u.cload, drive=None if ramp else driver(u, mode, drive, rise, fall))
+            edges[mode][drive], high, low = pulse_figures(name, waves, probes, high_in, high_out, rise, fall, stop)
+            slews.update({f"vin_slew{edge[0]}_{mode}_{drive}_ns": value / 1e-9
+                          for edge, value in vin_slews(name, waves, probes[0], high_in, fall, stop).items()})
+            if ramp:
+                levels[f"y_high_{mode}_v"], levels[f"y_low_{mode}_v"] = high, low
+                errors[mode] = level_error(high, low, high_out)
+                energies[f"e_toggle_{mode}_fj"] = toggle_energy(waves, u.volts, rise, fall, stop) / 1e-15
+    delays = delay_figures(edges) if all(all(pairs.values()) for pairs in edges.values()) else {}
     return {**delays, "level_err_pct": measure.worst(errors)[1],
-            **{f"level_err_{mode}_pct": value for mode, value in errors.items()}, **levels, **energies}
+            **{f"level_err_{mode}_pct": value for mode, value in errors.items()}, **levels, **energies, **slews}
 
 
 def worse_convert(values):

@@ -169,11 +169,103 @@ def test_garbled_waveforms_fail(t, drivers, words):
 
 def test_td_is_the_worse_mode_whichever_it_is():
     up, down = {"rise": 1.0 * NS, "fall": 2.0 * NS}, {"rise": 3.0 * NS, "fall": 0.5 * NS}
-    figures = ulc_benches.delay_figures({"up": up, "down": down})
+    figures = ulc_benches.delay_figures({"up": {"ramp": up}, "down": {"ramp": down}})
     assert (figures["td_ns"], figures["td_up_ns"], figures["td_down_ns"]) == pytest.approx((3.0, 2.0, 3.0))
     assert (figures["tdr_down_ns"], figures["tdf_up_ns"]) == pytest.approx((3.0, 2.0))
-    figures = ulc_benches.delay_figures({"up": down, "down": up})
+    figures = ulc_benches.delay_figures({"up": {"ramp": down}, "down": {"ramp": up}})
     assert (figures["td_ns"], figures["td_up_ns"], figures["td_down_ns"]) == pytest.approx((3.0, 3.0, 2.0))
+
+
+@pytest.mark.parametrize("slow", ["ramp", "ulc", "lsup"])
+def test_td_is_the_worst_drive_whichever_it_is(slow):
+    """Each drive in turn has the slowest edge, a rise in one order and a fall in the other."""
+    for edge in ("rise", "fall"):
+        drives = {name: {"rise": 1.0 * NS, "fall": 1.5 * NS} for name in ("ramp", "ulc", "lsup")}
+        drives[slow] = {**drives[slow], edge: 2.5 * NS}
+        figures = ulc_benches.delay_figures({"up": {"ramp": {"rise": 1.2 * NS, "fall": 1.1 * NS}}, "down": drives})
+        assert (figures["td_ns"], figures["td_down_ns"], figures["td_up_ns"]) == pytest.approx((2.5, 2.5, 1.2))
+        tail = "" if slow == "ramp" else f"_{slow}"
+        assert figures[f"td{edge[0]}_down{tail}_ns"] == pytest.approx(2.5)
+        assert figures["tdr_down_ns" if slow != "ramp" else "tdr_down_ulc_ns"] == pytest.approx(1.0)
+
+
+def test_drives_of_each_mode(monkeypatch, tmp_path):
+    """hu_ulc_1's up mode takes VIN from the ramp and from the cell in down mode; down mode also
+    from hu_lsup_1, whose Y is at VDDH levels; --drive ramp keeps the ramp alone."""
+    u = ulc_setup(monkeypatch, tmp_path, bench="loads")
+    assert ulc_benches.drives(u, "up") == ["ramp", "ulc"]
+    assert ulc_benches.drives(u, "down") == ["ramp", "ulc", "lsup"]
+    u.drive = "ramp"
+    assert ulc_benches.drives(u, "down") == ["ramp"]
+    u.drive = "fast"
+    with pytest.raises(benches.BenchError, match="all or ramp"):
+        ulc_benches.drives(u, "up")
+
+
+def test_the_other_mode_drives_vin_from_its_vout(monkeypatch, tmp_path):
+    u = ulc_setup(monkeypatch, tmp_path, bench="loads")
+    drive = ulc_benches.driver(u, "up", "ulc", 16.0, 36.0)
+    assert drive.lines == ["xdrv drv_vin drv_s1 drv_s0 vin VDDL VDDH VSS hu_ulc_1".replace("VDDL VDDH VSS", "vddl vddh vss")]
+    # the down key is S1 = 0, S0 = 1 at VDDL; the driver's VIN pulses at down mode's input level, VDDH
+    assert (drive.sources["drv_s1"], drive.sources["drv_s0"]) == ("dc 0", "dc 1.2")
+    assert " 3.3 " in drive.sources["drv_vin"] and drive.sources["drv_vin"].startswith("pwl(0.0000n 0 ")
+    assert drive.state["xdrv.dnn2"].level == pytest.approx(3.3) and drive.state["xdrv.upn2"].level == 0.0
+
+
+def test_the_up_converter_comes_from_the_driver_netlist(monkeypatch, tmp_path):
+    u = ulc_setup(monkeypatch, tmp_path, bench="loads")
+    u.driver_netlist = CASES / "pull_lsup.spice"
+    drive = ulc_benches.driver(u, "down", "lsup", 16.0, 36.0)
+    assert drive.lines[0] == f'.include "{(CASES / "pull_lsup.spice").resolve()}"'
+    assert drive.lines[1] == "xdrv drv_a vin vddl vddh vss hu_lsup_1" and drive.state == {}
+    assert " 1.2 " in drive.sources["drv_a"]  # A at VDDL levels
+
+
+@pytest.mark.parametrize("given, words", [(None, "no netlist holding it"), ("missing.spice", "no netlist holding it"),
+                                          ("pull_models.spice", "nor")])
+def test_an_up_converter_that_no_netlist_holds_fails(monkeypatch, tmp_path, given, words):
+    u = ulc_setup(monkeypatch, tmp_path, bench="loads")
+    u.driver_netlist = None if given is None else CASES / given
+    with pytest.raises(benches.BenchError, match=words):
+        ulc_benches.driver(u, "down", "lsup", 16.0, 36.0)
+
+
+def test_a_garbled_up_converter_fails(tmp_path):
+    found = run("loads", "--cell", "hu_ulc_1", "--corner", "tt", "--netlist", str(CASES / "pull_models.spice"),
+                "--subckt", "model_ulc_pull", "--cload", "45f", "--dir", str(tmp_path),
+                "--driver-netlist", str(CASES / "garbled.spice"))
+    assert found.returncode == 1 and "loads_down_lsup" in found.stderr and "td_ns" not in found.stdout
+
+
+def edge_waves(shape):
+    """VIN 0 to 3.3 V at 10 ns and back at 30 ns: straight ramps of the benches' slew, or single
+    time constants of 0.2 ns up and 0.4 ns down; 40 ns in 1 ps steps."""
+    t = np.arange(0, 40001) * PS
+    if shape == "ramp":
+        ramp = benches.ramp_ns()
+        v = np.interp(t, np.array([0, 10 - ramp / 2, 10 + ramp / 2, 30 - ramp / 2, 30 + ramp / 2, 40]) * NS,
+                      [0, 0, 3.3, 3.3, 0, 0])
+    else:
+        rise, fall = np.clip(t - 10 * NS, 0, None), np.clip(t - 30 * NS, 0, None)
+        v = np.where(t < 30 * NS, 3.3 * (1 - np.exp(-rise / (0.2 * NS))), 3.3 * np.exp(-fall / (0.4 * NS)))
+    return {"time": t, "v(vin)": v}
+
+
+def test_vin_slews_against_a_hand_calculation():
+    """A straight ramp's 20-80 % time is the benches' slew; a time constant's is tau * ln 4."""
+    ramp = ulc_benches.vin_slews("ramp", edge_waves("ramp"), "v(vin)", 3.3, 30.0, 40.0)
+    assert ramp["rise"] / NS == pytest.approx(benches.SLEW_NS, abs=0.002)
+    assert ramp["fall"] / NS == pytest.approx(benches.SLEW_NS, abs=0.002)
+    tails = ulc_benches.vin_slews("rc", edge_waves("rc"), "v(vin)", 3.3, 30.0, 40.0)
+    assert tails["rise"] / NS == pytest.approx(0.2 * math.log(4), abs=0.002)
+    assert tails["fall"] / NS == pytest.approx(0.4 * math.log(4), abs=0.002)
+
+
+def test_a_vin_that_never_reaches_80_percent_fails():
+    waves = edge_waves("rc")
+    waves["v(vin)"] = np.minimum(waves["v(vin)"], 0.7 * 3.3)
+    with pytest.raises(benches.BenchError, match="VIN's edge"):
+        ulc_benches.vin_slews("rc", waves, "v(vin)", 3.3, 30.0, 40.0)
 
 
 def pulse_waves(out_high, delay_ns):
@@ -273,14 +365,23 @@ def test_loads_on_a_stand_in_with_hand_figures(tmp_path):
     """model_ulc_pull: VOUT pulled up through 10 kohm and down through 20 kohm into 45 fF, to VDDH in
     up mode and to VDDL in down mode; the supply delivers the load's C*V^2 on each pulse."""
     found = run("loads", "--cell", "hu_ulc_1", "--corner", "tt", "--netlist", str(CASES / "pull_models.spice"),
-                "--subckt", "model_ulc_pull", "--cload", "45f", "--dir", str(tmp_path))
+                "--subckt", "model_ulc_pull", "--cload", "45f", "--dir", str(tmp_path),
+                "--driver-netlist", str(CASES / "pull_lsup.spice"))
     assert found.returncode == 0, found.stderr
     values = benches.read_figures(found.stdout)
     assert values["e_toggle_up_fj"] == pytest.approx(45e-15 * 3.3 ** 2 / 1e-15, rel=0.01)
     assert values["e_toggle_down_fj"] == pytest.approx(45e-15 * 1.2 ** 2 / 1e-15, rel=0.01)
+    # the stand-in switches at half of VIN's swing, so each drive gives the same Td
+    for mode, drive in (("up", ""), ("up", "_ulc"), ("down", ""), ("down", "_ulc"), ("down", "_lsup")):
+        assert values[f"tdr_{mode}{drive}_ns"] == pytest.approx(0.45 * math.log(2), abs=0.005), (mode, drive)
+        assert values[f"tdf_{mode}{drive}_ns"] == pytest.approx(0.90 * math.log(2), abs=0.005), (mode, drive)
+    # VIN's edges: the ramp's slew; the stand-in's own VOUT, which no capacitance slows; and
+    # pull_lsup.spice's time constants of 0.2 and 0.4 ns
     for mode in ("up", "down"):
-        assert values[f"tdr_{mode}_ns"] == pytest.approx(0.45 * math.log(2), abs=0.005)
-        assert values[f"tdf_{mode}_ns"] == pytest.approx(0.90 * math.log(2), abs=0.005)
+        assert values[f"vin_slewr_{mode}_ramp_ns"] == pytest.approx(benches.SLEW_NS, abs=0.002)
+        assert values[f"vin_slewf_{mode}_ulc_ns"] < 0.01
+    assert values["vin_slewr_down_lsup_ns"] == pytest.approx(0.2 * math.log(4), abs=0.01)
+    assert values["vin_slewf_down_lsup_ns"] == pytest.approx(0.4 * math.log(4), abs=0.01)
 
 
 def test_loads_energy_against_the_power_bench(tmp_path):
@@ -291,7 +392,7 @@ def test_loads_energy_against_the_power_bench(tmp_path):
     figures = {}
     for bench in ("loads", "power"):
         found = run(bench, "--cell", "hu_ulc_1", "--corner", "tt", "--netlist", str(NETLIST), "--cload", "45f",
-                    "--dir", str(tmp_path / bench))
+                    "--dir", str(tmp_path / bench), "--drive", "ramp")
         assert found.returncode == 0, found.stderr
         figures.update(benches.read_figures(found.stdout))
     for mode in ("up", "down"):

@@ -104,7 +104,7 @@ def test_the_ulc_up_mode_measures_as_the_one_input_loads_bench(tmp_path):
     up mode (model_ulc_pull): both benches must give the same Td and energy, each to the hand figure."""
     def loads(cell, subckt):
         done = subprocess.run([sys.executable, "-m", "huvox.benches", "loads", "--cell", cell, "--corner", "tt",
-                               "--netlist", str(PULL), "--subckt", subckt, "--cload", kitcompare.CLOAD,
+                               "--netlist", str(PULL), "--subckt", subckt, "--cload", kitcompare.CLOAD, "--drive", "ramp",
                                "--dir", str(tmp_path / subckt)], cwd=kitcompare.REPO, capture_output=True,
                               text=True, env=benches.outside_signoff(), timeout=300)
         assert done.returncode == 0, done.stderr

@@ -210,7 +210,7 @@ def test_vout_is_the_loads_bench_td(tmp_path, monkeypatch):
     u = benches.setup(argparse.Namespace(bench="loads", cell="hu_ulc_1", corner="tt",
                                          netlist=str(ROOT / "netlist" / "hu_ulc_1.spice"), dir=str(tmp_path),
                                          cload=stages.LOAD, subckt=None, ports=None, passive_models=False,
-                                         substrate=None))
+                                         substrate=None, drive="ramp"))
     loads = ulc_benches.ulc_loads(u)
     for mode in ulc_benches.ULC_MODES:
         times = stages.run(u, mode, f"stages_{mode}", u.netlist)
