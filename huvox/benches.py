@@ -193,8 +193,11 @@ def setup(args):
         raise BenchError(f"{netlist} has no .subckt {subckt}")
     if tables is not None:
         ports = port_map(args.ports, [tables.inp, *tables.selects, tables.out, *SUPPLIES], order, subckt)
-        given = getattr(args, "driver_netlist", None)
-        drivers = Path(given) if given else None if under else Path(f"build/extracted/{ulc_benches.UP_CONVERTER_CELL}.spice")
+        # under signoff, its netlist holds the up-converter unless --driver-netlist gives another
+        drivers = getattr(args, "driver_netlist", None)
+        if not drivers and not under:
+            drivers = f"build/extracted/{ulc_benches.UP_CONVERTER_CELL}.spice"
+        drivers = Path(drivers) if drivers else None
         return ulc_benches.UlcSetup(args.cell, subckt, ports, order, volts, header, netlist, folder, cload, tables,
                                     getattr(args, "drive", None) or "all", drivers)
     ports = port_map(args.ports, [inp, out, *SUPPLIES], order, subckt)

@@ -302,13 +302,19 @@ def run_state(u, sources):
     return {f"xdut.{node.lower()}": level for node, level in first_state(u, first).items()}
 
 
+def instance_nodes(ports, order, renamed=None, spare="nc_"):
+    """The deck's node on each subckt port in `order`: the cell port's name, lower case, or its
+    name in `renamed` ({cell port: node}); a port that no cell port takes gets a node of its own."""
+    node = {port.lower(): (renamed or {}).get(mine, mine.lower()) for mine, theirs in ports.items() for port in theirs}
+    return [node.get(port.lower(), f"{spare}{port.lower()}") for port in order]
+
+
 def ulc_deck(u, title, sources, load, lines_after, netlist=None, extra=()):
     """The cell with VDDL, VDDH and VSS on DC sources unless `sources` drives them, every
     driven pin on a source of its own, VOUT loaded; `extra` lines (a driver) after the sources."""
-    node = {port.lower(): mine.lower() for mine, theirs in u.ports.items() for port in theirs}
     volts = {name: value for name, value in u.volts.items() if name not in sources}
     lines = spice.dut_lines(f"{title}: huvox.benches", u.header, netlist or u.netlist, volts,
-                            [node.get(port.lower(), f"nc_{port.lower()}") for port in u.order], u.subckt)
+                            instance_nodes(u.ports, u.order), u.subckt)
     lines += [f"v_{pin.lower()} {pin.lower()} 0 {text}" for pin, text in sources.items()]
     lines += list(extra)
     lines.append(f"c_load {u.tables.out.lower()} 0 {load}")
@@ -383,12 +389,15 @@ def drives(u, mode):
     if u.drive != "all":
         raise BenchError(f"the loads bench's drive is all or {RAMP}, not {u.drive!r}")
     found = [RAMP]
-    other = next(name for name in ULC_MODES if name != mode)
-    if u.tables.modes[other][1] == u.tables.modes[mode][0]:
+    if u.tables.modes[other_mode(mode)][1] == u.tables.modes[mode][0]:
         found.append(OTHER_MODE)
     if u.tables.modes[mode][0] == "VDDH":
         found.append(UP_CONVERTER)
     return found
+
+
+def other_mode(mode):
+    return next(name for name in ULC_MODES if name != mode)
 
 
 def pulse(node, level, rise, fall):
@@ -399,20 +408,19 @@ def pulse(node, level, rise, fall):
     return schedule.sources()
 
 
-def driver(u, mode, drive, rise, fall, netlist=None):
+def driver(u, mode, drive, rise, fall):
     """The Drive of VIN in `mode` by `drive` (OTHER_MODE or UP_CONVERTER), its input pulsed at its
     own level with edges centred on rise and fall (ns); the driver is xdrv."""
     t = u.tables
     vin = t.inp.lower()
     if drive == OTHER_MODE:
-        other = next(name for name in ULC_MODES if name != mode)
+        other = other_mode(mode)
         key = t.key(other)
         pins = {t.inp: DRIVER_PREFIX + vin, t.out: vin,
                 **{pin: DRIVER_PREFIX + pin.lower() for pin in t.selects}}
         sources = pulse(DRIVER_PREFIX + vin, u.levels(other)[0], rise, fall)
         sources.update({DRIVER_PREFIX + pin.lower(): f"dc {volts:g}" for pin, volts in select_levels(u, key).items()})
-        node = {port.lower(): pins.get(mine, mine.lower()) for mine, theirs in u.ports.items() for port in theirs}
-        nodes = [node.get(port.lower(), f"nc_drv_{port.lower()}") for port in u.order]
+        nodes = instance_nodes(u.ports, u.order, pins, "nc_drv_")
         state = {}
         if u.subckt.lower() == u.cell.lower():
             at_zero = {name: u.volts[name] for name in ("VDDL", "VDDH")}
@@ -424,19 +432,18 @@ def driver(u, mode, drive, rise, fall, netlist=None):
     inp, out, in_supply, out_supply = benches.signal_pins(cell)
     if out_supply != t.modes[mode][0]:
         raise BenchError(f"{cell}'s {out} swings to {out_supply}, not to {mode} mode's input supply {t.modes[mode][0]}")
-    lines, order = [], spice.subckt_ports(Path(netlist or u.netlist).read_text(errors="replace"), cell)
+    lines, order = [], spice.subckt_ports(Path(u.netlist).read_text(errors="replace"), cell)
     if order is None:
         if u.driver_netlist is None or not Path(u.driver_netlist).is_file():
-            raise BenchError(f"{netlist or u.netlist} has no .subckt {cell}, and no netlist holding it was given "
+            raise BenchError(f"{u.netlist} has no .subckt {cell}, and no netlist holding it was given "
                              f"({u.driver_netlist or 'none'})")
         order = spice.subckt_ports(Path(u.driver_netlist).read_text(errors="replace"), cell)
         if order is None:
-            raise BenchError(f"neither {netlist or u.netlist} nor {u.driver_netlist} has a .subckt {cell}")
+            raise BenchError(f"neither {u.netlist} nor {u.driver_netlist} has a .subckt {cell}")
         lines.append(f'.include "{Path(u.driver_netlist).resolve()}"')
     ports = benches.port_map(None, [inp, out, *benches.SUPPLIES], order, cell)
     pins = {inp: DRIVER_PREFIX + inp.lower(), out: vin}
-    node = {port.lower(): pins.get(mine, mine.lower()) for mine, theirs in ports.items() for port in theirs}
-    lines.append(f"xdrv {' '.join(node.get(port.lower(), f'nc_drv_{port.lower()}') for port in order)} {cell}")
+    lines.append(f"xdrv {' '.join(instance_nodes(ports, order, pins, 'nc_drv_'))} {cell}")
     return Drive(lines, pulse(DRIVER_PREFIX + inp.lower(), u.volts[in_supply], rise, fall), {})
 
 

@@ -205,7 +205,7 @@ def test_drives_of_each_mode(monkeypatch, tmp_path):
 def test_the_other_mode_drives_vin_from_its_vout(monkeypatch, tmp_path):
     u = ulc_setup(monkeypatch, tmp_path, bench="loads")
     drive = ulc_benches.driver(u, "up", "ulc", 16.0, 36.0)
-    assert drive.lines == ["xdrv drv_vin drv_s1 drv_s0 vin VDDL VDDH VSS hu_ulc_1".replace("VDDL VDDH VSS", "vddl vddh vss")]
+    assert drive.lines == ["xdrv drv_vin drv_s1 drv_s0 vin vddl vddh vss hu_ulc_1"]
     # the down key is S1 = 0, S0 = 1 at VDDL; the driver's VIN pulses at down mode's input level, VDDH
     assert (drive.sources["drv_s1"], drive.sources["drv_s0"]) == ("dc 0", "dc 1.2")
     assert " 3.3 " in drive.sources["drv_vin"] and drive.sources["drv_vin"].startswith("pwl(0.0000n 0 ")
