@@ -13,8 +13,8 @@ that the inputs leave undecided is never reported in the state that the guess ch
 whose inputs set another state than pins.toml says (the fault s0_s1_swap) is solved into that
 state, and its figures show it. A floating gate still fails.
 
-The loads bench drives VIN in each mode from a straight ramp and also through the library's own
-cells (DRIVES): the cell itself in the other mode, whose VOUT swings to this mode's input supply,
+The loads bench drives VIN in each mode from a straight ramp and, at 45 fF, also through the
+library's own cells (DRIVES): the cell itself in the other mode, whose VOUT swings to this mode's input supply,
 and the up-converter where the input is at VDDH levels. A real edge ends in a slow tail that a
 ramp cuts off, and a gate that conducts only near 0 V waits for that tail.
 
@@ -67,6 +67,7 @@ NODE_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 # library's up-converter (its A from the ramp at VDDL levels) where the mode's input is at VDDH
 RAMP, OTHER_MODE, UP_CONVERTER = "ramp", "ulc", "lsup"
 UP_CONVERTER_CELL = "hu_lsup_1"
+DRIVEN_LOAD = "45f"  # the load at which the cells drive VIN; at the others only the ramp does
 DRIVES = {RAMP: "a straight ramp", OTHER_MODE: "the cell in the other mode", UP_CONVERTER: UP_CONVERTER_CELL}
 DRIVER_PREFIX = "drv_"  # the driver's input nodes
 
@@ -382,12 +383,13 @@ class Drive:
 
 
 def drives(u, mode):
-    """The drives of VIN in `mode`: the ramp; the cell in the other mode where that mode's output
-    swings to this mode's input supply; UP_CONVERTER where this mode's input is at VDDH levels."""
-    if u.drive == RAMP:
-        return [RAMP]
-    if u.drive != "all":
+    """The drives of VIN in `mode`: the ramp; at DRIVEN_LOAD also the cell in the other mode where
+    that mode's output swings to this mode's input supply, and UP_CONVERTER where this mode's input
+    is at VDDH levels."""
+    if u.drive not in ("all", RAMP):
         raise BenchError(f"the loads bench's drive is all or {RAMP}, not {u.drive!r}")
+    if u.drive == RAMP or benches.farads(u.cload) != benches.farads(DRIVEN_LOAD):
+        return [RAMP]
     found = [RAMP]
     if u.tables.modes[other_mode(mode)][1] == u.tables.modes[mode][0]:
         found.append(OTHER_MODE)
@@ -462,22 +464,23 @@ def vin_slews(name, waves, probe, high_in, fall, stop):
 
 def pulse_figures(name, waves, probes, high_in, high_out, rise, fall, stop):
     """The edges {"rise": s, "fall": s} of one VIN pulse (rise, fall, stop in ns), or None with a
-    note on `name` when the output makes no edge through half its supply or crosses before the
-    input; and VOUT settled high and low."""
+    note on `name` when VIN (a driver's output) or the output makes no edge through half its
+    supply, or the output crosses before the input; and VOUT settled high and low."""
     ns = 1e-9
     t, v_in, v_out = waves["time"], waves[probes[0]], waves[probes[1]]
     split = (fall - ramp_ns() / 2 - 0.01) * ns
     try:
         edges = {"rise": edge_delay(t, v_in, v_out, high_in / 2, high_out / 2, "rise", (rise - ramp_ns()) * ns, split),
                  "fall": edge_delay(t, v_in, v_out, high_in / 2, high_out / 2, "fall", split, stop * ns)}
-    except BenchError as error:
+    except (BenchError, measure.MeasureError) as error:
         benches.NOTES.append(f"{name}: no delay: {error}")
         edges = None
     return edges, settled(waves, probes[1], split / ns), settled(waves, probes[1], stop - 0.01)
 
 
 def ulc_loads(u):
-    """A pulse of VIN at the load in up and in down mode, one run for each of the mode's drives.
+    """A pulse of VIN at the load in up and in down mode, one run for each of the mode's drives
+    (drives: the ramp alone but at DRIVEN_LOAD).
     Td_up runs from VIN's 50 % of VDDL to VOUT's 50 % of VDDH, Td_down from 50 % of VDDH to 50 %
     of VDDL; td_ns is the worst edge of both modes and every drive, vin_slew*_MODE_DRIVE_ns VIN's
     20-80 % edge in each run. level_err_pct is the worst settled level of both modes on the ramp.
@@ -504,8 +507,9 @@ def ulc_loads(u):
             waves = ulc_run(u, f"loads_{mode}" + ("" if ramp else f"_{drive}"), schedule.sources(), stop,
                             LOADS_STEPS_PER_NS, probes, u.cload, drive=None if ramp else driver(u, mode, drive, rise, fall))
             edges[mode][drive], high, low = pulse_figures(name, waves, probes, high_in, high_out, rise, fall, stop)
-            slews.update({f"vin_slew{edge[0]}_{mode}_{drive}_ns": value / 1e-9
-                          for edge, value in vin_slews(name, waves, probes[0], high_in, fall, stop).items()})
+            if edges[mode][drive]:
+                slews.update({f"vin_slew{edge[0]}_{mode}_{drive}_ns": value / 1e-9
+                              for edge, value in vin_slews(name, waves, probes[0], high_in, fall, stop).items()})
             if ramp:
                 levels[f"y_high_{mode}_v"], levels[f"y_low_{mode}_v"] = high, low
                 errors[mode] = level_error(high, low, high_out)

@@ -190,12 +190,15 @@ def test_td_is_the_worst_drive_whichever_it_is(slow):
 
 
 def test_drives_of_each_mode(monkeypatch, tmp_path):
-    """hu_ulc_1's up mode takes VIN from the ramp and from the cell in down mode; down mode also
-    from hu_lsup_1, whose Y is at VDDH levels; --drive ramp keeps the ramp alone."""
+    """At 45 fF hu_ulc_1's up mode takes VIN from the ramp and from the cell in down mode, and down
+    mode also from hu_lsup_1, whose Y is at VDDH levels; at other loads and under --drive ramp the
+    ramp alone drives it."""
     u = ulc_setup(monkeypatch, tmp_path, bench="loads")
     assert ulc_benches.drives(u, "up") == ["ramp", "ulc"]
     assert ulc_benches.drives(u, "down") == ["ramp", "ulc", "lsup"]
     u.drive = "ramp"
+    assert ulc_benches.drives(u, "down") == ["ramp"]
+    u.drive, u.cload = "all", "10f"
     assert ulc_benches.drives(u, "down") == ["ramp"]
     u.drive = "fast"
     with pytest.raises(benches.BenchError, match="all or ramp"):
@@ -306,6 +309,17 @@ def test_an_output_that_moves_before_its_input_gives_no_delay(monkeypatch):
     waves, probes = pulse_waves(3.3, -0.03)
     edges, _, _ = ulc_benches.pulse_figures("down mode", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
     assert edges is None and "before the input" in benches.NOTES[0]
+
+
+def test_a_driven_vin_with_no_edge_gives_levels_and_no_delay(monkeypatch):
+    """A driver stuck low (the fault s0_s1_swap turns the driving cell's mode too): VIN never
+    crosses half its supply, so the run gives no delay and a note, and VOUT's levels still come out."""
+    monkeypatch.setattr(benches, "NOTES", [])
+    waves, probes = pulse_waves(3.3, 1.5)
+    waves[probes[0]] = np.zeros_like(waves[probes[0]])
+    edges, high, low = ulc_benches.pulse_figures("up mode, VIN from the cell", waves, probes, 1.2, 3.3, 10.0, 30.0, 40.0)
+    assert edges is None and (high, low) == pytest.approx((3.3, 0.0))
+    assert benches.NOTES[0].startswith("up mode, VIN from the cell: no delay")
 
 
 def test_a_pulse_with_a_missing_probe_fails(monkeypatch):
