@@ -22,6 +22,13 @@ c88986d (issue 8: hu_lsdn_1 drawn,
 characterised and benched), 140ac84 (issue 4: the models of hu_lsup_1 and hu_tap) and 8c404f9
 (issue 3), for comparison.
 
+The run at 39c0163 (issue 39: the ULC loads bench also drives VIN through hu_ulc_1 in the other
+mode and hu_lsup_1 at 45 fF), on the same machine kind with nothing else running, ended with exit 0
+and `SIGNOFF OPEN` in 2138 s: pytest 424.8 s (885 tests passed, 2 listed), characterisation 168.6,
+168.5 and 171.2 s, `signoff run` 1115.7 s (spec 367 s, faults 748 s, 7 of 7). The run at c944bb1,
+whose bench drove VIN through the cells at every load, took 1334 s in faults alone and failed
+s0_s1_swap as a bench error.
+
 The first column is the run at 97bb506 (issue 31: hu_ulc_1 with its power-up holds, MND6 and
 the up path's new sizes), on the same machine kind with one short pytest run (0.3 s) beside it
 at its start. It ended with exit 0 and `SIGNOFF OPEN` in 1397 s: every hu_ulc_1 check and every ulc
