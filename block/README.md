@@ -14,6 +14,9 @@ three up and down pairs and a pair of ULCs. Each lane runs from a VDDL-level inp
 hu_lsup_1 (up to VDDH) and hu_lsdn_1 (back to VDDL) three times, to a VDDL-level output port.
 The two hu_ulc_1 share the select ports, ulc_1 with S1 and S0 exchanged, so one is in up mode
 whenever the other is in down mode.
+OpenSTA with the shipped Liberty does not bound a path through either ULC; such paths are
+timed from the benches' Td_up and Td_down (huvox cells: descriptions, section "hu_ulc_1 and
+hu_ulcx_1", the paragraph on its models).
 
 | instance | cell | VIN or A | S1, S0 | VOUT or Y |
 |----------|------|----------|--------|-----------|

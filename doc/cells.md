@@ -158,8 +158,16 @@ VDDL, so every VOUT delay runs to 50 % of VDDL and every transition is 20-80 % o
 mode too, where the benches time Td_up to 50 % of VDDH. VIN is timed at VDDL levels in both
 modes; the down mode with VIN at VDDH levels is held by the ULC benches. With VIN at VDDL
 levels MND6 has little gate drive, so the down-mode rise in the tables is slower than the
-benches' Td_down (1.99 ns at tt at the least slew and 45 fF, against 0.19 ns with VIN at
-VDDH levels on the extraction). `input_voltage_range`
+benches' Td_down (1.99 ns at tt at the least slew and 45 fF, against 0.19 ns on the extraction
+with VIN at VDDH levels and the benches' 0.0966 ns slew). OpenSTA's arrival through hu_ulc_1
+is therefore no bound. In up mode a path into a VDDH-level input is longer than it reports:
+at tt and 45 fF the benches' Td_up rising is 0.925 ns, against 0.487 ns that the tables give
+at the same slew, 0.44 ns short. A VDDL-level VOUT into hu_lsdn_1's A is timed at thresholds
+it never reaches, and in down mode with VIN at VDDH levels the cell is faster than the tables.
+Such paths are timed from the benches' Td_up and Td_down. (Bench figures: `python -m
+huvox.benches loads --corner tt --cload 45f` on the extraction at 370137c, tdr_up_ns and
+tdr_down_ns; the table's figure is lib/huvox_tt.lib's up-mode cell_rise at 45 fF, linear
+between its slews 0.0186 and 0.3294 ns.) `input_voltage_range`
 and `output_voltage_range` are (1.08, 3.3), covering both modes. The tables are 3 slews (0.0186,
 0.3294 and 1.263 ns) by the 4 specified loads, and one transient per grid point walks the
 select table through every arc (huvox.characterise_ulc).
