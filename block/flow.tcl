@@ -18,7 +18,7 @@ set site_w 0.48
 set row_h 6.30
 set core_x 4.80
 set core_y 6.30
-set tap_pitch 256
+set tap_pitch 316
 set sites [expr {3 * $tap_pitch}]
 set rows 3
 set core_w [expr {$sites * $site_w}]
@@ -37,7 +37,7 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 # the power grid's via stacks must land in hu_tap and nowhere else (review R4). tapcell rounds
 # its pitch down to whole hu_tap widths, and differently in edge, R0 and FS rows, so the
 # distance is given as a whole number of them to keep every row's taps in the same columns.
-# 256 sites leave 252 between two columns, room for hu_ulc_1's 249.
+# 316 sites leave 312 between two columns, room for hu_ulc_1's 310.
 tapcell -tapcell_master hu_tap -distance [expr {$tap_pitch * $site_w}]
 set block [ord::get_db_block]
 set tap [[ord::get_db] findMaster hu_tap]

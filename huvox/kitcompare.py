@@ -243,8 +243,10 @@ def ulc_prose(cell, kits, corners, volts):
             f"parasitics, so {cell}'s schematic rows are the like-for-like ones. The areas are those of the whole "
             f"{cell}, which holds both converters, the select decoder and the enable shifters, beside a kit cell that "
             "converts one way.", "",
-            f"{cell}'s figures come from the ulc_loads bench (`huvox.benches loads --cell {cell} --cload 45f`), which "
-            "pulses VIN once in each mode, each mode in a run of its own. It shares the kit rows' loads bench's input "
+            f"{cell}'s figures come from the ulc_loads bench (`huvox.benches loads --cell {cell} --cload 45f "
+            "--drive ramp`), which pulses VIN once in each mode, each mode in a run of its own, with VIN driven by "
+            "the bench's ramp alone. The ulc_td45 row also takes VIN from the library's own cells, which is slower; "
+            "the ULC report gives those figures. It shares the kit rows' loads bench's input "
             "slew, 45 fF load, thresholds and energy window (huvox.benches toggle_energy), and differs only in its "
             f"time step ({ulc_step:.2f} ps, against {step:.2f} ps). "
             "Td rise and fall run from VIN's 50 % of the mode's input supply to VOUT's 50 % of the mode's output "

@@ -44,4 +44,6 @@ def test_power_grid_metal2_only_in_taps(tmp_path):
 def test_straps_off_the_tap_columns_are_caught(tmp_path):
     judged = flow(tmp_path, FAULT)
     assert judged.returncode == 1
-    assert "(hu_lsup_1)" in judged.stderr or "(hu_lsdn_1)" in judged.stderr
+    # the straps land on whichever row cell the placer put beside hu_tap, never on hu_tap
+    assert re.search(r"lies over \S+ \((hu_lsup_1|hu_lsdn_1|hu_ulc_1)\)", judged.stderr), judged.stderr
+    assert "(hu_tap)" not in judged.stderr

@@ -493,7 +493,7 @@ def test_hu_ulc_1_same_bytes_and_its_width(tmp_path):
     one, drawer = build("hu_ulc_1", out=tmp_path / "one.gds")
     two, _ = build("hu_ulc_1", out=tmp_path / "two.gds")
     assert one.read_bytes() == two.read_bytes()
-    assert drawer.width == 249 * template().site_width == 119520
+    assert drawer.width == 310 * template().site_width == 148800
 
 
 def test_device_with_no_diffusion_in_its_band_stops(tmp_path):

@@ -72,8 +72,8 @@ def test_a_finger_that_fits_none_or_a_device_with_none_fails():
 
 def test_the_extracted_cell_gathers_into_its_schematic():
     matched = rank.gather(devices("hu_ulc_1", EXTRACTED), schematic("hu_ulc_1", ROOT / "netlist" / "hu_ulc_1.spice"))
-    assert len(matched) == 126 and len(set(matched.values())) == 61
-    assert sum(name == "MPD4" for name in matched.values()) == 6
+    assert len(matched) == 162 and len(set(matched.values())) == 69
+    assert sum(name == "MPD4" for name in matched.values()) == 10
 
 
 # ranking

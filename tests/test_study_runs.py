@@ -45,8 +45,8 @@ def baseline_study():
 
 
 def test_sizes_take_whole_fingers_of_the_band(tmp_path):
-    """MNU1 is 7 fingers of 0.56 um: 1.5 times that is 5.88 um, 11 fingers under the hv band's 0.56,
-    of 0.5345 um, which the kit's 5 nm grid makes 0.535.
+    """MNU1 is 11 fingers of 0.56 um: 1.5 times that is 9.24 um, 17 fingers under the hv band's 0.56,
+    of 0.5435 um, which the kit's 5 nm grid makes 0.545.
     MND3 is 2 fingers of 0.5 um, thin: 1.2 times that is 1.2 um, 2 fingers of 0.6 um under the lv
     NMOS limit of 1.18; made thick it takes 3 fingers of 0.4 um under 0.56, at 0.45 um long."""
     multiples = {"up_n": 1.5, "up_p": 1.0, "down_n": 1.2, "down_p": 1.0}
@@ -54,7 +54,7 @@ def test_sizes_take_whole_fingers_of_the_band(tmp_path):
     size.write_sizes(tmp_path / "thick.toml", baseline_study(), multiples, ("MND3",), "test")
     import tomllib
     thin, thick = (tomllib.loads((tmp_path / name).read_text()) for name in ("thin.toml", "thick.toml"))
-    assert (thin["MNU1"]["nf"], thin["MNU1"]["w"]) == (11, 0.535)
+    assert (thin["MNU1"]["nf"], thin["MNU1"]["w"]) == (17, 0.545)
     assert (thin["MND3"]["nf"], thin["MND3"]["w"], thin["MND3"]["l"], thin["MND3"]["oxide"]) == (2, 0.6, 0.13, "thin")
     assert (thick["MND3"]["nf"], thick["MND3"]["w"], thick["MND3"]["l"], thick["MND3"]["oxide"]) == (3, 0.4, 0.45, "thick")
     assert thin["MPS1"] == {"w": 0.5, "l": 0.13, "nf": 1, "oxide": "thin"}
@@ -62,13 +62,13 @@ def test_sizes_take_whole_fingers_of_the_band(tmp_path):
 
 
 def test_a_finger_width_off_the_grid_is_put_on_it(tmp_path):
-    """MNU1 is 7 fingers of 0.56 um: 1.23 times that is 4.8216 um, 9 fingers of 0.53573 um, which
-    the kit's 5 nm grid makes 0.535."""
+    """MNU1 is 11 fingers of 0.56 um: 1.23 times that is 7.5768 um, 14 fingers of 0.54120 um, which
+    the kit's 5 nm grid makes 0.54."""
     size.write_sizes(tmp_path / "sizes.toml", baseline_study(), {"up_n": 1.23, "up_p": 1.0, "down_n": 1.0, "down_p": 1.0},
                      (), "test")
     import tomllib
     sized = tomllib.loads((tmp_path / "sizes.toml").read_text())
-    assert (sized["MNU1"]["nf"], sized["MNU1"]["w"]) == (9, 0.535)
+    assert (sized["MNU1"]["nf"], sized["MNU1"]["w"]) == (14, 0.54)
     assert all(round(entry["w"] * 1000) % 5 == 0 and abs(entry["w"] * 1000 - round(entry["w"] * 1000)) < 1e-9
                for entry in sized.values())
 

@@ -44,7 +44,7 @@ def test_the_groups_hold_the_paths_devices_only():
     _, devices, _ = rank.fingers((ROOT / "netlist" / "hu_ulc_1.spice").read_text(), "hu_ulc_1")
     paths = {device.name.lstrip("X") for device in devices if re.fullmatch(r"XM[NP][UD]\d\w*", device.name)}
     grouped = [name for group in size.GROUPS.values() for name in group]
-    assert len(grouped) == len(set(grouped)) == 26 and set(grouped) == paths
+    assert len(grouped) == len(set(grouped)) == 34 and set(grouped) == paths
     kinds = {device.name.lstrip("X"): device.model for device in devices}
     for group, members in size.GROUPS.items():
         assert {kinds[name][-4:] for name in members} == {group[-1] + "mos"}
@@ -202,7 +202,7 @@ def test_the_extracted_up_nmos_width_scales_by_its_multiple(extracted):
     m = 1.7
     old, new = statements(text, "hu_ulc_1"), statements(size.scale(text, "hu_ulc_1", matched, {"up_n": m}), "hu_ulc_1")
     group = [name for name in old if matched[name] in size.GROUPS["up_n"]]
-    assert len(group) == 18
+    assert len(group) == 26
     assert sum(new[name][1]["w"] for name in group) == pytest.approx(m * sum(old[name][1]["w"] for name in group), rel=1e-12)
     assert all(new[name] == old[name] for name in old if name not in group)
     lines = text.splitlines()

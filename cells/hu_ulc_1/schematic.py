@@ -8,7 +8,7 @@ converted down (S1 = 0, S0 = 1) or high impedance (S1 = S0).
     down enable shifter: the same with S0, S1B, UPENB in series and S0B, S1, UPEN in parallel
     detector:            DET = VDDH (through MPK1, MPK2) while VDDL is absent, else 0 (MNK)
     up path:   VIN, VINU (thick inverter at VDDL) -> CCLC MNU1/MNU2/MPU1/MPU2 -> U1 ->
-               three-state inverter MPU3A/B-MPU4A/B / MNU4A/B-MNU3A/B (enables UPENB, UPEN) -> VOUT
+               three-state inverter MPU3A-D/MPU4A-D / MNU4A-D/MNU3A-D (enables UPENB, UPEN) -> VOUT
     down path: VIN, VIND (thick inverter at VDDL) -> MND1/MND2 with MPD1/MPD2 at VDDL -> D2 ->
                thin inverter -> DNB -> thick driver MPD4/MND4 at VDDL -> DRV -> pass switch MND5 (gate DNEN) -> VOUT;
                MND6 (gate VIN) lifts DRV from VDDL as VIN rises
@@ -45,7 +45,7 @@ is ever more than 1.32 V apart, transients included):
 | MPUE, MPUF | thick | gate UPENB or UPN1 at VDDH with source and drain at VSS |
 | MPK1, MPK2, MNK, MNKU, MNKD | thick | VDDH-level nodes; MPK2 and MNK have their gates at VDDL with drain DET at VDDH |
 | MPU0, MNU0, MPD0, MND0, MNU1, MND1 | thick | gate VIN reaches VDDH in down mode (g-s with the source at VDDL or VSS) |
-| MNU2, MPU1, MPU2, MPU3A/B, MPU4A/B, MNU3A/B, MNU4A/B | thick | up path at VDDH |
+| MNU2, MPU1, MPU2, MPU3A-D, MPU4A-D, MNU3A-D, MNU4A-D | thick | up path at VDDH |
 | MND2, MPD1, MPD2 | thick | as hu_lsdn_1's MN2, MP1, MP2: VIND and D1 swing beyond the rails when VIN switches |
 | MPD3, MND3 | thin | gate D2, as hu_lsdn_1's MP3 and MN3; drain DNB and sources within VSS to VDDL |
 | MPD4, MND4 | thick | drain DRV is taken to VDDH when the pass switch turns on with VOUT left at VDDH (second review, case 1); MPD4 sits in an NWell at VDDL |
@@ -93,7 +93,7 @@ class hu_ulc_1:
     UPN1, UPN2, UPEN, UPENB = h.Signals(4)
     DNN1, DNN2, DNEN, DNENB = h.Signals(4)
     DETS, DET = h.Signals(2)
-    VINU, U1, U2, UPPA, UPPB, UPMA, UPMB = h.Signals(7)
+    VINU, U1, U2, UPPA, UPPB, UPPC, UPPD, UPMA, UPMB, UPMC, UPMD = h.Signals(11)
     VIND, D1, D2, DNB, DRV = h.Signals(5)
 
     # select inverters
@@ -147,7 +147,7 @@ class hu_ulc_1:
     MNU2 = thick_n("MNU2")(d=U2, g=VINU, s=VSS, b=VSS)
     MPU1 = thick_p("MPU1")(d=U1, g=U2, s=VDDH, b=VDDH)
     MPU2 = thick_p("MPU2")(d=U2, g=U1, s=VDDH, b=VDDH)
-    # the three-state inverter as two series stacks per side, one finger each, so that the
+    # the three-state inverter as four series stacks per side, one finger each, so that the
     # layout joins each pair on an uncontacted diffusion
     MPU3A = thick_p("MPU3A")(d=UPPA, g=U1, s=VDDH, b=VDDH)
     MPU4A = thick_p("MPU4A")(d=VOUT, g=UPENB, s=UPPA, b=VDDH)
@@ -157,6 +157,14 @@ class hu_ulc_1:
     MNU3A = thick_n("MNU3A")(d=UPMA, g=U1, s=VSS, b=VSS)
     MNU4B = thick_n("MNU4B")(d=VOUT, g=UPEN, s=UPMB, b=VSS)
     MNU3B = thick_n("MNU3B")(d=UPMB, g=U1, s=VSS, b=VSS)
+    MPU3C = thick_p("MPU3C")(d=UPPC, g=U1, s=VDDH, b=VDDH)
+    MPU4C = thick_p("MPU4C")(d=VOUT, g=UPENB, s=UPPC, b=VDDH)
+    MPU3D = thick_p("MPU3D")(d=UPPD, g=U1, s=VDDH, b=VDDH)
+    MPU4D = thick_p("MPU4D")(d=VOUT, g=UPENB, s=UPPD, b=VDDH)
+    MNU4C = thick_n("MNU4C")(d=VOUT, g=UPEN, s=UPMC, b=VSS)
+    MNU3C = thick_n("MNU3C")(d=UPMC, g=U1, s=VSS, b=VSS)
+    MNU4D = thick_n("MNU4D")(d=VOUT, g=UPEN, s=UPMD, b=VSS)
+    MNU3D = thick_n("MNU3D")(d=UPMD, g=U1, s=VSS, b=VSS)
 
     # down path
     MPD0 = thick_p("MPD0")(d=VIND, g=VIN, s=VDDL, b=VDDL)

@@ -29,8 +29,8 @@ from tech.template import TemplateError, template
 REPO = Path(__file__).resolve().parents[2]
 
 GROUPS = {
-    "up_n": ("MNU0", "MNU1", "MNU2", "MNU3A", "MNU3B", "MNU4A", "MNU4B"),
-    "up_p": ("MPU0", "MPU1", "MPU2", "MPU3A", "MPU3B", "MPU4A", "MPU4B"),
+    "up_n": ("MNU0", "MNU1", "MNU2", "MNU3A", "MNU3B", "MNU3C", "MNU3D", "MNU4A", "MNU4B", "MNU4C", "MNU4D"),
+    "up_p": ("MPU0", "MPU1", "MPU2", "MPU3A", "MPU3B", "MPU3C", "MPU3D", "MPU4A", "MPU4B", "MPU4C", "MPU4D"),
     "down_n": ("MND0", "MND1", "MND2", "MND3", "MND4", "MND5", "MND6"),
     "down_p": ("MPD0", "MPD1", "MPD2", "MPD3", "MPD4"),
 }

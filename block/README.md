@@ -49,15 +49,15 @@ is in block mode must hold it with a keeper or keep the select away from block m
 
 | item | value |
 |------|-------|
-| die | 378.24 x 31.50 um |
-| core | 368.64 x 18.90 um from (4.80, 6.30): 768 sites by 3 rows, N and FS alternating from the bottom |
+| die | 464.64 x 31.50 um |
+| core | 455.04 x 18.90 um from (4.80, 6.30): 948 sites by 3 rows, N and FS alternating from the bottom |
 | tracks | Metal1 to Metal5 at x = 0.24 + 0.48 n and y = 0.21 + 0.42 k, the template's own in every row |
-| instances | 12 hu_lsup_1, 13 hu_lsdn_1, 2 hu_ulc_1, 6 hu_tap; utilisation 0.54 without the taps |
-| tap columns | x = 127.68 and 250.56 um, one hu_tap in every row |
+| instances | 12 hu_lsup_1, 13 hu_lsdn_1, 2 hu_ulc_1, 6 hu_tap; utilisation 0.48 without the taps |
+| tap columns | x = 156.48 and 308.16 um, one hu_tap in every row |
 
-`tapcell` places 5 hu_tap in a checkerboard at a distance of 256 sites (122.88 um). The
+`tapcell` places 5 hu_tap in a checkerboard at a distance of 316 sites (151.68 um). The
 distance is a whole number of hu_tap widths, because tapcell rounds it differently in edge, N
-and FS rows, and it leaves 252 free sites between two columns, room for hu_ulc_1's 249. The flow
+and FS rows, and it leaves 312 free sites between two columns, room for hu_ulc_1's 310. The flow
 then adds a hu_tap in every row of each column that tapcell started, because the power grid's
 via stacks must land in hu_tap in every row.
 
@@ -95,26 +95,26 @@ With hu_ulc_1's long inner wiring in its pins, the detailed router's pin access 
 ## What the routed check found
 
 Run: `make views`, `make block` and `signoff run signoff/huvox.toml --only routed -v` on the tree
-of d62a0b9 with its views rebuilt (hu_ulc_1 with MND6 and its power-up holds, 249 sites, and a
-tap pitch of 256 sites).
+of the change that drew hu_ulc_1 at 310 sites for VIN from the library's cells (parent d8e5589),
+with a tap pitch of 316 sites.
 
 | item | result |
 |------|--------|
-| detailed routing | 0 violations, 1426 um of wire (234 um on Metal2, 1059 um on Metal3, 131 um on Metal4) |
+| detailed routing | 0 violations, 1649 um of wire (246 um on Metal2, 1320 um on Metal3, 81 um on Metal4) |
 | uses hu_tap, hu_lsup_1, hu_lsdn_1, hu_ulc_1 | pass, as now drawn |
-| LVS | pass, 348 devices match |
-| DRC | fail: TGO.e (2) and NW.b (2), all in gaps between placed cells (table below) |
+| LVS | pass, 364 devices match |
+| DRC | fail: TGO.e (1) and NW.b (5), all at gaps between placed cells (table below) |
 | cells not in the block | hu_ulcx_1, hu_iso_1, hu_inv_1, hu_buf_4, hu_hvinv_1, hu_hvbuf_4, hu_tiehl, hu_fill_1, hu_fill_4 (not drawn yet) |
 
 | rule | gap (um) | cells on either side |
 |------|----------|----------------------|
-| TGO.e, NW.b | x = 84.00 to 84.96 in the row at y = 12.60 | down_2_0 and down_2_1 |
-| TGO.e, NW.b | x = 152.16 to 153.12 in the row at y = 18.90 | up_0_1 and up_3_2 |
+| NW.b (2) | x = 134.40 to 135.84 in the row at y = 6.30, and where that row meets the next | up_3_2 and down_3_2 |
+| TGO.e (1), NW.b (3) | x = 215.52 to 216.48 in the row at y = 6.30, and where that row meets the next | up_1_2 and down_1_2 |
 
 At each gap the NWells and ThickGateOx bands of the cells on either side stand too near each
-other across the two-site gap, which only a filler cell mends. No marker lies at a hu_ulc_1.
-On the tree of eb38752 (hu_ulc_1 at 231 sites, tap pitch 240) the same check found TGO.e (2)
-and NW.b (4), likewise in gaps, with 342 devices matched. The `huvox:routed`
+other across the gap, which only a filler cell mends. No marker lies at a hu_ulc_1.
+On the tree of d62a0b9 (hu_ulc_1 at 249 sites, tap pitch 256) the same check found TGO.e (2)
+and NW.b (2), likewise in gaps, with 348 devices matched. The `huvox:routed`
 row in `signoff/pending` stays until every row cell of the library is in the block.
 
 `make block-png` draws the routed GDS with the kit's layer properties into

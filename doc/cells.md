@@ -119,13 +119,16 @@ A detector at VDDH clamps both shifters off while VDDL is absent. The down path 
 thick driver at VDDL and a thick NMOS pass switch, so no PMOS joins VOUT to VDDL. MND6, a
 thick NMOS from VDDL gated by VIN, lifts the driver's output as soon as VIN rises to VDDH
 levels in down mode, where the driver's PMOS has only VDDL's gate drive. The up
-driver's three-state inverter is drawn as two series pairs a side (MPU3A-MPU4A, MPU3B-MPU4B,
-MNU3A-MNU4A, MNU3B-MNU4B), each joined on an uncontacted diffusion, and the schematic says the
+driver's three-state inverter is drawn as four series pairs a side (MPU3A-MPU4A to MPU3D-MPU4D,
+MNU3A-MNU4A to MNU3D-MNU4D), each joined on an uncontacted diffusion, and the schematic says the
 same. Two thick PMOS, MPUE and MPUF, hold UPENB and UPN1 towards VDDH by their gate
-capacitance while VDDH ramps with VDDL at 0. 249 sites (119.52 um), 753.0 um^2, 3 inner ptap1
+capacitance while VDDH ramps with VDDL at 0. 310 sites (148.80 um), 937.4 um^2, 4 inner ptap1
 columns; the cell was to keep within 231 sites (`reports/ulc-circuit.md`, section "Area"). Its
 figures on the schematic
-and the extracted netlist are in `reports/ulc-circuit.md`.
+and the extracted netlist are in `reports/ulc-circuit.md`. The benches' Td at 45 fF is the worst
+over three drives of VIN: a 0.0966 ns ramp (20-80 %), the VOUT of a second hu_ulc_1 in the other
+mode, and in down mode the Y of hu_lsup_1, each carrying nothing but this VIN; at 10, 90 and
+200 fF the ramp alone drives VIN.
 
 Rules of its layout, found while drawing it (the tech README, section "What hu_ulc_1 showed"):
 - The up path's Td at ss follows U1's capacitance (about 0.06 ns a fF on the extracted
@@ -143,8 +146,8 @@ Rules of its layout, found while drawing it (the tech README, section "What hu_u
 |-----|--------|-----------------------------|
 | S1 | track 9, over MNDE's gates | 19 and 20 |
 | S0 | track 9, over MNUE's gates | 29 and 30 |
-| VIN | track 6, beside MNU1 | 147, 148, 150 and 151 |
-| VOUT | track 6, over the pass switch | 193 to 196 |
+| VIN | track 6, over MNU1 | 160, 161, 163 to 165, 167, 168, 170 and 171 |
+| VOUT | track 6, over the pass switch | 222 to 225 |
 
 | pin | direction | domain |
 |-----|-----------|--------|
@@ -158,15 +161,15 @@ VDDL, so every VOUT delay runs to 50 % of VDDL and every transition is 20-80 % o
 mode too, where the benches time Td_up to 50 % of VDDH. VIN is timed at VDDL levels in both
 modes; the down mode with VIN at VDDH levels is held by the ULC benches. With VIN at VDDL
 levels MND6 has little gate drive, so the down-mode rise in the tables is slower than the
-benches' Td_down (1.99 ns at tt at the least slew and 45 fF, against 0.19 ns on the extraction
+benches' Td_down (2.16 ns at tt at the least slew and 45 fF, against 0.07 ns on the extraction
 with VIN at VDDH levels and the benches' 0.0966 ns slew). OpenSTA's arrival through hu_ulc_1
 is therefore no bound. In up mode a path into a VDDH-level input is longer than it reports:
-at tt and 45 fF the benches' Td_up rising is 0.925 ns, against 0.487 ns that the tables give
-at the same slew, 0.44 ns short. A VDDL-level VOUT into hu_lsdn_1's A is timed at thresholds
+at tt and 45 fF the benches' Td_up rising is 0.649 ns, against 0.395 ns that the tables give
+at the same slew, 0.25 ns short. A VDDL-level VOUT into hu_lsdn_1's A is timed at thresholds
 it never reaches, and in down mode with VIN at VDDH levels the cell is faster than the tables.
 Such paths are timed from the benches' Td_up and Td_down. (Bench figures: `python -m
-huvox.benches loads --corner tt --cload 45f` on the extraction at 370137c, tdr_up_ns and
-tdr_down_ns; the table's figure is lib/huvox_tt.lib's up-mode cell_rise at 45 fF, linear
+huvox.benches loads --corner tt --cload 45f` on the extraction of the 310-site layout, `make
+ulc-circuit` on the tree of its change (parent d8e5589), tdr_up_ns and tdr_down_ns; the table's figure is lib/huvox_tt.lib's up-mode cell_rise at 45 fF, linear
 between its slews 0.0186 and 0.3294 ns.) `input_voltage_range`
 and `output_voltage_range` are (1.08, 3.3), covering both modes. The tables are 3 slews (0.0186,
 0.3294 and 1.263 ns) by the 4 specified loads, and one transient per grid point walks the

@@ -5,8 +5,8 @@ is thin. The select decode is folded into the two enable shifters. Each shifter 
 cross-coupled pair at VDDH whose set side is three NMOS in series (the two selects and the
 other driver's inverted enable), so an enable rises only after the other driver's inverted
 enable is high. A detector (DET) clamps both shifters off while VDDL is absent. The up path
-is a CCLC followed by a three-state inverter at VDDH, whose four devices are each drawn as
-two in series (MPU3A/B, MPU4A/B, MNU3A/B, MNU4A/B) so that the row's height holds them. The
+is a CCLC followed by a three-state inverter at VDDH, drawn as four series stacks a side
+(MPU3A-D with MPU4A-D, MNU3A-D with MNU4A-D) so that the row's height holds them. The
 down path is a differential converter (hu_lsdn_1's), a thin inverter, a thick driver at VDDL
 (its PMOS in an NWell at VDDL) and a thick NMOS pass switch onto VOUT. MND6, a thick NMOS
 from VDDL with its gate on VIN, takes DRV's rise when VIN swings to VDDH, and the converter
@@ -14,9 +14,9 @@ sets the falling edge and the held levels. No PMOS joins VOUT to VDDL. Two thick
 and MPUF, hold UPENB and UPN1 towards VDDH by their gate capacitance while VDDH ramps before
 VDDL (section "The up enables while VDDH ramps").
 
-The cell holds 61 devices: 8 thin and 53 thick. Its schematic's docstring gives each
-device's oxide and the terminals that decide it. The layout is 249 sites, 119.52 × 6.30 µm
-(752.98 µm²), 18 sites over the 231 that the cell was to keep to (section "Area");
+The cell holds 69 devices: 8 thin and 61 thick. Its schematic's docstring gives each
+device's oxide and the terminals that decide it. The layout is 310 sites, 148.80 × 6.30 µm
+(937.44 µm²), 79 sites over the 231 that the cell was to keep to (section "Area");
 doc/cells.md gives its arrangement and pins.
 
 ## What was run
@@ -30,9 +30,16 @@ wiring capacitance). Every ULC run gives the latch nodes their state as a `.node
 solves the operating point again from the opposite guess; without it the extraction has no
 DC operating point at ss_m40.
 
-The tables below are its run at d62a0b9 (54 jobs, each exit 0), the cell with MND6 and the
-up path's new sizes. Td_up is measured from VIN's 50 % of VDDL to VOUT's 50 % of VDDH, and
-Td_down from VIN's 50 % of VDDH to VOUT's 50 % of VDDL. td_ns is the larger of the two.
+The tables below are its run on the tree of the change that sized the cell for VIN from the
+library's cells (parent d8e5589; 54 jobs, JOBS=4): every job exited 0 but the schematic
+netlist's stress run at ss_m40, in which ngspice stopped on a time step too small (node vout,
+56.6 µs into ramp_down_up_lean_off, a 10 µs select ramp out of down mode with the down latch
+leaned off); the extraction's same run completes, and it is what signoff measures. The
+extraction's ss static, stress and vin jobs were run again with the same command after a
+rebuild had removed the netlist under them, and its ss_m40 stress job after it had been stopped, and the schematic's stress jobs again after a trial
+of Gear integration in the stress decks, which was not kept. Td_up is measured from VIN's 50 % of VDDL to VOUT's 50 % of VDDH, and
+Td_down from VIN's 50 % of VDDH to VOUT's 50 % of VDDL. td_ns is the larger of the two, and at
+45 fF the worst over VIN's three drives (section "VIN from the library's cells").
 Power is what VDDL and VDDH deliver while VIN is a 50 MHz square wave (period 20 ns),
 leakage and the load's C·V²·f included.
 
@@ -42,62 +49,104 @@ leakage and the load's C·V²·f included.
 
 | row | figure | limit | schematic | extracted | met (extracted) |
 |-----|--------|-------|-----------|-----------|-----------------|
-| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00041 / 0.00043 / 0.00047 / 0.00103 % | 0.00020 / 0.00021 / 0.00023 / 0.00114 % | yes |
-| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 0.877 ns (Td_up 0.877, Td_down 0.784) | 1.050 ns (Td_up 1.050, Td_down 0.862) | yes |
-| ulc_td45_stretch | the same | ≤ 0.5 ns | 0.877 ns | 1.050 ns | no (stretch) |
-| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.288 % | 0.288 % | yes |
+| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.0004 / 0.00041 / 0.00043 / 0.00047 % | 0.00019 / 0.0002 / 0.00021 / 0.00023 % | yes |
+| ulc_td45 | loads td_ns at 45 fF, VIN from the ramp and the library's cells | ≤ 2.0 ns | 0.846 ns (Td_up 0.846, Td_down 0.799) | 1.026 ns (Td_up 0.993, Td_down 1.026) | yes |
+| ulc_td45_stretch | the same | ≤ 0.5 ns | 0.846 ns | 1.026 ns | no (stretch) |
+| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.643 % | 0.643 % | yes |
 | ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 0.9 V (up 0.9, down 0.8) | 0.9 V (up 0.9, down 0.8) | yes |
 | ulc_vin_convert_stretch | the same | ≤ 0.6 V | 0.9 V | 0.9 V | no (stretch) |
 | ulc_static | static iddq_ua | ≤ 1 µA | 0.223 µA | 0.229 µA | yes |
-| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.284 V (MPS0, Vds) | 1.3035 V (MNDC, Vgs) | yes |
-| ulc_overlap | modes overlap_ps | ≤ 0 ps | 0 ps | 0 ps | yes |
-| ulc_power45 | power p45_uw at 45 fF | printed | 54.3 µW (up 54.3, down 27.9, block 24.2) | 64.8 µW (up 64.8, down 32.8, block 28.4) | printed |
+| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.2843 V (MPS0, Vds) | 1.3125 V (MND3, Vds) | yes |
+| ulc_overlap | modes overlap_ps | ≤ 0 ps | 4.13 ps | 0 ps | yes |
+| ulc_power45 | power p45_uw at 45 fF | printed | 77.1 µW (up 77.1, down 40.7, block 36.8) | 91.6 µW (up 91.6, down 47.0, block 42.1) | printed |
 
-Td at the other loads, schematic / extracted: 0.708 / 0.888 ns at 10 fF, 1.289 / 1.402 ns
-at 90 fF, 2.478 / 2.580 ns at 200 fF.
+Td at the other loads (VIN from the ramp), schematic / extracted: 0.596 / 0.740 ns at 10 fF, 0.803 / 0.939 ns
+at 90 fF, 1.394 / 1.480 ns at 200 fF. At 45 fF, by drive, extracted (ns, rise / fall):
+Td_up 0.649 / 0.833 from the ramp and 0.993 / 0.991 from hu_ulc_1 in down mode; Td_down
+0.067 / 0.612 from the ramp, 0.205 / 0.869 from hu_ulc_1 in up mode and 0.266 / 1.026 from hu_lsup_1.
 
 ### ss (VDDL 1.08 V, VDDH 3.0 V, 125 °C)
 
 | row | figure | limit | schematic | extracted | met (extracted) |
 |-----|--------|-------|-----------|-----------|-----------------|
-| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00107 / 0.00117 / 0.00135 / 0.112 % | 0.00052 / 0.00057 / 0.00071 / 0.167 % | yes |
-| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 1.554 ns (Td_up 1.457, Td_down 1.554) | 1.774 ns (Td_up 1.774, Td_down 1.700) | yes |
-| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.554 ns | 1.774 ns | no (stretch) |
-| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.469 % | 0.469 % | yes |
+| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.001 / 0.0011 / 0.0012 / 0.0014 % | 0.00049 / 0.00052 / 0.00055 / 0.0008 % | yes |
+| ulc_td45 | loads td_ns at 45 fF, VIN from the ramp and the library's cells | ≤ 2.0 ns | 1.684 ns (Td_up 1.684, Td_down 1.464) | 1.929 ns (Td_up 1.929, Td_down 1.834) | yes |
+| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.684 ns | 1.929 ns | no (stretch) |
+| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 1.031 % | 1.031 % | yes |
 | ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 0.9 V (up 0.9, down 0.8) | 0.9 V (up 0.9, down 0.8) | yes |
 | ulc_vin_convert_stretch | the same | ≤ 0.6 V | 0.9 V | 0.9 V | no (stretch) |
-| ulc_static | static iddq_ua | ≤ 1 µA | 0.131 µA | 0.139 µA | yes |
-| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.170 V (MPS0, Vds) | 1.206 V (MNDC, Vgs) | yes |
+| ulc_static | static iddq_ua | ≤ 1 µA | 0.132 µA | 0.139 µA | yes |
+| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.1719 V (MND3, Vgs) | 1.21 V (MND3, Vds) | yes |
 | ulc_overlap | modes overlap_ps | ≤ 0 ps | 0 ps | 0 ps | yes |
-| ulc_power45 | power p45_uw at 45 fF | printed | 44.7 µW (up 44.7, down 21.4, block 18.3) | 54.0 µW (up 54.0, down 25.9, block 22.2) | printed |
+| ulc_power45 | power p45_uw at 45 fF | printed | 62.1 µW (up 62.1, down 30.2, block 26.9) | 75.0 µW (up 75.0, down 36.0, block 32.0) | printed |
 
-Td at the other loads, schematic / extracted: 1.258 / 1.521 ns at 10 fF, 2.183 / 2.409 ns
-at 90 fF, 4.104 / 4.311 ns at 200 fF.
+Td at the other loads (VIN from the ramp), schematic / extracted: 0.995 / 1.257 ns at 10 fF, 1.396 / 1.587 ns
+at 90 fF, 2.356 / 2.534 ns at 200 fF. At 45 fF, by drive, extracted (ns, rise / fall):
+Td_up 1.202 / 1.403 from the ramp and 1.929 / 1.772 from hu_ulc_1 in down mode; Td_down
+0.082 / 1.206 from the ramp, 0.331 / 1.621 from hu_ulc_1 in up mode and 0.419 / 1.834 from hu_lsup_1.
 
 ### ss_m40 (VDDL 1.08 V, VDDH 3.0 V, −40 °C)
 
 | row | figure | limit | schematic | extracted | met (extracted) |
 |-----|--------|-------|-----------|-----------|-----------------|
-| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00045 / 0.00049 / 0.00054 / 0.0053 % | 0.00022 / 0.00024 / 0.00026 / 0.0084 % | yes |
-| ulc_td45 | loads td_ns at 45 fF | ≤ 2.0 ns | 1.420 ns (Td_up 1.325, Td_down 1.420) | 1.618 ns (Td_up 1.618, Td_down 1.590) | yes |
-| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.420 ns | 1.618 ns | no (stretch) |
-| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.378 % | 0.378 % | yes |
-| ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 1.0 V (up 1.0, down 0.9) | 1.0 V (up 1.0, down 0.9) | yes, at the limit |
-| ulc_vin_convert_stretch | the same | ≤ 0.6 V | 1.0 V | 1.0 V | no (stretch) |
+| ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00043 / 0.00046 / 0.00048 / 0.00055 % | 0.0002 / 0.00022 / 0.00023 / 0.00026 % | yes |
+| ulc_td45 | loads td_ns at 45 fF, VIN from the ramp and the library's cells | ≤ 2.0 ns | 1.316 ns (Td_up 1.316, Td_down 1.205) | 1.580 ns (Td_up 1.580, Td_down 1.510) | yes |
+| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.316 ns | 1.580 ns | no (stretch) |
+| ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.823 % | 0.823 % | yes |
+| ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 1 V (up 1, down 0.9) | 1 V (up 1, down 0.9) | yes, at the limit |
+| ulc_vin_convert_stretch | the same | ≤ 0.6 V | 1 V | 1 V | no (stretch) |
 | ulc_static | static iddq_ua | ≤ 1 µA | 0.033 µA | 0.037 µA | yes |
-| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.176 V (MPS0, Vds) | 1.181 V (MNDC, Vgs) | yes |
+| ulc_stress | stress lv_max_v | ≤ 1.32 V | none: ngspice stopped (section "What was run") | 1.1941 V (MND3, Vds) | yes |
 | ulc_overlap | modes overlap_ps | ≤ 0 ps | 0 ps | 0 ps | yes |
-| ulc_power45 | power p45_uw at 45 fF | printed | 44.1 µW (up 44.1, down 23.2, block 20.1) | 53.7 µW (up 53.7, down 27.5, block 23.8) | printed |
+| ulc_power45 | power p45_uw at 45 fF | printed | 61.0 µW (up 61.0, down 32.7, block 29.4) | 73.7 µW (up 73.7, down 38.3, block 34.3) | printed |
 
-Td at the other loads, schematic / extracted: 1.200 / 1.444 ns at 10 fF, 1.692 / 1.839 ns
-at 90 fF, 3.037 / 3.200 ns at 200 fF.
+Td at the other loads (VIN from the ramp), schematic / extracted: 0.899 / 1.122 ns at 10 fF, 1.126 / 1.336 ns
+at 90 fF, 1.748 / 1.885 ns at 200 fF. At 45 fF, by drive, extracted (ns, rise / fall):
+Td_up 0.906 / 1.223 from the ramp and 1.580 / 1.551 from hu_ulc_1 in down mode; Td_down
+0.066 / 1.048 from the ramp, 0.211 / 1.326 from hu_ulc_1 in up mode and 0.268 / 1.510 from hu_lsup_1.
 
-Every row is met on the extracted netlist at every corner. The worst Td at 45 fF is Td_up
-falling at ss (1.774 ns), 0.126 ns inside the 1.9 ns that the ULC study keeps as its room.
-vin level_err_pct rose from below 0.002 % to 0.29 to 0.47 %, all of it at VIN steps too
-small to convert in down mode (0.7 V), where MND6 lifts VOUT a few mV against MND4.
+Every row is met on the extracted netlist at every corner. The worst Td at 45 fF is Td_up rising at
+ss with VIN from hu_ulc_1 in down mode (1.929 ns), 0.071 ns inside the row. On the schematic
+netlist two figures miss: the modes bench at tt reads 4.13 ps of overlap, all in the select
+changes with VIN at VDDH, and the stress run at ss_m40 stopped (section "What was run"); signoff
+measures the extraction, where both hold.
+
+## VIN from the library's cells
+
+At 45 fF the loads bench drives VIN three ways: from the bench's 0.0966 ns ramp (20-80 %),
+from the VOUT of a second hu_ulc_1 in the other mode, and in down mode from the Y of
+hu_lsup_1; each driver carries nothing but this VIN. td_ns at 45 fF is the worst over the
+three, which is how huvox_demo drives its ULCs. The thick devices that VIN gates have little
+overdrive at VDDL = 1.08 V: MPD0 and MPU0, PMOS from VDDL, conduct well only once VIN is near
+0 V, and MNU1 only once VIN is near VDDL, so a real edge's tail enters Td. A down-mode VOUT,
+in turn, reaches VDDL only as fast as MND6 can lift DRV against MND4 before the down latch
+flips. With the sizes of d62a0b9 the extraction gave 2.659 ns at ss (up mode, VIN rising from
+the other cell) against the 2.0 ns row.
+
+| device | at d62a0b9 | now | on which edge |
+|--------|------------|-----|---------------|
+| MPD0 | 3 fingers | 9 | down mode, VIN falling: VIND rises earlier in VIN's tail |
+| MPU0 | 4 fingers | 8 | up mode, VIN falling: VINU rises earlier |
+| MNU1 | 7 fingers | 11 | up mode, VIN rising: U1 falls against MPU1 |
+| MPU1 | 0.45 µm | 0.69 µm, its Activ apart from MPU2's | up mode, VIN falling: U1 rises once U2 falls |
+| MPU3, MPU4, MNU3, MNU4 | stacks A and B | A to D | up mode, both edges: 45 fF at VDDH |
+| MND4, MPD4 | 6 fingers each | 10 each | down mode, VIN falling: DRV falls from DNB |
+| MND6 | 2 fingers | 8 | down mode, VIN rising: DRV near VDDL before the latch flips |
+
+The sizes were chosen on copies of the extraction with widths scaled, and the drawn cell then
+measured; the wiring of the new fingers added up to 0.3 ns at ss to the edited copies'
+figures. Worst Td at 45 fF on the extraction: 1.026 ns at tt, 1.929 ns at ss (up mode, VIN
+rising from hu_ulc_1 in down mode) and 1.580 ns at ss_m40 (the same edge), each drive's figure
+in the tables above. What it costs: 310 sites against 249, VIN's capacitance in the tt Liberty
+54.3 fF against 29.6 fF, and up-mode power at 45 fF 91.6 µW against 64.8 µW at tt. ulc_stress
+rose to 1.3125 V at tt (MND3, |Vds|, DNB kicked above VDDL by DRV through MND4's and MPD4's
+ten gates), 7.5 mV inside its row.
 
 ## How the row was met
+
+This section and the sections "The up enables while VDDH ramps" to "Area" record the cell of
+d62a0b9 (249 sites, VIN from a ramp only), each with the runs it names. Section "VIN from the
+library's cells" gives the sizes and figures of the cell now.
 
 Before this change, the extraction gave Td at 45 fF of 2.208 ns at ss (Td_up, VIN falling)
 and 2.625 ns at ss_m40 (Td_down, VIN rising), against the 2.0 ns row. `make ulc-stages`
@@ -259,7 +308,10 @@ to 0.3 ns each for about 2 fF).
 
 ## Area
 
-The cell was to keep within 231 sites and aim for 200. It is 249 sites: MPUE and MPUF with
+The cell was to keep within 231 sites and aim for 200. It is 310 sites: the fingers added for VIN
+from the library's cells, MPU1's Activ apart from MPU2's and a fourth inner ptap1 column, which
+keeps MND6's new fingers within LU.b of a tap, took 61 (section "VIN from the library's
+cells"). Before them it was 249 sites: MPUE and MPUF with
 their tap column took 20 sites, MND6 in place of six MPD4 fingers gave back 7, and the up
 path's two new fingers and MPU2's length took 5. The floorplan was not re-ordered. The layout
 holds 7.4 µm of empty spacer columns, most of them pairs (0.36 µm) that keep two Activ runs of
@@ -315,9 +367,10 @@ against MND4 on each rising edge of VIN.
 | down mode entered with VOUT at VDDH, directly and through 00 and 11 (second review, case 1) | 1.269 V | 1.293 V | 1.151 V | 1.187 V | 1.148 V | 1.169 V |
 | VDDH ramped first (10 µs), then VDDL, selects up then down and down then up, plain and leaning | 1.205 V at most | 1.206 V at most | 1.084 V at most | 1.084 V at most | 1.087 V at most | 1.087 V at most |
 
-On the extracted netlist the worst device is MNDC (the down shifter's thin select NMOS, gate
-S1B): |Vgs| 1.3035 V at tt at a select edge, with its source on DNX2. That is 16 mV
-inside the row. The settled figure is VDDL itself (1.200
+On the extraction of d62a0b9 the worst device was MNDC (the down shifter's thin select NMOS,
+gate S1B): |Vgs| 1.3035 V at tt at a select edge, with its source on DNX2, 16 mV inside the
+row. On the extraction now it is MND3 (|Vds| 1.3125 V at tt while every mode is held; section
+"VIN from the library's cells"). The settled figure is VDDL itself (1.200
 V at tt, 1.080 V at ss).
 
 ## Layout findings from the runs

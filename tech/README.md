@@ -183,7 +183,10 @@ settled these points:
   MPD4's twelve fingers) takes its own columns, and each change between thin and thick devices
   costs about 0.7 um of empty columns. The power-up holds MPUE and MPUF, added for the
   VDDH-first ramps at ss_m40, and the tap column beside them brought it to 251 sites (120.48 um),
-  and MND6 with the up path's new fingers, less six MPD4 fingers, to 249 (119.52 um).
+  and MND6 with the up path's new fingers, less six MPD4 fingers, to 249 (119.52 um). For VIN
+  driven by the library's own cells, the up driver's stacks C and D, MNU1's, MPU0's, MPD0's,
+  MND4's and MND6's new fingers, MPU1's Activ apart from MPU2's and a fourth inner ptap1 column
+  (the nearest ptap1 must stay within LU.b of MND6's new fingers) brought it to 310 (148.80 um).
 - Columns are packed, but the stick's Metal2 tracks are numbered. A column inserted or dropped
   in hu_ulc_1 moves every column east of it by its own width (0.83 um for a thick finger and its
   diffusion), while the tracks move by whole sites. Where a Metal2 link lands on a column's
