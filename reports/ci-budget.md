@@ -29,6 +29,18 @@ and `SIGNOFF OPEN` in 2138 s: pytest 424.8 s (885 tests passed, 2 listed), chara
 whose bench drove VIN through the cells at every load, took 1334 s in faults alone and failed
 s0_s1_swap as a bench error.
 
+The run at 9ed523f (issues 39 and 43: hu_ulc_1 at 310 sites, for VIN from the library's cells),
+started at 21:51 on the same machine kind with nothing else running, ran past 60 minutes:
+characterisation took 453.8, 442.0 and 400.4 s (2.7 times the run at 39c0163; hu_ulc_1's
+grid points are the slow ones), pytest 755.5 s (885 tests passed, 2 listed; 1.8 times), and 51
+minutes in, signoff run had passed its lock, rebuilt and probe checks and was in spec, which
+took 924 s (19 of 28 items passed; ulc_td45 met, 1.9293 ns at ss), with faults still to come
+(spec and faults took 367 and 748 s at 39c0163). Its end, exit code and total were not seen
+before this session's stop; `brief:ci:60_minutes` is listed again. What
+would bring it back under: the three corners characterised side by side (each corner's 12
+ULC grid points leave 4 of 8 workers idle in their second round) and the slow ULC benches'
+runs in fewer, shorter decks; neither was tried.
+
 The first column is the run at 97bb506 (issue 31: hu_ulc_1 with its power-up holds, MND6 and
 the up path's new sizes), on the same machine kind with one short pytest run (0.3 s) beside it
 at its start. It ended with exit 0 and `SIGNOFF OPEN` in 1397 s: every hu_ulc_1 check and every ulc
