@@ -47,6 +47,8 @@ STEPS_PER_NS = 100
 SETTLED_STEPS_PER_NS = 20
 SELECT_HOLD_NS = 20.0
 STRESS_LOAD = "200f"
+# the brief's lightest load: with least on VOUT, a VIN edge kicks the inner nodes furthest
+LIGHT_LOAD = "10f"
 STRESS_STEPS_PER_VECTOR = 1000
 # supplies ramp over 10 us, as in the second review's case 2, and the selects with them, since
 # huvox.overvoltage takes one slew for every pin; a 10 ns ramp leaves the enables 0.5 V behind
@@ -635,6 +637,14 @@ def stress_runs(u):
             "select_vin_high": [state(up, 0.0)] + [state(key, vddh) for key in path], "down_entry": entry}
 
 
+def light_runs(u):
+    """{run: vectors} of the held-supply runs with LIGHT_LOAD on VOUT: down mode with VIN from 0 to
+    its down-mode high and back, twice."""
+    t = u.tables
+    high = u.levels("down")[0]
+    return {"down_light": [{t.inp: level, **select_levels(u, t.key("down"))} for level in (0.0, high, 0.0, high, 0.0)]}
+
+
 def ramp_runs(u):
     """{run: vectors} of the supply ramps, over VIN, the select pins, VDDL and VDDH: VDDH up from
     0 with VDDL, VIN and the selects at 0, then VDDL, then the selects into up and down mode, in
@@ -694,8 +704,8 @@ def lean_width(word):
     return f"w={float(found[1]) * LEAN:.6g}{found[2]}"
 
 
-def overvoltage_run(u, name, vectors, hold_ns, slew_ps, header, netlist=None):
-    """huvox.overvoltage through `vectors` ({cell pin: volts} each) with STRESS_LOAD on VOUT, in
+def overvoltage_run(u, name, vectors, hold_ns, slew_ps, header, netlist=None, load=STRESS_LOAD):
+    """huvox.overvoltage through `vectors` ({cell pin: volts} each) with `load` on VOUT, in
     u.folder/stress/name; a supply that the vectors drive is an input there. Returns its figures
     and its comment line."""
     pins = list(vectors[0])
@@ -710,7 +720,7 @@ def overvoltage_run(u, name, vectors, hold_ns, slew_ps, header, netlist=None):
             *(item for level in levels for item in ("--level", level)),
             *(item for supply, volts in u.volts.items() if supply not in pins for port in u.ports[supply]
               for item in ("--supply", f"{port}={volts:g}")),
-            "--load", f"{u.ports[u.tables.out][0]}={STRESS_LOAD}", "--hold-ns", f"{hold_ns:g}", "--slew-ps", f"{slew_ps:g}",
+            "--load", f"{u.ports[u.tables.out][0]}={load}", "--hold-ns", f"{hold_ns:g}", "--slew-ps", f"{slew_ps:g}",
             *(item for node, latch in guesses.items() for item in ("--nodeset", f"{node}={latch.level:g}/{latch.other:g}")),
             *(("--nodeset-within", f"{LATCH_SHARE * min(u.volts['VDDL'], u.volts['VDDH']):g}") if guesses else ()),
             "--points", str(STRESS_STEPS_PER_VECTOR * len(vectors)), "--workdir", str(u.folder / "stress" / name)]
@@ -726,14 +736,17 @@ def overvoltage_run(u, name, vectors, hold_ns, slew_ps, header, netlist=None):
 
 
 def ulc_stress(u):
-    """huvox.overvoltage with STRESS_LOAD on VOUT through stress_runs at the fastest Liberty slew,
-    and through ramp_runs with SUPPLY_RAMP_NS ramps on every pin, plain and with the enable latches
-    leaning each way; lv_max_v and lv_settled_v are the worst of all runs."""
+    """huvox.overvoltage with STRESS_LOAD on VOUT through stress_runs, and with LIGHT_LOAD through
+    light_runs, at the fastest Liberty slew, and through ramp_runs with SUPPLY_RAMP_NS ramps on every
+    pin, plain and with the enable latches leaning each way; lv_max_v and lv_settled_v are the worst
+    of all runs."""
     u.folder.mkdir(parents=True, exist_ok=True)
     header = u.folder / "header.spice"
     header.write_text(u.header)
     results = {name: overvoltage_run(u, name, vectors, HOLD_NS, STRESS_RAMP_PS, header)
                for name, vectors in stress_runs(u).items()}
+    results.update({name: overvoltage_run(u, name, vectors, HOLD_NS, STRESS_RAMP_PS, header, load=LIGHT_LOAD)
+                    for name, vectors in light_runs(u).items()})
     for name, vectors in ramp_runs(u).items():
         for lean in (None, *LEANS):
             run = name if lean is None else f"{name}_lean_{lean}"

@@ -82,6 +82,25 @@ def test_down_entry_leaves_vout_at_vddh_before_each_route(monkeypatch, tmp_path)
     assert routes == [["01"], ["00", "01"], ["11", "01"]]
 
 
+def test_light_run_toggles_vin_in_down_mode_with_10f_on_vout(monkeypatch, tmp_path):
+    u = ulc_setup(monkeypatch, tmp_path)
+    vectors = ulc_benches.light_runs(u)["down_light"]
+    assert set(select_keys(u, vectors)) == {"01"}
+    assert [state["VIN"] for state in vectors] == [0.0, 3.3, 0.0, 3.3, 0.0]
+    seen = []
+
+    def fake_run(args, **_):
+        seen.append(args)
+        return subprocess.CompletedProcess(args, 0, "lv_max_v = 1.0\nlv_settled_v = 1.0\nlv_thin_devices = 9\n"
+                                                    "# worst X1 |Vds| 1.0 V\n", "")
+
+    monkeypatch.setattr(ulc_benches.subprocess, "run", fake_run)
+    ulc_benches.overvoltage_run(u, "down_light", vectors, 20.0, 31.0, tmp_path / "header.spice", load=ulc_benches.LIGHT_LOAD)
+    ulc_benches.overvoltage_run(u, "held", vectors, 20.0, 31.0, tmp_path / "header.spice")
+    loads = [args[args.index("--load") + 1] for args in seen]
+    assert loads == ["VOUT=10f", "VOUT=200f"]
+
+
 def test_ramps_bring_vddh_up_first(monkeypatch, tmp_path):
     u = ulc_setup(monkeypatch, tmp_path)
     runs = ulc_benches.ramp_runs(u)

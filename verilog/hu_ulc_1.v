@@ -16,17 +16,17 @@ module hu_ulc_1 (VIN, S1, S0, VOUT
   bufif0 (VOUT, VIN, ~(S1 ^ S0));
   specify
     // VIN to VOUT when !S1&S0: cell_rise and cell_fall at input slew 0.0186 ns, load 0.045 pF
-    if (~S1&S0) (VIN => VOUT) = (2.1597, 0.5450);
+    if (~S1&S0) (VIN => VOUT) = (2.1534, 0.5401);
     // VIN to VOUT when S1&!S0: cell_rise and cell_fall at input slew 0.0186 ns, load 0.045 pF
-    if (S1&~S0) (VIN => VOUT) = (0.3506, 0.9444);
+    if (S1&~S0) (VIN => VOUT) = (0.3506, 0.9445);
     // S0 to VOUT when !S1: enable and disable at input slew 0.0186 ns, load 0.045 pF
-    if (~S1) (S0 => VOUT) = (1.0524, 1.0702, 2.3883, 1.0524, 2.3420, 1.0702);
+    if (~S1) (S0 => VOUT) = (1.0526, 1.0703, 2.3883, 1.0526, 2.3420, 1.0703);
     // S0 to VOUT when S1: enable and disable at input slew 0.0186 ns, load 0.045 pF
     if (S1) (S0 => VOUT) = (1.8491, 1.6252, 2.9611, 1.8491, 2.9771, 1.6252);
     // S1 to VOUT when !S0: enable and disable at input slew 0.0186 ns, load 0.045 pF
-    if (~S0) (S1 => VOUT) = (1.7559, 1.5236, 2.9449, 1.7559, 2.9495, 1.5236);
+    if (~S0) (S1 => VOUT) = (1.7559, 1.5236, 2.9448, 1.7559, 2.9495, 1.5236);
     // S1 to VOUT when S0: enable and disable at input slew 0.0186 ns, load 0.045 pF
-    if (S0) (S1 => VOUT) = (1.1387, 1.1566, 2.4903, 1.1387, 2.4441, 1.1566);
+    if (S0) (S1 => VOUT) = (1.1389, 1.1567, 2.4904, 1.1389, 2.4441, 1.1567);
   endspecify
 endmodule
 `endcelldefine

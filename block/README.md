@@ -95,8 +95,8 @@ With hu_ulc_1's long inner wiring in its pins, the detailed router's pin access 
 ## What the routed check found
 
 Run: `make views`, `make block` and `signoff run signoff/huvox.toml --only routed -v` on the tree
-of the change that drew hu_ulc_1 at 310 sites for VIN from the library's cells (parent d8e5589),
-with a tap pitch of 316 sites.
+of the change that placed hu_ulc_1's MND6 west of its down driver (parent 57a228a), with a tap
+pitch of 316 sites.
 
 | item | result |
 |------|--------|

@@ -141,6 +141,11 @@ Rules of its layout, found while drawing it (the tech README, section "What hu_u
 - A thin gate is contacted only where neither neighbouring diffusion has Metal1 at the
   contact's height; MPD3/MND3's D2 contact sits beside the diffusion whose DNB joins on a
   Metal2 link.
+- DNB, the thin inverter's output, is kept short beside VIN, since MPD3 and MND3 see a kick on
+  DNB across drain and source. DNB joins the down driver's gates at their east end, and MND6,
+  whose gates are on VIN, sits west of the driver, so DNB runs 5.4 um beside VIN's track 3 and
+  crosses none of VIN's gates. The extraction holds 0.35 fF between them (`signoff extract` on
+  the tree of the change that placed MND6 there, parent 57a228a).
 
 | pin | Metal1 | Metal2 tracks that reach it |
 |-----|--------|-----------------------------|
@@ -161,15 +166,16 @@ VDDL, so every VOUT delay runs to 50 % of VDDL and every transition is 20-80 % o
 mode too, where the benches time Td_up to 50 % of VDDH. VIN is timed at VDDL levels in both
 modes; the down mode with VIN at VDDH levels is held by the ULC benches. With VIN at VDDL
 levels MND6 has little gate drive, so the down-mode rise in the tables is slower than the
-benches' Td_down (2.16 ns at tt at the least slew and 45 fF, against 0.07 ns on the extraction
+benches' Td_down (2.15 ns at tt at the least slew and 45 fF, against 0.07 ns on the extraction
 with VIN at VDDH levels and the benches' 0.0966 ns slew). OpenSTA's arrival through hu_ulc_1
 is therefore no bound. In up mode a path into a VDDH-level input is longer than it reports:
 at tt and 45 fF the benches' Td_up rising is 0.649 ns, against 0.395 ns that the tables give
 at the same slew, 0.25 ns short. A VDDL-level VOUT into hu_lsdn_1's A is timed at thresholds
 it never reaches, and in down mode with VIN at VDDH levels the cell is faster than the tables.
 Such paths are timed from the benches' Td_up and Td_down. (Bench figures: `python -m
-huvox.benches loads --corner tt --cload 45f` on the extraction of the 310-site layout, `make
-ulc-circuit` on the tree of its change (parent d8e5589), tdr_up_ns and tdr_down_ns; the table's figure is lib/huvox_tt.lib's up-mode cell_rise at 45 fF, linear
+huvox.benches loads --corner tt --cload 45f` on the extraction, through `benches/ulc_circuit.sh`
+as `make ulc-circuit` runs it, on the tree of the change that placed MND6 west of the down
+driver (parent 57a228a), tdr_up_ns and tdr_down_ns; the table's figure is lib/huvox_tt.lib's up-mode cell_rise at 45 fF, linear
 between its slews 0.0186 and 0.3294 ns.) `input_voltage_range`
 and `output_voltage_range` are (1.08, 3.3), covering both modes. The tables are 3 slews (0.0186,
 0.3294 and 1.263 ns) by the 4 specified loads, and one transient per grid point walks the
@@ -207,6 +213,9 @@ The ULC of the plan (huvox architecture, section 2.1), with these rules from the
 - Each VDDH-level enable is forced off while VDDL is absent; the modes and stress benches add
   a supply ramp with VDDH first and VDDL at 0, in both mismatch orders, and both output
   drivers must stay off (case 2).
+
+`ulc_stress` also runs down mode with 10 fF on VOUT and VIN toggling at the Liberty's fastest
+slew, since with the least load on VOUT a VIN edge moves the inner nodes furthest.
 
 ## huvox_demo (not built yet)
 

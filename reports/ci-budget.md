@@ -30,13 +30,13 @@ whose bench drove VIN through the cells at every load, took 1334 s in faults alo
 s0_s1_swap as a bench error.
 
 The run at 9ed523f (issues 39 and 43: hu_ulc_1 at 310 sites, for VIN from the library's cells),
-started at 21:51 on the same machine kind with nothing else running, ran past 60 minutes:
-characterisation took 453.8, 442.0 and 400.4 s (2.7 times the run at 39c0163; hu_ulc_1's
-grid points are the slow ones), pytest 755.5 s (885 tests passed, 2 listed; 1.8 times), and 51
-minutes in, signoff run had passed its lock, rebuilt and probe checks and was in spec, which
-took 924 s (19 of 28 items passed; ulc_td45 met, 1.9293 ns at ss), with faults still to come
-(spec and faults took 367 and 748 s at 39c0163). Its end, exit code and total were not seen
-before this session's stop; `brief:ci:60_minutes` is listed again. What
+started at 21:51 on the same machine kind with nothing else running, ended with exit 0 and
+`SIGNOFF OPEN` in 4821 s (80.4 min), past the 60 minutes: characterisation took 453.8, 442.0
+and 400.4 s (2.7 times the run at 39c0163; hu_ulc_1's grid points are the slow ones), pytest
+755.5 s (885 tests passed, 2 listed; 1.8 times), and in signoff run spec 924 s (19 of 28 items
+passed; ulc_td45 met, 1.9293 ns at ss) and faults 1629 s (7 of 7), against 367 and 748 s at
+39c0163. The CI that landed 57a228a (a pending row and this report only) reported a pass in
+5106 s. `brief:ci:60_minutes` is listed again. What
 would bring it back under: the three corners characterised side by side (each corner's 12
 ULC grid points leave 4 of 8 workers idle in their second round) and the slow ULC benches'
 runs in fewer, shorter decks; neither was tried.

@@ -30,8 +30,9 @@ review's findings S1 to S5 after them, and the corner review's C1 to C4 last.
 | S5 | evaluations cost 30 s, not 2.3 s; the study cannot live in CI | `make ranking` and `make study` are outside `make test`; CI runs the ranking only on a short stretch and the study's tests on stand-ins | shown (issue 24 run below): one point (P over the ranking's sequence at tt, 47 s, and the loads bench at ss, 25 s) takes about 72 s on one core; the study simulated 467 points in about 111 min on 8 cores over four invocations that took up each other's points log (`--resume`) |
 | C1 | the slowest corner, ss at −40 °C, was not specified | the specification's third corner ss_m40 (ss models, 1.08 V and 3.0 V, −40 °C); the benches, the characteriser, the kit comparison and the study take every corner from it and the kit's sections by process (`tests/test_spice.py`, `tests/test_cold_corner.py`: a corner of a new name and a known process runs, the process nokit fails with its name); `signoff run` measures every row at ss_m40 and lib/huvox_ss_m40.lib is checked by liberty, logic and arcs | shown in part (issue 30 runs below): every lsup and lsdn row met at ss_m40 (lsdn_td45 1.383 ns, lsup_vin_convert 1.0 V at its limit); hu_tap, hu_lsup_1, hu_lsdn_1 and hu_ulc_1 pass liberty, logic and arcs at ss_m40; ulc_td45, missed at ss_m40 (2.625 ns, Td_down) and at ss (2.209 ns), is met since issue 31 (1.618 and 1.774 ns at d62a0b9); ulc_overlap, missed at ss_m40 on the layout of dae35b6 (6.90 µs of ramp_on, the enables' lag while VDDH ramps with VDDL at 0), is 0 at every corner since the power-up holds MPUE and MPUF (`make ulc-circuit` at b202291: UPENB's largest lag 0.253 V at ss_m40 on the extraction, against the benches' 0.3 V; reports/ulc-circuit.md, "The up enables while VDDH ramps"); the down path's stage split at ss_m40 is `make ulc-stages` at b202291 and d62a0b9 (DRV's rise through MPD4 took 1.27 ns of Td_down's 2.63 ns; with MND6 DRV rises 0.13 ns after VIN; "Where Td goes") |
 | C2 | the baseline was sized without its wiring | `make ulc-stages` times every stage of both paths at ss and ss_m40 on the extraction, with all wiring and with each critical net's wiring dropped, and `python -m huvox.stages --net-caps` sums each net's extracted capacitance (tests/test_stages.py: stages out of order on both paths, DRV rising ahead of DNB through MND6, a missing probe, a hand-summed netlist in tests/cases/stages, a garbled value and an unknown net fail). The cell was re-sized on its own extraction at both slow corners rather than re-laid: MND6 for the down path, and MPU2, MPU1, a seventh MNU1 finger and a fourth MPU0 finger for the up path | shown in part (issue 31 run below): ulc_td45 met at every corner on the extraction of d62a0b9, 1.050 ns at tt, 1.774 ns at ss and 1.618 ns at ss_m40, within the study's 1.9 ns; each critical net's capacitance before and after is in reports/ulc-circuit.md, "Where Td goes" (U1 4.01 to 4.28 fF, DNB 6.30 to 4.45 fF, DRV 3.38 to 2.88 fF). Open: the floorplan was not re-ordered, and the cell is 249 sites against the 231 it was to keep to ("Area") |
-| D1 | a ramp's Td hides a real edge's tail | `ulc_loads` at 45 fF also drives VIN from hu_ulc_1 in the other mode and from hu_lsup_1; hu_ulc_1 grew to 310 sites | met: ulc_td45 1.929 ns at ss (`make ulc-circuit`, extraction) |
+| D1 | a ramp's Td hides a real edge's tail | `ulc_loads` at 45 fF also drives VIN from hu_ulc_1 in the other mode and from hu_lsup_1; hu_ulc_1 grew to 310 sites | met: ulc_td45 1.925 ns at ss (`make ulc-circuit`, extraction) |
 | D2 | STA through hu_ulc_1 read as a bound | the models paragraph of the cell descriptions says it is none and gives the up-mode shortfall | shown: tdr_up 0.649 ns at tt, 45 fF, against the tables' 0.395 ns |
+| D3 | a VIN edge at 10 fF kicks DNB past VDDL | `ulc_stress` runs down mode with 10 fF on VOUT; MND6 sits west of the down driver, so DNB's run beside VIN is short | met: 1.2768 V at tt (extraction) |
 | C4 | bistable cells without an operating point at the cold corner | every ULC run (benches, characteriser, stress, ranking) gives the enable shifters' and converters' latch nodes the state that the selects and VIN set at time 0 as a `.nodeset`, solves the operating point again from the opposite guess, and fails unless both solutions agree within 10 % of each node's supply; the transient fallback is still refused. Tests: `tests/test_cold_corner.py` (without the nodeset the extraction's operating point at ss_m40 fails: by the transient fallback on the layout of dae35b6, by a failed dynamic gmin stepping on that of d62a0b9; with it the inputs' state is found from either guess, so a nodeset of the opposite state is corrected by the solve; a ring of two inverters, which holds either state, fails; a floating gate in hu_ulc_1 (MPD2's gate cut from D1 in a copy of its schematic netlist) fails at tt and ss_m40), `tests/test_spice.py` (two solutions just inside and past the margin in both orders, a missing or garbled solution table, a missing node, the opposite deck), `tests/test_benches_ulc.py` (the guesses for each select key and VIN, both modes), `tests/test_overvoltage.py` (the stress check's --nodeset). A first form held the operating point to the inputs' state; under it the fault s0_s1_swap, whose cell is in down mode under the up selects, stopped the loads bench with no figure, and the faults check counted it not caught (clean-clone run at ef7a8d8) | shown (issue 30 runs below): every ULC bench ran at ss_m40 with op_fallback 0; the tt and ss figures are those of the runs before the nodeset (ulc_td45 2.20896 ns at ss, ulc_stress 1.3036 V at tt); s0_s1_swap gives level_err_pct 175 % at tt on a copy with the patch (one loads run by hand) |
 
 ## Runs

@@ -30,14 +30,16 @@ wiring capacitance). Every ULC run gives the latch nodes their state as a `.node
 solves the operating point again from the opposite guess; without it the extraction has no
 DC operating point at ss_m40.
 
-The tables below are its run on the tree of the change that sized the cell for VIN from the
-library's cells (parent d8e5589; 54 jobs, JOBS=4): every job exited 0 but the schematic
-netlist's stress run at ss_m40, in which ngspice stopped on a time step too small (node vout,
-56.6 µs into ramp_down_up_lean_off, a 10 µs select ramp out of down mode with the down latch
-leaned off); the extraction's same run completes, and it is what signoff measures. The
-extraction's ss static, stress and vin jobs were run again with the same command after a
-rebuild had removed the netlist under them, and its ss_m40 stress job after it had been stopped, and the schematic's stress jobs again after a trial
-of Gear integration in the stress decks, which was not kept. Td_up is measured from VIN's 50 % of VDDL to VOUT's 50 % of VDDH, and
+The extracted columns below are its run on the tree of the change that placed MND6 west of the
+down driver (parent 57a228a): `benches/ulc_circuit.sh` on the extraction alone, 27 jobs, JOBS=4,
+every job exit 0. That change left the schematic netlist as it was, so the schematic columns are
+the run on the tree of the change that sized the cell for VIN from the library's cells (parent
+d8e5589), except ulc_stress, whose bench gained a down-mode run with 10 fF on VOUT: on the
+schematic it was run again at this tree (`python -m huvox.benches stress` at each corner). Every
+schematic job exited 0 but the stress run at ss_m40, in which ngspice stopped on a time step too
+small in both runs (node vout, 56.6 µs into ramp_down_up_lean_off, a 10 µs select ramp out of
+down mode with the down latch leaned off); the extraction's same run completes, and it is what
+signoff measures. Td_up is measured from VIN's 50 % of VDDL to VOUT's 50 % of VDDH, and
 Td_down from VIN's 50 % of VDDH to VOUT's 50 % of VDDL. td_ns is the larger of the two, and at
 45 fF the worst over VIN's three drives (section "VIN from the library's cells").
 Power is what VDDL and VDDH deliver while VIN is a 50 MHz square wave (period 20 ns),
@@ -50,63 +52,69 @@ leakage and the load's C·V²·f included.
 | row | figure | limit | schematic | extracted | met (extracted) |
 |-----|--------|-------|-----------|-----------|-----------------|
 | ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.0004 / 0.00041 / 0.00043 / 0.00047 % | 0.00019 / 0.0002 / 0.00021 / 0.00023 % | yes |
-| ulc_td45 | loads td_ns at 45 fF, VIN from the ramp and the library's cells | ≤ 2.0 ns | 0.846 ns (Td_up 0.846, Td_down 0.799) | 1.026 ns (Td_up 0.993, Td_down 1.026) | yes |
-| ulc_td45_stretch | the same | ≤ 0.5 ns | 0.846 ns | 1.026 ns | no (stretch) |
+| ulc_td45 | loads td_ns at 45 fF, VIN from the ramp and the library's cells | ≤ 2.0 ns | 0.846 ns (Td_up 0.846, Td_down 0.799) | 1.018 ns (Td_up 0.991, Td_down 1.018) | yes |
+| ulc_td45_stretch | the same | ≤ 0.5 ns | 0.846 ns | 1.018 ns | no (stretch) |
 | ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.643 % | 0.643 % | yes |
 | ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 0.9 V (up 0.9, down 0.8) | 0.9 V (up 0.9, down 0.8) | yes |
 | ulc_vin_convert_stretch | the same | ≤ 0.6 V | 0.9 V | 0.9 V | no (stretch) |
 | ulc_static | static iddq_ua | ≤ 1 µA | 0.223 µA | 0.229 µA | yes |
-| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.2843 V (MPS0, Vds) | 1.3125 V (MND3, Vds) | yes |
+| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.2843 V (MPS0, Vds) | 1.3034 V (MNDC, Vgs) | yes |
 | ulc_overlap | modes overlap_ps | ≤ 0 ps | 4.13 ps | 0 ps | yes |
-| ulc_power45 | power p45_uw at 45 fF | printed | 77.1 µW (up 77.1, down 40.7, block 36.8) | 91.6 µW (up 91.6, down 47.0, block 42.1) | printed |
+| ulc_power45 | power p45_uw at 45 fF | printed | 77.1 µW (up 77.1, down 40.7, block 36.8) | 91.6 µW (up 91.6, down 47.0, block 42.0) | printed |
 
 Td at the other loads (VIN from the ramp), schematic / extracted: 0.596 / 0.740 ns at 10 fF, 0.803 / 0.939 ns
 at 90 fF, 1.394 / 1.480 ns at 200 fF. At 45 fF, by drive, extracted (ns, rise / fall):
-Td_up 0.649 / 0.833 from the ramp and 0.993 / 0.991 from hu_ulc_1 in down mode; Td_down
-0.067 / 0.612 from the ramp, 0.205 / 0.869 from hu_ulc_1 in up mode and 0.266 / 1.026 from hu_lsup_1.
+Td_up 0.649 / 0.833 from the ramp and 0.991 / 0.990 from hu_ulc_1 in down mode; Td_down
+0.067 / 0.606 from the ramp, 0.204 / 0.863 from hu_ulc_1 in up mode and 0.264 / 1.018 from hu_lsup_1.
 
 ### ss (VDDL 1.08 V, VDDH 3.0 V, 125 °C)
 
 | row | figure | limit | schematic | extracted | met (extracted) |
 |-----|--------|-------|-----------|-----------|-----------------|
 | ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.001 / 0.0011 / 0.0012 / 0.0014 % | 0.00049 / 0.00052 / 0.00055 / 0.0008 % | yes |
-| ulc_td45 | loads td_ns at 45 fF, VIN from the ramp and the library's cells | ≤ 2.0 ns | 1.684 ns (Td_up 1.684, Td_down 1.464) | 1.929 ns (Td_up 1.929, Td_down 1.834) | yes |
-| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.684 ns | 1.929 ns | no (stretch) |
+| ulc_td45 | loads td_ns at 45 fF, VIN from the ramp and the library's cells | ≤ 2.0 ns | 1.684 ns (Td_up 1.684, Td_down 1.464) | 1.925 ns (Td_up 1.925, Td_down 1.821) | yes |
+| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.684 ns | 1.925 ns | no (stretch) |
 | ulc_vin_levels | vin level_err_pct | ≤ 10 % | 1.031 % | 1.031 % | yes |
 | ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 0.9 V (up 0.9, down 0.8) | 0.9 V (up 0.9, down 0.8) | yes |
 | ulc_vin_convert_stretch | the same | ≤ 0.6 V | 0.9 V | 0.9 V | no (stretch) |
 | ulc_static | static iddq_ua | ≤ 1 µA | 0.132 µA | 0.139 µA | yes |
-| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.1719 V (MND3, Vgs) | 1.21 V (MND3, Vds) | yes |
+| ulc_stress | stress lv_max_v | ≤ 1.32 V | 1.1719 V (MND3, Vgs) | 1.2061 V (MNDC, Vgs) | yes |
 | ulc_overlap | modes overlap_ps | ≤ 0 ps | 0 ps | 0 ps | yes |
-| ulc_power45 | power p45_uw at 45 fF | printed | 62.1 µW (up 62.1, down 30.2, block 26.9) | 75.0 µW (up 75.0, down 36.0, block 32.0) | printed |
+| ulc_power45 | power p45_uw at 45 fF | printed | 62.1 µW (up 62.1, down 30.2, block 26.9) | 74.9 µW (up 74.9, down 36.0, block 32.0) | printed |
 
 Td at the other loads (VIN from the ramp), schematic / extracted: 0.995 / 1.257 ns at 10 fF, 1.396 / 1.587 ns
 at 90 fF, 2.356 / 2.534 ns at 200 fF. At 45 fF, by drive, extracted (ns, rise / fall):
-Td_up 1.202 / 1.403 from the ramp and 1.929 / 1.772 from hu_ulc_1 in down mode; Td_down
-0.082 / 1.206 from the ramp, 0.331 / 1.621 from hu_ulc_1 in up mode and 0.419 / 1.834 from hu_lsup_1.
+Td_up 1.202 / 1.403 from the ramp and 1.925 / 1.770 from hu_ulc_1 in down mode; Td_down
+0.081 / 1.194 from the ramp, 0.329 / 1.610 from hu_ulc_1 in up mode and 0.415 / 1.821 from hu_lsup_1.
 
 ### ss_m40 (VDDL 1.08 V, VDDH 3.0 V, −40 °C)
 
 | row | figure | limit | schematic | extracted | met (extracted) |
 |-----|--------|-------|-----------|-----------|-----------------|
 | ulc_levels | loads level_err_pct, 10 / 45 / 90 / 200 fF | ≤ 10 % | 0.00043 / 0.00046 / 0.00048 / 0.00055 % | 0.0002 / 0.00022 / 0.00023 / 0.00026 % | yes |
-| ulc_td45 | loads td_ns at 45 fF, VIN from the ramp and the library's cells | ≤ 2.0 ns | 1.316 ns (Td_up 1.316, Td_down 1.205) | 1.580 ns (Td_up 1.580, Td_down 1.510) | yes |
-| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.316 ns | 1.580 ns | no (stretch) |
+| ulc_td45 | loads td_ns at 45 fF, VIN from the ramp and the library's cells | ≤ 2.0 ns | 1.316 ns (Td_up 1.316, Td_down 1.205) | 1.578 ns (Td_up 1.578, Td_down 1.499) | yes |
+| ulc_td45_stretch | the same | ≤ 0.5 ns | 1.316 ns | 1.578 ns | no (stretch) |
 | ulc_vin_levels | vin level_err_pct | ≤ 10 % | 0.823 % | 0.823 % | yes |
 | ulc_vin_convert | vin min_convert_v | ≤ 1.0 V | 1 V (up 1, down 0.9) | 1 V (up 1, down 0.9) | yes, at the limit |
 | ulc_vin_convert_stretch | the same | ≤ 0.6 V | 1 V | 1 V | no (stretch) |
 | ulc_static | static iddq_ua | ≤ 1 µA | 0.033 µA | 0.037 µA | yes |
-| ulc_stress | stress lv_max_v | ≤ 1.32 V | none: ngspice stopped (section "What was run") | 1.1941 V (MND3, Vds) | yes |
+| ulc_stress | stress lv_max_v | ≤ 1.32 V | none: ngspice stopped (section "What was run") | 1.1813 V (MNDC, Vgs) | yes |
 | ulc_overlap | modes overlap_ps | ≤ 0 ps | 0 ps | 0 ps | yes |
-| ulc_power45 | power p45_uw at 45 fF | printed | 61.0 µW (up 61.0, down 32.7, block 29.4) | 73.7 µW (up 73.7, down 38.3, block 34.3) | printed |
+| ulc_power45 | power p45_uw at 45 fF | printed | 61.0 µW (up 61.0, down 32.7, block 29.4) | 73.7 µW (up 73.7, down 38.2, block 34.2) | printed |
 
 Td at the other loads (VIN from the ramp), schematic / extracted: 0.899 / 1.122 ns at 10 fF, 1.126 / 1.336 ns
 at 90 fF, 1.748 / 1.885 ns at 200 fF. At 45 fF, by drive, extracted (ns, rise / fall):
-Td_up 0.906 / 1.223 from the ramp and 1.580 / 1.551 from hu_ulc_1 in down mode; Td_down
-0.066 / 1.048 from the ramp, 0.211 / 1.326 from hu_ulc_1 in up mode and 0.268 / 1.510 from hu_lsup_1.
+Td_up 0.906 / 1.223 from the ramp and 1.578 / 1.549 from hu_ulc_1 in down mode; Td_down
+0.065 / 1.039 from the ramp, 0.209 / 1.317 from hu_ulc_1 in up mode and 0.266 / 1.499 from hu_lsup_1.
+
+ulc_stress's down-mode run with 10 fF on VOUT (down_light) gives, alone, 1.2768 V at tt (MPD3,
+|Vds|, as VIN falls), 1.1684 V at ss and 1.1594 V at ss_m40 on the extraction, and 1.2596 V at tt
+(MND3, |Vds|) and 1.1461 V at ss on the schematic, whose ss_m40 stress bench stopped before it
+printed the run's figure. ulc_stress's worst on the extraction is, at each corner, MNDC, the
+thin island's NMOS gated by S1B, at a select edge with 200 fF on VOUT.
 
 Every row is met on the extracted netlist at every corner. The worst Td at 45 fF is Td_up rising at
-ss with VIN from hu_ulc_1 in down mode (1.929 ns), 0.071 ns inside the row. On the schematic
+ss with VIN from hu_ulc_1 in down mode (1.925 ns), 0.075 ns inside the row. On the schematic
 netlist two figures miss: the modes bench at tt reads 4.13 ps of overlap, all in the select
 changes with VIN at VDDH, and the stress run at ss_m40 stopped (section "What was run"); signoff
 measures the extraction, where both hold.
@@ -135,12 +143,11 @@ the other cell) against the 2.0 ns row.
 
 The sizes were chosen on copies of the extraction with widths scaled, and the drawn cell then
 measured; the wiring of the new fingers added up to 0.3 ns at ss to the edited copies'
-figures. Worst Td at 45 fF on the extraction: 1.026 ns at tt, 1.929 ns at ss (up mode, VIN
-rising from hu_ulc_1 in down mode) and 1.580 ns at ss_m40 (the same edge), each drive's figure
+figures. Worst Td at 45 fF on the extraction: 1.018 ns at tt, 1.925 ns at ss (up mode, VIN
+rising from hu_ulc_1 in down mode) and 1.578 ns at ss_m40 (the same edge), each drive's figure
 in the tables above. What it costs: 310 sites against 249, VIN's capacitance in the tt Liberty
-54.3 fF against 29.6 fF, and up-mode power at 45 fF 91.6 µW against 64.8 µW at tt. ulc_stress
-rose to 1.3125 V at tt (MND3, |Vds|, DNB kicked above VDDL by DRV through MND4's and MPD4's
-ten gates), 7.5 mV inside its row.
+53.4 fF against 29.6 fF, and up-mode power at 45 fF 91.6 µW against 64.8 µW at tt. ulc_stress
+is 1.3034 V at tt (MNDC, |Vgs|, at a select edge), 16.6 mV inside its row.
 
 ## How the row was met
 

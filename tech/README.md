@@ -186,7 +186,8 @@ settled these points:
   and MND6 with the up path's new fingers, less six MPD4 fingers, to 249 (119.52 um). For VIN
   driven by the library's own cells, the up driver's stacks C and D, MNU1's, MPU0's, MPD0's,
   MND4's and MND6's new fingers, MPU1's Activ apart from MPU2's and a fourth inner ptap1 column
-  (the nearest ptap1 must stay within LU.b of MND6's new fingers) brought it to 310 (148.80 um).
+  (the nearest ptap1 must stay within LU.b of the one NMOS run of MND5, MND6 and MND4) brought
+  it to 310 (148.80 um).
 - Columns are packed, but the stick's Metal2 tracks are numbered. A column inserted or dropped
   in hu_ulc_1 moves every column east of it by its own width (0.83 um for a thick finger and its
   diffusion), while the tracks move by whole sites. Where a Metal2 link lands on a column's
