@@ -41,6 +41,15 @@ would bring it back under: the three corners characterised side by side (each co
 ULC grid points leave 4 of 8 workers idle in their second round) and the slow ULC benches'
 runs in fewer, shorter decks; neither was tried.
 
+The run at ed4810b (issue 46: hu_ulc_1's MND6 west of its down driver, and ulc_stress's run at
+10 fF), started at 03:36 on the same machine kind with nothing else running, ended with exit 0
+and `SIGNOFF OPEN` in 2360 s (39.3 min): characterisation 164.1, 178.6 and 208.4 s, pytest
+394.8 s (886 tests passed, 2 listed), `signoff run` 1324.3 s (spec 437 s, faults 887 s, 7 of 7),
+probes 20.4 s, block 12.7 s, venvs 19.0 and 21.2 s. The cell has the same 310 sites and 69
+devices as at 9ed523f, whose characterisation took 1.9 to 2.8 times as long, so the two runs
+differ mostly by the machine's speed on the day. At 9ed523f's speed CI did not end within 60
+minutes, so `brief:ci:60_minutes` stays listed.
+
 The first column is the run at 97bb506 (issue 31: hu_ulc_1 with its power-up holds, MND6 and
 the up path's new sizes), on the same machine kind with one short pytest run (0.3 s) beside it
 at its start. It ended with exit 0 and `SIGNOFF OPEN` in 1397 s: every hu_ulc_1 check and every ulc
