@@ -47,7 +47,7 @@ STEPS_PER_NS = 100
 SETTLED_STEPS_PER_NS = 20
 SELECT_HOLD_NS = 20.0
 STRESS_LOAD = "200f"
-# the brief's lightest load: with least on VOUT, a VIN edge kicks the inner nodes furthest
+# the least specified load, where a VIN edge kicks the inner nodes furthest
 LIGHT_LOAD = "10f"
 STRESS_STEPS_PER_VECTOR = 1000
 # supplies ramp over 10 us, as in the second review's case 2, and the selects with them, since

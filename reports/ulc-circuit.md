@@ -110,8 +110,8 @@ Td_up 0.906 / 1.223 from the ramp and 1.578 / 1.549 from hu_ulc_1 in down mode; 
 ulc_stress's down-mode run with 10 fF on VOUT (down_light) gives, alone, 1.2768 V at tt (MPD3,
 |Vds|, as VIN falls), 1.1684 V at ss and 1.1594 V at ss_m40 on the extraction, and 1.2596 V at tt
 (MND3, |Vds|) and 1.1461 V at ss on the schematic, whose ss_m40 stress bench stopped before it
-printed the run's figure. ulc_stress's worst on the extraction is, at each corner, MNDC, the
-thin island's NMOS gated by S1B, at a select edge with 200 fF on VOUT.
+printed the run's figure. The extraction's worst, MNDC in the tables, is the thin island's NMOS
+gated by S1B, at a select edge with 200 fF on VOUT, 16.6 mV inside the row at tt.
 
 Every row is met on the extracted netlist at every corner. The worst Td at 45 fF is Td_up rising at
 ss with VIN from hu_ulc_1 in down mode (1.925 ns), 0.075 ns inside the row. On the schematic
@@ -146,8 +146,7 @@ measured; the wiring of the new fingers added up to 0.3 ns at ss to the edited c
 figures. Worst Td at 45 fF on the extraction: 1.018 ns at tt, 1.925 ns at ss (up mode, VIN
 rising from hu_ulc_1 in down mode) and 1.578 ns at ss_m40 (the same edge), each drive's figure
 in the tables above. What it costs: 310 sites against 249, VIN's capacitance in the tt Liberty
-53.4 fF against 29.6 fF, and up-mode power at 45 fF 91.6 µW against 64.8 µW at tt. ulc_stress
-is 1.3034 V at tt (MNDC, |Vgs|, at a select edge), 16.6 mV inside its row.
+53.4 fF against 29.6 fF, and up-mode power at 45 fF 91.6 µW against 64.8 µW at tt.
 
 ## How the row was met
 
